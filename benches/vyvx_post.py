@@ -5,11 +5,10 @@ tool's device-level beta for this corner at the bench's IB (build/exccii/sizing.
 vrange_v: span of Vy over which dVx/dVy stays within 1 % of its value at Vy = 1.2 V,
 the narrower of X1 and X2, X loaded by 10 kohm.
 """
-import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, os.getcwd())
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from arraysizer.bench import post  # noqa: E402
 
 VY_BIAS_V = 1.2

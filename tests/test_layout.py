@@ -1,0 +1,57 @@
+"""The exccii layout generator: every device drawn, every npn13G2 in a closed ring,
+every port labelled in the top cell."""
+import klayout.db as db
+import pytest
+
+from arraysizer.layout import checks, exccii as layout, pdk
+from arraysizer.sizing import exccii, topology
+
+
+@pytest.fixture(scope="module")
+def built():
+    cell = topology.build(exccii.sizes_for(80.0))
+    record = {"cell": cell.name, "ports": cell.ports,
+              "devices": [d.as_dict() for d in cell.devices]}
+    b = layout.Builder(record)
+    return b, b.build(), cell
+
+
+def _pcells(layout_, top, name):
+    found = []
+    for it in top.begin_instances_rec():
+        c = it.inst_cell()
+        if c.is_pcell_variant() and c.pcell_declaration().name() == name:
+            found.append(c.dbbox().transformed(it.dtrans() * it.inst_dtrans()))
+    return found
+
+
+def test_every_device_is_drawn(built):
+    b, top, cell = built
+    n_hbt = sum(1 for d in cell.devices if d.model == "npn13G2")
+    n_nmos = sum(1 for d in cell.devices if d.model == "sg13_hv_nmos")
+    n_pmos = sum(1 for d in cell.devices if d.model == "sg13_hv_pmos")
+    assert len(_pcells(b.layout, top, "npn13G2")) == n_hbt == 6
+    assert len(_pcells(b.layout, top, "nmosHV")) == n_nmos
+    assert len(_pcells(b.layout, top, "pmosHV")) == n_pmos
+
+
+def test_every_npn_lies_in_a_closed_ring(built):
+    b, top, _ = built
+    metal1 = checks.metal_pieces(top, pdk.METAL1)
+    for box in _pcells(b.layout, top, "npn13G2"):
+        assert checks.ring_is_closed(metal1, box), f"npn13G2 at {box} has no closed ring"
+
+
+def test_every_port_is_labelled_in_the_top_cell(built):
+    b, top, cell = built
+    index = b.layout.find_layer(*pdk.METAL3_LABEL)
+    texts = {s.text_string for s in top.shapes(index).each() if s.is_text()}
+    assert set(cell.ports) <= texts
+
+
+def test_a_port_with_no_device_fails():
+    cell = topology.build(exccii.sizes_for(80.0))
+    record = {"cell": cell.name, "ports": cell.ports + ["NC"],
+              "devices": [d.as_dict() for d in cell.devices]}
+    with pytest.raises(layout.LayoutError, match="ports with no device terminal"):
+        layout.Builder(record).build()
