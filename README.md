@@ -14,7 +14,8 @@ On a fresh machine, from the project's root:
 
     bash .ci/run        # makes .venv with the pip packages, then runs `make test`
 
-Or by hand, with a Python 3.11 venv in .venv holding `pip install -e ".[test]"`:
+Or by hand, with a Python 3.11 venv in .venv holding the packages of pyproject.toml
+(numpy, scipy, klayout, pytest):
 
     make                # builds every view from source: build/exccii/sizing.json,
                         # build/exccii/exccii.spice, build/gds/exccii.gds
