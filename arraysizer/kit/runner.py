@@ -122,7 +122,9 @@ def run(deck: str, folder: Path, seed: int = SEED) -> dict[str, float]:
         raise KitError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit(), folder / ".spiceinit")
+    # The kit's .spiceinit, and one thread a run.
+    init = spiceinit().read_text()
+    (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
     title, _, body = deck.partition("\n")
     text = f"{title}\n.options seed={seed}\n{body}"
     (folder / "deck.sp").write_text(text)
