@@ -6,7 +6,7 @@ PYTHON := $(if $(wildcard $(VENV)/bin/python),$(abspath $(VENV))/bin/python,pyth
 export PATH := $(if $(wildcard $(VENV)/bin/python),$(abspath $(VENV))/bin:,)$(PATH)
 BLOCKS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
-.PHONY: all build views unit signoff test clean
+.PHONY: all build views unit check-tool signoff test clean
 
 all: build
 
@@ -21,11 +21,15 @@ views: build
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The amplifier's closed forms against an ngspice run of an EXCCII macromodel.
+check-tool:
+	$(PYTHON) -m arraysizer.model.crosscheck
+
 signoff: build
 	@set -e; for b in $(BLOCKS); do echo "== signoff run signoff/$$b.toml"; \
 	  signoff run signoff/$$b.toml; done
 
-test: unit signoff
+test: unit check-tool signoff
 
 clean:
 	rm -rf build

@@ -10,10 +10,10 @@ A finding whose part is not built stands in signoff/pending under that part's ro
 | DR1 | rppd_leg_long can't be caught on spec:cmrr; a 5 % leg among 200 moves R1 too little | rppd_array (at most 16 series legs for R1, R3), the cmia fault rppd_leg_long on spec:cmrr_corners, the unit test of the faulted cmrr_corners prediction | not built yet (release 2; pending cmia:*, arraysizer:primitives) |
 | DR2 | a cascode gate rising with VDD puts 2.00 V across Q4 at start-up | tests/test_topology.py: every HBT collector that ends at VDD goes through an sg13_hv_nmos cascode whose gate is the stack node B4 or B5, never VDD. The vce bench with 10 ns and 1 us supply ramps at five corners | gate rule: covered; ramp bench: not built yet (release 2, cmia spec:vce) |
 | DR3 | the vce bench breaks under a layout fault; a VBIC npn has no vce probe | vce as a command bench on $SIGNOFF_NETLIST, failing on an HBT count that differs from sizing.json (hbt_count is written there: 6 for exccii) | not built yet (release 2) |
-| DR4 | the 40-sample CMRR statistic scatters | the tool's distribution of the 40-sample statistic; the linear comparison of cm_ratio at tt | not built yet (pending arraysizer:mismatch) |
+| DR4 | the 40-sample CMRR statistic scatters | arraysizer/model/statistics.py: the distribution of the 40-sample statistic (mean minus 3 sigma of CMRR in dB) for a given sigma of cm_ratio, and the pass probability; tests/test_equations.py holds it to a seeded numpy draw of 40 samples, 2,000 times. The linear comparison of cm_ratio at tt and sigma from the kit's mismatch data | statistic: covered (at sigma = 1.2e-4 the tool gives a 59 % pass at 55 dB, 5 to 95 % range 47.4 to 61.9 dB; 95 % needs sigma = 5.0e-5); sigma from mismatch and the Monte Carlo comparison: not built yet (pending arraysizer:mismatch, cmia:*) |
 | DR5 | the project can't mark the locked cmrr row out of reach | three attempt records in docs/attempts/ | not built yet (release 2) |
 | DR6 | predictions made before layout, held to the extracted cell | wiring R and C added to the device-level terms; the yz rows | not built yet (issue 4; pending exccii:spec:ry_err, cy_err, rz_err, cz_err). The vyvx row is at 1 kHz, where wiring C does not move beta |
-| DR7 | beta with X loaded mixes in Rx; Rx needs RE, RB/(beta+1) and the stack term | benches/vyvx.sp measures beta with X unloaded at AC; arraysizer/model/conveyor.py rx_ohm carries re4 (kit model: VT/(2 IB), RE, RB/(beta+1)) and 3 re1/(beta4+1); tests/test_model.py holds the tool's Rx at 27 C, 40 uA to the 347 ohm probe within 1.5 % | vyvx: `signoff run signoff/exccii.toml`, beta_err 0.043 to 0.125 % over five corners (limit 0.5 %); Rx model: test; rx row: not built yet (pending exccii:spec:rx_err) |
+| DR7 | beta with X loaded mixes in Rx; Rx needs RE, RB/(beta+1) and the stack term | benches/vyvx.sp measures beta with X unloaded at AC. Two forms of Rx: arraysizer/model/conveyor.py rx_ohm from the device table (re4 of the kit's model at 2 IB, which holds NF VT/(2 IB), RE and RB/(beta+1), plus 3 re1/(beta4+1)); arraysizer/model/hbt.py rx_closed_form_ohm from the model file's NF, RE, RBX, RBI and their temperature exponents. tests/test_model.py and tests/test_equations.py hold each at 27 C, 40 uA to the 347 ohm probe within 1.5 % (346.0 and 346.0 ohm) | vyvx: `signoff run signoff/exccii.toml`, beta_err 0.043 to 0.125 % over five corners (limit 0.5 %); Rx model: test; rx row: not built yet (pending exccii:spec:rx_err) |
 | DR8 | a tha with stretch rows only can never pass | binding rows dc_gain, settle, fullscale in the lock | not built yet (release 3) |
 | DR9 | the tool's ngspice runs fail with PDK unset and HOME empty | arraysizer/kit/runner.py sets PDK=ihp-sg13g2 and copies the kit's .spiceinit into each run folder; tests/test_runner.py loads sg13_hv_nmos, rppd and npn13G2 with HOME empty and PDK unset | covered |
 | DR10 | a stacked npn cascode puts 3.26 V across two HBTs | tests/test_topology.py: hv nmos cascodes MC1 (Q1) and MC41, MC42 (Q4); no stacked npn in a collector chain; the vce bench at fast_cold and cross_cold | cascodes: covered; vce bench: not built yet (release 2) |
