@@ -13,7 +13,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, fields
 
-from .conveyor import vt_v
+from .conveyor import rx_translinear_ohm, vt_v  # noqa: F401  (eq. 6 lives in conveyor)
 
 INF = math.inf
 
@@ -67,13 +67,6 @@ class Conveyor:
     def z_admittance(self, s: complex) -> complex:
         """1/Rz + s Cz (section 3.4.2)."""
         return (0.0 if math.isinf(self.rz_ohm) else 1.0 / self.rz_ohm) + s * self.cz_f
-
-
-def rx_translinear_ohm(ib_a: float, temp_c: float) -> float:
-    """Rx = VT / (2 IB): the CCCII paper, section II, eq. 6."""
-    if not ib_a > 0:
-        raise ModelError(f"IB must be positive, got {ib_a!r}")
-    return vt_v(temp_c) / (2.0 * ib_a)
 
 
 def g_translinear_s(ib_a: float, vt: float) -> float:
