@@ -6,17 +6,25 @@ PYTHON := $(if $(wildcard $(VENV)/bin/python),$(abspath $(VENV))/bin/python,pyth
 export PATH := $(if $(wildcard $(VENV)/bin/python),$(abspath $(VENV))/bin:,)$(PATH)
 BLOCKS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
-.PHONY: all build views unit check-tool signoff test clean
+.PHONY: all build views datasheet unit check-tool signoff test clean
 
 all: build
 
+# The tool's sizing, views and layout; then signoff's extraction, from which the tool
+# adds its post-layout predictions (design review DR6) to build/exccii/sizing.json.
 build:
 	$(PYTHON) -m arraysizer build targets/chip1.toml
+	signoff extract signoff/exccii.toml
+	$(PYTHON) -m arraysizer postlayout
 
 # Copies the built schematic views over the committed ones (signoff's rebuilt check
 # holds them equal).
 views: build
-	cp build/exccii/exccii.spice cells/exccii.spice
+	cp build/exccii/exccii.spice build/exccii/exccii.sch build/exccii/exccii.sym cells/
+
+# The conveyor datasheet, docs/exccii.md, from the last signoff run.
+datasheet:
+	$(PYTHON) -m arraysizer.views.datasheet
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -28,6 +36,7 @@ check-tool:
 signoff: build
 	@set -e; for b in $(BLOCKS); do echo "== signoff run signoff/$$b.toml"; \
 	  signoff run signoff/$$b.toml; done
+	$(PYTHON) -m arraysizer.views.datasheet
 
 test: unit check-tool signoff
 

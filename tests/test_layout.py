@@ -44,8 +44,11 @@ def test_every_npn_lies_in_a_closed_ring(built):
 
 def test_every_port_is_labelled_in_the_top_cell(built):
     b, top, cell = built
-    index = b.layout.find_layer(*pdk.METAL3_LABEL)
-    texts = {s.text_string for s in top.shapes(index).each() if s.is_text()}
+    texts = set()
+    for purpose in (pdk.METAL3_LABEL, pdk.METAL4_LABEL):
+        index = b.layout.find_layer(*purpose)
+        if index is not None:
+            texts |= {s.text_string for s in top.shapes(index).each() if s.is_text()}
     assert set(cell.ports) <= texts
 
 

@@ -16,11 +16,35 @@ def test_rx_of_the_npn_only_loop_against_the_probe(tmp_path):
     assert conveyor.rx_translinear_ohm(40e-6, 27.0) == pytest.approx(323.3, rel=1e-3)
 
 
+def _table(**changes):
+    t = {"re1": 650.0, "g_e1": 5e-6, "g_ps": 1e-6, "re4": 340.0, "g_x": 3e-6, "beta1": 800.0,
+         "beta4": 800.0, "cpi1_ff": 0.0, "cmu1_ff": 0.0, "a_c1_re": 0.85, "a_c1_im": 0.0,
+         "cg_c1_ff": 0.0, "cg_c4_ff": 0.0, "cd_ps_ff": 0.0, "cd_e1_ff": 0.0}
+    t.update(changes)
+    return t
+
+
 def test_beta_terms_by_hand():
-    # By hand: re1 = 650 ohm against 5 uS + 1 uS, 2 x 650 ohm against 1 uS, re4 = 340 ohm
-    # against 3 uS: loss = 0.0039 + 0.0013 + 0.00102 = 0.00622.
-    t = {"re1": 650.0, "g_e1": 5e-6, "g_ps": 1e-6, "re4": 340.0, "g_x": 3e-6}
-    assert conveyor.beta_vv(t) == pytest.approx(1 - 0.00622, abs=1e-9)
+    # By hand, first order: re1 = 650 ohm against 5 uS + 1 uS, 2 x 650 ohm against 1 uS,
+    # re4 = 340 ohm against 3 uS: loss = 0.0039 + 0.0013 + 0.00102 = 0.00622. The stack
+    # solve adds second-order terms (products of these) and the Q4 base currents
+    # (2 x 3 uS / 801 through 3 diodes): within 1e-4 of the hand figure.
+    assert conveyor.beta_vv(_table()) == pytest.approx(1 - 0.00622, abs=1e-4)
+
+
+def test_ry_by_hand():
+    # Ry = (beta1 + 1) / (g_e1 + g_ps + 2 g_x / (beta4 + 1)) = 801 / 6.0075 uS = 133.3 Mohm.
+    assert conveyor.ry_ohm(_table()) == pytest.approx(801 / 6.0075e-6, rel=0.01)
+
+
+def test_cy_from_the_junction_capacitances_by_hand():
+    # With E1 following at ~1 and C1 at 0.85 (a_c1 with B4 near 1), Cy is about
+    # Cmu (1 - 0.85) = 2 fF x 0.15 = 0.30 fF when the stack carries no capacitance.
+    t = _table(cmu1_ff=2.0, cpi1_ff=4.0)
+    assert conveyor.cy_ff(t) == pytest.approx(0.30, abs=0.03)
+    # 400 fF on B5 makes E1 lag: gpi Im(1 - A_e) adds Cstack / (beta1 + 1), 0.5 fF.
+    assert conveyor.cy_ff(_table(cmu1_ff=2.0, cpi1_ff=4.0, cd_ps_ff=400.0)) == pytest.approx(
+        0.30 + 400.0 / 801, abs=0.08)
 
 
 def test_vt_below_absolute_zero_fails():

@@ -16,7 +16,7 @@ VYVX_POST = ROOT / "benches" / "vyvx_post.py"
 
 def _sizing(beta=0.99, corner="tt", temp=27.0, vdd=3.3, ib="40"):
     return {"corners": {corner: {"process": "tt", "vdd_v": vdd, "temp_c": temp}},
-            "predictions": {corner: {ib: {"beta_vv": beta}}}}
+            "post_layout": {corner: {ib: {"beta_vv": beta}}}}
 
 
 def _dc_rows(n=300, step=0.01, slope=0.99):

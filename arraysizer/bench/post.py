@@ -66,10 +66,12 @@ def load_sizing(path: Path = SIZING) -> dict:
 
 
 def prediction(sizing: dict, corner: str, temp_c: float, vdd_v: float, ib_ua: float,
-               key: str) -> float:
+               key: str, kind: str = "post_layout") -> float:
     """The tool's prediction of key for this corner and bias.
 
-    The corner's temperature and supply must be the ones the tool predicted for.
+    kind: "post_layout" (device tables plus the extracted wiring, design review DR6), which
+    the rows hold, or "predictions" (device level). The corner's temperature and supply must
+    be the ones the tool predicted for.
     """
     corners = sizing.get("corners", {})
     if corner not in corners:
@@ -78,7 +80,9 @@ def prediction(sizing: dict, corner: str, temp_c: float, vdd_v: float, ib_ua: fl
     if abs(c["temp_c"] - temp_c) > 1e-6 or abs(c["vdd_v"] - vdd_v) > 1e-6:
         raise PostError(f"corner {corner}: run at {temp_c} C, {vdd_v} V; predicted for "
                         f"{c['temp_c']} C, {c['vdd_v']} V")
-    per_ib = sizing.get("predictions", {}).get(corner, {})
+    if kind not in sizing:
+        raise PostError(f"sizing.json has no {kind} predictions: run the post-layout step")
+    per_ib = sizing[kind].get(corner, {})
     for ib_key, figs in per_ib.items():
         if abs(float(ib_key) - ib_ua) <= 1e-3 * ib_ua:
             if key not in figs:

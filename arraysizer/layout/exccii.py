@@ -6,9 +6,16 @@ Devices are the kit's PCells through the primitives (mos, hbt_pair). The plan:
 - in each MOS device, Metal2 bars join its source strips and its drain strips;
 - every terminal rises on a Metal3 strap inside its device's width to a Metal4 track of its
   net in the channel above its row;
-- nets in more than one channel, and every port, have a Metal3 trunk in a column right of
-  the rows; each port is labelled on its trunk (Metal3 label purpose 30/25).
+- nets in more than one channel have a Metal3 trunk in a column right of the rows; a port
+  is labelled on its trunk (Metal3 label purpose 30/25), or, in one channel only, on its
+  track at its first strap (Metal4 label purpose 50/25), so that Y, a high-impedance input,
+  carries no more wire than it needs.
 Metal3 runs vertical, Metal4 horizontal, so no two nets cross on one layer.
+
+Wire resistance moves mirror ratios: 1 mV between two sources of a mirror at gm/Id near
+15 /V is 1.5 % of its current. So the supplies run on wide tracks and trunks, their straps
+are 1 um wide, and the nets that carry a diode's current to the gates of a mirror, or the
+X current, run 1 um wide.
 """
 from __future__ import annotations
 
@@ -23,18 +30,40 @@ from .primitives import LayoutError, guard_ring, hbt_pair, label, mos, via_stack
 ROW_W_MAX_UM = 110.0     # a row is closed when the next device would pass this width
 DEVICE_GAP_UM = 1.0      # between device boxes in a row (TGO.e: ThickGateOx space 0.86 um)
 PAIR_GAP_UM = 1.0        # between HBT pair rings
-STRAP_W_UM = 0.30        # Metal3 strap and trunk width (Mn.a 0.20; holds a 0.29 um via pad)
-STRAP_PITCH_UM = 0.70    # between strap centres in one device (Mn.b 0.21 plus margin)
+STRAP_GAP_UM = 0.45      # between strap edges in one device (Mn.b 0.21; wide-line spacing 0.24)
 STRAP_EDGE_UM = 0.15     # strap centre to its device's box edge, at least
-TRACK_W_UM = 0.30        # Metal4 track width
-TRACK_PITCH_UM = 0.70
+WIRE_GAP_UM = 0.60       # between tracks, and between trunks (Mn.b, and Mn.f for wide lines)
 CHANNEL_MARGIN_UM = 1.0  # ring top to the first track, and last track to the next row
 TRUNK_GAP_UM = 2.0       # rightmost ring to the first trunk
-BAR_H_UM = 0.30          # Metal2 source and drain bar height
-BAR_INSET_UM = 0.60      # bar centre from the strip's end
-VIA_PAD_UM = 0.29        # one via with V1.c1 / Vn.c1 0.05 um on each side
+BAR_H_UM = 0.80          # Metal2 source and drain bar height
+BAR_INSET_UM = 0.80      # bar centre from the strip's end
+VIA_UM = 0.19
 RING_KIND = {"sg13_hv_nmos": "p", "sg13_hv_pmos": "n"}
 RING_NET = {"p": "VSS", "n": "VDD"}
+
+# Rows of the conveyor: each mirror's reference in the middle of its outputs.
+ROW_PLAN = [
+    ("p", ["MC1", "MC41", "MC42", "ME1", "MX1", "MB0", "MX2", "MRP", "MRV", "MRS"]),
+    ("p", ["MNZ1", "MND1", "MNO1", "MNO2", "MND2", "MNZ2"]),
+    ("n", ["MVBP", "MP0C", "MP0", "MPSD", "MPS"]),
+    ("n", ["MPZ1", "MPI1", "MPN1", "MPK1", "MPKC1", "MPNC1", "MPIC1", "MPZC1"]),
+    ("n", ["MPZ2", "MPI2", "MPN2", "MPK2", "MPKC2", "MPNC2", "MPIC2", "MPZC2"]),
+]
+POWER = {"VDD", "VSS"}
+# Nets that carry a diode's current past the gates of its mirror, or the X current.
+HEAVY = {"IB", "PBC", "VBP", "PS", "D41", "D42", "ND1", "ND2", "X1", "X2", "E1", "B4", "B5"}
+
+
+def strap_w_um(net: str) -> float:
+    return 1.0 if net in POWER else 0.30
+
+
+def track_w_um(net: str) -> float:
+    return 4.0 if net in POWER else 1.0 if net in HEAVY else 0.30
+
+
+def trunk_w_um(net: str) -> float:
+    return 6.0 if net in POWER else 1.0 if net in HEAVY else 0.30
 
 
 @dataclass
@@ -42,6 +71,7 @@ class Strap:
     net: str
     x: float
     y: float            # where the strap starts (its via pad's centre), um
+    w: float = 0.30
 
 
 @dataclass
@@ -55,12 +85,20 @@ def _snap(x_um: float) -> float:
     return round(x_um / pdk.GRID_UM) * pdk.GRID_UM
 
 
-def _pick_columns(groups: dict, lo: float, hi: float) -> dict:
-    """One x per terminal from its candidates, STRAP_PITCH_UM apart, inside lo..hi."""
+def _box(x: float, y: float, w: float, h: float) -> db.DBox:
+    return db.DBox(_snap(x - w / 2), _snap(y - h / 2), _snap(x + w / 2), _snap(y + h / 2))
+
+
+def _pick_columns(groups: dict, widths: dict, lo: float, hi: float) -> dict:
+    """One x per terminal from its candidates, their straps STRAP_GAP_UM apart, in lo..hi."""
     chosen: dict = {}
     for name, candidates in groups.items():
+        w = widths[name]
         for x in candidates:
-            if lo <= x <= hi and all(abs(x - y) >= STRAP_PITCH_UM - 1e-9 for y in chosen.values()):
+            if not lo + w / 2 - STRAP_EDGE_UM <= x <= hi - w / 2 + STRAP_EDGE_UM:
+                continue
+            if all(abs(x - y) >= (w + widths[n]) / 2 + STRAP_GAP_UM - 1e-9
+                   for n, y in chosen.items()):
                 chosen[name] = x
                 break
         else:
@@ -77,13 +115,19 @@ class Builder:
         self._macros: dict = {}
 
     # ---- device macros: the primitive plus its bars and strap pads -------------------
-    def mos_macro(self, model: str, w: float, l: float, ng: int):
-        key = (model, w, l, ng)
+    def mos_macro(self, model: str, w: float, l: float, ng: int, wide: frozenset = frozenset()):
+        """A MOS with its source and drain bars and a strap pad for s, d and g.
+
+        wide: the terminals ('s', 'd') on a supply net, whose straps are 1 um wide and sit
+        on the middle strip, halving the bar's path.
+        """
+        key = (model, w, l, ng, wide)
         if key in self._macros:
             return self._macros[key]
         kind = "n" if model == "sg13_hv_nmos" else "p"
         dev, pins = mos(self.layout, kind, w, l, ng)
-        cell = self.layout.create_cell(f"m{kind}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p"))
+        tag = "".join(sorted(wide))
+        cell = self.layout.create_cell(f"m{kind}_w{w:g}_l{l:g}_ng{ng}_{tag}".replace(".", "p"))
         cell.insert(db.DCellInstArray(dev.cell_index(), db.DTrans()))
         box = dev.dbbox()
         s_strips, d_strips = pins["s"], pins["d"]
@@ -95,29 +139,31 @@ class Builder:
         m2 = pdk.layer(self.layout, pdk.METAL2)
         for strips, y in ((s_strips, y_s), (d_strips, y_d)):
             for s in strips:
-                c = s.center().x
-                via_stack(self.layout, cell, db.DBox(c - 0.095, y - 0.095, c + 0.095, y + 0.095),
+                via_stack(self.layout, cell, _box(s.center().x, y, VIA_UM, BAR_H_UM - 0.1),
                           "Metal1", "Metal2")
-            left = min(s.center().x for s in strips) - VIA_PAD_UM / 2
-            right = max(s.center().x for s in strips) + VIA_PAD_UM / 2
-            if right - left < 0.5:
-                mid = (left + right) / 2
-                left, right = mid - 0.25, mid + 0.25
+            left = min(s.center().x for s in strips) - 0.25
+            right = max(s.center().x for s in strips) + 0.25
             cell.shapes(m2).insert(db.DBox(_snap(left), _snap(y - BAR_H_UM / 2),
                                            _snap(right), _snap(y + BAR_H_UM / 2)))
         gate = pins["g"][0]
         y_g = gate.center().y
-        gate_xs = [_snap((a.center().x + b.center().x) / 2)
-                   for a, b in zip(sorted(s_strips + d_strips, key=lambda r: r.left)[:-1],
-                                   sorted(s_strips + d_strips, key=lambda r: r.left)[1:])]
-        cols = _pick_columns({"s": [_snap(s.center().x) for s in s_strips],
-                              "d": [_snap(s.center().x) for s in d_strips],
-                              "g": gate_xs},
-                             box.left + STRAP_EDGE_UM, box.right - STRAP_EDGE_UM)
-        half = 0.095
+        strips = sorted(s_strips + d_strips, key=lambda r: r.left)
+        gate_xs = [_snap((a.center().x + b.center().x) / 2) for a, b in zip(strips[:-1], strips[1:])]
+        mid = box.center().x
+
+        def candidates(rects, term):
+            xs = [_snap(r.center().x) for r in rects]
+            return sorted(xs, key=lambda x: abs(x - mid)) if term in wide else xs
+
+        widths = {t: (1.0 if t in wide else 0.30) for t in ("s", "d", "g")}
+        order = sorted(("s", "d"), key=lambda t: t not in wide)  # wide straps choose first
+        groups = {t: candidates(s_strips if t == "s" else d_strips, t) for t in order}
+        groups["g"] = gate_xs
+        cols = _pick_columns(groups, widths, box.left + STRAP_EDGE_UM, box.right - STRAP_EDGE_UM)
         for term, y, frm in (("s", y_s, "Metal2"), ("d", y_d, "Metal2"), ("g", y_g, "Metal1")):
-            x = cols[term]
-            via_stack(self.layout, cell, db.DBox(x - half, y - half, x + half, y + half), frm, "Metal3")
+            h = BAR_H_UM - 0.1 if frm == "Metal2" else VIA_UM
+            via_stack(self.layout, cell, _box(cols[term], y, widths[term] - 0.1 if widths[term] > 0.5
+                                              else VIA_UM, h), frm, "Metal3")
         pads = {"s": (cols["s"], y_s), "d": (cols["d"], y_d), "g": (cols["g"], y_g)}
         self._macros[key] = (cell, pads, box)
         return self._macros[key]
@@ -128,40 +174,53 @@ class Builder:
             return self._macros[key]
         cell, pins = hbt_pair(self.layout, nx_a, nx_b, net="VSS")
         pads = {}
+        pitch = 0.30 + STRAP_GAP_UM
         for dev in ("a", "b"):
             e = pins[f"{dev}.e"][0]
             c = pins[f"{dev}.c"][0]
             b = pins[f"{dev}.b"][0]
             mid = _snap(e.center().x)
-            xs = {"b": mid - STRAP_PITCH_UM, "e": mid, "c": mid + STRAP_PITCH_UM}
+            xs = {"b": mid - pitch, "e": mid, "c": mid + pitch}
             for term, box, frm in (("c", c, "Metal1"), ("b", b, "Metal1"), ("e", e, "Metal2")):
                 x, y = _snap(xs[term]), _snap(box.center().y)
-                via_stack(self.layout, cell, db.DBox(x - 0.095, y - 0.095, x + 0.095, y + 0.095),
-                          frm, "Metal3")
+                via_stack(self.layout, cell, _box(x, y, VIA_UM, VIA_UM), frm, "Metal3")
                 pads[f"{dev}.{term}"] = (x, y)
         ring = pins["ring"]
         upper, left = ring[1], ring[2]
         x, y = _snap(left.center().x), _snap(upper.center().y)
-        via_stack(self.layout, cell, db.DBox(x - 0.095, y - 0.095, x + 0.095, y + 0.095),
-                  "Metal1", "Metal3")
+        via_stack(self.layout, cell, _box(x, y, VIA_UM, VIA_UM), "Metal1", "Metal3")
         pads["ring"] = (x, y)
         self._macros[key] = (cell, pads, cell.dbbox())
         return self._macros[key]
 
     # ---- rows -------------------------------------------------------------------------
+    def _wide(self, d: dict) -> frozenset:
+        return frozenset(t for t in ("s", "d") if d["nets"][t] in POWER)
+
     def plan_rows(self) -> list:
-        """Device names grouped in rows: HBT pairs first, then nmos, then pmos."""
+        """Device names grouped in rows: HBT pairs, then nmos, then pmos rows.
+
+        Each mirror sits in one row with its reference in the middle (ROW_PLAN), so that no
+        supply drop between rows falls between a mirror's input and its outputs. Devices
+        the plan does not name fill further rows in device order.
+        """
         hbts = [d for d in self.record["devices"] if d["model"] == "npn13G2"]
         if len(hbts) % 2:
             raise LayoutError(f"{len(hbts)} HBTs: the pairs need an even count")
         pairs = [(hbts[i]["name"], hbts[i + 1]["name"]) for i in range(0, len(hbts), 2)]
         rows = [("hbt", pairs)]
+        placed = set()
+        for kind, names in ROW_PLAN:
+            present = [n for n in names if n in self.devices]
+            if present:
+                rows.append((kind, present))
+                placed.update(present)
         for model in ("sg13_hv_nmos", "sg13_hv_pmos"):
             row, width = [], 0.0
             for d in self.record["devices"]:
-                if d["model"] != model:
+                if d["model"] != model or d["name"] in placed:
                     continue
-                _, _, box = self.mos_macro(model, d["w_um"], d["l_um"], d["ng"])
+                _, _, box = self.mos_macro(model, d["w_um"], d["l_um"], d["ng"], self._wide(d))
                 if row and width + box.width() > ROW_W_MAX_UM:
                     rows.append((RING_KIND[model], row))
                     row, width = [], 0.0
@@ -169,6 +228,10 @@ class Builder:
                 width += box.width() + DEVICE_GAP_UM
             if row:
                 rows.append((RING_KIND[model], row))
+        for kind, names in rows[1:]:
+            for n in names:
+                if RING_KIND[self.devices[n]["model"]] != kind:
+                    raise LayoutError(f"{n} is not a {kind}-ring device")
         return rows
 
     def place_row(self, kind: str, members: list, y0: float) -> Row:
@@ -193,20 +256,21 @@ class Builder:
         inner = None
         for name in members:
             d = self.devices[name]
-            cell, pads, box = self.mos_macro(d["model"], d["w_um"], d["l_um"], d["ng"])
+            wide = self._wide(d)
+            cell, pads, box = self.mos_macro(d["model"], d["w_um"], d["l_um"], d["ng"], wide)
             dx, dy = x - box.left, y0 - box.bottom
             self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(dx, dy)))
             for term in ("s", "d", "g"):
                 px, py = pads[term]
-                row.straps.append(Strap(d["nets"][term], px + dx, py + dy))
+                w = 1.0 if term in wide else 0.30
+                row.straps.append(Strap(d["nets"][term], px + dx, py + dy, w))
             placed = box.moved(dx, dy)
             inner = placed if inner is None else inner + placed
             x = placed.right + DEVICE_GAP_UM
         sides = guard_ring(self.layout, self.top, inner, kind, net=RING_NET[kind])
         upper, left = sides[1], sides[2]
         px, py = _snap(left.center().x), _snap(upper.center().y)
-        via_stack(self.layout, self.top, db.DBox(px - 0.095, py - 0.095, px + 0.095, py + 0.095),
-                  "Metal1", "Metal3")
+        via_stack(self.layout, self.top, _box(px, py, VIA_UM, VIA_UM), "Metal1", "Metal3")
         row.straps.append(Strap(RING_NET[kind], px, py))
         ring_box = db.DBox()
         for s in sides:
@@ -216,66 +280,74 @@ class Builder:
 
     # ---- routing ----------------------------------------------------------------------
     def build(self) -> db.Cell:
-        rows_plan = self.plan_rows()
         rows, channels = [], []
         y = 0.0
-        for kind, members in rows_plan:
+        for kind, members in self.plan_rows():
             row = self.place_row(kind, members, y)
-            # Shift the row so its box starts at y (rings stand below the device boxes).
             rows.append(row)
             nets = sorted({s.net for s in row.straps})
-            track_y0 = row.box.top + CHANNEL_MARGIN_UM
-            tracks = {n: _snap(track_y0 + i * TRACK_PITCH_UM) for i, n in enumerate(nets)}
+            tracks, edge = {}, row.box.top + CHANNEL_MARGIN_UM
+            for n in nets:
+                w = track_w_um(n)
+                tracks[n] = _snap(edge + w / 2)
+                edge += w + WIRE_GAP_UM
             channels.append(tracks)
-            y = track_y0 + len(nets) * TRACK_PITCH_UM + CHANNEL_MARGIN_UM + 2.0
+            y = edge + CHANNEL_MARGIN_UM + 2.0
         ports = list(self.record["ports"])
         count = {}
         for tracks in channels:
             for n in tracks:
                 count[n] = count.get(n, 0) + 1
-        trunk_nets = [n for n in sorted(count) if count[n] > 1 or n in ports]
         missing = [p for p in ports if p not in count]
         if missing:
             raise LayoutError(f"ports with no device terminal: {missing}")
-        x_right = max(r.box.right for r in rows)
-        trunk_x = {n: _snap(x_right + TRUNK_GAP_UM + i * TRACK_PITCH_UM)
-                   for i, n in enumerate(trunk_nets)}
+        trunk_nets = [n for n in sorted(count) if count[n] > 1]
+        x_edge = max(r.box.right for r in rows) + TRUNK_GAP_UM
+        trunk_x = {}
+        for n in trunk_nets:
+            w = trunk_w_um(n)
+            trunk_x[n] = _snap(x_edge + w / 2)
+            x_edge += w + WIRE_GAP_UM
         m3 = pdk.layer(self.layout, pdk.METAL3)
         m4 = pdk.layer(self.layout, pdk.METAL4)
-        hw, tw = STRAP_W_UM / 2, TRACK_W_UM / 2
         span = {}
         for row, tracks in zip(rows, channels):
             xs = {}
             for s in row.straps:
-                ty = tracks[s.net]
-                self.top.shapes(m3).insert(db.DBox(_snap(s.x - hw), _snap(s.y - hw),
-                                                   _snap(s.x + hw), _snap(ty + hw)))
-                self._via3(s.x, ty)
-                xs.setdefault(s.net, []).append(s.x)
+                ty, tw = tracks[s.net], track_w_um(s.net)
+                self.top.shapes(m3).insert(db.DBox(_snap(s.x - s.w / 2), _snap(s.y - 0.15),
+                                                   _snap(s.x + s.w / 2), _snap(ty + tw / 2)))
+                self._via3(s.x, ty, s.w, tw)
+                xs.setdefault(s.net, []).append(s)
             for net, ty in tracks.items():
-                lo, hi = min(xs[net]), max(xs[net])
+                tw = track_w_um(net)
+                lo = min(s.x - s.w / 2 for s in xs[net])
+                hi = max(s.x + s.w / 2 for s in xs[net])
                 if net in trunk_x:
-                    hi = trunk_x[net]
-                    self._via3(hi, ty)
-                    span.setdefault(net, []).append(ty)
+                    bw = trunk_w_um(net)
+                    hi = trunk_x[net] + bw / 2
+                    self._via3(trunk_x[net], ty, bw, tw)
+                    span.setdefault(net, []).append((ty, tw))
                 if hi - lo < 0.6:
                     hi = lo + 0.6
-                self.top.shapes(m4).insert(db.DBox(_snap(lo - tw), _snap(ty - tw),
-                                                   _snap(hi + tw), _snap(ty + tw)))
+                if net in ports and net not in trunk_x:
+                    label(self.top, "Metal4", net, xs[net][0].x, ty)
+                self.top.shapes(m4).insert(db.DBox(_snap(lo), _snap(ty - tw / 2),
+                                                   _snap(hi), _snap(ty + tw / 2)))
         for net, x in trunk_x.items():
-            lo, hi = min(span[net]), max(span[net])
-            if hi - lo < 1.0:
-                hi = lo + 1.0
-            self.top.shapes(m3).insert(db.DBox(_snap(x - hw), _snap(lo - hw), _snap(x + hw),
-                                               _snap(hi + hw)))
+            bw = trunk_w_um(net)
+            lo = min(ty - tw / 2 for ty, tw in span[net])
+            hi = max(ty + tw / 2 for ty, tw in span[net])
+            self.top.shapes(m3).insert(db.DBox(_snap(x - bw / 2), _snap(lo), _snap(x + bw / 2),
+                                               _snap(hi)))
             if net in ports:
                 label(self.top, "Metal3", net, x, _snap((lo + hi) / 2))
         return self.top
 
-    def _via3(self, x: float, y: float) -> None:
-        half = 0.095
-        self.top.shapes(pdk.layer(self.layout, pdk.VIA3)).insert(
-            db.DBox(_snap(x - half), _snap(y - half), _snap(x + half), _snap(y + half)))
+    def _via3(self, x: float, y: float, w: float, h: float) -> None:
+        """Vias from a Metal3 strap or trunk w wide to a Metal4 track h high."""
+        via_stack(self.layout, self.top, _box(x, y, max(w - 0.1, VIA_UM), max(h - 0.1, VIA_UM)),
+                  "Metal3", "Metal4")
 
 
 def write(record: dict, root: Path = Path(".")) -> list[Path]:

@@ -136,6 +136,7 @@ def size(targets_path: Path, root: Path = Path(".")) -> dict:
     vy = float(t["vy_bias_v"])
     points = sorted({float(p) for p in t["rx_points_ua"]} | {ib_ua, float(t["ib_max_ua"])})
     tabs = tables(corners, points, vy, sizes, root / "build" / "exccii" / "tables")
+    tabs_bare = tables(corners, points, vy, sizes, root / "build" / "exccii" / "tables", 0)
     headroom = check_headroom(tabs, corners, vy, float(t["ib_max_ua"]))
     predictions = {}
     for c in corners:
@@ -159,11 +160,34 @@ def size(targets_path: Path, root: Path = Path(".")) -> dict:
         "devices": [d.as_dict() for d in cell.devices],
         "hbt_count": sum(1 for d in cell.devices if d.model == "npn13G2"),
         "headroom_at_ib_max": headroom,
-        "units": {"rx_translinear_ohm": "ohm", "rx_ohm": "ohm", "beta_vv": "V/V",
-                  "vbe_q1_v": "V", "vb5_v": "V", "i_x_sink_ua": "uA", "e1_v": "V",
-                  "vdd_minus_b5_v": "V", "w_um": "um", "l_um": "um"},
+        "units": dict(conveyor.UNITS, e1_v="V", vdd_minus_b5_v="V", w_um="um", l_um="um"),
+        "tables": {c.name: {f"{ib:g}": tabs[c.name][ib] for ib in points} for c in corners},
+        # MOS without the kit's pre-layout estimate: the post-layout predictions add the
+        # extracted wiring to these instead.
+        "tables_bare": {c.name: {f"{ib:g}": tabs_bare[c.name][ib] for ib in points}
+                        for c in corners},
         "predictions": predictions,
     }, cell
+
+
+def add_post_layout(record: dict, extracted: Path) -> dict:
+    """Post-layout predictions (design review DR6) from the extracted netlist, for every
+    corner and bias of the record; the device-level ones stay in "predictions"."""
+    from ..model import postlayout
+    nets = {n for d in record["devices"] for n in d["nets"].values()} | set(record["ports"])
+    w = postlayout.wiring(postlayout.read(extracted, nets))
+    out = {}
+    for corner, per_ib in record["tables_bare"].items():
+        temp = record["corners"][corner]["temp_c"]
+        out[corner] = {ib: {k: round(v, 6) for k, v in
+                            postlayout.predict(t, float(ib) * 1e-6, temp, w).items()}
+                       for ib, t in per_ib.items()}
+    record["post_layout"] = out
+    record["wiring"] = {"source": str(extracted), "rx_series_ohm": round(w["rx_series_ohm"], 4),
+                        "c_ff": {k: round(v, 3) for k, v in sorted(w["c_ff"].items())},
+                        "y_caps_ff": {k: round(v, 4) for k, v in sorted(w["y_caps_ff"].items())},
+                        "cz_wire_ff": {k: round(v, 3) for k, v in sorted(w["cz_wire_ff"].items())}}
+    return record
 
 
 def spice_view(cell, record: dict) -> str:

@@ -1,0 +1,124 @@
+"""Post-layout predictions (design review DR6): wiring R and C from the extracted netlist.
+
+`signoff extract signoff/exccii.toml` writes build/extracted/exccii.spice: the flat cell
+with the schematic's port order and net names, a net's pieces named NET__*. This module
+sums the wiring capacitance of each net against the nets that hold still in the benches,
+and the series resistance from a port to the device terminal behind it, and adds them to
+the device-level figures of arraysizer.model.conveyor.
+"""
+from __future__ import annotations
+
+import heapq
+import re
+from pathlib import Path
+
+from . import conveyor
+
+# Nets that move with Y in the vyvx and yz benches (gain near 1, or near 0.85 for the
+# collectors): wiring between them and the stack nodes is left out of the stack's load.
+MOVING = {"Y", "E1", "N2", "B4", "B5", "X1", "X2", "C1", "C41", "C42"}
+_VALUE = re.compile(r"^([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
+_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+          "meg": 1e6}
+
+
+class ExtractError(RuntimeError):
+    """The extracted netlist can't be read."""
+
+
+def _value(text: str) -> float:
+    m = _VALUE.match(text)
+    if not m or m.group(2).lower() not in _SCALE:
+        raise ExtractError(f"not a value: {text!r}")
+    return float(m.group(1)) * _SCALE[m.group(2).lower()]
+
+
+def net_of(node: str, nets: dict) -> str:
+    """The schematic net of an extracted node: the part before '__', any case."""
+    base = node.split("__")[0].lower()
+    return nets.get(base, base.upper())
+
+
+def read(path: Path, schematic_nets: set) -> dict:
+    """Capacitors, resistors and npn13G2 terminals of the extracted netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractError(f"no extracted netlist {path}: run signoff extract first")
+    nets = {n.lower(): n for n in schematic_nets}
+    caps, res, npn = [], [], []
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        p = line.split()
+        if not p or p[0].startswith("*") or p[0].startswith("."):
+            continue
+        head = p[0][0].upper()
+        if head in "CR" and len(p) >= 4:
+            try:
+                val = _value(p[3])
+            except ExtractError as exc:
+                raise ExtractError(f"{path}:{n}: {exc}") from exc
+            (caps if head == "C" else res).append((p[1], p[2], val))
+        elif head == "X" and any(t.lower() == "npn13g2" for t in p):
+            npn.append(p[1:5])
+    if not caps:
+        raise ExtractError(f"{path}: no capacitor: not an extracted netlist")
+    return {"caps": caps, "res": res, "npn": npn, "nets": nets}
+
+
+def wiring(ex: dict) -> dict:
+    """Per-net wiring capacitance (fF) and the X port's series resistance (ohm)."""
+    nets = ex["nets"]
+    c_ground: dict = {}
+    y_caps: dict = {}
+    z_caps: dict = {}
+    for a, b, c in ex["caps"]:
+        na, nb = net_of(a, nets), net_of(b, nets)
+        if na == nb:
+            continue
+        ff = c * 1e15
+        for x, other in ((na, nb), (nb, na)):
+            if x == "Y":
+                y_caps[other] = y_caps.get(other, 0.0) + ff
+            if x in ("Z1P", "Z1N", "Z2P", "Z2N"):
+                z_caps[x] = z_caps.get(x, 0.0) + ff
+            if not (x in MOVING and other in MOVING):
+                c_ground[x] = c_ground.get(x, 0.0) + ff
+    return {"c_ff": c_ground, "y_caps_ff": y_caps, "cz_wire_ff": z_caps,
+            "rx_series_ohm": x_series_ohm(ex)}
+
+
+def x_series_ohm(ex: dict) -> float:
+    """Largest resistance from an X port to the emitter of the npn13G2 behind it."""
+    graph: dict = {}
+    for a, b, r in ex["res"]:
+        graph.setdefault(a, []).append((b, r))
+        graph.setdefault(b, []).append((a, r))
+    worst = 0.0
+    for port in ("X1", "X2"):
+        emitters = [t[2] for t in ex["npn"] if net_of(t[2], ex["nets"]) == port]
+        if not emitters:
+            raise ExtractError(f"no npn13G2 emitter on {port} in the extracted netlist")
+        start = next((n for n in graph if n == port), port)
+        dist = {start: 0.0}
+        heap = [(0.0, start)]
+        while heap:
+            d, n = heapq.heappop(heap)
+            if d > dist.get(n, float("inf")):
+                continue
+            for m, r in graph.get(n, []):
+                if d + r < dist.get(m, float("inf")):
+                    dist[m] = d + r
+                    heapq.heappush(heap, (d + r, m))
+        for e in emitters:
+            if e not in dist and e != start:
+                raise ExtractError(f"{port}: no resistive path to the emitter node {e}")
+            worst = max(worst, dist.get(e, 0.0))
+    return worst
+
+
+def predict(t: dict, ib_a: float, temp_c: float, w: dict) -> dict:
+    """The post-layout figures: device tables with the wiring of w."""
+    gains = conveyor.stack(t, conveyor.F_CAP_HZ, w["c_ff"])
+    gains.update(X1=gains["B4"], X2=gains["B4"], C41=gains["C1"], C42=gains["C1"])
+    cy_wire = sum(c * (1 - gains.get(n, 0.0)).real for n, c in w["y_caps_ff"].items())
+    wire = dict(w, cy_wire_ff=cy_wire)
+    return conveyor.predict(t, ib_a, temp_c, wire)

@@ -1,0 +1,374 @@
+"""xschem views of a cell: a schematic (.sch) and a symbol (.sym), from its device list.
+
+The file format is xschem's own (the XSCHEM manual, "Developer info", section "XSCHEM
+file format specification"): a "v {xschem version=... file_version=1.2 ...}" header whose
+text after the first line is free, then G, K, V, S, E blocks, then objects:
+  C {library/symbol.sym} x y rotation flip {attributes}   an instance
+  B layer x1 y1 x2 y2 {name=... dir=... sim_pinnumber=...} a pin box (layer 5)
+  L layer x1 y1 x2 y2 {}                                  a line
+  T {text} x y rotation flip hsize vsize {}               a text
+The header's free text names the generator; xschem reads past it, as it reads past the
+licence text that the kit's own symbols carry there.
+
+Devices are the kit's symbols, sg13g2_pr/npn13G2.sym, sg13g2_pr/sg13_hv_nmos.sym and
+sg13g2_pr/sg13_hv_pmos.sym under $PDK_ROOT/ihp-sg13g2/libs.tech/xschem, named by their
+library path as the kit's own schematics name them; the kit's xschemrc puts that folder on
+XSCHEM_LIBRARY_PATH. Each device is one instance with the Device's name and the
+parameters of its SPICE line (netlist.Device.spice()). Every pin carries a net label
+(devices/lab_pin.sym) at the pin's point, read from the symbol's pin box, so the
+schematic has no wires. Ports are devices/ipin.sym, opin.sym or iopin.sym, in the
+cell's port order.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from ..sizing.netlist import TERMINALS, Cell
+
+KIT = "ihp-sg13g2"
+XSCHEM_VERSION_LINE = "xschem version=3.4.7 file_version=1.2"
+SYMBOL_LIBRARY = "sg13g2_pr"
+# The kit symbol's pin for each Device terminal (netlist.TERMINALS), in SPICE order.
+PIN_OF_TERMINAL = {
+    "npn13G2": {"c": "C", "b": "B", "e": "E", "bn": "S"},
+    "sg13_hv_nmos": {"d": "D", "g": "G", "s": "S", "b": "B"},
+    "sg13_hv_pmos": {"d": "D", "g": "G", "s": "S", "b": "B"},
+}
+# Port directions of the EXCCII cell; any other port is inout.
+PORT_DIRECTION = {"Y": "in", "IB": "in", "X1": "inout", "X2": "inout",
+                  "Z1P": "out", "Z1N": "out", "Z2P": "out", "Z2N": "out",
+                  "VDD": "inout", "VSS": "inout"}
+PIN_SYMBOL = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
+SUPPLIES = ("VDD", "VSS")
+
+# Schematic grid, in xschem units (a device symbol is 40 x 60).
+COLUMNS = 6              # devices a row
+COLUMN_PITCH = 200       # a device with its labels and size texts spans -45 .. 107
+ROW_PITCH = 140          # and -46 .. 46
+PORT_X = -400            # the port column, left of the devices
+PORT_PITCH = 40
+
+# Symbol geometry.
+SYMBOL_PIN_PITCH = 40
+SYMBOL_HALF_W = 120
+SYMBOL_PIN_STUB = 20
+
+_PIN_BOX = re.compile(r"^B\s+5\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\{([^}]*)\}", re.M)
+
+
+class XschemError(RuntimeError):
+    """A kit symbol, the xschem program or its netlist is missing or wrong."""
+
+
+def symbol_folder() -> Path:
+    """$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/sg13g2_pr; raises XschemError when missing."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise XschemError("PDK_ROOT is not set: the kit's xschem symbols can't be found")
+    folder = Path(root) / KIT / "libs.tech" / "xschem" / SYMBOL_LIBRARY
+    if not folder.is_dir():
+        raise XschemError(f"the kit's xschem symbol folder {folder} is missing "
+                          f"(PDK_ROOT={root})")
+    return folder
+
+
+def xschemrc() -> Path:
+    """The kit's xschemrc; it puts sg13g2_pr and xschem's devices on the library path."""
+    rc = symbol_folder().parent / "xschemrc"
+    if not rc.is_file():
+        raise XschemError(f"the kit's xschemrc {rc} is missing")
+    return rc
+
+
+def pin_points(symbol: Path) -> list[tuple[str, float, float]]:
+    """(pin name, x, y) of each pin of an xschem symbol, in netlist order.
+
+    The point is the centre of the pin's box (a "B 5" line). The order is sim_pinnumber
+    where every pin has one, else the order of the boxes in the file.
+    """
+    if not symbol.is_file():
+        raise XschemError(f"the xschem symbol {symbol} is missing")
+    pins = []
+    for x1, y1, x2, y2, attrs in _PIN_BOX.findall(symbol.read_text()):
+        name = re.search(r"\bname=(\S+)", attrs)
+        number = re.search(r"\bsim_pinnumber=(\d+)", attrs)
+        if not name:
+            continue
+        pins.append((int(number.group(1)) if number else None, name.group(1),
+                     (float(x1) + float(x2)) / 2, (float(y1) + float(y2)) / 2))
+    if not pins:
+        raise XschemError(f"{symbol}: no pin boxes")
+    if all(p[0] is not None for p in pins):
+        pins.sort(key=lambda p: p[0])
+    return [(name, x, y) for _, name, x, y in pins]
+
+
+def _device_pins(folder: Path, model: str) -> dict[str, tuple[float, float]]:
+    """Terminal -> pin point of the kit symbol of model; checks the pin order."""
+    pins = pin_points(folder / f"{model}.sym")
+    want = [PIN_OF_TERMINAL[model][t] for t in TERMINALS[model]]
+    if [p[0] for p in pins] != want:
+        raise XschemError(f"{folder / f'{model}.sym'}: pins {[p[0] for p in pins]}, "
+                          f"expected {want} in SPICE order")
+    at = {name: (x, y) for name, x, y in pins}
+    return {t: at[PIN_OF_TERMINAL[model][t]] for t in TERMINALS[model]}
+
+
+def _num(v: float) -> str:
+    return f"{v:g}"
+
+
+def _escape(text: str) -> str:
+    """Text inside an xschem {...} field: braces and backslashes escaped."""
+    return text.replace("\\", "\\\\").replace("{", "\\{").replace("}", "\\}")
+
+
+def _header(cell: Cell, view: str, generator: str) -> list[str]:
+    return [f"v {{{XSCHEM_VERSION_LINE}",
+            f"* {cell.name}: {view} of the {cell.name} cell.",
+            f"* Generated by {_escape(generator)}; do not edit.",
+            f"* Ports: {' '.join(cell.ports)}.",
+            "}"]
+
+
+def _parameters(device) -> list[str]:
+    """key=value of the Device's SPICE line, in its order (w l ng m, or Nx)."""
+    return [tok for tok in device.spice().split() if "=" in tok]
+
+
+def schematic(cell: Cell, generator: str) -> str:
+    """The xschem schematic of cell: kit symbols, net labels at every pin, port pins."""
+    folder = symbol_folder()
+    pins = {model: _device_pins(folder, model) for model in sorted({d.model for d in cell.devices})}
+    lines = _header(cell, "schematic", generator) + ["G {}", "K {}", "V {}", "S {}", "E {}"]
+    for i, port in enumerate(cell.ports):
+        direction = PORT_DIRECTION.get(port, "inout")
+        lines.append(f"C {{{PIN_SYMBOL[direction]}}} {PORT_X} {i * PORT_PITCH} 0 0 "
+                     f"{{name=p{i + 1} lab={port}}}")
+    label = 0
+    for i, d in enumerate(cell.devices):
+        x0, y0 = (i % COLUMNS) * COLUMN_PITCH, (i // COLUMNS) * ROW_PITCH
+        attrs = "\n".join([f"name={d.name}"] + _parameters(d) +
+                          [f"model={d.model}", "spiceprefix=X"])
+        lines.append(f"C {{{SYMBOL_LIBRARY}/{d.model}.sym}} {x0} {y0} 0 0 {{{attrs}\n}}")
+        for terminal, (px, py) in pins[d.model].items():
+            label += 1
+            flip = 1 if px > 0 else 0   # the label's text away from the symbol
+            lines.append(f"C {{devices/lab_pin.sym}} {_num(x0 + px)} {_num(y0 + py)} 0 {flip} "
+                         f"{{name=l{label} sig_type=std_logic lab={d.nets[terminal]}}}")
+    return "\n".join(lines) + "\n"
+
+
+def symbol(cell: Cell, generator: str) -> str:
+    """The xschem symbol of cell: a box, one pin a port, sim_pinnumber in port order.
+
+    Inputs and supplies are on the left, the X and Z terminals on the right.
+    """
+    left = [p for p in cell.ports if PORT_DIRECTION.get(p, "inout") == "in" or p in SUPPLIES]
+    right = [p for p in cell.ports if p not in left]
+    rows = max(len(left), len(right))
+    half_h = (rows + 1) * SYMBOL_PIN_PITCH // 2
+    w = SYMBOL_HALF_W
+    lines = _header(cell, "symbol", generator) + [
+        "G {}",
+        "K {type=subcircuit",
+        'format="@name @pinlist @symname"',
+        'template="name=x1"',
+        "}",
+        "V {}", "S {}", "E {}",
+        f"L 4 {-w} {-half_h} {w} {-half_h} {{}}",
+        f"L 4 {w} {-half_h} {w} {half_h} {{}}",
+        f"L 4 {w} {half_h} {-w} {half_h} {{}}",
+        f"L 4 {-w} {half_h} {-w} {-half_h} {{}}",
+    ]
+    side_of = {p: (left, -1) for p in left} | {p: (right, 1) for p in right}
+    for number, port in enumerate(cell.ports, start=1):
+        ports, side = side_of[port]
+        y = -half_h + (ports.index(port) + 1) * SYMBOL_PIN_PITCH
+        x = side * (w + SYMBOL_PIN_STUB)
+        direction = PORT_DIRECTION.get(port, "inout")
+        lines.append(f"L 7 {x} {y} {side * w} {y} {{}}")
+        lines.append(f"B 5 {_num(x - 2.5)} {_num(y - 2.5)} {_num(x + 2.5)} {_num(y + 2.5)} "
+                     f"{{name={port} dir={direction} sim_pinnumber={number}}}")
+        # Text inside the box: left pins left-aligned, right pins right-aligned (flip 1).
+        lines.append(f"T {{{port}}} {side * (w - 5)} {y - 6} 0 {1 if side > 0 else 0} "
+                     f"0.2 0.2 {{}}")
+    lines.append(f"T {{@symname}} {-w} {-half_h - 25} 0 0 0.3 0.3 {{}}")
+    lines.append(f"T {{@name}} {w} {-half_h - 25} 0 1 0.3 0.3 {{}}")
+    return "\n".join(lines) + "\n"
+
+
+def write(cell: Cell, out_dir: Path, generator: str) -> list[Path]:
+    """out_dir/<cell>.sch and out_dir/<cell>.sym."""
+    out_dir = Path(out_dir)
+    sch_text, sym_text = schematic(cell, generator), symbol(cell, generator)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    sch, sym = out_dir / f"{cell.name}.sch", out_dir / f"{cell.name}.sym"
+    sch.write_text(sch_text)
+    sym.write_text(sym_text)
+    return [sch, sym]
+
+
+# xschem batch netlisting: -n netlist, -s SPICE, -q quit after, -x no X display.
+# undo_type memory keeps undo buffers off the disk; top_is_subckt writes the top cell as
+# ".subckt ... .ends" (without it the lines are commented out: "**.subckt").
+XSCHEM_TCL = "set undo_type memory; set top_is_subckt 1"
+NETLIST_TIMEOUT_S = 300.0  # a guard against a hung run, not a measure of time
+
+
+def netlist_command(sch: Path, out_dir: Path) -> list[str]:
+    """The xschem command line that writes out_dir/<stem>.spice from sch.
+
+    Its log, out_dir/<stem>.log, holds the ERC lines (open nets, undriven nodes).
+    """
+    return ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc()),
+            "--tcl", XSCHEM_TCL, "-o", str(out_dir), "-l", str(out_dir / f"{sch.stem}.log"),
+            str(sch)]
+
+
+def run_env(env: dict | None = None) -> dict:
+    """The environment for an xschem run: env (or this process's) with PDK=ihp-sg13g2.
+
+    The kit's xschemrc takes the kit's folder from $PDK_ROOT/$PDK and sources
+    xschem-drc and xschem-menu from there; a PDK naming another kit breaks that.
+    """
+    out = dict(os.environ if env is None else env)
+    out["PDK"] = KIT
+    return out
+
+
+def spice_netlist(sch: Path, out_dir: Path, env: dict | None = None) -> Path:
+    """Runs xschem on sch; returns out_dir/<stem>.spice, or raises XschemError.
+
+    xschem reads $HOME/.xschem; where it is missing some runs exit 1 with no netlist,
+    so the caller's HOME should hold one. xschem's exit status counts its ERC warnings
+    and errors (open nets, undriven nodes); any is a failure here.
+    """
+    sch, out_dir = Path(sch), Path(out_dir)
+    env = run_env(env)
+    if shutil.which("xschem", path=env.get("PATH")) is None:
+        raise XschemError("xschem is not on PATH: the schematic can't be netlisted")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    out, log = out_dir / f"{sch.stem}.spice", out_dir / f"{sch.stem}.log"
+    out.unlink(missing_ok=True)
+    log.unlink(missing_ok=True)
+    cmd = netlist_command(sch, out_dir)
+    run = subprocess.run(cmd, cwd=out_dir, env=env, capture_output=True, text=True,
+                         timeout=NETLIST_TIMEOUT_S)
+    said = (log.read_text(errors="replace") if log.is_file() else "") + run.stderr
+    if not out.is_file() or not out.read_text().strip():
+        raise XschemError(f"xschem wrote no netlist {out} (exit {run.returncode}).\n"
+                          f"command: {' '.join(cmd)}\nlog: {said.strip()[-2000:]}")
+    if run.returncode != 0:
+        raise XschemError(f"xschem exit {run.returncode} netlisting {sch}: "
+                          f"{run.returncode} ERC warning(s) or error(s).\n"
+                          f"command: {' '.join(cmd)}\nlog: {said.strip()[-2000:]}")
+    missing = [line for line in out.read_text().splitlines() if "IS MISSING" in line]
+    if missing:
+        raise XschemError(f"{out}: xschem found no symbol for {len(missing)} instance(s), "
+                          f"first: {missing[0].strip()}\ncommand: {' '.join(cmd)}")
+    return out
+
+
+# SPICE scale factors (the ngspice user manual, its table of scale factors).
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
+          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*$")
+
+
+def spice_value(text: str) -> float | str:
+    """A SPICE number as a float (20u and 2e-05 are equal); other text upper-cased."""
+    m = _NUMBER.match(text.lower())
+    if not m:
+        return text.upper()
+    return float(m.group(1)) * _SCALE.get(m.group(2) or "", 1.0)
+
+
+def instance_key(name: str) -> str:
+    """An instance name without case and without the X that spiceprefix=X adds."""
+    name = name.upper()
+    return name[1:] if name.startswith("X") and len(name) > 1 else name
+
+
+def spice_cell(text: str) -> tuple[list[str], dict[str, tuple]]:
+    """(ports, {instance: (model, nets, parameters)}) of the one .subckt in a SPICE text.
+
+    Comment lines (*) are skipped and + lines joined. A device line is
+    "name net ... model key=value ...": the tokens before the first key=value are the
+    name, the nets and the model. Names, nets and models are upper-cased; parameter
+    keys lower-cased, values numbers (spice_value).
+    """
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    ports, devices, inside, subckts = None, {}, False, 0
+    for line in lines:
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head == ".subckt":
+            subckts += 1
+            ports, inside = [t.upper() for t in tokens[2:] if "=" not in t], True
+        elif head == ".ends":
+            inside = False
+        elif inside and not head.startswith("."):
+            plain = [t for t in tokens if "=" not in t]
+            params = dict(t.split("=", 1) for t in tokens if "=" in t)
+            key = instance_key(plain[0])
+            if key in devices:
+                raise ValueError(f"two instances named {key}")
+            devices[key] = (plain[-1].upper(), tuple(n.upper() for n in plain[1:-1]),
+                            {k.lower(): spice_value(v) for k, v in params.items()})
+    if subckts != 1:
+        raise ValueError(f"{subckts} .subckt lines, expected one")
+    return ports, devices
+
+
+def _same_value(a, b) -> bool:
+    if isinstance(a, float) and isinstance(b, float):
+        return math.isclose(a, b, rel_tol=1e-9, abs_tol=0.0)
+    return a == b
+
+
+def difference(reference: str, netlist: str) -> list[str]:
+    """Where a netlist differs from the reference at the device level; empty when equal.
+
+    Compared: the subcircuit's port list in order; the set of instances (names as
+    instance_key gives them); each instance's model, terminal nets in order, and
+    parameters (w, l, ng, m, or Nx) as numbers.
+    """
+    out = []
+    try:
+        ref_ports, ref = spice_cell(reference)
+    except ValueError as exc:
+        return [f"reference: {exc}"]
+    try:
+        got_ports, got = spice_cell(netlist)
+    except ValueError as exc:
+        return [f"netlist: {exc}"]
+    if ref_ports != got_ports:
+        out.append(f"ports: reference {' '.join(ref_ports)}; netlist {' '.join(got_ports)}")
+    for name in sorted(ref.keys() - got.keys()):
+        out.append(f"{name}: in the reference only")
+    for name in sorted(got.keys() - ref.keys()):
+        out.append(f"{name}: in the netlist only")
+    for name in sorted(ref.keys() & got.keys()):
+        (m1, n1, p1), (m2, n2, p2) = ref[name], got[name]
+        if m1 != m2:
+            out.append(f"{name}: model {m1} in the reference, {m2} in the netlist")
+        if n1 != n2:
+            out.append(f"{name}: nets {' '.join(n1)} in the reference, "
+                       f"{' '.join(n2)} in the netlist")
+        if p1.keys() != p2.keys() or not all(_same_value(p1[k], p2[k]) for k in p1):
+            out.append(f"{name}: parameters {p1} in the reference, {p2} in the netlist")
+    return out

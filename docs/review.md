@@ -12,8 +12,8 @@ A finding whose part is not built stands in signoff/pending under that part's ro
 | DR3 | the vce bench breaks under a layout fault; a VBIC npn has no vce probe | vce as a command bench on $SIGNOFF_NETLIST, failing on an HBT count that differs from sizing.json (hbt_count is written there: 6 for exccii) | not built yet (release 2) |
 | DR4 | the 40-sample CMRR statistic scatters | arraysizer/model/statistics.py: the distribution of the 40-sample statistic (mean minus 3 sigma of CMRR in dB) for a given sigma of cm_ratio, and the pass probability; tests/test_equations.py holds it to a seeded numpy draw of 40 samples, 2,000 times. The linear comparison of cm_ratio at tt and sigma from the kit's mismatch data | statistic: covered (at sigma = 1.2e-4 the tool gives a 59 % pass at 55 dB, 5 to 95 % range 47.4 to 61.9 dB; 95 % needs sigma = 5.0e-5); sigma from mismatch and the Monte Carlo comparison: not built yet (pending arraysizer:mismatch, cmia:*) |
 | DR5 | the project can't mark the locked cmrr row out of reach | three attempt records in docs/attempts/ | not built yet (release 2) |
-| DR6 | predictions made before layout, held to the extracted cell | wiring R and C added to the device-level terms; the yz rows | not built yet (issue 4; pending exccii:spec:ry_err, cy_err, rz_err, cz_err). The vyvx row is at 1 kHz, where wiring C does not move beta |
-| DR7 | beta with X loaded mixes in Rx; Rx needs RE, RB/(beta+1) and the stack term | benches/vyvx.sp measures beta with X unloaded at AC. Two forms of Rx: arraysizer/model/conveyor.py rx_ohm from the device table (re4 of the kit's model at 2 IB, which holds NF VT/(2 IB), RE and RB/(beta+1), plus 3 re1/(beta4+1)); arraysizer/model/hbt.py rx_closed_form_ohm from the model file's NF, RE, RBX, RBI and their temperature exponents. tests/test_model.py and tests/test_equations.py hold each at 27 C, 40 uA to the 347 ohm probe within 1.5 % (346.0 and 346.0 ohm) | vyvx: `signoff run signoff/exccii.toml`, beta_err 0.043 to 0.125 % over five corners (limit 0.5 %); Rx model: test; rx row: not built yet (pending exccii:spec:rx_err) |
+| DR6 | predictions made before layout, held to the extracted cell | arraysizer/model/postlayout.py reads the netlist of `signoff extract` (wiring C of every net against the nets that hold still; the series R from each X port to its npn13G2 emitter) and adds it to the device tables, taken with the kit's MOS pre-layout estimate switched off (pre_layout=0, as the extracted netlist has it); sizing.json keeps both (`predictions`, `post_layout`) and every post script reads `post_layout`. tests/test_predictions.py holds the sums to a hand-written netlist in tests/cases | `signoff run signoff/exccii.toml`: cy_err 2.2 to 7.4 %, cz_err 1.2 to 1.3 % over five corners (limit 20 %). Before, with device-level Cz, cz_err was 37 to 42 % |
+| DR7 | beta with X loaded mixes in Rx; Rx needs RE, RB/(beta+1) and the stack term | benches/vyvx.sp measures beta with X unloaded at AC. Two forms of Rx: arraysizer/model/conveyor.py rx_ohm from the device table (re4 of the kit's model at AC, at the X sink's current and Q4's VCE, which holds NF VT/(2 IB), RE and RB/(beta+1), plus 3 re1/(beta4+1)); arraysizer/model/hbt.py rx_closed_form_ohm from the model file's NF, RE, RBX, RBI and their temperature exponents. tests/test_model.py and tests/test_equations.py hold each at 27 C, 40 uA to the 347 ohm probe within 1.5 % (350.3 and 346.0 ohm) | vyvx: `signoff run signoff/exccii.toml`, beta_err 0.05 to 0.13 % over five corners (limit 0.5 %); rx_err 2.0 to 2.6 % (limit 10 %) |
 | DR8 | a tha with stretch rows only can never pass | binding rows dc_gain, settle, fullscale in the lock | not built yet (release 3) |
 | DR9 | the tool's ngspice runs fail with PDK unset and HOME empty | arraysizer/kit/runner.py sets PDK=ihp-sg13g2 and copies the kit's .spiceinit into each run folder; tests/test_runner.py loads sg13_hv_nmos, rppd and npn13G2 with HOME empty and PDK unset | covered |
 | DR10 | a stacked npn cascode puts 3.26 V across two HBTs | tests/test_topology.py: hv nmos cascodes MC1 (Q1) and MC41, MC42 (Q4); no stacked npn in a collector chain; the vce bench at fast_cold and cross_cold | cascodes: covered; vce bench: not built yet (release 2) |
@@ -21,7 +21,7 @@ A finding whose part is not built stands in signoff/pending under that part's ro
 | DR12 | bandwidth ignores rppd body capacitance | the tool's Y-pole model with rppd body C; an ngspice AC run of the kit's rppd and Cy | not built yet (release 2) |
 | DR13 | supply budgeted at tt only | the op bench at every corner; the tool's worst-corner budget | not built yet (release 2) |
 | DR14 | cascode_removed on Q4 may escape | the patch removes Q1's collector cascode MC1 (in the netlist now) | not built yet (release 2 fault) |
-| DR15 | a 40/1 um pmos mirror has -62 mV of headroom at 80 uA, 2.97 V, 125 C | arraysizer/sizing/exccii.py sizes every mirror for ib_max_ua = 80 uA and checks E1 and VDD - B5 against 0.30 V at every corner from the device tables (tests/test_sizing.py: a case just past each); the rx bench at slow_hot and cross_hot with IB = 80 uA | sizing: `python -m arraysizer build targets/chip1.toml` gives VDD - B5 = 0.386 V and E1 = 0.508 V at slow_hot, 80 uA; rx bench: not built yet (pending exccii:spec:rx_err) |
+| DR15 | a 40/1 um pmos mirror has -62 mV of headroom at 80 uA, 2.97 V, 125 C | arraysizer/sizing/exccii.py sizes every mirror for ib_max_ua = 80 uA and checks E1 and VDD - B5 against 0.30 V at every corner from the device tables (tests/test_sizing.py: a case just past each); the rx bench sweeps IB = 10, 20, 40, 80 uA at all five corners; tests/test_predictions.py runs the schematic at slow_hot and cross_hot with IB = 80 uA against the tool's Rx | sizing: VDD - B5 = 0.386 V and E1 = 0.508 V at slow_hot, 80 uA (`python -m arraysizer build targets/chip1.toml`); rx_err 2.0 to 2.6 % over five corners, all four IB (`signoff run signoff/exccii.toml`) |
 
 ## Second review of the plan (issue 6)
 
