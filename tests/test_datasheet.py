@@ -37,7 +37,7 @@ def make_project(root, beta_err, vrange_v, values_extra=""):
     for corner in beta_err:
         run = root / SPEC / "vyvx" / corner
         run.mkdir(parents=True)
-        shutil.copy(CASES / "datasheet_vyvx_run.log", run / "run.log")
+        shutil.copy(CASES / "datasheet_vyvx_run.txt", run / "run.log")
         (run / "post.log").write_text(f"beta_pred = 0.993525\nbeta_err_pct = {beta_err[corner]}\n"
                                       f"vrange_v = {vrange_v[corner]}\n")
     report = json.loads((CASES / "datasheet_report.json").read_text())
