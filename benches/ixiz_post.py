@@ -16,16 +16,10 @@ OUTPUTS = ("z1p", "z1n", "z2p", "z2n")
 
 
 def body():
-    env = post.corner_env()
-    run = Path(env["SIGNOFF_DIR"])
-    log = run / "run.log"
-    if not log.is_file():
-        raise post.PostError(f"no {log}")
-    f = post.figures(log.read_text(), ["ib_ua"] + [f"alpha_{z}" for z in OUTPUTS])
+    env, run, log = post.bench_run()
+    f = post.figures(log, ["ib_ua"] + [f"alpha_{z}" for z in OUTPUTS])
     sizing = post.load_sizing()
-    args = (sizing, env["SIGNOFF_CORNER"], float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"]),
-            f["ib_ua"])
-    pred = {"p": post.prediction(*args, "alpha_p"), "n": post.prediction(*args, "alpha_n")}
+    pred = {k: post.predict_at(sizing, env, f["ib_ua"], f"alpha_{k}") for k in ("p", "n")}
     errors = {z: post.err_pct(f[f"alpha_{z}"], pred[z[-1]]) for z in OUTPUTS}
     _, alpha_err = post.worst(errors)
     spans = []

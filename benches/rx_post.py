@@ -14,17 +14,13 @@ IB_UA = (10, 20, 40, 80)
 
 
 def body():
-    env = post.corner_env()
-    log = Path(env["SIGNOFF_DIR"]) / "run.log"
-    if not log.is_file():
-        raise post.PostError(f"no {log}")
+    env, _, log = post.bench_run()
     names = [f"rx_{x}_ib{ib}" for ib in IB_UA for x in ("x1", "x2")]
-    f = post.figures(log.read_text(), names)
+    f = post.figures(log, names)
     sizing = post.load_sizing()
     out, errors = {}, {}
     for ib in IB_UA:
-        pred = post.prediction(sizing, env["SIGNOFF_CORNER"], float(env["SIGNOFF_TEMP"]),
-                               float(env["SIGNOFF_VDD"]), float(ib), "rx_ohm")
+        pred = post.predict_at(sizing, env, float(ib), "rx_ohm")
         out[f"rx_pred_ib{ib}"] = pred
         for x in ("x1", "x2"):
             errors[f"{x}_ib{ib}"] = post.err_pct(f[f"rx_{x}_ib{ib}"], pred)

@@ -16,15 +16,10 @@ GAIN_TOL = 0.01
 
 
 def body():
-    env = post.corner_env()
-    run = Path(env["SIGNOFF_DIR"])
-    log = run / "run.log"
-    if not log.is_file():
-        raise post.PostError(f"no {log}")
-    f = post.figures(log.read_text(), ["ib_ua", "beta_x1", "beta_x2"])
+    env, run, log = post.bench_run()
+    f = post.figures(log, ["ib_ua", "beta_x1", "beta_x2"])
     sizing = post.load_sizing()
-    pred = post.prediction(sizing, env["SIGNOFF_CORNER"], float(env["SIGNOFF_TEMP"]),
-                           float(env["SIGNOFF_VDD"]), f["ib_ua"], "beta_vv")
+    pred = post.predict_at(sizing, env, f["ib_ua"], "beta_vv")
     errors = {x: post.err_pct(f[f"beta_{x}"], pred) for x in ("x1", "x2")}
     _, beta_err = post.worst(errors)
     rows = post.read_table(run / "vyvx_dc.txt", 4)

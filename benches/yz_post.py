@@ -14,17 +14,12 @@ OUTPUTS = ("z1p", "z1n", "z2p", "z2n")
 
 
 def body():
-    env = post.corner_env()
-    log = Path(env["SIGNOFF_DIR"]) / "run.log"
-    if not log.is_file():
-        raise post.PostError(f"no {log}")
+    env, _, log = post.bench_run()
     names = ["ib_ua", "ry_ohm", "cy_ff"] + [f"rz_{z}_ohm" for z in OUTPUTS] + \
         [f"cz_{z}_ff" for z in OUTPUTS]
-    f = post.figures(log.read_text(), names)
+    f = post.figures(log, names)
     sizing = post.load_sizing()
-    args = (sizing, env["SIGNOFF_CORNER"], float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"]),
-            f["ib_ua"])
-    pred = {k: post.prediction(*args, k) for k in
+    pred = {k: post.predict_at(sizing, env, f["ib_ua"], k) for k in
             ("ry_ohm", "cy_ff", "rz_p_ohm", "rz_n_ohm") + tuple(f"cz_{z}_ff" for z in OUTPUTS)}
     rz = {z: post.err_pct(f[f"rz_{z}_ohm"], pred[f"rz_{z[-1]}_ohm"]) for z in OUTPUTS}
     cz = {z: post.err_pct(f[f"cz_{z}_ff"], pred[f"cz_{z}_ff"]) for z in OUTPUTS}

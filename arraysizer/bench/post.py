@@ -56,6 +56,22 @@ def corner_env() -> dict:
     return out
 
 
+def bench_run() -> tuple[dict, Path, str]:
+    """The corner environment, the run's folder and the text of its run.log."""
+    env = corner_env()
+    run = Path(env["SIGNOFF_DIR"])
+    log = run / "run.log"
+    if not log.is_file():
+        raise PostError(f"no {log}")
+    return env, run, log.read_text()
+
+
+def predict_at(sizing: dict, env: dict, ib_ua: float, key: str) -> float:
+    """prediction() for the corner, temperature and supply of this run."""
+    return prediction(sizing, env["SIGNOFF_CORNER"], float(env["SIGNOFF_TEMP"]),
+                      float(env["SIGNOFF_VDD"]), ib_ua, key)
+
+
 def load_sizing(path: Path = SIZING) -> dict:
     if not Path(path).is_file():
         raise PostError(f"no {path}: run the tool's build first")
