@@ -1,10 +1,14 @@
 """Device tables: single-device and mirror replicas in ngspice, one run a corner and bias.
 
 Each figure is read off the kit's own models (npn13G2, sg13_hv_nmos, sg13_hv_pmos) with
-the device at the bias the conveyor gives it. Small-signal terms come from two operating
-points 1 % apart in current (or 50 mV apart in voltage); capacitances from an AC run at
-10 MHz. Each replica stands alone on its own nodes, so the figures hold whatever the
-models' internal node names are. Nothing here simulates the conveyor itself.
+the device at the bias the conveyor gives it. The HBTs' emitter resistance and current
+gain come from an AC run at 1 kHz, where the benches measure (a DC step 1 % apart reads
+re4 2.5 % low at 27 C, 40 uA: the model's self-heating lowers dVbe/dIe at DC); the MOS
+output conductances and mirror ratios from two operating points 1 % apart in current or
+50 mV apart in voltage; capacitances from an AC run at 10 MHz. Pass 1 finds Vbe1, which
+sets the levels of pass 2. Each replica stands alone on its own nodes, so the figures
+hold whatever the models' internal node names are. Nothing here simulates the conveyor
+itself.
 """
 from __future__ import annotations
 
