@@ -2,8 +2,9 @@
 
 Each figure is read off the kit's own models (npn13G2, sg13_hv_nmos, sg13_hv_pmos) with
 the device at the bias the conveyor gives it. The HBTs' emitter resistance and current
-gain come from an AC run at 1 kHz, where the benches measure (a DC step 1 % apart reads
-re4 2.5 % low at 27 C, 40 uA: the model's self-heating lowers dVbe/dIe at DC); the MOS
+gain come from an AC run at 1 kHz, where the benches measure (a DC step 1 % apart read
+re4 at 339.5 ohm against 348.0 ohm at AC, at 27 C and 40 uA; the model's self-heating
+network is the likely cause, not checked further); the MOS
 output conductances and mirror ratios from two operating points 1 % apart in current or
 50 mV apart in voltage; capacitances from an AC run at 10 MHz. Pass 1 finds Vbe1, which
 sets the levels of pass 2. Each replica stands alone on its own nodes, so the figures
