@@ -50,3 +50,24 @@ def test_cy_from_the_junction_capacitances_by_hand():
 def test_vt_below_absolute_zero_fails():
     with pytest.raises(ValueError, match="absolute zero"):
         conveyor.vt_v(-300.0)
+
+
+def test_alpha_rz_cz_by_hand():
+    # alpha+ = beta4/(beta4 + 1) / (1 + re4 g_x) = 800/801 / (1 + 340 x 3 uS) = 0.99773;
+    # alpha- = alpha+ x k_nmos (1.008) = 1.00571.
+    t = _table(k_nmos=1.008)
+    a_p, a_n = conveyor.alpha(t)
+    assert a_p == pytest.approx(800 / 801 / (1 + 340 * 3e-6), rel=1e-12)
+    assert a_n == pytest.approx(a_p * 1.008, rel=1e-12)
+    # Rz+ = 1 / (g_pz + g_x) = 1 / (5 nS + 3 uS) = 332.8 kohm; Rz- with g_no = 2 uS: 498.8 kohm.
+    rz_p, rz_n = conveyor.rz_ohm(dict(t, g_pz=5e-9, g_no=2e-6))
+    assert rz_p == pytest.approx(1 / 3.005e-6, rel=1e-9)
+    assert rz_n == pytest.approx(1 / 2.005e-6, rel=1e-9)
+    # Cz+ = Cd(nmos sink) + Cd(pmos stack) = 30 + 14 = 44 fF. Cz- adds the Miller path of
+    # the ND gate net: Cgd (gm_out / gm_d2) / (1 + x^2), x = w Cnd / gm_d2 with
+    # Cnd = 4 x 240 + 14 = 974 fF: x = 2 pi 10 MHz x 974 fF / 0.7 mS = 0.0874;
+    # 17 fF x 1.008 / 1.00764 = 17.0 fF; Cz- = 61.0 fF.
+    c = dict(t, cd_nz_ff=30.0, cd_pz_ff=14.0, cgg_n1_ff=240.0, cgd_n2_ff=17.0, gm_d2=0.7e-3)
+    cz_p, cz_n = conveyor.cz_ff(c)
+    assert cz_p == pytest.approx(44.0)
+    assert cz_n == pytest.approx(61.0, abs=0.05)
