@@ -63,11 +63,11 @@ def stack(t: dict, f_hz: float, wire_ff: dict | None = None) -> dict:
     """Node gains E1, N2, B4, B5, C1 per volt at Y, and the current into Y, at f_hz.
 
     Unknowns: vE1, vN2, vB4, vB5 and iQ2 (the stack current change reaching E1).
-    wire_ff: wiring capacitance of E1, N2, B4, B5 and C1 to AC ground, fF.
+    wire_ff: wiring capacitance of E1, N2, B4 and B5 to AC ground, fF (other nets ignored).
     """
     w = 2 * math.pi * f_hz
-    wire = {k: 0.0 for k in ("E1", "N2", "B4", "B5", "C1")}
-    wire.update(wire_ff or {})
+    wire = {k: 0.0 for k in ("E1", "N2", "B4", "B5")}
+    wire.update({k: v for k, v in (wire_ff or {}).items() if k in wire})
     re_d = t["re1"]                                  # each diode at IB, as Q1
     y_e1 = t["g_e1"] + 1j * w * (t["cd_e1_ff"] + wire["E1"]) * 1e-15
     y_b5 = t["g_ps"] + 1j * w * (t["cd_ps_ff"] + 2 * t["cg_c4_ff"] + wire["B5"]) * 1e-15

@@ -87,7 +87,9 @@ def wiring(ex: dict) -> dict:
 
 
 def x_series_ohm(ex: dict) -> float:
-    """Largest resistance from an X port to the emitter of the npn13G2 behind it."""
+    """Resistance from an X port to the emitter of the npn13G2 behind it, the larger of X1
+    and X2: the least sum of resistors along a path (a series estimate, not the effective
+    resistance of a meshed net)."""
     graph: dict = {}
     for a, b, r in ex["res"]:
         graph.setdefault(a, []).append((b, r))
@@ -97,7 +99,7 @@ def x_series_ohm(ex: dict) -> float:
         emitters = [t[2] for t in ex["npn"] if net_of(t[2], ex["nets"]) == port]
         if not emitters:
             raise ExtractError(f"no npn13G2 emitter on {port} in the extracted netlist")
-        start = next((n for n in graph if n == port), port)
+        start = port
         dist = {start: 0.0}
         heap = [(0.0, start)]
         while heap:

@@ -21,7 +21,9 @@ Or by hand, with a Python 3.11 venv in .venv holding the packages of pyproject.t
                         # build/exccii/exccii.spice, build/gds/exccii.gds
     make test           # the unit tests, then `signoff run` for every block
 
-`make views` copies the built schematic netlist over the committed cells/exccii.spice.
+`make views` copies the built schematic netlist and xschem views over the committed
+cells/exccii.spice, cells/exccii.sch and cells/exccii.sym. `make datasheet` writes
+docs/exccii.md from the last signoff run; `make check-tool` runs the equations' cross-check.
 
 ## Tools the project needs
 
@@ -36,7 +38,7 @@ Or by hand, with a Python 3.11 venv in .venv holding the packages of pyproject.t
 
     arraysizer/   kit/ (ngspice runner, device tables), model/ (equations),
                   sizing/ (topology, sizes, predictions), layout/ (klayout.db generators),
-                  bench/ (post-script library), cli.py
+                  bench/ (post-script library), views/ (xschem views, datasheet), cli.py
     targets/      chip1.toml: IB range, Rx target, Y bias; names the locked limits
     cells/        generated schematic netlists (the header names the generator)
     benches/      ngspice decks and their post scripts
