@@ -18,11 +18,14 @@ build:
 	$(PYTHON) -m arraysizer postlayout
 
 # Copies the built schematic views over the committed ones (signoff's rebuilt check
-# holds them equal).
-views: build
-	cp build/exccii/exccii.spice build/exccii/exccii.sch build/exccii/exccii.sym cells/
+# holds them equal). Extraction checks the layout against the committed netlist, so a
+# changed design takes this step before `make build`.
+views:
+	$(PYTHON) -m arraysizer build targets/chip1.toml --no-layout
+	cp build/exccii/exccii.spice build/exccii/exccii_zplus.spice \
+	  build/exccii/exccii_zminus.spice build/exccii/exccii.sch build/exccii/exccii.sym cells/
 
-# The conveyor datasheet, docs/exccii.md, from the last signoff run.
+# The conveyor datasheet, doc/exccii.md, from the last signoff run.
 datasheet:
 	$(PYTHON) -m arraysizer.views.datasheet
 

@@ -35,12 +35,13 @@ def main(argv: list[str] | None = None) -> int:
         print(f"wrote {path} (post-layout predictions from {args.extracted})")
         return 0
     try:
-        record, cell = exccii.size(args.targets, root)
+        record, cells = exccii.size(args.targets, root)
     except exccii.TargetError as exc:
         print(f"arraysizer: {exc}", file=sys.stderr)
         return 2
     from .views import xschem
-    for path in exccii.write(record, cell, root) + xschem.write(
+    cell = cells[record["cell"]]
+    for path in exccii.write(record, cells, root) + xschem.write(
             cell, root / "build" / "exccii", exccii.GENERATOR):
         print(f"wrote {path}")
     if not args.no_layout:

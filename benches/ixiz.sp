@@ -6,6 +6,9 @@
 * irange: Ix swept -79 uA to +79 uA (the class-A X stage holds |Ix| < 2 IB = 80 uA) into X1,
 * then X2; the post script finds the span where every dIz/dIx stays within 1 % of its value
 * at Ix = 0.
+* zspan: each Z swept 0 to 2.9 V (below the lowest supply) in 100 mV steps, with Ix of -1 uA and
+* then +1 uA into its X (Z the inner sweep, so each sweep keeps its continuation); the post
+* script finds the span of Z voltage where dIz/dIx stays within 1 % of its value at 1.2 V.
 
 XDUT Y X1 X2 Z1P Z1N Z2P Z2N IB VDD VSS exccii
 VDD VDD 0 {vdd}
@@ -38,5 +41,13 @@ dc IX1 -79u 79u 1u
 wrdata ixiz_dc_x1.txt i(vz1p) i(vz1n)
 dc IX2 -79u 79u 1u
 wrdata ixiz_dc_x2.txt i(vz2p) i(vz2n)
+dc VZ1P 0 2.9 0.1 IX1 -1u 1u 2u
+wrdata ixiz_zspan_z1p.txt i(vz1p)
+dc VZ1N 0 2.9 0.1 IX1 -1u 1u 2u
+wrdata ixiz_zspan_z1n.txt i(vz1n)
+dc VZ2P 0 2.9 0.1 IX2 -1u 1u 2u
+wrdata ixiz_zspan_z2p.txt i(vz2p)
+dc VZ2N 0 2.9 0.1 IX2 -1u 1u 2u
+wrdata ixiz_zspan_z2n.txt i(vz2n)
 .endc
 .end

@@ -2,7 +2,8 @@
 * beta (the EXCCII thesis, section 3.4.1): Vx / Vy at 1 kHz, small signal at Y = 1.2 V.
 * X1 and X2 carry only their DC sinks; no AC load. Z outputs held at 1.2 V.
 * IB = 40 uA from an ideal source: release 1 benches drive IB as the swept variable.
-* vrange: Vy swept 0 V to 2.9 V (below the lowest supply) with X1 and X2 loaded by 10 kohm to 1.2 V (nominal load);
+* vrange: Vy swept 0.2 V to 1.9 V with X1 and X2 loaded by 10 kohm to 1.2 V (nominal load); above about
+* 2 V, B4 = Y + Vbe nears the 2.97 V supply and the sweep stops converging at cold_low;
 * the post script finds the span where dVx/dVy stays within 1 % of its value at 1.2 V.
 
 XDUT Y X1 X2 Z1P Z1N Z2P Z2N IB VDD VSS exccii
@@ -29,7 +30,7 @@ print beta_x1
 print beta_x2
 alter RL1 = 10k
 alter RL2 = 10k
-dc VY 0 2.9 0.01
+dc VY 0.2 1.9 0.01
 wrdata vyvx_dc.txt v(x1) v(x2)
 .endc
 .end

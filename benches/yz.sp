@@ -19,47 +19,48 @@ VZ2N Z2N 0 1.2 ac 0
 set num_threads=1
 echo "ib_ua = 40"
 * The source current i(V) flows into the terminal's node: the port's admittance is -i(V).
-ac lin 1 1k 1k
-let ry_ohm = 1 / real(-i(vy))
+* One run for each driven port, 1 kHz to 10 MHz in three points: point 0 is 1 kHz, point 2 is 10 MHz.
+ac lin 3 1k 10meg
+let yy = -i(vy)
+let ry_ohm = 1 / real(yy[0])
+let cy_ff = imag(yy[2]) / (2 * pi * 1e7) * 1e15
 print ry_ohm
-ac lin 1 10meg 10meg
-let cy_ff = imag(-i(vy)) / (2 * pi * 1e7) * 1e15
 print cy_ff
 alter VY ac = 0
 * Z1P
 alter Vz1p ac = 1
-ac lin 1 1k 1k
-let rz_z1p_ohm = 1 / real(-i(vz1p))
+ac lin 3 1k 10meg
+let yz1p = -i(vz1p)
+let rz_z1p_ohm = 1 / real(yz1p[0])
+let cz_z1p_ff = imag(yz1p[2]) / (2 * pi * 1e7) * 1e15
 print rz_z1p_ohm
-ac lin 1 10meg 10meg
-let cz_z1p_ff = imag(-i(vz1p)) / (2 * pi * 1e7) * 1e15
 print cz_z1p_ff
 alter Vz1p ac = 0
 * Z1N
 alter Vz1n ac = 1
-ac lin 1 1k 1k
-let rz_z1n_ohm = 1 / real(-i(vz1n))
+ac lin 3 1k 10meg
+let yz1n = -i(vz1n)
+let rz_z1n_ohm = 1 / real(yz1n[0])
+let cz_z1n_ff = imag(yz1n[2]) / (2 * pi * 1e7) * 1e15
 print rz_z1n_ohm
-ac lin 1 10meg 10meg
-let cz_z1n_ff = imag(-i(vz1n)) / (2 * pi * 1e7) * 1e15
 print cz_z1n_ff
 alter Vz1n ac = 0
 * Z2P
 alter Vz2p ac = 1
-ac lin 1 1k 1k
-let rz_z2p_ohm = 1 / real(-i(vz2p))
+ac lin 3 1k 10meg
+let yz2p = -i(vz2p)
+let rz_z2p_ohm = 1 / real(yz2p[0])
+let cz_z2p_ff = imag(yz2p[2]) / (2 * pi * 1e7) * 1e15
 print rz_z2p_ohm
-ac lin 1 10meg 10meg
-let cz_z2p_ff = imag(-i(vz2p)) / (2 * pi * 1e7) * 1e15
 print cz_z2p_ff
 alter Vz2p ac = 0
 * Z2N
 alter Vz2n ac = 1
-ac lin 1 1k 1k
-let rz_z2n_ohm = 1 / real(-i(vz2n))
+ac lin 3 1k 10meg
+let yz2n = -i(vz2n)
+let rz_z2n_ohm = 1 / real(yz2n[0])
+let cz_z2n_ff = imag(yz2n[2]) / (2 * pi * 1e7) * 1e15
 print rz_z2n_ohm
-ac lin 1 10meg 10meg
-let cz_z2n_ff = imag(-i(vz2n)) / (2 * pi * 1e7) * 1e15
 print cz_z2n_ff
 alter Vz2n ac = 0
 .endc

@@ -27,6 +27,7 @@ def make_project(root, beta_err, vrange_v, values_extra=""):
     """beta_err and vrange_v: {corner: value}, in the order values.csv lists them."""
     (root / "signoff").mkdir()
     shutil.copy(CASES / "datasheet_limits.toml", root / "signoff/exccii.limits.toml")
+    (root / "signoff/exccii.toml").write_text('include = "signoff/exccii.limits.toml"\n')
     (root / "build/exccii").mkdir(parents=True)
     shutil.copy(CASES / "datasheet_sizing.json", root / "build/exccii/sizing.json")
     lines = ["row,where,value,unit,netlist"]
@@ -44,7 +45,7 @@ def make_project(root, beta_err, vrange_v, values_extra=""):
     report["checks"]["spec"]["figures"]["spec.beta_err"]["value"] = max(beta_err.values())
     report["checks"]["spec"]["figures"]["spec.vrange"]["value"] = min(vrange_v.values())
     (root / SPEC.parent / "report.json").write_text(json.dumps(report, indent=1))
-    (root / ".gitignore").write_text("build/\ndocs/\n")
+    (root / ".gitignore").write_text("build/\ndoc/\n")
     _git(root, "init", "-q")
     _git(root, "add", ".")
     _git(root, "commit", "-q", "-m", "fake project")
@@ -56,7 +57,7 @@ def run(root):
 
 
 def text(root):
-    return (root / "docs/exccii.md").read_text()
+    return (root / "doc/exccii.md").read_text()
 
 
 @pytest.mark.parametrize("beta_err, vrange_v, worst_beta, worst_vrange", [
@@ -97,7 +98,7 @@ def test_row_with_no_bench_is_not_measured(tmp_path):
     assert "| alpha_err | at most 1 % | not measured |" in doc
     # The rx bench has not run: the plot holds the prediction alone, at 640 x 420 px.
     assert "The rx bench has not run" in doc
-    png = (tmp_path / "docs/exccii_rx.png").read_bytes()
+    png = (tmp_path / "doc/exccii_rx.png").read_bytes()
     assert struct.unpack(">II", png[16:24]) == (640, 420)
 
 
@@ -106,7 +107,7 @@ def test_missing_report_fails(tmp_path, capsys):
     (tmp_path / SPEC.parent / "report.json").unlink()
     assert run(tmp_path) == 1
     assert "no build/signoff/exccii/report.json" in capsys.readouterr().err
-    assert not (tmp_path / "docs/exccii.md").exists()
+    assert not (tmp_path / "doc/exccii.md").exists()
 
 
 def test_garbled_values_line_fails(tmp_path, capsys):
@@ -145,3 +146,26 @@ def test_rx_bench_table_and_plot(tmp_path):
     assert "- Worst: 4 % at slow_hot: met." in doc
     assert "| tt | 10 | 1366.28 | 1352.88 | 1339.49 | 2 |" in doc
     assert "The rx bench has not run" not in doc
+
+
+def test_a_project_row_follows_the_locked_ones(tmp_path):
+    report = make_project(tmp_path, {"tt": 0.1, "slow_hot": 0.2}, {"tt": 0.5, "slow_hot": 0.6},
+                          values_extra="vds_margin,tt,0.09,V,layout\n"
+                                       "vds_margin,slow_hot,0.07,V,layout\n")
+    (tmp_path / "signoff/exccii.toml").write_text(
+        'include = "signoff/exccii.limits.toml"\n[[spec]]\nname = "vds_margin"\n'
+        'figure = "margins.vds_margin_min_v"\nmin = 0.05\nunit = "V"\n')
+    report["checks"]["spec"]["figures"]["spec.vds_margin"] = dict(
+        report["checks"]["spec"]["figures"]["spec.beta_err"], value=0.07)
+    (tmp_path / SPEC.parent / "report.json").write_text(json.dumps(report, indent=1))
+    assert run(tmp_path) == 0
+    rows = [line.split(" | ")[0] for line in text(tmp_path).splitlines() if line.startswith("| ")]
+    assert rows.index("| beta_err") < rows.index("| vds_margin")
+    assert "| vds_margin | at least 0.05 V | 0.07 | V | slow_hot |" in text(tmp_path)
+
+
+def test_missing_config_fails(tmp_path, capsys):
+    make_project(tmp_path, {"tt": 0.1, "slow_hot": 0.2}, {"tt": 0.5, "slow_hot": 0.6})
+    (tmp_path / "signoff/exccii.toml").unlink()
+    assert run(tmp_path) == 1
+    assert "no signoff/exccii.toml" in capsys.readouterr().err

@@ -1,15 +1,17 @@
 """The exccii layout generator: every device drawn, every npn13G2 in a closed ring,
 every port labelled in the top cell."""
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from arraysizer.layout import checks, exccii as layout, pdk
-from arraysizer.sizing import exccii, topology
+from arraysizer.sizing.netlist import read_subckt
 
 
 @pytest.fixture(scope="module")
 def built():
-    cell = topology.build(exccii.sizes_for(80.0))
+    cell = read_subckt(Path("cells/exccii.spice").read_text(), "exccii")
     record = {"cell": cell.name, "ports": cell.ports,
               "devices": [d.as_dict() for d in cell.devices]}
     b = layout.Builder(record)
@@ -30,7 +32,7 @@ def test_every_device_is_drawn(built):
     n_hbt = sum(1 for d in cell.devices if d.model == "npn13G2")
     n_nmos = sum(1 for d in cell.devices if d.model == "sg13_hv_nmos")
     n_pmos = sum(1 for d in cell.devices if d.model == "sg13_hv_pmos")
-    assert len(_pcells(b.layout, top, "npn13G2")) == n_hbt == 6
+    assert len(_pcells(b.layout, top, "npn13G2")) == n_hbt == 5
     assert len(_pcells(b.layout, top, "nmosHV")) == n_nmos
     assert len(_pcells(b.layout, top, "pmosHV")) == n_pmos
 
@@ -53,7 +55,7 @@ def test_every_port_is_labelled_in_the_top_cell(built):
 
 
 def test_a_port_with_no_device_fails():
-    cell = topology.build(exccii.sizes_for(80.0))
+    cell = read_subckt(Path("cells/exccii.spice").read_text(), "exccii")
     record = {"cell": cell.name, "ports": cell.ports + ["NC"],
               "devices": [d.as_dict() for d in cell.devices]}
     with pytest.raises(layout.LayoutError, match="ports with no device terminal"):

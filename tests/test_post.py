@@ -127,3 +127,31 @@ def test_follow_span_tolerance_just_past_the_limit():
         # Bias at 1.0 V; the slope changes at 1.5 V.
         got = post.follow_span_v(vy, vx, 1.0, 0.01)
         assert got == pytest.approx(span if span == 2.0 else 1.5, abs=1e-9)
+
+
+def _two_source(gains):
+    """Z from 0 to 2.9 V in 0.1 V steps at Ix of -1 uA, then +1 uA; dIz/dIx = gain."""
+    volts = [k * 0.1 for k in range(len(gains))]
+    return [[v, -g * 1e-6] for v, g in zip(volts, gains)] + \
+        [[v, g * 1e-6] for v, g in zip(volts, gains)]
+
+
+def test_sweep_span_just_past_the_tolerance():
+    # 1.2 V is point 12. A gain 1.0099 away from the 1.2 V value stays in the span, 1.0101
+    # ends it.
+    gains = [1.0101] * 5 + [1.0099] * 2 + [1.0] * 10 + [1.0101] * 13
+    assert post.sweep_span_v(_two_source(gains), 2e-6, 1.2, 0.01) == pytest.approx(1.1)
+    assert post.sweep_span_v(_two_source([1.0] * 30), 2e-6, 1.2, 0.01) == pytest.approx(2.9)
+
+
+def test_sweep_span_fails_on_a_garbled_sweep():
+    with pytest.raises(post.PostError, match="two whole sweeps"):
+        post.sweep_span_v(_two_source([1.0] * 30)[:-1], 2e-6, 1.2, 0.01)
+    rows = _two_source([1.0] * 30)
+    rows[40][0] += 0.05
+    with pytest.raises(post.PostError, match="do not share"):
+        post.sweep_span_v(rows, 2e-6, 1.2, 0.01)
+    with pytest.raises(post.PostError, match="does not reach"):
+        post.sweep_span_v(_two_source([1.0] * 5), 2e-6, 1.2, 0.01)
+    with pytest.raises(post.PostError, match="zero slope"):
+        post.sweep_span_v(_two_source([0.0] * 30), 2e-6, 1.2, 0.01)

@@ -51,7 +51,20 @@ def _ixiz_log(**alphas):
     return "ib_ua = 40\n" + "".join(f"alpha_{z} = {v:.9f}\n" for z, v in a.items())
 
 
-IXIZ_FILES = {"ixiz_dc_x1.txt": _sweep(), "ixiz_dc_x2.txt": _sweep()}
+def _zspan(lo=0.3, hi=2.5):
+    """A two-source dc sweep: Z from 0 to 2.9 V in 0.1 V steps, at Ix of -1 uA, then +1 uA;
+    the gain is 1 from lo to hi and 1.02 outside."""
+    rows = []
+    for ix in (-1, 1):
+        for k in range(30):
+            vz = k * 0.1
+            gain = 1.0 if lo - 1e-9 <= vz <= hi + 1e-9 else 1.02
+            rows.append(f"{vz:.6e} {gain * ix * 1e-6 + 2e-6:.9e}")
+    return "\n".join(rows)
+
+
+IXIZ_FILES = {"ixiz_dc_x1.txt": _sweep(), "ixiz_dc_x2.txt": _sweep(),
+              **{f"ixiz_zspan_{z}.txt": _zspan() for z in OUTPUTS}}
 
 
 def test_ixiz_error_just_past_the_limit(tmp_path):
@@ -62,6 +75,20 @@ def test_ixiz_error_just_past_the_limit(tmp_path):
     p, f = _run(tmp_path, "ixiz_post.py", _ixiz_log(z1p=PRED["alpha_p"] * 1.0099), IXIZ_FILES)
     assert f["alpha_err_pct"] == pytest.approx(0.99, abs=1e-4)
     assert f["irange_ua"] == pytest.approx(158.0, abs=1e-6)
+
+
+def test_ixiz_zspan_is_the_narrowest_output_in_both_orders(tmp_path):
+    # zspan: at least 1.5 V. 0.3 to 2.5 V is 2.2 V; an output held from 0.5 to 1.9 V (1.4 V)
+    # is the row's figure wherever it stands.
+    p, f = _run(tmp_path, "ixiz_post.py", _ixiz_log(), IXIZ_FILES)
+    assert p.returncode == 0, p.stderr
+    assert f["zspan_v"] == pytest.approx(2.2, abs=1e-6)
+    for narrow, other in (("z1p", "z2n"), ("z2n", "z1p")):
+        files = dict(IXIZ_FILES, **{f"ixiz_zspan_{narrow}.txt": _zspan(0.5, 1.9),
+                                    f"ixiz_zspan_{other}.txt": _zspan(0.4, 2.0)})
+        p, f = _run(tmp_path, "ixiz_post.py", _ixiz_log(), files)
+        assert f["zspan_v"] == pytest.approx(1.4, abs=1e-6), narrow
+        assert f[f"zspan_{narrow}_v"] == pytest.approx(1.4, abs=1e-6)
 
 
 @pytest.mark.parametrize("worst", OUTPUTS)
@@ -136,7 +163,11 @@ def test_missing_sizing_fails(tmp_path, script, log, files):
     ("yz_post.py", _yz_log().replace("cy_ff = ", "cy_ff = x"), None, "is not a number"),
     ("ixiz_post.py", _ixiz_log(), {"ixiz_dc_x1.txt": _sweep(), "ixiz_dc_x2.txt": "1 2 3\n"},
      "columns"),
-    ("ixiz_post.py", _ixiz_log(), {"ixiz_dc_x1.txt": _sweep()}, "ixiz_dc_x2.txt")])
+    ("ixiz_post.py", _ixiz_log(), {"ixiz_dc_x1.txt": _sweep()}, "ixiz_dc_x2.txt"),
+    ("ixiz_post.py", _ixiz_log(), {k: v for k, v in IXIZ_FILES.items() if "z2p" not in k},
+     "ixiz_zspan_z2p.txt"),
+    ("ixiz_post.py", _ixiz_log(), dict(IXIZ_FILES, **{"ixiz_zspan_z1n.txt": _zspan() + "\n0 0"}),
+     "two whole sweeps")])
 def test_missing_or_garbled_input_fails(tmp_path, script, log, files, says):
     p, _ = _run(tmp_path, script, log, files)
     assert p.returncode == 1 and says in p.stderr, p.stderr

@@ -1,48 +1,119 @@
-"""The conveyor's device list (architecture section 3.1): ports, the translinear loop,
-and the collector cascodes (design review DR2 and DR10)."""
-from arraysizer.sizing import exccii, topology
+"""The conveyor's device list (architecture section 3.1): ports of each variant, the
+translinear loop, the collector chains (design review DR2, DR10, DR16) and the cascoded
+outputs."""
+import pytest
+
+from arraysizer.sizing import topology
+from arraysizer.sizing.netlist import Device
+
+SIZES = {
+    "nmos": {"w_um": 30.0, "l_um": 2.0, "ng": 3},
+    "nmos_cascode": {"w_um": 160.0, "l_um": 0.5, "ng": 8},
+    "nmos_bias": {"w_um": 6.2, "l_um": 2.0, "ng": 1},
+    "pmos": {"w_um": 20.0, "l_um": 1.0, "ng": 2},
+    "pmos_cascode": {"w_um": 30.0, "l_um": 0.5, "ng": 3},
+    "pmos_bias": {"w_um": 9.45, "l_um": 2.0, "ng": 1},
+    "pmos_stack": {"w_um": 20.0, "l_um": 1.0, "ng": 2},
+    "q1_cascode": {"w_um": 160.0, "l_um": 0.5, "ng": 8},
+}
 
 
-def _cell():
-    return topology.build(exccii.sizes_for(80.0))
+def _cell(name="exccii"):
+    return topology.build(SIZES, topology.VARIANTS[name], name)
 
 
-def test_ports_are_the_specified_ten():
+def _on(cell, net):
+    return [d for d in cell.devices if net in d.nets.values()]
+
+
+def test_ports_of_each_variant():
     assert _cell().ports == ["Y", "X1", "X2", "Z1P", "Z1N", "Z2P", "Z2N", "IB", "VDD", "VSS"]
+    assert _cell("exccii_zplus").ports == ["Y", "X1", "Z1P", "IB", "VDD", "VSS"]
+    assert _cell("exccii_zminus").ports == ["Y", "X1", "Z1N", "IB", "VDD", "VSS"]
 
 
-def test_every_port_reaches_a_device():
-    cell = _cell()
+@pytest.mark.parametrize("name", list(topology.VARIANTS))
+def test_every_port_reaches_a_device(name):
+    cell = _cell(name)
     assert set(cell.ports) <= cell.nets()
 
 
-def test_translinear_loop_areas():
+def test_translinear_loop_tops_out_one_vbe_above_y():
     # Vx = Vy - Vbe1 + Vbe2 + Vbe3 - Vbe4 is zero when I1 I4 / A4 = I2 I3: Q4 has twice the
-    # emitter area of Q1, Q2, Q3 and carries 2 IB.
-    d = {x.name: x for x in _cell().devices}
+    # emitter area of Q1, Q2 and Q3 and carries 2 IB.
+    cell = _cell()
+    d = {x.name: x for x in cell.devices}
     assert (d["Q1"].nx, d["Q2"].nx, d["Q3"].nx) == (1, 1, 1)
     assert d["Q41"].nx == d["Q42"].nx == 2
-    assert d["Q1"].nets["b"] == "Y" and d["Q41"].nets["e"] == "X1" and d["Q42"].nets["e"] == "X2"
-    assert d["Q41"].nets["b"] == d["Q3"].nets["c"] == d["Q3"].nets["b"]
+    assert d["Q1"].nets["b"] == "Y" and d["Q41"].nets["e"] == "X1"
+    assert d["Q41"].nets["b"] == d["Q3"].nets["c"] == d["Q3"].nets["b"] == "B4"
+    # No diode above the loop top: B4 is no HBT's emitter.
+    assert not [q for q in cell.devices if q.model == "npn13G2" and q.nets["e"] == "B4"]
+    assert d["MPS"].model == "sg13_hv_pmos" and d["MPS"].nets["d"] == "B4"
 
 
-def test_every_hbt_collector_to_vdd_has_an_hv_nmos_cascode_gated_from_the_emitter_side():
+def test_collector_chains_are_cascoded_from_the_emitter_side():
     cell = _cell()
-    for q in (x for x in cell.devices if x.model == "npn13G2"):
-        c = q.nets["c"]
-        if c == q.nets["b"]:
-            continue  # diode-connected: VCE = VBE
-        on_c = [x for x in cell.devices if x is not q and c in x.nets.values()]
-        assert len(on_c) == 1, f"{q.name}: collector net {c} has {len(on_c)} other devices"
-        m = on_c[0]
-        assert m.model == "sg13_hv_nmos" and m.nets["s"] == c, f"{q.name}: no hv nmos cascode"
-        assert m.nets["g"] in ("B4", "B5"), f"{m.name}: gate on {m.nets['g']}, not the stack"
-        assert m.nets["g"] != "VDD"
+    for q in (x for x in cell.devices if x.model == "npn13G2" and x.nets["c"] != x.nets["b"]):
+        others = [m for m in _on(cell, q.nets["c"]) if m is not q]
+        cascodes = [m for m in others if m.nets["s"] == q.nets["c"]]
+        assert cascodes, f"{q.name}: no cascode on its collector"
+        for m in cascodes:
+            assert m.nets["g"] != "VDD", f"{m.name}: cascode gate on VDD"
+        if q.name == "Q1":
+            # DR10: an hv nmos cascode to VDD, its gate at the loop top (DR21).
+            assert [(m.model, m.nets["g"], m.nets["d"]) for m in others] == \
+                [("sg13_hv_nmos", "B4", "VDD")]
+        else:
+            # DR16: Q4's collector is folded: a pmos source feeds it, a pmos cascode gated
+            # by Q4's own emitter carries the signal down.
+            x = q.nets["e"]
+            kinds = sorted((m.model, m.nets["g"], m.nets["s"]) for m in others)
+            assert kinds == sorted([("sg13_hv_pmos", "PBC", "VDD"),
+                                    ("sg13_hv_pmos", x, q.nets["c"])]), q.name
+
+
+def test_no_hbt_is_stacked_on_another():
+    cell = _cell()
+    hbts = [x for x in cell.devices if x.model == "npn13G2"]
+    for q in hbts:
+        assert not [p for p in hbts if p is not q and p.nets["e"] == q.nets["c"]
+                    and q.nets["c"] != q.nets["b"]], q.name
+
+
+def test_every_z_output_is_cascoded_on_both_sides():
+    for name in topology.VARIANTS:
+        cell = _cell(name)
+        for z in (p for p in cell.ports if p.startswith("Z")):
+            drains = [m for m in _on(cell, z) if m.nets.get("d") == z]
+            assert sorted(m.model for m in drains) == ["sg13_hv_nmos", "sg13_hv_pmos"], z
+            for m in drains:
+                assert m.nets["s"] not in ("VDD", "VSS"), f"{z}: {m.name} is not a cascode"
+
+
+def test_every_ib_gated_nmos_shares_one_length():
+    cell = _cell()
+    gated = [m for m in cell.devices if m.is_mos and m.nets["g"] == "IB"]
+    assert len(gated) >= 6
+    assert len({m.l_um for m in gated}) == 1
+
+
+def test_replica_tags_drop_the_x_index():
+    out = topology.VARIANTS["exccii"]
+    assert topology.replica_tag("MXC2", out) == "MXC"
+    assert topology.replica_tag("Q41", out) == "Q4"
+    assert topology.replica_tag("MC1", out) == "MC1"      # not an X branch device
+    assert topology.replica_tag("MP0", out) == "MP0"
+
+
+def test_bad_outputs_fail():
+    with pytest.raises(ValueError, match="outputs must give"):
+        topology.build(SIZES, {"1": "Q"})
+    with pytest.raises(ValueError, match="outputs must give"):
+        topology.build(SIZES, {})
 
 
 def test_bad_device_fails():
-    import pytest
-    from arraysizer.sizing.netlist import Device
     with pytest.raises(ValueError, match="no net for terminal"):
         Device("Q9", "npn13G2", {"c": "a", "b": "b"})
     with pytest.raises(ValueError, match="bad MOS size"):

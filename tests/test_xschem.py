@@ -12,14 +12,15 @@ from pathlib import Path
 
 import pytest
 
-from arraysizer.sizing import exccii, topology
+from arraysizer.sizing import exccii
+from arraysizer.sizing.netlist import read_subckt
 from arraysizer.views import xschem
 
 REFERENCE = Path("cells/exccii.spice")
 
 
 def _cell():
-    return topology.build(exccii.sizes_for(80.0))
+    return read_subckt(Path("cells/exccii.spice").read_text(), "exccii")
 
 
 def _env(tmp_path: Path) -> dict:

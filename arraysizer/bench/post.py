@@ -163,6 +163,37 @@ def follow_span_v(sweep: list[float], out: list[float], at_v: float, tol: float)
     return sweep[hi + 1] - sweep[lo]
 
 
+def sweep_span_v(rows: list[list[float]], outer_step: float, at_v: float, tol: float) -> float:
+    """Width of the span of an inner voltage sweep around at_v where the output's change
+    between the two outer steps stays within tol of its change at at_v.
+
+    rows: an ngspice wrdata file of a two-source dc sweep, the voltage inner, two outer
+    steps outer_step apart: column 0 the voltage, column 1 the output.
+    """
+    if len(rows) % 2 or len(rows) < 6:
+        raise PostError(f"{len(rows)} rows are not two whole sweeps")
+    half = len(rows) // 2
+    low, high = rows[:half], rows[half:]
+    if any(abs(a[0] - b[0]) > 1e-9 for a, b in zip(low, high)):
+        raise PostError("the two sweeps do not share their voltages")
+    volts = [r[0] for r in low]
+    slopes = [(b[1] - a[1]) / outer_step for a, b in zip(low, high)]
+    k = min(range(half), key=lambda i: abs(volts[i] - at_v))
+    step = abs(volts[1] - volts[0])
+    if abs(volts[k] - at_v) > step / 2 + 1e-12:
+        raise PostError(f"the sweep does not reach {at_v} V")
+    ref = slopes[k]
+    if ref == 0:
+        raise PostError(f"zero slope at {at_v} V")
+    ok = [abs(s / ref - 1.0) <= tol for s in slopes]
+    lo = hi = k
+    while lo > 0 and ok[lo - 1]:
+        lo -= 1
+    while hi < half - 1 and ok[hi + 1]:
+        hi += 1
+    return volts[hi] - volts[lo]
+
+
 def main(body) -> int:
     """Runs a post script body; prints its figures, or the reason it fails."""
     try:

@@ -1,199 +1,399 @@
-"""Device tables: single-device and mirror replicas in ngspice, one run a corner and bias.
-
-Each figure is read off the kit's own models (npn13G2, sg13_hv_nmos, sg13_hv_pmos) with
-the device at the bias the conveyor gives it. The HBTs' emitter resistance and current
-gain come from an AC run at 1 kHz, where the benches measure (a DC step 1 % apart read
-re4 at 339.5 ohm against 348.0 ohm at AC, at 27 C and 40 uA; the model's self-heating
-network is the likely cause, not checked further); the MOS
-output conductances and mirror ratios from two operating points 1 % apart in current or
-50 mV apart in voltage; capacitances from an AC run at 10 MHz. Pass 1 finds Vbe1, which
-sets the levels of pass 2. Each replica stands alone on its own nodes, so the figures
-hold whatever the models' internal node names are. Nothing here simulates the conveyor
-itself.
-"""
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
+from ..sizing.netlist import Cell, Device
 from .runner import Corner, corner_lines, run_many
 
-REL_STEP = 0.01     # current step for the small-signal terms
-V_STEP = 0.05       # drain-voltage step for the output conductances, V
-F_CAP_HZ = 10e6     # frequency of the capacitance runs (the specification's yz rows)
-VZ_V = 1.2          # Z outputs held at their bias (the benches)
-VD4_BELOW_VDD_V = 1.0   # the pmos mirror input sits one Vsg below VDD
+# The conveyor's operating point is read off replicas: each device of the cell, with its own
+# sizes, alone or in the short chain it sits in, its terminals held at the levels that an
+# earlier pass gave. Nothing here simulates the whole conveyor.
 
-NEEDS = ("vbe1", "re1", "beta1", "re4", "beta4", "i_x", "g_x", "i_e1", "g_e1", "i_ps",
-         "g_ps", "vb5", "k_nmos", "g_no", "g_pz", "cpi1_ff", "cmu1_ff", "a_c1_re", "a_c1_im",
-         "cg_c1_ff", "cg_c4_ff", "cd_ps_ff", "cd_e1_ff", "cd_nz_ff", "cd_pz_ff", "gm_n1",
-         "gm_d2", "cgd_n2_ff", "cgg_n1_ff")
+V_STEP = 0.05            # drain-voltage step of the DC conductance runs, V
+F_LOW_HZ = 1e3           # the benches' low frequency: beta, alpha, Rx, Ry, Rz
+F_CAP_HZ = 10e6          # the benches' capacitance frequency: Cy, Cz
+VBC_Q4_V = -0.35         # Q4's base-collector bias in its replicas (the fold holds C4 near X + Vsg)
+HOLD_F = "10n"           # a gate held still at 10 MHz: 1.6 ohm
+PROBE = {"sg13_hv_nmos": "@n.{x}.nsg13_hv_nmos", "sg13_hv_pmos": "@n.{x}.nsg13_hv_pmos",
+         "npn13G2": "@q.{x}.qnpn13g2"}
 
-
-def _n(name, d, g, s, sz, units=1):
-    return (f"X{name} {d} {g} {s} 0 sg13_hv_nmos w={sz['w_um'] * units:g}u l={sz['l_um']:g}u "
-            f"ng={sz['ng'] * units} m=1")
-
-
-def _p(name, d, g, s, sz, units=1):
-    return (f"X{name} {d} {g} {s} vdd sg13_hv_pmos w={sz['w_um'] * units:g}u l={sz['l_um']:g}u "
-            f"ng={sz['ng'] * units} m=1")
+# DENSITY TABLES (gm/ID)
+DENSITY_LENGTHS_UM = (0.5, 1.0, 2.0, 4.0)
+DENSITY_UA_PER_UM = tuple(round(0.02 * 10 ** (k / 8), 5) for k in range(28))   # 0.02 to 55
+DENSITY_W_UM = 10.0
+DENSITY_VDS_V = {"n": 0.45, "p": 0.9}   # near E1's sink, and the pmos sources' drains
 
 
-def vbe_deck(corner: Corner, ib_a: float, vy_v: float) -> str:
-    """Pass 1: Vbe of Q1 at IB, which sets the levels E1, B4 and B5 of pass 2."""
-    return "\n".join(["* arraysizer device table, pass 1"] + corner_lines(corner) + [
-        f"Vq1b q1b 0 {vy_v}", "Xq1 q1b q1b q1e 0 npn13G2 Nx=1", f"Iq1 q1e 0 {ib_a:.6e}",
-        ".control", "op", "let vbe1 = v(q1b) - v(q1e)", "print vbe1", ".endc", ".end"])
+class TableError(RuntimeError):
+    """A device table is missing a figure or can't be made."""
 
 
-def deck(corner: Corner, ib_a: float, vy_v: float, sizes: dict, vbe1_v: float,
-         pre_layout: int = 1) -> str:
-    """Pass 2: every replica of the conveyor's small-signal model, for one corner and bias.
+class Deck:
+    """A replica deck: devices placed on named nodes, figures printed as 'name = value'."""
 
-    Levels: E1 = Y - Vbe1, B4 = Y + Vbe1, B5 = Y + 2 Vbe1 (architecture section 3.1).
-    pre_layout: the kit's MOS switch; 1 adds its own estimate of the fringe and wiring
-    capacitance (for the schematic), 0 leaves it to the extracted wiring (as the extracted
-    netlist does).
-    """
-    v_e1, v_b4, v_b5 = vy_v - vbe1_v, vy_v + vbe1_v, vy_v + 2 * vbe1_v
-    n, p, pc, pb = sizes["nmos"], sizes["pmos"], sizes["pmosc"], sizes["pmosbias"]
-    ps, c1, c4 = sizes["pmos_stack"], sizes["casc1"], sizes["casc4"]
-    ib, d = ib_a, REL_STEP
-    L = ["* arraysizer device table"] + corner_lines(corner)
-    L.append(f"Vdd vdd 0 {corner.vdd}")
-    # Q1 (Nx = 1) at IB and IB (1 + d): base and collector at Y (VBC = 0).
-    for k, f in (("a", 1.0), ("b", 1.0 + d)):
-        L += [f"Vq1{k}b q1{k}b 0 {vy_v}", f"Vq1{k}c q1{k}c 0 {vy_v}",
-              f"Xq1{k} q1{k}c q1{k}b q1{k}e 0 npn13G2 Nx=1", f"Iq1{k} q1{k}e 0 {ib * f:.6e}"]
-    # The nmos diode at IB that the sinks mirror.
-    L += [f"Iref 0 nb {ib:.6e}", _n("MB0", "nb", "nb", "0", n)]
-    # E1 sink (2 units) with its drain at E1 = Y - Vbe1; X sink (2 units) at X = Y.
-    for tag, vd in (("e1", v_e1), ("x", vy_v)):
-        for k, dv in (("a", 0.0), ("b", V_STEP)):
-            L += [f"V{tag}{k} {tag}{k}d 0 {vd + dv:.6f}", f"V{tag}{k}s {tag}{k}d {tag}{k}m 0",
-                  _n(f"M{tag}{k}", f"{tag}{k}m", "nb", "0", n, 2)]
-    # Q4 (Nx = 2) carrying the X sink's current, and 1 % more; base at Y + Vbe1; collector
-    # through its hv nmos cascode, gate at B5 = Y + 2 Vbe1, drain one Vsg below VDD.
-    for k, f in (("a", 1.0), ("b", 1.0 + d)):
-        L += [f"Vq4{k}b q4{k}b 0 {v_b4:.6f}",
-              f"Xq4{k} q4{k}c q4{k}b q4{k}e 0 npn13G2 Nx=2",
-              f"Fq4{k} q4{k}e 0 vxas {f}",
-              f"Vq4{k}gx q4{k}gx 0 {v_b5:.6f}",
-              f"Vq4{k}gac q4{k}g q4{k}gx dc 0 ac {1 if k == 'b' else 0}",
-              f"Vq4{k}d q4{k}d 0 {corner.vdd - VD4_BELOW_VDD_V}",
-              f"X{'MC4' + k} q4{k}d q4{k}g q4{k}c 0 sg13_hv_nmos w={c4['w_um']:g}u "
-              f"l={c4['l_um']:g}u ng={c4['ng']} m=1"]
-    # Stack source (its own diode at IB); drain at B5 = E1 + 3 Vbe1.
-    L += [f"Irs ps 0 {ib:.6e}", _p("MPSD", "ps", "ps", "vdd", ps)]
-    for k, dv in (("a", 0.0), ("b", V_STEP)):
-        L += [f"Vps{k} ps{k}d 0 {v_b5 + dv:.6f}", _p(f"MPS{k}", f"ps{k}d", "ps",
-                                                                        "vdd", ps)]
-    # Z- nmos mirror: diode at 2 IB (and 1 % more), output at Z = 1.2 V (and 50 mV more).
-    for k, f, dv in (("a", 1.0, 0.0), ("b", 1.0 + d, 0.0), ("c", 1.0, V_STEP)):
-        L += [f"Ind{k} 0 nd{k} {2 * ib * f:.6e}", _n(f"MND{k}", f"nd{k}", f"nd{k}", "0", n, 2),
-              f"Vno{k} no{k} 0 {VZ_V + dv}", _n(f"MNO{k}", f"no{k}", f"nd{k}", "0", n, 2)]
-    # pmos wide-swing bias (MP0 + MP0C, MVBP) and one output stack (2 units) at Z.
-    L += ["Irp pbc 0 {:.6e}".format(ib), _p("MP0C", "pbc", "vbp", "pb0", pc), _p("MP0", "pb0", "pbc", "vdd", p),
-          "Irv vbp 0 {:.6e}".format(ib), _p("MVBP", "vbp", "vbp", "vdd", pb)]
-    for k, dv in (("a", 0.0), ("b", V_STEP)):
-        L += [f"Vpz{k} pz{k} 0 {VZ_V + dv}", _p(f"MPZC{k}", f"pz{k}", "vbp", f"pm{k}", pc, 2),
-              _p(f"MPZ{k}", f"pm{k}", "pbc", "vdd", p, 2)]
-    # AC replicas, each on its own bias. re and beta at 1 kHz: the benches measure at AC,
-    # where the model's self-heating does not lower dVbe/dIe as a DC step does.
-    L += [f"Vq1xb q1xb 0 {vy_v}", f"Vq1xc q1xc 0 {vy_v}", "Xq1x q1xc q1xb q1xe 0 npn13G2 Nx=1",
-          f"Iq1x q1xe 0 {ib:.6e}", "Iacq1 0 q1xe dc 0 ac 1", "Iacq4 0 q4ae dc 0 ac 1"]
-    # Q1 at IB: emitter AC-grounded (1 F) for Cpi + Cmu, or left to follow for Cmu.
-    for k in ("g", "f"):
-        L += [f"Vyc{k} yc{k} 0 dc {vy_v} ac 1",
-              f"Vcc{k} cc{k} 0 {vy_v}", f"Xqc{k} cc{k} yc{k} ec{k} 0 npn13G2 Nx=1",
-              f"Iec{k} ec{k} 0 {ib:.6e}"]
-    L += ["Cecg ecg 0 10n"]  # 1.6 ohm at 10 MHz against re1 of several hundred ohm
-    # Q1's cascode as a follower: gate at B4 = Y + Vbe1 with AC, source loaded by a Q1.
-    L += [f"Vg1 g1 0 dc {v_b4:.6f} ac 1",
-          f"Vq1yb q1yb 0 {vy_v}", "Xq1y s1 q1yb q1ye 0 npn13G2 Nx=1", f"Iq1y q1ye 0 {ib:.6e}",
-          f"XMC1f vdd g1 s1 0 sg13_hv_nmos w={c1['w_um']:g}u l={c1['l_um']:g}u ng={c1['ng']} m=1"]
-    # Q4's cascode as seen from its gate: the 'b' replica above, its gate driven at AC.
-    # Drain capacitance of the stack source at B5 and of the E1 sink at E1.
-    L += [f"Irsc psc 0 {ib:.6e}", _p("MPSDac", "psc", "psc", "vdd", ps),
-          f"Vcps cps 0 dc {v_b5:.6f} ac 1",
-          _p("MPSac", "cps", "psc", "vdd", ps),
-          f"Irefe 0 nbe {ib:.6e}", _n("MB0ace", "nbe", "nbe", "0", n),
-          f"Vce1 ce1 0 dc {v_e1:.6f} ac 1", _n("ME1ac", "ce1", "nbe", "0", n, 2)]
-    # Drain capacitance of a 2-unit nmos sink and of a 2-unit pmos output stack at Z, their
-    # gates held still at 10 MHz (10 nF); and the sink's gate current, its Cgd.
-    L += [f"Irefc 0 nbc {ib:.6e}", _n("MB0ac", "nbc", "nbc", "0", n), "Cnbc nbc 0 10n",
-          "Vgm nbc gmn 0", f"Vcz czn 0 dc {VZ_V} ac 1", _n("MNZac", "czn", "gmn", "0", n, 2),
-          "Irpc pbcc 0 {:.6e}".format(ib), _p("MP0Cac", "pbcc", "vbpc", "pb0c", pc),
-          _p("MP0ac", "pb0c", "pbcc", "vdd", p), "Irvc vbpc 0 {:.6e}".format(ib),
-          _p("MVBPac", "vbpc", "vbpc", "vdd", pb), "Cpbcc pbcc vdd 10n", "Cvbpc vbpc vdd 10n",
-          f"Vczp czp 0 dc {VZ_V} ac 1", _p("MPZCac", "czp", "vbpc", "pmc", pc, 2),
-          _p("MPZac", "pmc", "pbcc", "vdd", p, 2)]
-    # Gate capacitance of a 1-unit nmos in saturation (drain at Z), gate driven at AC.
-    L += [f"Irefg 0 nbg {ib:.6e}", _n("MB0acg", "nbg", "nbg", "0", n), "Cnbg nbg 0 10n",
-          "Vgg gg nbg dc 0 ac 1", f"Vdg dg 0 {VZ_V}", _n("MGG", "dg", "gg", "0", n)]
-    # The 1-unit diode at IB (1 + d): its transconductance.
-    L += [f"Irefb 0 nbb {ib * (1 + d):.6e}", _n("MB0b", "nbb", "nbb", "0", n)]
+    def __init__(self, title: str, corner: Corner, pre_layout: int = 1):
+        self.lines = [title] + corner_lines(corner) + [f"Vdd vdd 0 {corner.vdd}"]
+        self.control: list[str] = []
+        self.pre_layout = pre_layout
+        self.placed: dict[str, Device] = {}
+
+    def add(self, *lines: str) -> None:
+        self.lines.extend(lines)
+
+    def put(self, device: Device, tag: str, **nodes: str) -> str:
+        """device on nodes (its terminals' names); returns its probe prefix."""
+        full = dict(nodes)
+        if device.is_mos:
+            full.setdefault("b", "0" if device.model == "sg13_hv_nmos" else "vdd")
+        else:
+            full.setdefault("bn", "0")
+        name = f"x{tag}"
+        line = device.instance(name, full)
+        if device.is_mos:
+            line += f" pre_layout={self.pre_layout}"
+        self.lines.append(line)
+        self.placed[tag] = device
+        return PROBE[device.model].format(x=name)
+
+    def let(self, name: str, expr: str) -> None:
+        self.control += [f"let {name} = {expr}", f"print {name}"]
+
+    def mos_figures(self, tag: str) -> None:
+        """Drain-source voltage, its saturation voltage and the drain current of a placed MOS."""
+        p = PROBE[self.placed[tag].model].format(x=f"x{tag}")
+        t = tag.lower()
+        self.let(f"vds_{t}", f"abs({p}[vds])")
+        self.let(f"vdss_{t}", f"abs({p}[vdss])")
+        self.let(f"id_{t}", f"abs({p}[ids])")
+
+    def text(self) -> str:
+        # 1e12 ohm from every node to ground: 1 pS against the uS the tables read; without it
+        # the operating point of this many current-driven replicas fails at some corners.
+        return "\n".join(self.lines + [".options rshunt=1e12", ".control", "op"] + self.control
+                         + [".endc", ".end"])
+
+
+def _need(result: dict, names, where: str) -> None:
+    missing = [n for n in names if n not in result]
+    if missing:
+        raise TableError(f"{where}: the deck printed no {', '.join(missing[:6])}")
+
+
+def density_deck(corner: Corner, ib_list: list[float], vy_v: float) -> str:
+    """Every hv MOS length of DENSITY_LENGTHS_UM at every density, diode-connected (Vgs,
+    Vdsat) with a mirror output at DENSITY_VDS_V and 50 mV more (Early voltage); and Vbe of
+    an npn13G2 (Nx = 1) at each IB of ib_list."""
+    lines = ["* arraysizer density tables"] + corner_lines(corner) + [f"Vdd vdd 0 {corner.vdd}"]
+    ctl = []
+    for kind, model in (("n", "sg13_hv_nmos"), ("p", "sg13_hv_pmos")):
+        sign = 1 if kind == "n" else -1
+        body = "0" if kind == "n" else "vdd"
+        for i, l_um in enumerate(DENSITY_LENGTHS_UM):
+            for j, density in enumerate(DENSITY_UA_PER_UM):
+                t = f"{kind}{i}_{j}"
+                i_a = density * DENSITY_W_UM * 1e-6
+                size = f"w={DENSITY_W_UM:g}u l={l_um:g}u ng=1 m=1"
+                if kind == "n":
+                    lines += [f"I{t} 0 g{t} {i_a:.6e}", f"Xd{t} g{t} g{t} 0 0 {model} {size}"]
+                    drains = [f"V{t}a d{t}a 0 {DENSITY_VDS_V[kind]}",
+                              f"V{t}b d{t}b 0 {DENSITY_VDS_V[kind] + V_STEP}"]
+                else:
+                    lines += [f"I{t} g{t} 0 {i_a:.6e}", f"Xd{t} g{t} g{t} vdd vdd {model} {size}"]
+                    drains = [f"V{t}a d{t}a vdd {-DENSITY_VDS_V[kind]}",
+                              f"V{t}b d{t}b vdd {-DENSITY_VDS_V[kind] - V_STEP}"]
+                lines += drains + [f"Xo{t}a d{t}a g{t} {'0' if kind == 'n' else 'vdd'} {body} "
+                                   f"{model} {size}",
+                                   f"Xo{t}b d{t}b g{t} {'0' if kind == 'n' else 'vdd'} {body} "
+                                   f"{model} {size}"]
+                probe = PROBE[model].format(x=f"xd{t}")
+                ctl += [f"let vgs_{t} = {sign} * v(g{t}) + {0 if kind == 'n' else corner.vdd}",
+                        f"let vdss_{t} = abs({probe}[vdss])",
+                        f"let ida_{t} = abs(i(v{t}a))",
+                        f"let gds_{t} = (abs(i(v{t}b)) - abs(i(v{t}a))) / {V_STEP}",
+                        f"print vgs_{t} vdss_{t} ida_{t} gds_{t}"]
+    for k, ib in enumerate(ib_list):
+        lines += [f"Vqb{k} qb{k} 0 {vy_v}", f"Xq{k} qb{k} qb{k} qe{k} 0 npn13G2 Nx=1",
+                  f"Iq{k} qe{k} 0 {ib * 1e-6:.6e}"]
+        ctl += [f"let vbe_{k} = v(qb{k}) - v(qe{k})", f"print vbe_{k}"]
+    return "\n".join(lines + [".options rshunt=1e12", ".control", "op"] + ctl +
+                     [".endc", ".end"])
+
+
+def density_tables(corners: list[Corner], ib_list: list[float], vy_v: float, root: Path) -> dict:
+    """{corner: {"n"|"p": {l_um: [(density uA/um, vgs, vdss, va), ...]}, "vbe": {ib: V}}}."""
+    res = run_many({c.name: density_deck(c, ib_list, vy_v) for c in corners}, Path(root))
+    out = {}
+    for c in corners:
+        r = res[c.name]
+        table = {"n": {}, "p": {}, "vbe": {}}
+        for kind in ("n", "p"):
+            for i, l_um in enumerate(DENSITY_LENGTHS_UM):
+                rows = []
+                for j, density in enumerate(DENSITY_UA_PER_UM):
+                    t = f"{kind}{i}_{j}"
+                    names = [f"vgs_{t}", f"vdss_{t}", f"ida_{t}", f"gds_{t}"]
+                    _need(r, names, f"density table {c.name}")
+                    gds = r[f"gds_{t}"]
+                    va = r[f"ida_{t}"] / gds if gds > 0 else math.inf
+                    rows.append((density, r[f"vgs_{t}"], r[f"vdss_{t}"], va))
+                table[kind][l_um] = rows
+        for k, ib in enumerate(ib_list):
+            _need(r, [f"vbe_{k}"], f"density table {c.name}")
+            table["vbe"][ib] = r[f"vbe_{k}"]
+        out[c.name] = table
+    return out
+
+
+def lookup(rows: list, density: float, column: int) -> float:
+    """A column of a density table at density (uA/um), interpolated in log density."""
+    if not rows:
+        raise TableError("empty density table")
+    xs = [math.log(r[0]) for r in rows]
+    x = math.log(density)
+    if not xs[0] <= x <= xs[-1]:
+        raise TableError(f"density {density:.4g} uA/um is outside the table "
+                         f"({rows[0][0]:g} to {rows[-1][0]:g})")
+    for k in range(len(xs) - 1):
+        if xs[k] <= x <= xs[k + 1]:
+            f = (x - xs[k]) / (xs[k + 1] - xs[k])
+            return rows[k][column] + f * (rows[k + 1][column] - rows[k][column])
+    return rows[-1][column]
+
+
+# LEVELS, PASS 1: BIAS NETS AND BASE-EMITTER VOLTAGES FROM IDEAL CURRENTS
+
+PASS1_MOS = ("MB0C", "MB0", "MRV", "MVBP", "MPVN", "MVBN", "MRPC", "MRP", "MP0C", "MP0")
+
+
+def bias_block(d: Deck, cell: Cell, ib_a: float) -> None:
+    """The cell's bias devices as drawn, on the nets ib, vbn, vbp and pbc, from an ideal IB."""
+    dev = cell.device
+    d.add(f"Iib 0 ib {ib_a:.6e}")
+    d.put(dev("MB0C"), "MB0C", d="ib", g="vbn", s="nb0")
+    d.put(dev("MB0"), "MB0", d="nb0", g="ib", s="0")
+    d.put(dev("MRV"), "MRV", d="vbp", g="ib", s="0")
+    d.put(dev("MVBP"), "MVBP", d="vbp", g="vbp", s="vdd")
+    d.put(dev("MPVN"), "MPVN", d="vbn", g="vbp", s="vdd")
+    d.put(dev("MVBN"), "MVBN", d="vbn", g="vbn", s="0")
+    d.put(dev("MRPC"), "MRPC", d="pbc", g="vbn", s="nrp")
+    d.put(dev("MRP"), "MRP", d="nrp", g="ib", s="0")
+    d.put(dev("MP0C"), "MP0C", d="pbc", g="vbp", s="pb0")
+    d.put(dev("MP0"), "MP0", d="pb0", g="pbc", s="vdd")
+LEVEL_NAMES = ("vbe1", "vbe4", "alpha4_dc", "v_ib", "v_nb0", "v_vbn", "v_vbp", "v_pbc", "v_pb0")
+
+
+def pass1_deck(cell: Cell, corner: Corner, ib_a: float, vy_v: float, pre_layout: int = 1) -> Deck:
+    d = Deck("* arraysizer levels, pass 1", corner, pre_layout)
+    dev = cell.device
+    q4 = next(x for x in cell.devices if x.name.startswith("Q4"))
+    d.add(f"Vq1 q1b 0 {vy_v}", f"Iq1 q1e 0 {ib_a:.6e}")
+    d.put(dev("Q1"), "q1", c="q1b", b="q1b", e="q1e")
+    d.add(f"Vq4b q4b 0 {vy_v + 0.8}", f"Vq4c q4c 0 {vy_v + 0.8 - VBC_Q4_V}",
+          f"Iq4 q4e 0 {2 * ib_a:.6e}")
+    d.put(q4, "q4", c="q4c", b="q4b", e="q4e")
+    bias_block(d, cell, ib_a)
+    d.let("vbe1", "v(q1b) - v(q1e)")
+    d.let("vbe4", "v(q4b) - v(q4e)")
+    d.let("alpha4_dc", f"-i(vq4c) / {2 * ib_a:.6e}")
+    for name, node in (("v_ib", "ib"), ("v_nb0", "nb0"), ("v_vbn", "vbn"), ("v_vbp", "vbp"),
+                       ("v_pbc", "pbc"), ("v_pb0", "pb0")):
+        d.let(name, f"v({node})")
+    for tag in PASS1_MOS:
+        d.mos_figures(tag)
+    return d
+
+
+# LEVELS, PASS 2: EVERY DEVICE AT ITS LEVELS, WITH ITS SMALL-SIGNAL TERMS
+
+def levels(p1: dict, vy_v: float) -> dict:
+    """The conveyor's node levels from pass 1 (architecture section 3.1): E1 = Y - Vbe1,
+    B4 = Y + Vbe1 (Q2 and Q3 at IB as Q1), X = B4 - Vbe4."""
+    b4 = vy_v + p1["vbe1"]
+    return {"Y": vy_v, "E1": vy_v - p1["vbe1"], "N2": vy_v, "B4": b4, "X": b4 - p1["vbe4"],
+            "IB": p1["v_ib"], "NB0": p1["v_nb0"], "VBN": p1["v_vbn"], "VBP": p1["v_vbp"],
+            "PBC": p1["v_pbc"], "PB0": p1["v_pb0"]}
+
+
+def pass2_deck(cell: Cell, corner: Corner, ib_a: float, vy_v: float, vz_v: float, p1: dict,
+               pre_layout: int = 1) -> Deck:
+    """Every device at its levels. The bias nets IB, VBN, VBP and PBC are live, made by the
+    cell's bias block from an ideal IB and loaded by every gate of the cell, so that a drain
+    that moves them at 10 MHz (through its Cgd) sees the cell's own Miller paths. Each X
+    branch is placed; the figures are read off the first. One AC stimulus a run."""
+    lv = levels(p1, vy_v)
+    d = Deck("* arraysizer levels, pass 2", corner, pre_layout)
+    dev = cell.device
     w = f"(2*pi*{F_CAP_HZ:g})"
-    # 1e12 ohm from every node to ground: 1 pS against the uS the tables read; without it
-    # the operating point of this many current-driven replicas fails at some corners.
-    L += [".options rshunt=1e12", ".control", "op",
-          "let vbe1 = v(q1ab) - v(q1ae)", "print vbe1",
-          f"let beta1_dc = {ib:.6e} / -i(vq1ab) - 1", "print beta1_dc",
-          "let i_x = i(vxas)", "print i_x",
-          "let g_x = (i(vxbs) - i(vxas)) / %g" % V_STEP, "print g_x",
-          "let beta4_dc = i(vxas) / -i(vq4ab) - 1", "print beta4_dc",
-          "let i_e1 = i(ve1as)", "print i_e1",
-          "let g_e1 = (i(ve1bs) - i(ve1as)) / %g" % V_STEP, "print g_e1",
-          "let i_ps = i(vpsa)", "print i_ps",
-          "let g_ps = (i(vpsa) - i(vpsb)) / %g" % V_STEP, "print g_ps",
-          "let vb5 = v(psad)", "print vb5",
-          f"let k_nmos = (i(vnoa) - i(vnob)) / {2 * ib * d:.6e}", "print k_nmos",
-          "let g_no = (i(vnoa) - i(vnoc)) / %g" % V_STEP, "print g_no",
-          "let g_pz = (i(vpza) - i(vpzb)) / %g" % V_STEP, "print g_pz",
-          f"let gm_n1 = {ib * d:.6e} / (v(nbb) - v(nb))", "print gm_n1",
-          f"let gm_d2 = {2 * ib * d:.6e} / (v(ndb) - v(nda))", "print gm_d2",
-          "ac lin 1 1k 1k",
-          "let re1 = real(v(q1xe))", "print re1",
-          "let beta1 = 1 / real(i(vq1xb)) - 1", "print beta1",
-          "let re4 = real(v(q4ae))", "print re4",
-          "let beta4 = 1 / real(i(vq4ab)) - 1", "print beta4",
-          f"ac lin 1 {F_CAP_HZ:g} {F_CAP_HZ:g}",
-          f"let cmu1_ff = imag(-i(vycf)) / {w} * 1e15", "print cmu1_ff",
-          f"let cpi1_ff = imag(-i(vycg)) / {w} * 1e15 - cmu1_ff", "print cpi1_ff",
-          "let a_c1_re = real(v(s1))", "print a_c1_re",
-          "let a_c1_im = imag(v(s1))", "print a_c1_im",
-          f"let cg_c1_ff = imag(-i(vg1)) / {w} * 1e15", "print cg_c1_ff",
-          f"let cg_c4_ff = imag(-i(vq4bgac)) / {w} * 1e15", "print cg_c4_ff",
-          f"let cd_ps_ff = imag(-i(vcps)) / {w} * 1e15", "print cd_ps_ff",
-          f"let cd_e1_ff = imag(-i(vce1)) / {w} * 1e15", "print cd_e1_ff",
-          f"let cd_nz_ff = imag(-i(vcz)) / {w} * 1e15", "print cd_nz_ff",
-          f"let cd_pz_ff = imag(-i(vczp)) / {w} * 1e15", "print cd_pz_ff",
-          f"let cgd_n2_ff = -imag(i(vgm)) / {w} * 1e15", "print cgd_n2_ff",
-          f"let cgg_n1_ff = imag(-i(vgg)) / {w} * 1e15", "print cgg_n1_ff",
-          ".endc", ".end"]
-    return "\n".join(f"{x} pre_layout={pre_layout}" if "sg13_hv_" in x else x for x in L)
+
+    bias_block(d, cell, ib_a)
+
+    # INPUT LOOP
+    # Q1's cascode as a follower, gate at B4, its source on a Q1 at IB: Q1's
+    # collector-substrate capacitance slows C1 at 10 MHz.
+    d.add(f"Vc1g c1g 0 dc {lv['B4']:.6f} ac 0", f"Vq1yb q1yb 0 {vy_v}", f"Iq1y q1ye 0 {ib_a:.6e}")
+    d.put(dev("MC1"), "MC1", d="vdd", g="c1g", s="c1")
+    d.put(dev("Q1"), "q1y", c="c1", b="q1yb", e="q1ye")
+    d.add(f"Ve1 e1 0 dc {lv['E1']:.6f} ac 0", f"Vb4 b4 0 dc {lv['B4']:.6f} ac 0")
+    d.put(dev("ME1"), "ME1", d="e1", g="ib", s="0")
+    d.put(dev("MPS"), "MPS", d="b4", g="pbc", s="vdd")
+
+    # X BRANCHES: Q4 is an ideal sink of its collector current
+    xs = [x.name[2:] for x in cell.devices if x.name.startswith("Q4")]
+    has = {x.name for x in cell.devices}
+    first = xs[0]
+    for k in xs:
+        t = "" if k == first else f"_{k}"    # the first branch's tags carry no index
+        d.add(f"Vxs{t} xs{t} 0 dc {lv['X']:.6f} ac 0", f"Vgx{t} gx{t} 0 dc {lv['X']:.6f} ac 0",
+              f"Ic4{t} c4{t} 0 dc {p1['alpha4_dc'] * 2 * ib_a:.6e} ac 0",
+              f"Vzp{t} zp{t} 0 dc {vz_v} ac 0", f"Vzn{t} zn{t} 0 dc {vz_v} ac 0")
+        d.put(dev(f"MXC{k}"), f"MXC{t}", d=f"xs{t}", g="vbn", s=f"nx{t}")
+        d.put(dev(f"MX{k}"), f"MX{t}", d=f"nx{t}", g="ib", s="0")
+        d.put(dev(f"MPF{k}"), f"MPF{t}", d=f"c4{t}", g="pbc", s="vdd")
+        d.put(dev(f"MFC{k}"), f"MFC{t}", d=f"d4{t}", g=f"gx{t}", s=f"c4{t}")
+        d.put(dev(f"MNDC{k}"), f"MNDC{t}", d=f"d4{t}", g="vbn", s=f"nd{t}")
+        d.put(dev(f"MND{k}"), f"MND{t}", d=f"nd{t}", g=f"d4{t}", s="0")
+        if f"MNO{k}" in has:
+            d.put(dev(f"MNOC{k}"), f"MNOC{t}", d=f"zp{t}", g="vbn", s=f"no{t}")
+            d.put(dev(f"MNO{k}"), f"MNO{t}", d=f"no{t}", g=f"d4{t}", s="0")
+            d.put(dev(f"MPKC{k}"), f"MPKC{t}", d=f"zp{t}", g="vbp", s=f"pk{t}")
+            d.put(dev(f"MPK{k}"), f"MPK{t}", d=f"pk{t}", g="pbc", s="vdd")
+        if f"MPO{k}" in has:
+            d.put(dev(f"MNMC{k}"), f"MNMC{t}", d=f"pm{t}", g="vbn", s=f"nm{t}")
+            d.put(dev(f"MNM{k}"), f"MNM{t}", d=f"nm{t}", g=f"d4{t}", s="0")
+            d.put(dev(f"MPMC{k}"), f"MPMC{t}", d=f"pm{t}", g="vbp", s=f"ps{t}")
+            d.put(dev(f"MPM{k}"), f"MPM{t}", d=f"ps{t}", g=f"pm{t}", s="vdd")
+            d.put(dev(f"MPOC{k}"), f"MPOC{t}", d=f"zn{t}", g="vbp", s=f"po{t}")
+            d.put(dev(f"MPO{k}"), f"MPO{t}", d=f"po{t}", g=f"pm{t}", s="vdd")
+            d.put(dev(f"MNKC{k}"), f"MNKC{t}", d=f"zn{t}", g="vbn", s=f"nk{t}")
+            d.put(dev(f"MNK{k}"), f"MNK{t}", d=f"nk{t}", g="ib", s="0")
+    plus, minus = f"MNO{first}" in has, f"MPO{first}" in has
+
+    # HBT small signal: Q1 and a stack diode at IB, Q4 at 2 IB; re and beta at 1 kHz, where
+    # the benches measure (the model's self-heating lowers dVbe/dIe in a DC step).
+    d.add(f"Vq1b q1b 0 {vy_v}", f"Vq1c q1c 0 {vy_v}", f"Iq1 q1e 0 {ib_a:.6e}",
+          "Iacq1 0 q1e dc 0 ac 1")
+    d.put(dev("Q1"), "q1", c="q1c", b="q1b", e="q1e")
+    d.add(f"Iqd 0 qd dc {ib_a:.6e} ac 1", "Vqde qde 0 0")
+    d.put(dev("Q2"), "qd", c="qd", b="qd", e="qde")
+    d.add(f"Vq4b q4b 0 {lv['B4']:.6f}", f"Vq4c q4c 0 {lv['B4'] - VBC_Q4_V:.6f}",
+          f"Iq4 q4e 0 {2 * ib_a:.6e}", "Iacq4 0 q4e dc 0 ac 1")
+    d.put(dev(f"Q4{first}"), "q4", c="q4c", b="q4b", e="q4e")
+    # Q1's Cpi + Cmu (emitter AC-grounded) and Cmu (emitter left to follow), base driven.
+    for t in ("g", "f"):
+        d.add(f"Vyc{t} yc{t} 0 dc {vy_v} ac 1", f"Vcc{t} cc{t} 0 {vy_v}", f"Iec{t} ec{t} 0 {ib_a:.6e}")
+        d.put(dev("Q1"), f"qc{t}", c=f"cc{t}", b=f"yc{t}", e=f"ec{t}")
+    d.add("Cecg ecg 0 10n")
+
+    for name, node in (("c1", "c1"), ("c4", "c4"), ("d4", "d4")):
+        d.let(f"v_{name}", f"v({node})")
+    if minus:
+        d.let("v_pm", "v(pm)")
+    for tag, dv in d.placed.items():
+        if dv.is_mos and "_" not in tag:
+            d.mos_figures(tag)
+
+    # HBT TERMS AT 1 KHZ (their replicas stand alone)
+    lo, hi = f"ac lin 1 {F_LOW_HZ:g} {F_LOW_HZ:g}", f"ac lin 1 {F_CAP_HZ:g} {F_CAP_HZ:g}"
+    d.control.append(lo)
+    d.let("re1", "real(v(q1e))")
+    d.let("beta1", "1 / real(i(vq1b)) - 1")
+    d.let("re_d", "real(v(qd))")
+    d.let("re4", "real(v(q4e))")
+    d.let("beta4", "1 / real(i(vq4b)) - 1")
+    d.control.append(hi)
+    d.let("cmu1_ff", f"imag(-i(vycf)) / {w} * 1e15")
+    d.let("cpi1_ff", f"imag(-i(vycg)) / {w} * 1e15 - cmu1_ff")
+    # a stack diode at 10 MHz: its admittance top to emitter, and the rest of its top
+    # node's (the collector-substrate junction)
+    d.let("yd_re", "real(i(vqde) / v(qd))")
+    d.let("yd_im", "imag(i(vqde) / v(qd))")
+    d.let("csub_d_ff", f"imag(1 / v(qd) - i(vqde) / v(qd)) / {w} * 1e15")
+
+    def stimulus(source: str, low: list, high: list) -> None:
+        d.control += [f"alter {source} ac = 1", lo]
+        for name, expr in low:
+            d.let(name, expr)
+        if high:
+            d.control.append(hi)
+            for name, expr in high:
+                d.let(name, expr)
+        d.control.append(f"alter {source} ac = 0")
+
+    # ONE STIMULUS A RUN: drains of the stack nodes, the fold, the Z outputs
+    stimulus("vc1g", [("a_c1_lf", "real(v(c1))")],
+             [("a_c1_re", "real(v(c1))"), ("a_c1_im", "imag(v(c1))"),
+              ("cg_c1_ff", f"imag(-i(vc1g)) / {w} * 1e15"), ("g_c1g_hf", "real(-i(vc1g))")])
+    stimulus("ve1", [("g_e1", "real(-i(ve1))")],
+             [("cd_e1_ff", f"imag(-i(ve1)) / {w} * 1e15"), ("g_e1_hf", "real(-i(ve1))")])
+    stimulus("vb4", [("g_ps", "real(-i(vb4))")],
+             [("cd_ps_ff", f"imag(-i(vb4)) / {w} * 1e15"), ("g_ps_hf", "real(-i(vb4))")])
+    stimulus("vxs", [("g_x", "real(-i(vxs))")], [("cd_x_ff", f"imag(-i(vxs)) / {w} * 1e15")])
+    fold_i = ([("zp_per_ic4", "real(-i(vzp))")] if plus else []) + \
+        ([("zn_per_ic4", "real(-i(vzn))")] if minus else [])
+    fold_v = ([("zp_per_vx", "real(-i(vzp))")] if plus else []) + \
+        ([("zn_per_vx", "real(-i(vzn))")] if minus else [])
+    stimulus("ic4", fold_i, [])
+    stimulus("vgx", fold_v, [])
+    for z, on in (("zp", plus), ("zn", minus)):
+        if on:
+            stimulus(f"v{z}", [(f"g_{z}", f"real(-i(v{z}))")],
+                     [(f"c_{z}_ff", f"imag(-i(v{z})) / {w} * 1e15")])
+    return d
 
 
-def tables(corners: list[Corner], ib_list: list[float], vy_v: float, sizes: dict,
-           root: Path, pre_layout: int = 1) -> dict:
-    """Device tables for every corner and bias: {corner: {ib_ua: figures}}."""
-    first = run_many({f"{c.name}_ib{ib:g}": vbe_deck(c, ib * 1e-6, vy_v)
-                      for c in corners for ib in ib_list}, Path(root) / "vbe")
-    jobs = {}
+def _margins(result: dict, tags, where: str) -> dict:
+    out = {}
+    for tag in tags:
+        t = tag.lower()
+        _need(result, [f"vds_{t}", f"vdss_{t}", f"id_{t}"], where)
+        out[tag] = {"vds_v": result[f"vds_{t}"], "vdsat_v": result[f"vdss_{t}"],
+                    "margin_v": result[f"vds_{t}"] - result[f"vdss_{t}"],
+                    "id_a": result[f"id_{t}"]}
+    return out
+
+
+SMALL_SIGNAL = ("re1", "beta1", "re_d", "re4", "beta4", "g_e1", "g_ps", "g_x", "a_c1_lf",
+                "cmu1_ff", "cpi1_ff", "a_c1_re", "a_c1_im", "cg_c1_ff", "cd_e1_ff",
+                "cd_ps_ff", "cd_x_ff", "g_c1g_hf", "g_e1_hf", "g_ps_hf", "yd_re", "yd_im", "csub_d_ff", "v_c1", "v_c4", "v_d4")
+
+
+def operating_tables(cell: Cell, corners: list[Corner], ib_list: list[float], vy_v: float,
+                     vz_v: float, root: Path, pre_layout: int = 1) -> dict:
+    """{corner: {ib_ua: table}} for the cell, from the two passes of replicas.
+
+    A table holds the levels (V), every replica MOS's vds, vdsat, margin and current, and
+    the small-signal terms that arraysizer.model.conveyor reads.
+    """
+    root = Path(root)
+    first = run_many({f"{c.name}_ib{ib:g}": pass1_deck(cell, c, ib * 1e-6, vy_v, pre_layout).text()
+                      for c in corners for ib in ib_list}, root / f"pass1_pre{pre_layout}")
+    decks = {}
     for c in corners:
         for ib in ib_list:
             key = f"{c.name}_ib{ib:g}"
-            if "vbe1" not in first[key]:
-                raise RuntimeError(f"device table {key}: pass 1 printed no vbe1")
-            jobs[key] = deck(c, ib * 1e-6, vy_v, sizes, first[key]["vbe1"], pre_layout)
-    res = run_many(jobs, Path(root) / f"pre_layout{pre_layout}")
+            _need(first[key], LEVEL_NAMES, f"levels {key}")
+            decks[key] = pass2_deck(cell, c, ib * 1e-6, vy_v, vz_v, first[key], pre_layout)
+    second = run_many({k: d.text() for k, d in decks.items()}, root / f"pass2_pre{pre_layout}")
+    has = {x.name for x in cell.devices}
     out: dict = {}
     for c in corners:
         out[c.name] = {}
         for ib in ib_list:
-            r = res[f"{c.name}_ib{ib:g}"]
-            missing = [k for k in NEEDS if k not in r]
-            if missing:
-                raise RuntimeError(f"device table {c.name} IB={ib} uA: no {missing}")
-            out[c.name][ib] = {k: r[k] for k in NEEDS}
+            key = f"{c.name}_ib{ib:g}"
+            p1, p2 = first[key], second[key]
+            names = list(SMALL_SIGNAL)
+            if any(n.startswith("MNO") for n in has):
+                names += ["zp_per_ic4", "zp_per_vx", "g_zp", "c_zp_ff"]
+            if any(n.startswith("MPO") for n in has):
+                names += ["zn_per_ic4", "zn_per_vx", "g_zn", "c_zn_ff", "v_pm"]
+            _need(p2, names, f"levels {key}")
+            tags2 = [t for t, dv in decks[key].placed.items() if dv.is_mos and "_" not in t]
+            mos = _margins(p2, tags2, f"levels {key}")
+            t = {k: p2[k] for k in names}
+            t.update({k: p1[k] for k in LEVEL_NAMES})
+            t["levels"] = dict(levels(p1, vy_v), C1=p2["v_c1"], C4=p2["v_c4"], D4=p2["v_d4"],
+                               **({"PM": p2["v_pm"]} if "v_pm" in p2 else {}))
+            t["mos"] = mos
+            out[c.name][ib] = t
     return out

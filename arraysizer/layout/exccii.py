@@ -25,12 +25,12 @@ from pathlib import Path
 import klayout.db as db
 
 from . import pdk
-from .primitives import LayoutError, guard_ring, hbt_pair, label, mos, via_stack
+from .primitives import LayoutError, guard_ring, hbt, hbt_pair, label, mos, via_stack
 
 ROW_W_MAX_UM = 110.0     # a row is closed when the next device would pass this width
 DEVICE_GAP_UM = 1.0      # between device boxes in a row (TGO.e: ThickGateOx space 0.86 um)
 PAIR_GAP_UM = 1.0        # between HBT pair rings
-STRAP_GAP_UM = 0.45      # between strap edges in one device (Mn.b 0.21; wide-line spacing 0.24)
+STRAP_GAP_UM = 0.35     # between strap edges in one device (Mn.b 0.21; wide-line spacing 0.24)
 STRAP_EDGE_UM = 0.15     # strap centre to its device's box edge, at least
 WIRE_GAP_UM = 0.60       # between tracks, and between trunks (Mn.b, and Mn.f for wide lines)
 CHANNEL_MARGIN_UM = 1.0  # ring top to the first track, and last track to the next row
@@ -41,17 +41,17 @@ VIA_UM = 0.19
 RING_KIND = {"sg13_hv_nmos": "p", "sg13_hv_pmos": "n"}
 RING_NET = {"p": "VSS", "n": "VDD"}
 
-# Rows of the conveyor: each mirror's reference in the middle of its outputs.
+# Rows of the conveyor: each mirror's main devices in one row, its reference in the middle.
 ROW_PLAN = [
-    ("p", ["MC1", "MC41", "MC42", "ME1", "MX1", "MB0", "MX2", "MRP", "MRV", "MRS"]),
-    ("p", ["MNZ1", "MND1", "MNO1", "MNO2", "MND2", "MNZ2"]),
-    ("n", ["MVBP", "MP0C", "MP0", "MPSD", "MPS"]),
-    ("n", ["MPZ1", "MPI1", "MPN1", "MPK1", "MPKC1", "MPNC1", "MPIC1", "MPZC1"]),
-    ("n", ["MPZ2", "MPI2", "MPN2", "MPK2", "MPKC2", "MPNC2", "MPIC2", "MPZC2"]),
+    ("p", ["ME1", "MX1", "MNK1", "MRV", "MB0", "MRP", "MNK2", "MX2"]),
+    ("p", ["MNO1", "MND1", "MNM1", "MNO2", "MND2", "MNM2"]),
+    ("n", ["MPF1", "MPK1", "MPS", "MP0", "MPK2", "MPF2"]),
+    ("n", ["MPO1", "MPM1", "MPO2", "MPM2"]),
 ]
 POWER = {"VDD", "VSS"}
 # Nets that carry a diode's current past the gates of its mirror, or the X current.
-HEAVY = {"IB", "PBC", "VBP", "PS", "D41", "D42", "ND1", "ND2", "X1", "X2", "E1", "B4", "B5"}
+HEAVY = {"IB", "PBC", "VBP", "VBN", "D41", "D42", "PM1", "PM2", "X1", "X2", "E1", "B4",
+         "C41", "C42"}
 
 
 def strap_w_um(net: str) -> float:
@@ -90,20 +90,32 @@ def _box(x: float, y: float, w: float, h: float) -> db.DBox:
 
 
 def _pick_columns(groups: dict, widths: dict, lo: float, hi: float) -> dict:
-    """One x per terminal from its candidates, their straps STRAP_GAP_UM apart, in lo..hi."""
-    chosen: dict = {}
-    for name, candidates in groups.items():
+    """One x per terminal from its candidates, their straps STRAP_GAP_UM apart, in lo..hi;
+    the candidates are tried in order, and every combination before none is taken."""
+    names = list(groups)
+
+    def fits(name, x, chosen):
         w = widths[name]
-        for x in candidates:
-            if not lo + w / 2 - STRAP_EDGE_UM <= x <= hi - w / 2 + STRAP_EDGE_UM:
-                continue
-            if all(abs(x - y) >= (w + widths[n]) / 2 + STRAP_GAP_UM - 1e-9
-                   for n, y in chosen.items()):
-                chosen[name] = x
-                break
-        else:
-            raise LayoutError(f"no strap column for terminal {name} in {lo:.2f}..{hi:.2f} um")
-    return chosen
+        if not lo + w / 2 - STRAP_EDGE_UM <= x <= hi - w / 2 + STRAP_EDGE_UM:
+            return False
+        return all(abs(x - y) >= (w + widths[n]) / 2 + STRAP_GAP_UM - 1e-9
+                   for n, y in chosen.items())
+
+    def search(k, chosen):
+        if k == len(names):
+            return chosen
+        for x in groups[names[k]]:
+            if fits(names[k], x, chosen):
+                found = search(k + 1, dict(chosen, **{names[k]: x}))
+                if found:
+                    return found
+        return None
+
+    found = search(0, {})
+    if found is None:
+        raise LayoutError(f"no strap columns for terminals {', '.join(names)} in "
+                          f"{lo:.2f}..{hi:.2f} um")
+    return found
 
 
 class Builder:
@@ -159,12 +171,21 @@ class Builder:
         order = sorted(("s", "d"), key=lambda t: t not in wide)  # wide straps choose first
         groups = {t: candidates(s_strips if t == "s" else d_strips, t) for t in order}
         groups["g"] = gate_xs
-        cols = _pick_columns(groups, widths, box.left + STRAP_EDGE_UM, box.right - STRAP_EDGE_UM)
+        try:
+            cols = _pick_columns(groups, widths, box.left + STRAP_EDGE_UM, box.right - STRAP_EDGE_UM)
+        except LayoutError:
+            # A device of one or two fingers has no room for a 1 um supply strap: its bar
+            # carries the current to a narrow one.
+            widths = {t: 0.30 for t in widths}
+            groups = {t: candidates(s_strips if t == "s" else d_strips, "") for t in ("s", "d")}
+            groups["g"] = gate_xs
+            cols = _pick_columns(groups, widths, box.left + STRAP_EDGE_UM, box.right - STRAP_EDGE_UM)
         for term, y, frm in (("s", y_s, "Metal2"), ("d", y_d, "Metal2"), ("g", y_g, "Metal1")):
             h = BAR_H_UM - 0.1 if frm == "Metal2" else VIA_UM
             via_stack(self.layout, cell, _box(cols[term], y, widths[term] - 0.1 if widths[term] > 0.5
                                               else VIA_UM, h), frm, "Metal3")
-        pads = {"s": (cols["s"], y_s), "d": (cols["d"], y_d), "g": (cols["g"], y_g)}
+        pads = {"s": (cols["s"], y_s, widths["s"]), "d": (cols["d"], y_d, widths["d"]),
+                "g": (cols["g"], y_g, widths["g"])}
         self._macros[key] = (cell, pads, box)
         return self._macros[key]
 
@@ -193,6 +214,31 @@ class Builder:
         self._macros[key] = (cell, pads, cell.dbbox())
         return self._macros[key]
 
+    def hbt_single_macro(self, nx: int):
+        """A lone npn13G2 in its own substrate ring, pads as hbt_pair_macro's 'a' device."""
+        key = ("single", nx)
+        if key in self._macros:
+            return self._macros[key]
+        dev, pins = hbt(self.layout, nx)
+        cell = self.layout.create_cell(f"npn13G2_single_{nx}")
+        cell.insert(db.DCellInstArray(dev.cell_index(), db.DTrans()))
+        ring = guard_ring(self.layout, cell, dev.dbbox(), "p", net="VSS")
+        pads = {}
+        pitch = 0.30 + STRAP_GAP_UM
+        e, c, b = pins["e"][0], pins["c"][0], pins["b"][0]
+        mid = _snap(e.center().x)
+        xs = {"b": mid - pitch, "e": mid, "c": mid + pitch}
+        for term, box, frm in (("c", c, "Metal1"), ("b", b, "Metal1"), ("e", e, "Metal2")):
+            x, y = _snap(xs[term]), _snap(box.center().y)
+            via_stack(self.layout, cell, _box(x, y, VIA_UM, VIA_UM), frm, "Metal3")
+            pads[f"a.{term}"] = (x, y)
+        upper, left = ring[1], ring[2]
+        x, y = _snap(left.center().x), _snap(upper.center().y)
+        via_stack(self.layout, cell, _box(x, y, VIA_UM, VIA_UM), "Metal1", "Metal3")
+        pads["ring"] = (x, y)
+        self._macros[key] = (cell, pads, cell.dbbox())
+        return self._macros[key]
+
     # ---- rows -------------------------------------------------------------------------
     def _wide(self, d: dict) -> frozenset:
         return frozenset(t for t in ("s", "d") if d["nets"][t] in POWER)
@@ -205,9 +251,13 @@ class Builder:
         the plan does not name fill further rows in device order.
         """
         hbts = [d for d in self.record["devices"] if d["model"] == "npn13G2"]
-        if len(hbts) % 2:
-            raise LayoutError(f"{len(hbts)} HBTs: the pairs need an even count")
-        pairs = [(hbts[i]["name"], hbts[i + 1]["name"]) for i in range(0, len(hbts), 2)]
+        # The X followers pair with each other; an odd one out stands in its own ring.
+        xs = [d["name"] for d in hbts if d["name"].startswith("Q4")]
+        rest = [d["name"] for d in hbts if not d["name"].startswith("Q4")]
+        pairs = [(rest[i], rest[i + 1]) for i in range(0, len(rest) - 1, 2)]
+        pairs += [(xs[i], xs[i + 1]) for i in range(0, len(xs) - 1, 2)]
+        pairs += [(n, None) for n in (rest[-1:] if len(rest) % 2 else [])]
+        pairs += [(n, None) for n in (xs[-1:] if len(xs) % 2 else [])]
         rows = [("hbt", pairs)]
         placed = set()
         for kind, names in ROW_PLAN:
@@ -239,11 +289,15 @@ class Builder:
         x = 0.0
         if kind == "hbt":
             for a, b in members:
-                da, dbv = self.devices[a], self.devices[b]
-                cell, pads, box = self.hbt_pair_macro(da["nx"], dbv["nx"])
+                da = self.devices[a]
+                dbv = self.devices[b] if b else None
+                if dbv:
+                    cell, pads, box = self.hbt_pair_macro(da["nx"], dbv["nx"])
+                else:
+                    cell, pads, box = self.hbt_single_macro(da["nx"])
                 dx, dy = x - box.left, y0 - box.bottom
                 self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(dx, dy)))
-                for tag, dev in (("a", da), ("b", dbv)):
+                for tag, dev in (("a", da), ("b", dbv)) if dbv else (("a", da),):
                     for term in ("c", "b", "e"):
                         px, py = pads[f"{tag}.{term}"]
                         row.straps.append(Strap(dev["nets"][term], px + dx, py + dy))
@@ -261,8 +315,7 @@ class Builder:
             dx, dy = x - box.left, y0 - box.bottom
             self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(dx, dy)))
             for term in ("s", "d", "g"):
-                px, py = pads[term]
-                w = 1.0 if term in wide else 0.30
+                px, py, w = pads[term]
                 row.straps.append(Strap(d["nets"][term], px + dx, py + dy, w))
             placed = box.moved(dx, dy)
             inner = placed if inner is None else inner + placed

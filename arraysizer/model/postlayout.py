@@ -14,9 +14,10 @@ from pathlib import Path
 
 from . import conveyor
 
-# Nets that move with Y in the vyvx and yz benches (gain near 1, or near 0.85 for the
-# collectors): wiring between them and the stack nodes is left out of the stack's load.
-MOVING = {"Y", "E1", "N2", "B4", "B5", "X1", "X2", "C1", "C41", "C42"}
+# Nets that move with Y in the vyvx and yz benches (gain near 1, or near 0.85 for Q1's
+# collector and the fold nodes): wiring between them and the stack nodes is left out of the
+# stack's load.
+MOVING = {"Y", "E1", "N2", "B4", "X1", "X2", "C1", "C41", "C42"}
 _VALUE = re.compile(r"^([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 _SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
           "meg": 1e6}
@@ -64,9 +65,25 @@ def read(path: Path, schematic_nets: set) -> dict:
     return {"caps": caps, "res": res, "npn": npn, "nets": nets}
 
 
-def wiring(ex: dict) -> dict:
-    """Per-net wiring capacitance (fF) and the X port's series resistance (ohm)."""
+def cascode_sources(devices: list[dict]) -> dict[str, set]:
+    """For each Z port, the source nets of the cascodes whose drains are on it."""
+    out: dict = {}
+    for d in devices:
+        drain = d["nets"].get("d", "")
+        if drain.startswith("Z") and "s" in d["nets"]:
+            out.setdefault(drain, set()).add(d["nets"]["s"])
+    return out
+
+
+def wiring(ex: dict, returning: dict | None = None) -> dict:
+    """Per-net wiring capacitance (fF) and the X port's series resistance (ohm).
+
+    returning: for each Z port, the nets whose coupling to it does not load it. A cascode
+    passes the current coupled into its source back to its drain, so Z's wiring to its own
+    cascodes' sources is left out of Cz.
+    """
     nets = ex["nets"]
+    returning = returning or {}
     c_ground: dict = {}
     y_caps: dict = {}
     z_caps: dict = {}
@@ -78,7 +95,7 @@ def wiring(ex: dict) -> dict:
         for x, other in ((na, nb), (nb, na)):
             if x == "Y":
                 y_caps[other] = y_caps.get(other, 0.0) + ff
-            if x in ("Z1P", "Z1N", "Z2P", "Z2N"):
+            if x in ("Z1P", "Z1N", "Z2P", "Z2N") and other not in returning.get(x, ()):
                 z_caps[x] = z_caps.get(x, 0.0) + ff
             if not (x in MOVING and other in MOVING):
                 c_ground[x] = c_ground.get(x, 0.0) + ff
@@ -117,10 +134,11 @@ def x_series_ohm(ex: dict) -> float:
     return worst
 
 
-def predict(t: dict, ib_a: float, temp_c: float, w: dict) -> dict:
+def predict(t: dict, ib_a: float, temp_c: float, w: dict, outputs: dict | None = None) -> dict:
     """The post-layout figures: device tables with the wiring of w."""
-    gains = conveyor.stack(t, conveyor.F_CAP_HZ, w["c_ff"])
-    gains.update(X1=gains["B4"], X2=gains["B4"], C41=gains["C1"], C42=gains["C1"])
+    n_x = len(outputs) if outputs else 2
+    gains = conveyor.stack(t, conveyor.F_CAP_HZ, w["c_ff"], n_x)
+    gains.update(X1=gains["B4"], X2=gains["B4"], C41=gains["B4"], C42=gains["B4"])
     cy_wire = sum(c * (1 - gains.get(n, 0.0)).real for n, c in w["y_caps_ff"].items())
     wire = dict(w, cy_wire_ff=cy_wire)
-    return conveyor.predict(t, ib_a, temp_c, wire)
+    return conveyor.predict(t, ib_a, temp_c, wire, outputs)

@@ -1,10 +1,3 @@
-"""Sizing of the EXCCII conveyor cell (architecture sections 2 and 3.1).
-
-IB comes from the Rx target by Rx = VT / (2 IB) (the CCCII paper, section II, eq. 6) at
-27 C. Device sizes are set for the top of the IB range (design review DR15): widths
-scale with ib_max_ua from a table drawn up for 80 uA, where every headroom below holds
-at 2.97 V and 125 C. The headroom checks run on the device tables at every corner.
-"""
 from __future__ import annotations
 
 import json
@@ -13,34 +6,27 @@ import tomllib
 from pathlib import Path
 
 from ..kit.runner import Corner
-from ..kit.tables import tables
+from ..kit.tables import TableError, operating_tables
 from ..model import conveyor
-from .topology import PORTS, build
+from . import solve
+from .solve import VBC_MAX_V, VDS_MARGIN_MIN_V
+from .topology import VARIANTS, build, replica_tag
 
 GENERATOR = "arraysizer.sizing.exccii (python -m arraysizer build targets/chip1.toml)"
 RX_TARGET_TEMP_C = 27.0
-# The widest IB range the size table serves: the mirrors are drawn for 80 uA (DR15).
-IB_DESIGN_MAX_UA = 80.0
-IB_DESIGN_MIN_UA = 5.0
-IB_STEP_UA = 0.1            # resolution of the bias current the tool sets
-E1_MIN_V = 0.30             # E1 sink drain: above its saturation voltage at 2 IB
-STACK_MIN_V = 0.30          # VDD - B5: the stack source's drain-source voltage
-FINGER_W_UM = 10.0          # MOS finger width
-
-# Sizes for 80 uA, one unit of IB; widths in um, ng fingers of FINGER_W_UM.
-SIZES_80UA = {
-    "nmos": {"w_um": 40.0, "l_um": 2.0},        # mirrors and sinks
-    "pmos": {"w_um": 40.0, "l_um": 1.0},        # pmos mirror main devices
-    "pmosc": {"w_um": 40.0, "l_um": 1.0},       # pmos mirror cascodes
-    "pmosbias": {"w_um": 10.0, "l_um": 2.0},    # pmos cascode-bias diode (W/L 1/8 of a cascode)
-    "casc1": {"w_um": 80.0, "l_um": 0.5},       # Q1 collector cascode, at IB
-    "casc4": {"w_um": 160.0, "l_um": 0.5},      # Q4 collector cascodes, at 2 IB
-    "pmos_stack": {"w_um": 160.0, "l_um": 2.0}, # stack source and its reference, at IB
-}
+IB_RANGE_UA = (5.0, 80.0)    # the bias range the density tables cover
+IB_STEP_UA = 0.1             # resolution of the bias current the tool sets
+VZ_V = 1.2                   # Z outputs held at their bias (the benches)
+# Devices that draw from VDD: pmos sources and Q1's cascode.
+SUPPLY_TERMINALS = {"sg13_hv_pmos": "s", "sg13_hv_nmos": "d"}
 
 
 class TargetError(ValueError):
     """The target file asks for what the tool can't give."""
+
+
+class MarginError(TargetError):
+    """A device leaves its operating margin at some corner and bias."""
 
 
 def load_targets(path: Path) -> dict:
@@ -82,9 +68,9 @@ def corners_of(limits_path: Path) -> list[Corner]:
 def choose_ib_ua(t: dict) -> float:
     """IB from the Rx target (eq. 6 of the CCCII paper), checked against the range."""
     lo, hi = float(t["ib_min_ua"]), float(t["ib_max_ua"])
-    if not IB_DESIGN_MIN_UA <= lo < hi <= IB_DESIGN_MAX_UA:
-        raise TargetError(f"IB range {lo}..{hi} uA is outside {IB_DESIGN_MIN_UA}.."
-                          f"{IB_DESIGN_MAX_UA} uA, the range the size table serves")
+    if not IB_RANGE_UA[0] <= lo < hi <= IB_RANGE_UA[1]:
+        raise TargetError(f"IB range {lo}..{hi} uA is outside {IB_RANGE_UA[0]}.."
+                          f"{IB_RANGE_UA[1]} uA, the range the tool sizes for")
     ib = conveyor.ib_for_rx_a(float(t["rx_target_ohm"]), RX_TARGET_TEMP_C) * 1e6
     ib = round(ib / IB_STEP_UA) * IB_STEP_UA
     if not lo <= ib <= hi:
@@ -96,78 +82,129 @@ def choose_ib_ua(t: dict) -> float:
     return round(ib, 1)
 
 
-def sizes_for(ib_max_ua: float) -> dict:
-    """The 80 uA table scaled to ib_max_ua, widths rounded up to whole fingers."""
-    scale = ib_max_ua / IB_DESIGN_MAX_UA
-    out = {}
-    for key, s in SIZES_80UA.items():
-        w = s["w_um"] * scale
-        ng = max(1, math.ceil(w / FINGER_W_UM - 1e-9))
-        w = ng * FINGER_W_UM if w > FINGER_W_UM else max(w, 1.0)
-        out[key] = {"w_um": round(w, 3), "l_um": s["l_um"], "ng": ng}
-    return out
+# MARGINS
+
+def margins(t: dict, cell, outputs: dict) -> tuple[dict, dict]:
+    """Vds - Vdsat of every MOS of the cell and VBC of every npn13G2, from one table.
+
+    Q2 and Q3 are diodes, VBC = 0; Q1's VBC is Y - C1, Q4's B4 - C4.
+    """
+    mos, vbc = {}, {}
+    try:
+        lv = t["levels"]
+        for d in cell.devices:
+            if d.is_mos:
+                value = t["mos"][replica_tag(d.name, outputs)]["margin_v"]
+                if not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise TableError(f"{d.name}: margin {value!r} is not a number")
+                mos[d.name] = float(value)
+            elif d.name == "Q1":
+                vbc[d.name] = lv["Y"] - lv["C1"]
+            elif d.name.startswith("Q4"):
+                vbc[d.name] = lv["B4"] - lv["C4"]
+            else:
+                vbc[d.name] = 0.0
+    except KeyError as exc:
+        raise TableError(f"the operating table has no {exc.args[0]}") from exc
+    return mos, vbc
 
 
-def check_headroom(tabs: dict, corners: list[Corner], vy_v: float, ib_max_ua: float) -> dict:
-    """E1 and stack headroom at ib_max_ua at every corner; fails below the limits."""
-    out = {}
-    for c in corners:
-        t = tabs[c.name][ib_max_ua]
-        e1 = vy_v - t["vbe1"]
-        stack = c.vdd - t["vb5"]
-        out[c.name] = {"e1_v": round(e1, 4), "vdd_minus_b5_v": round(stack, 4)}
-        if e1 < E1_MIN_V:
-            raise TargetError(f"{c.name}: E1 = {e1:.3f} V at IB = {ib_max_ua} uA, below "
-                              f"{E1_MIN_V} V: raise vy_bias_v")
-        if stack < STACK_MIN_V:
-            raise TargetError(f"{c.name}: VDD - B5 = {stack:.3f} V at IB = {ib_max_ua} uA, "
-                              f"below {STACK_MIN_V} V: lower vy_bias_v or ib_max_ua")
-    return out
+def check_margins(tabs: dict, cell, outputs: dict) -> dict:
+    """The least MOS margin and the largest VBC at every corner and bias; fails with the
+    worst device past its limit, naming the corner, the IB and the device."""
+    summary, worst_bad = {}, None
+    for corner, per_ib in tabs.items():
+        summary[corner] = {}
+        for ib, t in per_ib.items():
+            mos, vbc = margins(t, cell, outputs)
+            m_name = min(mos, key=mos.get)
+            b_name = max(vbc, key=vbc.get)
+            summary[corner][f"{ib:g}"] = {"least_margin": [m_name, round(mos[m_name], 4)],
+                                         "largest_vbc": [b_name, round(vbc[b_name], 4)]}
+            for past, text in ((VDS_MARGIN_MIN_V - mos[m_name],
+                                f"{m_name} Vds - Vdsat = {mos[m_name] * 1e3:.0f} mV, below "
+                                f"{VDS_MARGIN_MIN_V * 1e3:.0f} mV"),
+                               (vbc[b_name] - VBC_MAX_V,
+                                f"{b_name} VBC = {vbc[b_name]:+.3f} V, above +{VBC_MAX_V:.1f} V")):
+                if past > 0 and (worst_bad is None or past > worst_bad[0]):
+                    worst_bad = (past, f"{corner}, IB = {ib:g} uA: {text}")
+    if worst_bad:
+        raise MarginError(worst_bad[1])
+    return summary
 
 
-def size(targets_path: Path, root: Path = Path(".")) -> dict:
-    """Sizes, checks and predictions for the conveyor; returns the sizing record."""
+def supply_ua(t: dict, cell, outputs: dict) -> float:
+    """The cell's current from VDD at zero signal, the sum of its devices' replica currents."""
+    total = 0.0
+    for d in cell.devices:
+        if d.is_mos and d.nets[SUPPLY_TERMINALS[d.model]] == "VDD":
+            total += t["mos"][replica_tag(d.name, outputs)]["id_a"]
+    return total * 1e6
+
+
+# SIZING
+
+def size(targets_path: Path, root: Path = Path(".")) -> tuple[dict, dict]:
+    """Sizes, checks and predictions for the conveyor; returns the sizing record and the
+    cells (the full cell and its variants) by name."""
     data = load_targets(targets_path)
     t = data["exccii"]
     ib_ua = choose_ib_ua(t)
     corners = corners_of(root / data["chip"]["limits"])
-    sizes = sizes_for(float(t["ib_max_ua"]))
-    cell = build(sizes)
     vy = float(t["vy_bias_v"])
-    points = sorted({float(p) for p in t["rx_points_ua"]} | {ib_ua, float(t["ib_max_ua"])})
-    tabs = tables(corners, points, vy, sizes, root / "build" / "exccii" / "tables")
-    tabs_bare = tables(corners, points, vy, sizes, root / "build" / "exccii" / "tables", 0)
-    headroom = check_headroom(tabs, corners, vy, float(t["ib_max_ua"]))
-    predictions = {}
-    for c in corners:
-        predictions[c.name] = {
-            f"{ib:g}": {k: round(v, 6) for k, v in
-                        conveyor.predict(tabs[c.name][ib], ib * 1e-6, c.temp).items()}
-            for ib in points
-        }
+    lo, hi = float(t["ib_min_ua"]), float(t["ib_max_ua"])
+    work = root / "build" / "exccii" / "tables"
+    try:
+        sizes, basis = solve.solve(corners, lo, hi, vy, work)
+    except solve.SizingError as exc:
+        raise TargetError(str(exc)) from exc
+    cells = {name: build(sizes, outputs, name) for name, outputs in VARIANTS.items()}
+    cell, outputs = cells["exccii"], VARIANTS["exccii"]
+    points = sorted({float(p) for p in t["rx_points_ua"]} | {ib_ua, lo, hi})
+    tabs = operating_tables(cell, corners, points, vy, VZ_V, work, 1)
+    tabs_bare = operating_tables(cell, corners, points, vy, VZ_V, work, 0)
+    checked = check_margins(tabs, cell, outputs)
+    predictions = {c.name: {f"{ib:g}": {k: round(v, 6) for k, v in
+                                        conveyor.predict(tabs[c.name][ib], ib * 1e-6, c.temp,
+                                                         None, outputs).items()}
+                            for ib in points} for c in corners}
+    supply = {name: {c.name: round(supply_ua(tabs[c.name][ib_ua], cells[name], VARIANTS[name]), 3)
+                     for c in corners} for name in cells}
     return {
         "generator": GENERATOR,
         "cell": cell.name,
-        "ports": PORTS,
+        "ports": cell.ports,
         "ib_ua": ib_ua,
         "rx_target_ohm": float(t["rx_target_ohm"]),
         "vy_bias_v": vy,
-        "ib_range_ua": [float(t["ib_min_ua"]), float(t["ib_max_ua"])],
+        "vz_bias_v": VZ_V,
+        "ib_range_ua": [lo, hi],
         "rx_points_ua": [float(p) for p in t["rx_points_ua"]],
         "corners": {c.name: {"process": c.process, "vdd_v": c.vdd, "temp_c": c.temp}
                     for c in corners},
         "sizes": sizes,
+        "sizing_basis": {k: round(v, 5) for k, v in basis.items()},
         "devices": [d.as_dict() for d in cell.devices],
         "hbt_count": sum(1 for d in cell.devices if d.model == "npn13G2"),
-        "headroom_at_ib_max": headroom,
-        "units": dict(conveyor.UNITS, e1_v="V", vdd_minus_b5_v="V", w_um="um", l_um="um"),
-        "tables": {c.name: {f"{ib:g}": tabs[c.name][ib] for ib in points} for c in corners},
+        "margins": checked,
+        "variants": {name: {"ports": c.ports, "outputs": VARIANTS[name],
+                            "devices": len(c.devices), "gate_area_um2": round(gate_area_um2(c), 1),
+                            "supply_ua": supply[name]} for name, c in cells.items()},
+        "units": dict(conveyor.UNITS, w_um="um", l_um="um", supply_ua="uA", gate_area_um2="um2"),
+        "tables": _plain(tabs),
         # MOS without the kit's pre-layout estimate: the post-layout predictions add the
         # extracted wiring to these instead.
-        "tables_bare": {c.name: {f"{ib:g}": tabs_bare[c.name][ib] for ib in points}
-                        for c in corners},
+        "tables_bare": _plain(tabs_bare),
         "predictions": predictions,
-    }, cell
+    }, cells
+
+
+def gate_area_um2(cell) -> float:
+    return sum(d.w_um * d.l_um for d in cell.devices if d.is_mos)
+
+
+def _plain(tabs: dict) -> dict:
+    return {c: {f"{ib:g}": t for ib, t in per_ib.items()} for c, per_ib in tabs.items()}
 
 
 def add_post_layout(record: dict, extracted: Path) -> dict:
@@ -175,12 +212,14 @@ def add_post_layout(record: dict, extracted: Path) -> dict:
     corner and bias of the record; the device-level ones stay in "predictions"."""
     from ..model import postlayout
     nets = {n for d in record["devices"] for n in d["nets"].values()} | set(record["ports"])
-    w = postlayout.wiring(postlayout.read(extracted, nets))
+    w = postlayout.wiring(postlayout.read(extracted, nets),
+                          postlayout.cascode_sources(record["devices"]))
+    outputs = record["variants"][record["cell"]]["outputs"]
     out = {}
     for corner, per_ib in record["tables_bare"].items():
         temp = record["corners"][corner]["temp_c"]
         out[corner] = {ib: {k: round(v, 6) for k, v in
-                            postlayout.predict(t, float(ib) * 1e-6, temp, w).items()}
+                            postlayout.predict(t, float(ib) * 1e-6, temp, w, outputs).items()}
                        for ib, t in per_ib.items()}
     record["post_layout"] = out
     record["wiring"] = {"source": str(extracted), "rx_series_ohm": round(w["rx_series_ohm"], 4),
@@ -191,23 +230,29 @@ def add_post_layout(record: dict, extracted: Path) -> dict:
 
 
 def spice_view(cell, record: dict) -> str:
-    header = (f"* {cell.name}: EXCCII conveyor cell, the LVS reference.\n"
+    supply = record["variants"][cell.name]["supply_ua"]
+    header = (f"* {cell.name}: EXCCII conveyor, the LVS reference.\n"
               f"* Generated by {GENERATOR}; do not edit.\n"
-              f"* Sized for IB up to {record['ib_range_ua'][1]:g} uA; nominal IB "
-              f"{record['ib_ua']:g} uA.\n"
-              f"* Ports: {' '.join(record['ports'])} (Z1P is Z1+, Z1N is Z1-, and so on).")
+              f"* Sized for IB = {record['ib_range_ua'][0]:g} to {record['ib_range_ua'][1]:g} uA; "
+              f"nominal IB {record['ib_ua']:g} uA; predicted supply at nominal IB "
+              f"{supply['tt']:.1f} uA at tt.\n"
+              f"* Ports: {' '.join(cell.ports)} (Z1P is Z1+, Z1N is Z1-, and so on).")
     return cell.subckt(header)
 
 
-def write(record: dict, cell, root: Path = Path(".")) -> list[Path]:
-    """build/exccii/sizing.json and build/exccii/exccii.spice.
+def write(record: dict, cells: dict, root: Path = Path(".")) -> list[Path]:
+    """build/exccii/sizing.json and a netlist for each cell.
 
-    cells/exccii.spice is the committed copy (make views); signoff's rebuilt check holds
-    it equal to the one just built.
+    cells/*.spice are the committed copies (make views); signoff's rebuilt check holds the
+    full cell's equal to the one just built.
     """
-    out_json = root / "build" / "exccii" / "sizing.json"
-    out_json.parent.mkdir(parents=True, exist_ok=True)
+    folder = root / "build" / "exccii"
+    folder.mkdir(parents=True, exist_ok=True)
+    out_json = folder / "sizing.json"
     out_json.write_text(json.dumps(record, indent=1) + "\n")
-    out_spice = root / "build" / "exccii" / "exccii.spice"
-    out_spice.write_text(spice_view(cell, record))
-    return [out_json, out_spice]
+    paths = [out_json]
+    for name, cell in cells.items():
+        path = folder / f"{name}.spice"
+        path.write_text(spice_view(cell, record))
+        paths.append(path)
+    return paths

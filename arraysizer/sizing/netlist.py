@@ -45,10 +45,14 @@ class Device:
         return self.model != "npn13G2"
 
     def spice(self) -> str:
-        nets = " ".join(self.nets[t] for t in TERMINALS[self.model])
+        return self.instance(f"X{self.name}", self.nets)
+
+    def instance(self, name: str, nodes: dict) -> str:
+        """The SPICE line of this device as instance name, its terminals on nodes."""
+        nets = " ".join(nodes[t] for t in TERMINALS[self.model])
         if self.model == "npn13G2":
-            return f"X{self.name} {nets} npn13G2 Nx={self.nx}"
-        return (f"X{self.name} {nets} {self.model} w={_um(self.w_um)} l={_um(self.l_um)} "
+            return f"{name} {nets} npn13G2 Nx={self.nx}"
+        return (f"{name} {nets} {self.model} w={_um(self.w_um)} l={_um(self.l_um)} "
                 f"ng={self.ng} m=1")
 
     def as_dict(self) -> dict:
@@ -78,6 +82,12 @@ class Cell:
             names.add(d.name)
             self.devices.append(d)
 
+    def device(self, name: str) -> Device:
+        for d in self.devices:
+            if d.name == name:
+                return d
+        raise KeyError(f"{self.name} has no device {name}")
+
     def nets(self) -> set:
         return {n for d in self.devices for n in d.nets.values()}
 
@@ -87,3 +97,48 @@ class Cell:
         lines += [d.spice() for d in self.devices]
         lines.append(".ends")
         return "\n".join(lines) + "\n"
+
+
+def read_subckt(text: str, name: str) -> Cell:
+    """The cell name of a netlist that Cell.subckt wrote (or signoff's schematic copy)."""
+    cell, lines = None, []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for n, line in enumerate(lines, 1):
+        p = line.split()
+        if not p or p[0].startswith("*"):
+            continue
+        if p[0].lower() == ".subckt" and len(p) > 1 and p[1] == name:
+            cell = Cell(name, p[2:])
+        elif p[0].lower() == ".ends":
+            if cell is not None:
+                return cell
+        elif cell is not None and p[0].upper().startswith("X"):
+            model = next((m for m in TERMINALS if m.lower() in (t.lower() for t in p)), None)
+            if model is None:
+                raise ValueError(f"line {n}: no device the tool knows: {line[:60]}")
+            k = [t.lower() for t in p].index(model.lower())
+            nets = dict(zip(TERMINALS[model], p[1:k]))
+            params = {}
+            for t in p[k + 1:]:
+                key, _, value = t.partition("=")
+                params[key.lower()] = value
+            try:
+                if model == "npn13G2":
+                    dev = Device(p[0][1:], model, nets, nx=int(params.get("nx", 1)))
+                else:
+                    dev = Device(p[0][1:], model, nets, w_um=_value_um(params["w"]),
+                                 l_um=_value_um(params["l"]), ng=int(params.get("ng", 1)))
+            except (KeyError, ValueError) as exc:
+                raise ValueError(f"line {n}: {p[0]}: {exc}") from exc
+            cell.add(dev)
+    raise ValueError(f"no subcircuit {name}" if cell is None else f"{name} has no .ends")
+
+
+def _value_um(text: str) -> float:
+    if not text.endswith("u"):
+        raise ValueError(f"size {text!r} is not in um")
+    return float(text[:-1])

@@ -1,4 +1,4 @@
-"""Datasheet of the EXCCII conveyor cell: docs/exccii.md and docs/exccii_rx.png.
+"""Datasheet of the EXCCII conveyor cell: doc/exccii.md and doc/exccii_rx.png.
 
 Run from the project's root: python -m arraysizer.views.datasheet [--root DIR].
 
@@ -40,9 +40,10 @@ RUN_DIR = Path("build/signoff") / CELL
 REPORT = RUN_DIR / "report.json"
 VALUES = RUN_DIR / "spec" / "values.csv"
 LIMITS = Path("signoff") / f"{CELL}.limits.toml"
+CONFIG = Path("signoff") / f"{CELL}.toml"          # the project's own rows
 SIZING = Path("build") / CELL / "sizing.json"
-DATASHEET = Path("docs") / f"{CELL}.md"
-RX_PLOT = Path("docs") / f"{CELL}_rx.png"
+DATASHEET = Path("doc") / f"{CELL}.md"
+RX_PLOT = Path("doc") / f"{CELL}_rx.png"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 RX_PLOT_INCHES = (6.4, 4.2)
 RX_PLOT_DPI = 100            # 640 x 420 px
@@ -132,6 +133,11 @@ def row_columns(figure: str, rx_points_ua: list[float]) -> tuple[list[Column], s
             Column("run", ("alpha_z2n",), "alpha Z2- (A/A)"),
             Column("post", ("alpha_n_pred",), "alpha Z- predicted (A/A)")],
         "ixiz.irange_ua": [ib],
+        "ixiz.zspan_v": [
+            Column("post", ("zspan_z1p_v",), "Z1+ span (V)"),
+            Column("post", ("zspan_z1n_v",), "Z1- span (V)"),
+            Column("post", ("zspan_z2p_v",), "Z2+ span (V)"),
+            Column("post", ("zspan_z2n_v",), "Z2- span (V)")],
         "rx.rx_err_pct": [
             Column("run", tuple(f"rx_x1_ib{i}" for i in ibs), f"Rx X1 at IB = {at} uA (ohm)"),
             Column("run", tuple(f"rx_x2_ib{i}" for i in ibs), f"Rx X2 at IB = {at} uA (ohm)"),
@@ -198,26 +204,32 @@ def read_report(root: Path) -> dict:
     return report
 
 
-def read_limits(root: Path) -> tuple[list[Row], list[str]]:
-    path = root / LIMITS
+def _toml(root: Path, rel: Path) -> dict:
+    path = root / rel
     if not path.is_file():
-        raise DatasheetError(f"no {LIMITS}")
+        raise DatasheetError(f"no {rel}")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as exc:
-        raise DatasheetError(f"{LIMITS}: not valid TOML: {exc}") from exc
+        raise DatasheetError(f"{rel}: not valid TOML: {exc}") from exc
+
+
+def read_limits(root: Path) -> tuple[list[Row], list[str]]:
+    """The locked rows, then the project's own rows of signoff/exccii.toml; the corners."""
+    data = _toml(root, LIMITS)
     corners = [c.get("name") for c in data.get("corner", [])]
     if not corners or not all(isinstance(c, str) and c for c in corners):
         raise DatasheetError(f"{LIMITS}: every [[corner]] needs a name")
     rows = []
-    for entry in data.get("spec", []):
-        if not entry.get("name") or not entry.get("figure"):
-            raise DatasheetError(f"{LIMITS}: a [[spec]] row lacks its name or figure: {entry}")
-        rows.append(Row(name=entry["name"], figure=entry["figure"], unit=entry.get("unit", ""),
-                        about=entry.get("about", ""), stretch=bool(entry.get("stretch", False)),
-                        min=entry.get("min"), max=entry.get("max")))
-    if not rows:
-        raise DatasheetError(f"{LIMITS}: no [[spec]] row")
+    for rel, entries in ((LIMITS, data.get("spec", [])), (CONFIG, _toml(root, CONFIG).get("spec", []))):
+        for entry in entries:
+            if not entry.get("name") or not entry.get("figure"):
+                raise DatasheetError(f"{rel}: a [[spec]] row lacks its name or figure: {entry}")
+            rows.append(Row(name=entry["name"], figure=entry["figure"], unit=entry.get("unit", ""),
+                            about=entry.get("about", ""), stretch=bool(entry.get("stretch", False)),
+                            min=entry.get("min"), max=entry.get("max")))
+        if rel == LIMITS and not rows:
+            raise DatasheetError(f"{LIMITS}: no [[spec]] row")
     return rows, corners
 
 
@@ -671,7 +683,8 @@ def build(root: Path) -> tuple[str, bytes]:
            f"- Not run: {not_run}.",
            f"- Corners: {', '.join(corners)}.",
            "",
-           f"Specification rows (limits from {LIMITS.as_posix()}; run: {run_words}):",
+           f"Specification rows (limits from {LIMITS.as_posix()}, then the project's own rows "
+           f"from {CONFIG.as_posix()}; run: {run_words}):",
            ""]
     out += _table(["Row", "Limit", "Worst", "Unit", "Where", "Status"], summary)
     out += [""] + sections + rx_text

@@ -13,5 +13,6 @@ Cw2 Z1P VSS 10f
 Cw3 Z1P Z1N__t0 5f
 Cw4 e1 VSS 3f
 Cw5 e1 b4 4f
-Cw6 b5__w0 VDD 6f
+Cw6 n2__w0 VDD 6f
+Cw7 Z1P no1__s0 4f
 .ends

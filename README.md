@@ -23,7 +23,7 @@ Or by hand, with a Python 3.11 venv in .venv holding the packages of pyproject.t
 
 `make views` copies the built schematic netlist and xschem views over the committed
 cells/exccii.spice, cells/exccii.sch and cells/exccii.sym. `make datasheet` writes
-docs/exccii.md from the last signoff run; `make check-tool` runs the equations' cross-check.
+doc/exccii.md from the last signoff run; `make check-tool` runs the equations' cross-check.
 
 ## Tools the project needs
 
@@ -44,7 +44,7 @@ docs/exccii.md from the last signoff run; `make check-tool` runs the equations' 
     benches/      ngspice decks and their post scripts
     signoff/      <block>.toml, the locked limits, pending
     tests/        unit tests; cases/ (own inputs); fixtures/; faults/
-    docs/         review table, datasheets
+    doc/          design review table, datasheets, block notes
 
 ## Unmet figures
 

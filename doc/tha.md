@@ -6,7 +6,7 @@ in section 3.1; tha-boot, an sg13_lv NMOS bootstrapped switch with a cap_cmim ho
 capacitor and a boost capacitor. 50 MS/s; input near 10 MHz for coherent sampling.
 
 Rules the blocks and their benches keep, from the second review of the plan (issue 6,
-docs/review.md). Each stands in signoff/pending until its bench exists and passes.
+doc/design_review.rst). Each stands in signoff/pending until its bench exists and passes.
 
 1. tha-boot: the boost capacitor charges from an on-chip rail of at most 1.2 V, never
    from the 2.97 to 3.63 V supply. A command bench reads $SIGNOFF_NETLIST, finds every
