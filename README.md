@@ -6,7 +6,8 @@ netlist and the layout, and hands both to `signoff`.
 
 Chip 1 is a current-mode instrumentation amplifier of three EXCCII conveyors (npn13G2
 translinear input, sg13_hv mirrors on 3.3 V, cascoded HBTs); then a track-and-hold;
-then two retargets. Release 1 is the EXCCII conveyor cell, `exccii`.
+then two retargets. Release 1 is the EXCCII conveyor cell, `exccii`, with its one-X
+variants `exccii_zplus` and `exccii_zminus` for the amplifier (doc/exccii_notes.md).
 
 ## Set-up and use
 
@@ -17,12 +18,13 @@ On a fresh machine, from the project's root:
 Or by hand, with a Python 3.11 venv in .venv holding the packages of pyproject.toml
 (numpy, scipy, klayout, pytest):
 
-    make                # builds every view from source: build/exccii/sizing.json,
-                        # build/exccii/exccii.spice, build/gds/exccii.gds
+    make                # builds every view from source: build/exccii/sizing.json, the
+                        # netlists build/exccii/exccii*.spice, build/gds/exccii.gds
     make test           # the unit tests, then `signoff run` for every block
 
-`make views` copies the built schematic netlist and xschem views over the committed
-cells/exccii.spice, cells/exccii.sch and cells/exccii.sym. `make datasheet` writes
+`make views` sizes the cells again and copies the netlists and xschem views over the
+committed ones in cells/; extraction checks the layout against cells/exccii.spice, so a
+changed design takes `make views` before `make`. `make datasheet` writes
 doc/exccii.md from the last signoff run; `make check-tool` runs the equations' cross-check.
 
 ## Tools the project needs

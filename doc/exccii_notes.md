@@ -1,0 +1,149 @@
+# exccii conveyor, version 2
+
+We size the conveyor from its Rx target and from the headroom that the coldest and hottest
+corners leave at the low supply. IB follows from Rx = VT / (2 IB) (the CCCII paper,
+section II) at 27 C, and the tool solves every device so that each MOS keeps 50 mV out of
+triode and each npn13G2 keeps its base-collector junction under +0.2 V at all seven corners
+over IB = 10 to 80 uA. The layout is still drawn in release 1's style; its compaction is a
+later step.
+
+## Design
+
+- The input is an npn-only translinear loop. Y drives the follower Q1 onto E1, the diodes Q2
+  and Q3 lift it back to B4 = Y + Vbe, and each X is a follower Q4 of twice the emitter area
+  at 2 IB. A pmos source of IB feeds B4, so the loop tops out one Vbe above Y.
+- Q1's collector goes to VDD through an hv nmos cascode MC1 whose gate sits at B4. MC1 is
+  wide (eight fingers of 20/0.5 um) so that its Vgs, less Q1's Vbe, keeps Q1's VBC under
+  +0.2 V at 125 C.
+- Q4's collector is folded. A pmos source of 4 IB feeds C4, and a pmos cascode gated by X
+  carries the rest, 2 IB plus the signal, down to a wide-swing cascoded nmos mirror. C4 sits
+  one Vsg above X, so Q4's VCE is one Vsg and its VBC is Vbe - Vsg, -0.46 to -0.27 V.
+- Z+ is a cascoded copy of the nmos mirror, and Z- a copy through a cascoded pmos mirror.
+  Each Z has a cascoded source of 2 IB of the other polarity that cancels the DC current.
+- Every IB-gated nmos is a main device of one size (30/2 um a unit of IB) behind a cascode
+  gated by VBN. Every pmos main (20/1 um a unit) is gated by PBC, behind a cascode gated by
+  VBP where headroom allows. The reference inputs are wide-swing, with the main's gate on
+  the cascode's drain.
+- VBP comes from a pmos diode fed by an uncascoded IB sink, and VBN from an nmos diode fed
+  from VBP. No loop of cascodes can therefore rest at zero current.
+
+The generator takes the list of outputs. It writes three cells, each as a netlist with its
+predicted supply current.
+
+| cell | outputs | devices | gate area (um2) | supply at tt, 40 uA, predicted / simulated (uA) |
+|---|---|---|---|---|
+| exccii | X1, X2, each with Z+ and Z- | 54 | 4,085 | 1,020.4 / 1,020.0 (25.5 IB) |
+| exccii_zplus | X1 with Z1+ (amplifier conveyors 2 and 3) | 27 | 1,665 | 448.4 / 448.0 (11.2 IB) |
+| exccii_zminus | X1 with Z1- (amplifier conveyor 1) | 31 | 2,015 | 533.0 / 532.6 (13.3 IB) |
+
+The simulated supply is an operating point of each committed netlist at tt
+(tests/test_predictions.py). The predictions agree within 1.1 uA at all seven corners.
+
+## Ports
+
+| port | direction | bias | note |
+|---|---|---|---|
+| Y | in | 1.2 V in the benches | high impedance, Ry above 20 Mohm |
+| X1, X2 | in/out | follows Y | Rx to Y, class A (abs(Ix) < 2 IB) |
+| Z1P, Z2P | out | 1.2 V in the benches | +alpha Ix into the pin |
+| Z1N, Z2N | out | 1.2 V in the benches | -alpha Ix into the pin |
+| IB | in | about 0.5 to 1.0 V | bias current, 10 to 80 uA, into a wide-swing nmos input |
+| VDD, VSS | supply | 2.97 to 3.63 V, 0 V | |
+
+## Sizing
+
+`python -m arraysizer build targets/chip1.toml` solves the sizes in this order
+(arraysizer/sizing/solve.py).
+
+1. Density tables at every corner. Each hv nmos and pmos length (0.5, 1, 2, 4 um) is swept
+   over current density, diode-connected, for Vgs and Vdsat, with a mirror output for the
+   Early voltage.
+2. Lengths come from output resistance. The E1 sink's 2 VT / VA may take 1 % of beta, which
+   gives 2 um. The fold source's about 4.8 VT / VA may take 0.3 % of alpha, and the stack
+   source's 3 VT / VA 0.2 % of beta. Both give 1 um.
+3. The nmos main width comes from E1's headroom at 80 uA, looked up by current density: its
+   Vdsat is held at E1 - 60 mV.
+4. The cascodes and bias diodes come from the wide-swing window. For each cascode width, the
+   bias diode's W/L is bisected to where the main's and the cascode's worst margins meet, over
+   all corners at 10 and 80 uA. The narrowest cascode that leaves 60 mV is taken. The nmos
+   window is narrow (61 mV) and sets a 160 um cascode a unit.
+5. The pmos main and the folded cascode come from the fold source's headroom,
+   VDD - X - Vsg(folded cascode), at 80 uA.
+6. MC1 comes from Q1's VBC, held under +0.17 V.
+
+Then two passes of replicas give every node's level and every device's margin, current and
+small-signal terms at 10, 20, 40 and 80 uA and every corner. The first pass runs the bias
+block from an ideal IB; the second places each device or branch at those levels
+(arraysizer/kit/tables.py). The margin check fails with the corner, the IB and the device
+when any MOS is under 50 mV or any npn13G2 over +0.2 V. The sizes are in build/exccii/sizing.json.
+
+## Results
+
+`signoff run signoff/exccii.toml` on the extracted cell, seven corners: SIGNOFF PASS.
+
+| row | limit | worst | corner |
+|---|---|---|---|
+| beta_err | at most 0.5 % | 0.018 % | slow_hot |
+| alpha_err | at most 1 % | 0.0034 % | cross_hot |
+| rx_err | at most 10 % | 0.33 % | cold_low |
+| ry_err | at most 20 % | 1.68 % | slow_hot |
+| cy_err | at most 20 % | 6.88 % | slow_hot |
+| rz_err | at most 20 % | 0.078 % | hot_low |
+| cz_err | at most 20 % | 1.34 % | hot_low |
+| vrange (stretch) | at least 1.5 V | 0.33 V, missed | slow_hot |
+| irange (stretch) | at least 80 uA | 139 uA | slow_hot |
+| vds_margin (project) | at least 50 mV | 61.2 mV, MB0C at 80 uA | hot_low |
+| vbc (project) | at most +0.2 V | +0.172 V, Q1 at 80 uA | slow_hot |
+| zspan (project) | at least 1.5 V | 2.3 V | slow_hot |
+
+At the two crossings that joined the lock, the extracted cell gives these figures.
+
+| corner | beta | alpha Z+ / Z- | Rx at 10, 20, 40, 80 uA (ohm) | least margin | largest VBC |
+|---|---|---|---|---|---|
+| cold_low | 0.99389 | 0.99502 / 0.99659 | 1054.5, 543.3, 287.4, 159.3 | 74.3 mV, MND2 at 10 uA | +0.104 V, Q1 |
+| hot_low | 0.99444 | 0.99533 / 0.99717 | 1817.4, 920.7, 472.1, 247.5 | 61.2 mV, MB0C at 80 uA | +0.073 V, Q1 |
+
+The Z compliance spans at 40 uA are 2.3 V to 2.9 V over the four outputs and seven corners.
+
+## Crossings
+
+Outside CI we ran the margins bench and the vyvx deck on the extracted cell at the 128
+crossings of the specification's ranges. These are ss, ff, sf and fs, with res, cap and hbt
+each at bcs and wcs, 2.97 and 3.63 V, and -40 and 125 C. Every run converged, and none fails.
+
+| worst | figure | crossing |
+|---|---|---|
+| least Vds - Vdsat | 55.5 mV, MB0C at 80 uA | ff, 3.63 V, 125 C (any passives) |
+| largest VBC | +0.185 V, Q1 at 80 uA | ss, hbt bcs, 2.97 V, 125 C |
+| beta | 0.99387 to 0.99471 | |
+
+## Extraction
+
+exccii is signed off on capacitance-only extraction. We ran the four benches at tt on both
+extractions of the same layout (4 runs at a time on this machine).
+
+| figure | RC against C |
+|---|---|
+| Rx, 40 uA | +0.07 % |
+| beta | -0.02 % |
+| alpha Z1+ / Z1- | +0.05 % / +0.07 % |
+| Cy / Cz | +0.15 % / +0.09 % |
+| Ry | -3.2 % |
+| Rz Z1+ / Z1- | -4.9 % / -4.3 % |
+| bench time | 198 s against 53 s |
+
+At cold_low with wire resistance, the ixiz Z sweeps fell back to a transient operating point
+and had not finished after 25 minutes.
+
+## Misses and limits
+
+- vrange (stretch) misses, 0.33 V against 1.5 V. The class-A X stage's Rx moves with Ix under
+  the vyvx bench's 10 kohm load, as in release 1.
+- The layout is 48,996 um2, more than release 1's 36,827 um2, because the cascodes are wide.
+  The plan's 12,000 um2 for the full cell and 4,500 um2 for a one-X variant wait for the
+  compact layout.
+- The one-X variants' gate area (1,665 and 2,015 um2) is sized for IB up to 80 uA. The
+  amplifier's conveyors need about 30 uA, where the same solve gives less.
+- Wire resistance is not in the sign-off (see "Extraction").
+- The nmos wide-swing window leaves 61 to 74 mV at the corners and 55.5 mV at one crossing.
+  An 8:1 IB range is what limits it.
