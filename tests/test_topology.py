@@ -118,3 +118,23 @@ def test_bad_device_fails():
         Device("Q9", "npn13G2", {"c": "a", "b": "b"})
     with pytest.raises(ValueError, match="bad MOS size"):
         Device("M9", "sg13_hv_nmos", {"d": "a", "g": "b", "s": "c", "b": "d"}, w_um=0, l_um=1)
+
+
+def test_a_written_cell_reads_back_the_same():
+    from arraysizer.sizing.netlist import read_subckt
+    cell = _cell("exccii_zminus")
+    again = read_subckt(cell.subckt("* made here"), "exccii_zminus")
+    assert again.ports == cell.ports
+    assert [d.as_dict() | {"role": ""} for d in again.devices] == \
+        [d.as_dict() | {"role": ""} for d in cell.devices]
+
+
+@pytest.mark.parametrize("text, says", [
+    (".subckt c A VSS\nXM1 A A VSS VSS sg13_lv_nmos w=1u l=1u\n.ends\n", "no device the tool knows"),
+    (".subckt c A VSS\nXM1 A A VSS VSS sg13_hv_nmos w=1 l=1u\n.ends\n", "not in um"),
+    (".subckt c A VSS\nXM1 A A VSS VSS sg13_hv_nmos w=1u l=1u\n", "has no .ends"),
+    (".subckt d A VSS\n.ends\n", "no subcircuit c")])
+def test_a_garbled_netlist_fails_to_read(text, says):
+    from arraysizer.sizing.netlist import read_subckt
+    with pytest.raises(ValueError, match=says):
+        read_subckt(text, "c")
