@@ -189,54 +189,42 @@ class Builder:
         self._macros[key] = (cell, pads, box)
         return self._macros[key]
 
-    def hbt_pair_macro(self, nx_a: int, nx_b: int):
-        key = ("pair", nx_a, nx_b)
-        if key in self._macros:
-            return self._macros[key]
-        cell, pins = hbt_pair(self.layout, nx_a, nx_b, net="VSS")
+    def _hbt_pads(self, cell, pins: dict, tags, ring: list) -> dict:
+        """Metal3 pads on the c, b and e of each HBT of pins (keys 'tag.c' ...) and on the ring."""
         pads = {}
         pitch = 0.30 + STRAP_GAP_UM
-        for dev in ("a", "b"):
-            e = pins[f"{dev}.e"][0]
-            c = pins[f"{dev}.c"][0]
-            b = pins[f"{dev}.b"][0]
+        for tag in tags:
+            e, c, b = pins[f"{tag}.e"][0], pins[f"{tag}.c"][0], pins[f"{tag}.b"][0]
             mid = _snap(e.center().x)
             xs = {"b": mid - pitch, "e": mid, "c": mid + pitch}
             for term, box, frm in (("c", c, "Metal1"), ("b", b, "Metal1"), ("e", e, "Metal2")):
                 x, y = _snap(xs[term]), _snap(box.center().y)
                 via_stack(self.layout, cell, _box(x, y, VIA_UM, VIA_UM), frm, "Metal3")
-                pads[f"{dev}.{term}"] = (x, y)
-        ring = pins["ring"]
+                pads[f"{tag}.{term}"] = (x, y)
         upper, left = ring[1], ring[2]
         x, y = _snap(left.center().x), _snap(upper.center().y)
         via_stack(self.layout, cell, _box(x, y, VIA_UM, VIA_UM), "Metal1", "Metal3")
         pads["ring"] = (x, y)
-        self._macros[key] = (cell, pads, cell.dbbox())
+        return pads
+
+    def hbt_pair_macro(self, nx_a: int, nx_b: int):
+        key = ("pair", nx_a, nx_b)
+        if key not in self._macros:
+            cell, pins = hbt_pair(self.layout, nx_a, nx_b, net="VSS")
+            pads = self._hbt_pads(cell, pins, ("a", "b"), pins["ring"])
+            self._macros[key] = (cell, pads, cell.dbbox())
         return self._macros[key]
 
     def hbt_single_macro(self, nx: int):
         """A lone npn13G2 in its own substrate ring, pads as hbt_pair_macro's 'a' device."""
         key = ("single", nx)
-        if key in self._macros:
-            return self._macros[key]
-        dev, pins = hbt(self.layout, nx)
-        cell = self.layout.create_cell(f"npn13G2_single_{nx}")
-        cell.insert(db.DCellInstArray(dev.cell_index(), db.DTrans()))
-        ring = guard_ring(self.layout, cell, dev.dbbox(), "p", net="VSS")
-        pads = {}
-        pitch = 0.30 + STRAP_GAP_UM
-        e, c, b = pins["e"][0], pins["c"][0], pins["b"][0]
-        mid = _snap(e.center().x)
-        xs = {"b": mid - pitch, "e": mid, "c": mid + pitch}
-        for term, box, frm in (("c", c, "Metal1"), ("b", b, "Metal1"), ("e", e, "Metal2")):
-            x, y = _snap(xs[term]), _snap(box.center().y)
-            via_stack(self.layout, cell, _box(x, y, VIA_UM, VIA_UM), frm, "Metal3")
-            pads[f"a.{term}"] = (x, y)
-        upper, left = ring[1], ring[2]
-        x, y = _snap(left.center().x), _snap(upper.center().y)
-        via_stack(self.layout, cell, _box(x, y, VIA_UM, VIA_UM), "Metal1", "Metal3")
-        pads["ring"] = (x, y)
-        self._macros[key] = (cell, pads, cell.dbbox())
+        if key not in self._macros:
+            dev, pins = hbt(self.layout, nx)
+            cell = self.layout.create_cell(f"npn13G2_single_{nx}")
+            cell.insert(db.DCellInstArray(dev.cell_index(), db.DTrans()))
+            ring = guard_ring(self.layout, cell, dev.dbbox(), "p", net="VSS")
+            pads = self._hbt_pads(cell, {f"a.{t}": v for t, v in pins.items()}, ("a",), ring)
+            self._macros[key] = (cell, pads, cell.dbbox())
         return self._macros[key]
 
     # ---- rows -------------------------------------------------------------------------
