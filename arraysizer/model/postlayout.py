@@ -1,11 +1,3 @@
-"""Post-layout predictions (design review DR6): wiring R and C from the extracted netlist.
-
-`signoff extract signoff/exccii.toml` writes build/extracted/exccii.spice: the flat cell
-with the schematic's port order and net names, a net's pieces named NET__*. This module
-sums the wiring capacitance of each net against the nets that hold still in the benches,
-and the series resistance from a port to the device terminal behind it, and adds them to
-the device-level figures of arraysizer.model.conveyor.
-"""
 from __future__ import annotations
 
 import heapq
@@ -14,6 +6,8 @@ from pathlib import Path
 
 from . import conveyor
 
+# `signoff extract` writes the flat cell with the schematic's port order and net names,
+# a net's pieces named NET__*.
 # Nets that move with Y in the vyvx and yz benches (gain near 1, or near 0.85 for Q1's
 # collector and the fold nodes): wiring between them and the stack nodes is left out of the
 # stack's load.

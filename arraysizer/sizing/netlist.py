@@ -1,14 +1,8 @@
-"""Device lists: the one form the schematic, the layout and the predictions share.
-
-A device is an instance of a kit device (npn13G2, sg13_hv_nmos, sg13_hv_pmos) with its
-terminal nets and sizes. The SPICE line is the kit's xschem form (sg13g2_pr symbols):
-  XQ c b e bn npn13G2 Nx=N
-  XM d g s b sg13_hv_nmos w=W l=L ng=NG m=1
-"""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 
+# Terminals in the order of the kit's xschem symbols (sg13g2_pr).
 TERMINALS = {
     "npn13G2": ("c", "b", "e", "bn"),
     "sg13_hv_nmos": ("d", "g", "s", "b"),

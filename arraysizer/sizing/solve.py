@@ -88,8 +88,9 @@ def main_nmos(dens: dict, corners: list[Corner], ib_max_ua: float, vy_v: float) 
 
 def pmos_length(dens: dict, corners: list[Corner], ib_max_ua: float, budget: float,
                 vt_multiple: float, fingers_guess: int) -> float:
-    """The shortest pmos length whose Early voltage keeps vt_multiple VT / VA within budget,
-    at the density of fingers_guess fingers a unit at IB max."""
+    """The shortest pmos length whose Early voltage keeps vt_multiple VT / VA within budget.
+    Each length is read at one W/L, that of fingers_guess fingers of the shortest length a
+    unit of IB max, so that every length runs at the same overdrive."""
     for l_um in tables.DENSITY_LENGTHS_UM:
         density = ib_max_ua / (fingers_guess * FINGER_W_UM * l_um / tables.DENSITY_LENGTHS_UM[0])
         density = min(max(density, tables.DENSITY_UA_PER_UM[0]), tables.DENSITY_UA_PER_UM[-1])
