@@ -36,10 +36,12 @@ unit:
 check-tool:
 	$(PYTHON) -m arraysizer.model.crosscheck
 
+# The test run's datasheet goes to build/datasheet/; only `make datasheet` writes doc/.
 signoff: build
+	$(PYTHON) -m arraysizer.views.datasheet --note-commit
 	@set -e; for b in $(BLOCKS); do echo "== signoff run signoff/$$b.toml"; \
 	  signoff run signoff/$$b.toml; done
-	$(PYTHON) -m arraysizer.views.datasheet
+	$(PYTHON) -m arraysizer.views.datasheet --out build/datasheet
 
 test: unit check-tool signoff
 

@@ -118,7 +118,8 @@ def test_follow_span_against_a_hand_count():
 
 def test_follow_span_tolerance_just_past_the_limit():
     vy = [i * 0.01 for i in range(201)]
-    for slope, span in ((0.9901, 2.0), (0.9899, 1.0)):
+    # Past 1.5 V the slope is 0.9901 (in the span to 2.0 V) or 0.9899 (the span ends at 1.5 V).
+    for slope, span in ((0.9901, 2.0), (0.9899, 1.5)):
         vx, v = [], 0.0
         for i, y in enumerate(vy):
             if i:
@@ -126,7 +127,7 @@ def test_follow_span_tolerance_just_past_the_limit():
             vx.append(v)
         # Bias at 1.0 V; the slope changes at 1.5 V.
         got = post.follow_span_v(vy, vx, 1.0, 0.01)
-        assert got == pytest.approx(span if span == 2.0 else 1.5, abs=1e-9)
+        assert got == pytest.approx(span, abs=1e-9)
 
 
 def _two_source(gains):

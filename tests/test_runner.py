@@ -37,9 +37,21 @@ def test_kit_devices_load_with_empty_home_and_no_pdk(tmp_path, monkeypatch):
     assert (tmp_path / "run" / ".spiceinit").is_file()
 
 
-def test_missing_model_file_fails_clearly(tmp_path, monkeypatch):
+def test_missing_kit_folder_fails_clearly(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(runner.KitError, match="no ihp-sg13g2 kit"):
+        runner.corner_lines(Corner("tt"))
+
+
+def test_missing_model_file_fails_clearly(tmp_path, monkeypatch):
+    # Every corner library but one: the message names the one that is missing.
+    real = runner.models_dir()
+    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    for name in ("cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib"):
+        (models / name).symlink_to(real / name)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(runner.KitError, match="missing model file: .*cornerHBT.lib"):
         runner.corner_lines(Corner("tt"))
 
 
@@ -59,3 +71,14 @@ def test_failed_simulation_is_an_error(tmp_path):
 def test_figure_parser_takes_numbers_only():
     figs = runner.parse_figures("a = 1.5\nb = 2e-3\nv(x) = 1,2\nc = nan\ntext line\n")
     assert figs == {"a": 1.5, "b": 2e-3}
+
+
+def test_runs_share_the_cores_unless_told(monkeypatch):
+    monkeypatch.delenv(runner.WORKERS_VARIABLE, raising=False)
+    assert runner.default_workers() == 2
+    monkeypatch.setenv(runner.WORKERS_VARIABLE, "6")
+    assert runner.default_workers() == 6
+    for bad in ("0", "two", "-1"):
+        monkeypatch.setenv(runner.WORKERS_VARIABLE, bad)
+        with pytest.raises(runner.KitError, match=runner.WORKERS_VARIABLE):
+            runner.default_workers()

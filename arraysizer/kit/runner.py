@@ -16,6 +16,8 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 SEED = 1
+WORKERS = 2                 # parallel ngspice runs; ARRAYSIZER_WORKERS raises it
+WORKERS_VARIABLE = "ARRAYSIZER_WORKERS"
 # A run that ends here has hung; it fails, it is never a pass.
 HUNG_RUN_S = 1800
 
@@ -75,6 +77,21 @@ def spiceinit() -> Path:
     if not f.is_file():
         raise KitError(f"no kit .spiceinit: {f}")
     return f
+
+
+CORNER_LIBRARIES = {"process": ("cornerMOShv.lib", "mos_"), "res": ("cornerRES.lib", "res_"),
+                    "cap": ("cornerCAP.lib", "cap_"), "hbt": ("cornerHBT.lib", "hbt_")}
+
+
+def kit_sections(what: str) -> set[str]:
+    """The corner names that the kit's library for what (process, res, cap, hbt) holds."""
+    name, prefix = CORNER_LIBRARIES[what]
+    path = models_dir() / name
+    if not path.is_file():
+        raise KitError(f"missing model file: {path}")
+    found = re.findall(rf"^\.LIB\s+{prefix}(\w+)\s*$", path.read_text(encoding="latin-1"),
+                       re.M | re.I)
+    return {s for s in found if not s.endswith("_mismatch")}
 
 
 def corner_lines(corner: Corner) -> list[str]:
@@ -142,9 +159,18 @@ def run(deck: str, folder: Path, seed: int = SEED) -> dict[str, float]:
     return parse_figures(proc.stdout)
 
 
+def default_workers() -> int:
+    text = os.environ.get(WORKERS_VARIABLE, "")
+    if not text:
+        return WORKERS
+    if not text.isdigit() or int(text) < 1:
+        raise KitError(f"{WORKERS_VARIABLE}={text!r}: give a whole number of runs, 1 or more")
+    return int(text)
+
+
 def run_many(jobs: dict[str, str], root: Path, workers: int | None = None) -> dict[str, dict]:
-    """Runs named decks in parallel, one folder and one thread each."""
-    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+    """Runs named decks in parallel, one folder and one thread each; workers() of them."""
+    workers = max(1, min(len(jobs), workers or default_workers()))
     root = Path(root)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(run, deck, root / name) for name, deck in jobs.items()}

@@ -391,11 +391,11 @@ class Builder:
                   "Metal3", "Metal4")
 
 
-def write(record: dict, root: Path = Path(".")) -> list[Path]:
-    """build/gds/exccii.gds from the sizing record."""
+def write(record: dict, out_dir: Path) -> list[Path]:
+    """out_dir/<cell>.gds from the sizing record."""
     b = Builder(record)
     top = b.build()
-    out = root / "build" / "gds" / f"{record['cell']}.gds"
+    out = Path(out_dir) / f"{record['cell']}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     b.layout.write(str(out))
     area = top.dbbox().width() * top.dbbox().height()

@@ -5,7 +5,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from ..kit.runner import Corner
+from ..kit.runner import KIT, Corner, kit_sections
 from ..kit.tables import TableError, operating_tables
 from ..model import conveyor
 from . import solve
@@ -16,6 +16,7 @@ GENERATOR = "arraysizer.sizing.exccii (python -m arraysizer build targets/chip1.
 RX_TARGET_TEMP_C = 27.0
 IB_RANGE_UA = (5.0, 80.0)    # the bias range the density tables cover
 IB_STEP_UA = 0.1             # resolution of the bias current the tool sets
+VY_RANGE_V = (1.0, 1.8)      # Y's bias: E1 above the sink's headroom, B4 under the low supply
 VZ_V = 1.2                   # Z outputs held at their bias (the benches)
 # Devices that draw from VDD: pmos sources and Q1's cascode.
 SUPPLY_TERMINALS = {"sg13_hv_pmos": "s", "sg13_hv_nmos": "d"}
@@ -52,22 +53,67 @@ def load_targets(path: Path) -> dict:
             raise TargetError(f"{path}: [exccii] {key} is not a list of numbers")
     if "limits" not in data.get("chip", {}):
         raise TargetError(f"{path}: [chip] names no limits file")
+    check_kit(data["chip"].get("kit", KIT), path)
     return data
+
+
+def check_kit(kit, where) -> None:
+    if kit != KIT:
+        raise TargetError(f"{where}: kit {kit!r} is not served; the tool serves {KIT}")
 
 
 def corners_of(limits_path: Path) -> list[Corner]:
     limits_path = Path(limits_path)
     if not limits_path.is_file():
         raise TargetError(f"no limits file: {limits_path}")
-    rows = tomllib.loads(limits_path.read_text()).get("corner", [])
+    try:
+        data = tomllib.loads(limits_path.read_text())
+    except tomllib.TOMLDecodeError as exc:
+        raise TargetError(f"{limits_path}: not valid TOML: {exc}") from exc
+    check_kit(data.get("kit", KIT), limits_path)
+    rows = data.get("corner", [])
     if not rows:
         raise TargetError(f"{limits_path}: no [[corner]]")
-    return [Corner.from_table(r) for r in rows]
+    corners = []
+    for row in rows:
+        try:
+            corners.append(Corner.from_table(row))
+        except (TypeError, ValueError) as exc:
+            raise TargetError(f"{limits_path}: {exc}") from exc
+    return corners
+
+
+def check_corners(corners: list[Corner]) -> None:
+    """Every corner's process and res, cap and hbt libraries are sections of the kit's."""
+    for c in corners:
+        for what, value in (("process", c.process), ("res", c.res), ("cap", c.cap),
+                            ("hbt", c.hbt)):
+            served = kit_sections(what)
+            if value not in served:
+                raise TargetError(f"corner {c.name}: {what} {value!r} is not one of the kit's "
+                                  f"({', '.join(sorted(served))})")
+
+
+def check_vy(t: dict) -> float:
+    """Y's bias before any simulation: E1 = Y - Vbe must leave the E1 sink its headroom, and
+    B4 = Y + Vbe must stay under the low supply."""
+    vy = float(t["vy_bias_v"])
+    if not VY_RANGE_V[0] <= vy <= VY_RANGE_V[1]:
+        raise TargetError(f"vy_bias_v = {vy:g} V is outside {VY_RANGE_V[0]:g}.."
+                          f"{VY_RANGE_V[1]:g} V, where the loop can be biased")
+    return vy
 
 
 def choose_ib_ua(t: dict) -> float:
     """IB from the Rx target (eq. 6 of the CCCII paper), checked against the range."""
     lo, hi = float(t["ib_min_ua"]), float(t["ib_max_ua"])
+    rx = float(t["rx_target_ohm"])
+    if not (math.isfinite(rx) and rx > 0):
+        raise TargetError(f"rx_target_ohm = {t['rx_target_ohm']!r}: Rx must be a positive "
+                          f"number of ohms")
+    if lo >= hi:
+        raise TargetError(f"IB range {lo}..{hi} uA is reversed or empty: ib_min_ua must be "
+                          f"below ib_max_ua")
     if not IB_RANGE_UA[0] <= lo < hi <= IB_RANGE_UA[1]:
         raise TargetError(f"IB range {lo}..{hi} uA is outside {IB_RANGE_UA[0]}.."
                           f"{IB_RANGE_UA[1]} uA, the range the tool sizes for")
@@ -144,16 +190,18 @@ def supply_ua(t: dict, cell, outputs: dict) -> float:
 
 # SIZING
 
-def size(targets_path: Path, root: Path = Path(".")) -> tuple[dict, dict]:
+def size(targets_path: Path, root: Path = Path("."),
+         work: Path | None = None) -> tuple[dict, dict]:
     """Sizes, checks and predictions for the conveyor; returns the sizing record and the
-    cells (the full cell and its variants) by name."""
+    cells (the full cell and its variants) by name. work: the replica runs' folder."""
     data = load_targets(targets_path)
     t = data["exccii"]
     ib_ua = choose_ib_ua(t)
+    vy = check_vy(t)
     corners = corners_of(root / data["chip"]["limits"])
-    vy = float(t["vy_bias_v"])
+    check_corners(corners)
     lo, hi = float(t["ib_min_ua"]), float(t["ib_max_ua"])
-    work = root / "build" / "exccii" / "tables"
+    work = Path(work) if work is not None else root / "build" / "exccii" / "tables"
     try:
         sizes, basis = solve.solve(corners, lo, hi, vy, work)
     except solve.SizingError as exc:
@@ -240,13 +288,13 @@ def spice_view(cell, record: dict) -> str:
     return cell.subckt(header)
 
 
-def write(record: dict, cells: dict, root: Path = Path(".")) -> list[Path]:
-    """build/exccii/sizing.json and a netlist for each cell.
+def write(record: dict, cells: dict, folder: Path) -> list[Path]:
+    """folder/sizing.json and a netlist for each cell.
 
-    cells/*.spice are the committed copies (make views); signoff's rebuilt check holds the
-    full cell's equal to the one just built.
+    cells/*.spice are the committed copies (make views); signoff's rebuilt check holds them
+    equal to the ones just built.
     """
-    folder = root / "build" / "exccii"
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     out_json = folder / "sizing.json"
     out_json.write_text(json.dumps(record, indent=1) + "\n")

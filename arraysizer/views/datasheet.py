@@ -38,6 +38,7 @@ MODULE = "arraysizer.views.datasheet"
 COMMAND = f"signoff run signoff/{CELL}.toml"
 RUN_DIR = Path("build/signoff") / CELL
 REPORT = RUN_DIR / "report.json"
+RUN_COMMIT = Path("build/signoff") / f"{CELL}.commit"   # noted just before the run
 VALUES = RUN_DIR / "spec" / "values.csv"
 LIMITS = Path("signoff") / f"{CELL}.limits.toml"
 CONFIG = Path("signoff") / f"{CELL}.toml"          # the project's own rows
@@ -358,6 +359,28 @@ def git_commit(root: Path) -> str:
     return commit + "+changes" * bool(changed)
 
 
+def note_commit(root: Path) -> Path:
+    """The checkout's commit, noted before `signoff run`: the run is made from it."""
+    path = root / RUN_COMMIT
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(git_commit(root) + "\n")
+    return path
+
+
+def run_commit(root: Path) -> str:
+    path = root / RUN_COMMIT
+    if not path.is_file():
+        raise DatasheetError(f"no {RUN_COMMIT}: the run's commit was not noted; run "
+                             f"`make signoff`")
+    text = path.read_text().strip()
+    if not re.fullmatch(r"[0-9a-f]{4,40}(\+changes)?", text):
+        raise DatasheetError(f"{RUN_COMMIT}: {text!r} is not a commit")
+    if path.stat().st_mtime > (root / REPORT).stat().st_mtime:
+        raise DatasheetError(f"{RUN_COMMIT} was noted after {REPORT} was written: run "
+                             f"`make signoff` again")
+    return text
+
+
 def run_date(root: Path, report: dict) -> tuple[str, str]:
     """The run's date, and where it comes from: the report's own, else report.json's time."""
     for key in ("date", "time", "finished", "started"):
@@ -651,7 +674,7 @@ def build(root: Path) -> tuple[str, bytes]:
     rows, corners = read_limits(root)
     values = read_values(root, rows)
     sizing = read_sizing(root)
-    commit = git_commit(root)
+    commit = run_commit(root)
     date, date_source = run_date(root, report)
     reasons = _spec_reasons(report)
     rx_points_ua = [float(p) for p in sizing["rx_points_ua"]]
@@ -677,7 +700,8 @@ def build(root: Path) -> tuple[str, bytes]:
            "",
            f"- Verdict: SIGNOFF {verdict}" + " (release run)" * bool(report.get("release")) + ".",
            f"- Command: `{COMMAND}`" + (f" (signoff {version})" if version else "") + ".",
-           f"- Commit: {commit} (git, when this file was written).",
+           f"- Commit: {commit} (the checkout the run was made from; +changes where tracked "
+           f"files differed from it).",
            f"- Date: {date} ({date_source}).",
            f"- Checks: {checks}.",
            f"- Not run: {not_run}.",
@@ -694,18 +718,26 @@ def build(root: Path) -> tuple[str, bytes]:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog=f"python -m {MODULE}", description=__doc__.split("\n")[0])
     ap.add_argument("--root", type=Path, default=Path("."), help="the project's root (default: .)")
+    ap.add_argument("--out", type=Path, default=DATASHEET.parent,
+                    help=f"the folder to write to (default: {DATASHEET.parent})")
+    ap.add_argument("--note-commit", action="store_true",
+                    help=f"note the checkout's commit in {RUN_COMMIT} before a run, and stop")
     args = ap.parse_args(argv)
     root = args.root
     try:
+        if args.note_commit:
+            print(f"wrote {note_commit(root).relative_to(root).as_posix()}")
+            return 0
         text, png = build(root)
     except DatasheetError as exc:
         print(f"datasheet: {exc}", file=sys.stderr)
         return 1
-    (root / DATASHEET).parent.mkdir(parents=True, exist_ok=True)
-    (root / DATASHEET).write_text(text)
-    (root / RX_PLOT).write_bytes(png)
-    print(f"wrote {DATASHEET.as_posix()}")
-    print(f"wrote {RX_PLOT.as_posix()}")
+    out = root / args.out
+    out.mkdir(parents=True, exist_ok=True)
+    (out / DATASHEET.name).write_text(text)
+    (out / RX_PLOT.name).write_bytes(png)
+    print(f"wrote {(args.out / DATASHEET.name).as_posix()}")
+    print(f"wrote {(args.out / RX_PLOT.name).as_posix()}")
     return 0
 
 

@@ -1,0 +1,142 @@
+"""The command line on bad input: one line on stderr and exit 2, build/ as it was. Each run
+is `python -m arraysizer` in a folder of its own, with the made-up kit name nokit where a
+wrong kit is meant."""
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = (ROOT / "signoff/exccii.limits.toml").read_text()
+TT_ONLY = LIMITS[:LIMITS.index('[[corner]]\nname = "slow_hot"')] + \
+    LIMITS[LIMITS.index("[[spec]]"):]
+TARGETS = """[chip]
+name = "chip1"
+limits = "limits.toml"
+
+[exccii]
+rx_target_ohm = 323.3
+ib_min_ua = 10
+ib_max_ua = 80
+rx_points_ua = [10, 40, 80]
+vy_bias_v = 1.2
+"""
+
+
+def _project(tmp_path, targets=TARGETS, limits=TT_ONLY):
+    (tmp_path / "targets.toml").write_text(targets)
+    (tmp_path / "limits.toml").write_text(limits)
+    return tmp_path
+
+
+def _cli(cwd, *args, env=None):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), **(env or {}))
+    p = subprocess.run([sys.executable, "-m", "arraysizer", *args], cwd=cwd, env=environment,
+                       capture_output=True, text=True, timeout=900)
+    return p
+
+
+def _one_line(p, *words):
+    assert p.returncode == 2, (p.returncode, p.stderr[-2000:])
+    lines = [line for line in p.stderr.splitlines() if line.strip()]
+    assert len(lines) == 1 and "Traceback" not in p.stderr, p.stderr[-2000:]
+    for word in words:
+        assert word in lines[0], lines[0]
+    return lines[0]
+
+
+def test_a_kit_the_tool_does_not_serve_in_the_targets(tmp_path):
+    _project(tmp_path, TARGETS.replace('name = "chip1"', 'name = "chip1"\nkit = "nokit"'))
+    _one_line(_cli(tmp_path, "build", "targets.toml"), "nokit", "ihp-sg13g2")
+
+
+def test_a_kit_the_tool_does_not_serve_in_the_limits(tmp_path):
+    _project(tmp_path, limits=TT_ONLY.replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
+    _one_line(_cli(tmp_path, "build", "targets.toml"), "nokit", "ihp-sg13g2", "limits.toml")
+
+
+def test_a_corner_with_a_process_the_kit_has_not(tmp_path):
+    _project(tmp_path, limits=TT_ONLY.replace('process = "tt"', 'process = "nokit"'))
+    _one_line(_cli(tmp_path, "build", "targets.toml"), "corner tt", "process 'nokit'")
+
+
+@pytest.mark.parametrize("rx", ["-323.3", "0", "nan"])
+def test_an_rx_target_that_is_no_positive_number(tmp_path, rx):
+    _project(tmp_path, TARGETS.replace("rx_target_ohm = 323.3", f"rx_target_ohm = {rx}"))
+    _one_line(_cli(tmp_path, "build", "targets.toml"), "rx_target_ohm")
+
+
+def test_a_garbled_limits_file_names_its_line(tmp_path):
+    _project(tmp_path, limits=TT_ONLY.replace('name = "tt"', 'name = "tt'))
+    _one_line(_cli(tmp_path, "build", "targets.toml"), "limits.toml", "line")
+
+
+def test_a_corner_without_vdd_names_the_key(tmp_path):
+    _project(tmp_path, limits=TT_ONLY.replace("vdd = 3.3\n", "", 1))
+    _one_line(_cli(tmp_path, "build", "targets.toml"), "limits.toml", "vdd")
+
+
+def test_a_y_bias_out_of_range_fails_before_any_simulation(tmp_path):
+    # With no ngspice on PATH, a simulation would fail with another message.
+    _project(tmp_path, TARGETS.replace("vy_bias_v = 1.2", "vy_bias_v = 10"))
+    path = os.pathsep.join(p for p in os.environ["PATH"].split(os.pathsep)
+                           if not (Path(p) / "ngspice").exists())
+    _one_line(_cli(tmp_path, "build", "targets.toml", env={"PATH": path}), "vy_bias_v = 10")
+
+
+def test_a_reversed_ib_range_says_so(tmp_path):
+    _project(tmp_path, TARGETS.replace("ib_min_ua = 10", "ib_min_ua = 80")
+             .replace("ib_max_ua = 80", "ib_max_ua = 10"))
+    _one_line(_cli(tmp_path, "build", "targets.toml"), "reversed")
+
+
+@pytest.mark.parametrize("env, says", [({"PDK_ROOT": ""}, "PDK_ROOT is not set"),
+                                       ("no-ngspice", "ngspice is not on PATH")])
+def test_a_missing_kit_or_simulator_gives_its_message_alone(tmp_path, env, says):
+    _project(tmp_path)
+    if env == "no-ngspice":
+        env = {"PATH": os.pathsep.join(p for p in os.environ["PATH"].split(os.pathsep)
+                                       if not (Path(p) / "ngspice").exists())}
+    _one_line(_cli(tmp_path, "build", "targets.toml", env=env), says)
+
+
+def test_a_kit_without_its_klayout_folder_leaves_build_as_it_was(tmp_path):
+    # A kit folder with the ngspice models and xschem symbols but no libs.tech/klayout: the
+    # sizing runs, the layout can't, and nothing of the build reaches build/.
+    kit = tmp_path / "pdk" / "ihp-sg13g2"
+    real = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    (kit / "libs.tech").mkdir(parents=True)
+    for part in ("ngspice", "xschem"):
+        (kit / "libs.tech" / part).symlink_to(real / "libs.tech" / part)
+    (tmp_path / "project").mkdir()
+    project = _project(tmp_path / "project")
+    earlier = project / "build" / "exccii"
+    earlier.mkdir(parents=True)
+    (earlier / "sizing.json").write_text('{"from": "an earlier build"}\n')
+    (project / "build" / "gds").mkdir()
+    (project / "build" / "gds" / "exccii.gds").write_bytes(b"earlier")
+    before = {p.relative_to(project): p.read_bytes() for p in project.rglob("*") if p.is_file()}
+    _one_line(_cli(project, "build", "targets.toml", env={"PDK_ROOT": str(tmp_path / "pdk")}),
+              "klayout")
+    after = {p.relative_to(project): p.read_bytes() for p in project.rglob("*") if p.is_file()}
+    assert after == before
+
+
+def test_postlayout_with_a_garbled_sizing_record(tmp_path):
+    (tmp_path / "build" / "exccii").mkdir(parents=True)
+    (tmp_path / "build" / "exccii" / "sizing.json").write_text('{"cell": "exccii", ')
+    _one_line(_cli(tmp_path, "postlayout"), "sizing.json", "not valid JSON")
+
+
+def test_postlayout_without_a_sizing_record(tmp_path):
+    _one_line(_cli(tmp_path, "postlayout"), "run the build first")
+
+
+def test_the_help_names_every_subcommand(tmp_path):
+    p = _cli(tmp_path, "--help")
+    assert p.returncode == 0
+    for word in ("build", "postlayout"):
+        assert f"python -m arraysizer {word}" in p.stdout
