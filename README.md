@@ -50,8 +50,8 @@ Other targets:
   writes its own copy to build/datasheet/.
 - `make check-tool` runs the equations' cross-check.
 
-A full `make test` took 7 min 40 s on 2 cores, and 2 min 35 s for build and signoff on 6
-(the closing runs of issue 8). The verdict of each block is the last line that its
+`bash .ci/run` on a clean clone, held to 2 cores, took 8 min 20 s at commit 8137622, of
+which `make test` is all but the installs. The verdict of each block is the last line that its
 `signoff run signoff/<block>.toml` prints in the output of `make test`, and the verdict of
 build/signoff/<block>/report.json. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 every failing item is a row of signoff/pending.
