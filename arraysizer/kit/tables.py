@@ -163,9 +163,6 @@ def lookup(rows: list, density: float, column: int) -> float:
 
 # LEVELS, PASS 1: BIAS NETS AND BASE-EMITTER VOLTAGES FROM IDEAL CURRENTS
 
-PASS1_MOS = ("MB0C", "MB0", "MRV", "MVBP", "MPVN", "MVBN", "MRPC", "MRP", "MP0C", "MP0")
-
-
 def bias_block(d: Deck, cell: Cell, ib_a: float) -> None:
     """The cell's bias devices as drawn, on the nets ib, vbn, vbp and pbc, from an ideal IB."""
     dev = cell.device
@@ -180,6 +177,8 @@ def bias_block(d: Deck, cell: Cell, ib_a: float) -> None:
     d.put(dev("MRP"), "MRP", d="nrp", g="ib", s="0")
     d.put(dev("MP0C"), "MP0C", d="pbc", g="vbp", s="pb0")
     d.put(dev("MP0"), "MP0", d="pb0", g="pbc", s="vdd")
+
+
 LEVEL_NAMES = ("vbe1", "vbe4", "alpha4_dc", "v_ib", "v_nb0", "v_vbn", "v_vbp", "v_pbc", "v_pb0")
 
 
@@ -199,8 +198,6 @@ def pass1_deck(cell: Cell, corner: Corner, ib_a: float, vy_v: float, pre_layout:
     for name, node in (("v_ib", "ib"), ("v_nb0", "nb0"), ("v_vbn", "vbn"), ("v_vbp", "vbp"),
                        ("v_pbc", "pbc"), ("v_pb0", "pb0")):
         d.let(name, f"v({node})")
-    for tag in PASS1_MOS:
-        d.mos_figures(tag)
     return d
 
 
