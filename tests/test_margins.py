@@ -46,8 +46,8 @@ def test_netlists_are_read_and_fingers_named_after_the_schematic(tmp_path):
 
 
 @pytest.mark.parametrize("text, says", [
-    (EXTRACTED.replace("sg13_hv_nmos ad=1p w=10u", "sg13_lv_nmos ad=1p w=10u"), "no device the bench knows"),
-    (EXTRACTED.replace("X0 na__a1 IB__t3 VSS__l1 VSS", "X0 na__a1 IB__t3 VSS"), "has 3 nets"),
+    (EXTRACTED.replace("sg13_hv_nmos ad=1p w=10u", "sg13_lv_nmos ad=1p w=10u"), "no device the tool knows"),
+    (EXTRACTED.replace("X0 na__a1 IB__t3 VSS__l1 VSS", "X0 na__a1 IB__t3 VSS"), "no net for terminal"),
     (EXTRACTED.replace(".subckt cc", ".subckt other"), "no subcircuit cc"),
     ("\n".join(line for line in EXTRACTED.splitlines() if "nmos" not in line), "no MOS")])
 def test_a_garbled_netlist_fails(tmp_path, text, says):

@@ -2,18 +2,16 @@ from __future__ import annotations
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
+from ..sizing.netlist import TERMINALS, read_subckt
 from .post import PostError
 
 IB_UA = (10, 40, 80)
 VY_V = 1.2
 VZ_V = 1.2
 MOS_MODELS = {"sg13_hv_nmos": "nsg13_hv_nmos", "sg13_hv_pmos": "nsg13_hv_pmos"}
-_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-_FIGURE = re.compile(rf"^\s*([a-z]\w*)\s*=\s*({_NUMBER})\s*$")
 
 
 # NETLISTS
@@ -23,38 +21,15 @@ def read_netlist(path: Path, cell: str) -> tuple[list[str], list[tuple[str, str,
     path = Path(path)
     if not path.is_file():
         raise PostError(f"no netlist {path}")
-    lines = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    ports, devices, inside = None, [], False
-    for n, line in enumerate(lines, 1):
-        p = line.split()
-        if not p or p[0].startswith("*"):
-            continue
-        if p[0].lower() == ".subckt" and len(p) > 1 and p[1].lower() == cell.lower():
-            ports, inside = p[2:], True
-            continue
-        if p[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside or not p[0].upper().startswith("X"):
-            continue
-        models = [k for k, t in enumerate(p) if t.lower() in ("npn13g2", *MOS_MODELS)]
-        if not models:
-            raise PostError(f"{path}:{n}: an instance of no device the bench knows: {line[:60]}")
-        k = models[0]
-        model = "npn13G2" if p[k].lower() == "npn13g2" else p[k].lower()
-        if k != 5:
-            raise PostError(f"{path}:{n}: {p[0]} has {k - 1} nets, not 4")
-        devices.append((p[0], model, tuple(p[1:k])))
-    if ports is None:
-        raise PostError(f"{path}: no subcircuit {cell}")
+    try:
+        found = read_subckt(path.read_text(), cell)
+    except ValueError as exc:
+        raise PostError(f"{path}: {exc}") from exc
+    devices = [(f"X{d.name}", d.model, tuple(d.nets[t] for t in TERMINALS[d.model]))
+               for d in found.devices]
     if not any(m != "npn13G2" for _, m, _ in devices):
         raise PostError(f"{path}: no MOS device in {cell}")
-    return ports, devices
+    return found.ports, devices
 
 
 def net_of(node: str) -> str:
@@ -118,15 +93,6 @@ def deck(header: str, netlist: Path, cell: str, ports: list[str], devices: list,
 
 
 # JUDGING
-
-def figures(log: str) -> dict[str, float]:
-    out = {}
-    for line in log.splitlines():
-        m = _FIGURE.match(line)
-        if m:
-            out[m.group(1)] = float(m.group(2))
-    return out
-
 
 def judge(printed: dict, devices: list, names: dict) -> dict:
     """The least Vds - Vdsat over every MOS and IB, the largest VBC over every npn13G2 and

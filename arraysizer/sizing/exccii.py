@@ -85,13 +85,13 @@ def corners_of(limits_path: Path) -> list[Corner]:
 
 def check_corners(corners: list[Corner]) -> None:
     """Every corner's process and res, cap and hbt libraries are sections of the kit's."""
+    served = {what: kit_sections(what) for what in ("process", "res", "cap", "hbt")}
     for c in corners:
         for what, value in (("process", c.process), ("res", c.res), ("cap", c.cap),
                             ("hbt", c.hbt)):
-            served = kit_sections(what)
-            if value not in served:
+            if value not in served[what]:
                 raise TargetError(f"corner {c.name}: {what} {value!r} is not one of the kit's "
-                                  f"({', '.join(sorted(served))})")
+                                  f"({', '.join(sorted(served[what]))})")
 
 
 def check_vy(t: dict) -> float:
