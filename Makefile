@@ -6,7 +6,7 @@ PYTHON := $(if $(wildcard $(VENV)/bin/python),$(abspath $(VENV))/bin/python,pyth
 export PATH := $(if $(wildcard $(VENV)/bin/python),$(abspath $(VENV))/bin:,)$(PATH)
 BLOCKS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
-.PHONY: all build views datasheet unit check-tool signoff test clean
+.PHONY: all build views cmia-views datasheet unit check-tool signoff test clean
 
 all: build
 
@@ -24,6 +24,14 @@ views:
 	$(PYTHON) -m arraysizer build targets/chip1.toml --no-layout
 	cp build/exccii/exccii.spice build/exccii/exccii_zplus.spice \
 	  build/exccii/exccii_zminus.spice build/exccii/exccii.sch build/exccii/exccii.sym cells/
+	cp build/cmia/cmia.spice build/cmia/cmia.sch build/cmia/cmia.sym \
+	  build/cmia/exccii_zminus.sym build/cmia/exccii_zplus.sym cells/
+
+# The amplifier's netlist again from the last build's sizing records, with no simulation
+# (the cascode_removed fault's build).
+cmia-views:
+	$(PYTHON) -m arraysizer netlist
+	cp build/cmia/cmia.spice cells/
 
 # The conveyor datasheet, doc/exccii.md, from the last signoff run.
 datasheet:

@@ -1,9 +1,11 @@
 """arraysizer: sizes current-conveyor front ends on IHP SG13G2 and draws them.
 
-  python -m arraysizer build TARGETS [--no-layout]   size the cells, write build/exccii/ and
-                                                     build/gds/
+  python -m arraysizer build TARGETS [--no-layout]   size the cells, write build/exccii/,
+                                                     build/cmia/ and build/gds/
   python -m arraysizer postlayout [--extracted NET]  add post-layout predictions to
                                                      build/exccii/sizing.json
+  python -m arraysizer netlist                       rewrite build/cmia/cmia.spice from the
+                                                     sizing records, with no simulation
 
 A bad input or a missing tool ends with one line on stderr and exit 2.
 """
@@ -22,7 +24,7 @@ from .kit.tables import TableError
 from .layout.pdk import KitMissing
 from .layout.primitives import LayoutError
 from .model.postlayout import ExtractError
-from .sizing import exccii
+from .sizing import cmia, exccii
 from .views.xschem import XschemError
 
 # The tool's own errors: each is a message for the user. Anything else is a bug and keeps its
@@ -30,6 +32,7 @@ from .views.xschem import XschemError
 TOOL_ERRORS = (exccii.TargetError, KitError, SimError, TableError, KitMissing, LayoutError,
                ExtractError, XschemError)
 SIZING = Path("build") / "exccii" / "sizing.json"
+CMIA_SIZING = Path("build") / "cmia" / "sizing.json"
 
 
 class BuildError(RuntimeError):
@@ -38,29 +41,51 @@ class BuildError(RuntimeError):
 
 def build(targets: Path, root: Path, layout: bool) -> list[Path]:
     """Every output into a scratch folder under build/, then moved into build/ once every
-    step has passed; a failure leaves build/ as it was."""
-    from .views import xschem
+    step has passed. A failure leaves build/ as it was; the failed run's folder moves to the
+    system's temporary folder, which the error then names, so that its logs can be read."""
     out = root / "build"
     out.mkdir(parents=True, exist_ok=True)
     scratch = Path(tempfile.mkdtemp(prefix=".scratch-", dir=out))
     try:
-        record, cells = exccii.size(targets, root, scratch / "exccii" / "tables")
-        made = exccii.write(record, cells, scratch / "exccii")
-        made += xschem.write(cells[record["cell"]], scratch / "exccii", exccii.GENERATOR)
-        if layout:
-            from .layout import exccii as drawing
-            made += drawing.write(record, scratch / "gds")
-        moved = []
-        for path in made + [scratch / "exccii" / "tables"]:
-            target = out / path.relative_to(scratch)
-            target.parent.mkdir(parents=True, exist_ok=True)
-            if path.is_dir() and target.exists():
-                shutil.rmtree(target)
-            os.replace(path, target)
-            moved.append(target)
-        return moved
-    finally:
-        shutil.rmtree(scratch, ignore_errors=True)
+        made = _build_into(targets, root, layout, scratch)
+    except Exception as exc:
+        kept = Path(tempfile.mkdtemp(prefix="arraysizer-failed-"))
+        shutil.rmtree(kept)
+        shutil.move(str(scratch), kept)
+        exc.args = tuple(a.replace(str(scratch), str(kept)) if isinstance(a, str) else a
+                         for a in exc.args)
+        raise
+    moved = []
+    for path in made:
+        target = out / path.relative_to(scratch)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        if path.is_dir() and target.exists():
+            shutil.rmtree(target)
+        os.replace(path, target)
+        moved.append(target)
+    shutil.rmtree(scratch, ignore_errors=True)
+    return moved
+
+
+def _build_into(targets: Path, root: Path, layout: bool, scratch: Path) -> list[Path]:
+    from .views import xschem
+    amplifier = "cmia" in exccii.load_targets(targets)
+    if amplifier:
+        cmia.load(targets)
+    record, cells = exccii.size(targets, root, scratch / "exccii" / "tables")
+    made = exccii.write(record, cells, scratch / "exccii")
+    made += xschem.write(cells[record["cell"]], scratch / "exccii", exccii.GENERATOR)
+    made.append(scratch / "exccii" / "tables")
+    if amplifier:
+        amp_record, amp = cmia.size(targets, root, scratch / "cmia" / "tables", cells, record)
+        made += cmia.write(amp_record, amp, cells, record, scratch / "cmia")
+        made += xschem.write(amp, scratch / "cmia", cmia.GENERATOR,
+                             subcells={name: cells[name] for name in cmia.subcells(amp)})
+        made.append(scratch / "cmia" / "tables")
+    if layout:
+        from .layout import exccii as drawing
+        made += drawing.write(record, scratch / "gds")
+    return made
 
 
 def postlayout(extracted: Path, root: Path) -> Path:
@@ -80,6 +105,30 @@ def postlayout(extracted: Path, root: Path) -> Path:
     return path
 
 
+def netlist(root: Path) -> Path:
+    """build/cmia/cmia.spice again from build/exccii/ and build/cmia/sizing.json."""
+    from .sizing.amplifier import build as amplifier
+    from .sizing.netlist import read_subckt
+    folder = root / "build"
+    try:
+        conveyor_record = json.loads((folder / SIZING.relative_to("build")).read_text())
+        record = json.loads((folder / CMIA_SIZING.relative_to("build")).read_text())
+        cells = {}
+        for name in sorted({d["cell"] for d in record["devices"] if "cell" in d}):
+            cells[name] = read_subckt((folder / "exccii" / f"{name}.spice").read_text(), name)
+        cell = amplifier(record["resistors"], record["ptat_ratio"], record["cell"])
+    except FileNotFoundError as exc:
+        raise BuildError(f"no {exc.filename}: run the build first") from exc
+    except json.JSONDecodeError as exc:
+        raise BuildError(f"a sizing record is not valid JSON ({exc}): run the build again") from exc
+    except (KeyError, ValueError) as exc:
+        raise BuildError(f"the sizing records don't make the cell ({exc}): run the build "
+                         f"again") from exc
+    path = folder / "cmia" / f"{cell.name}.spice"
+    path.write_text(cmia.spice_view(cell, record, cells, conveyor_record))
+    return path
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="arraysizer", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -89,10 +138,13 @@ def main(argv: list[str] | None = None) -> int:
     b.add_argument("--no-layout", action="store_true", help="sizing and netlists only")
     pl = sub.add_parser("postlayout", help="add post-layout predictions from the extracted netlist")
     pl.add_argument("--extracted", type=Path, default=Path("build/extracted/exccii.spice"))
+    sub.add_parser("netlist", help="rewrite the amplifier's netlist from the sizing records")
     args = ap.parse_args(argv)
     root = Path(".")
     try:
-        if args.cmd == "postlayout":
+        if args.cmd == "netlist":
+            print(f"wrote {netlist(root)}")
+        elif args.cmd == "postlayout":
             path = postlayout(args.extracted, root)
             print(f"wrote {path} (post-layout predictions from {args.extracted})")
         else:

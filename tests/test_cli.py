@@ -135,8 +135,19 @@ def test_postlayout_without_a_sizing_record(tmp_path):
     _one_line(_cli(tmp_path, "postlayout"), "run the build first")
 
 
+def test_netlist_without_the_sizing_records(tmp_path):
+    _one_line(_cli(tmp_path, "netlist"), "run the build first")
+
+
+def test_netlist_with_a_garbled_amplifier_record(tmp_path):
+    for block, text in (("exccii", "{}"), ("cmia", '{"resistors": ')):
+        (tmp_path / "build" / block).mkdir(parents=True)
+        (tmp_path / "build" / block / "sizing.json").write_text(text)
+    _one_line(_cli(tmp_path, "netlist"), "not valid JSON")
+
+
 def test_the_help_names_every_subcommand(tmp_path):
     p = _cli(tmp_path, "--help")
     assert p.returncode == 0
-    for word in ("build", "postlayout"):
+    for word in ("build", "postlayout", "netlist"):
         assert f"python -m arraysizer {word}" in p.stdout

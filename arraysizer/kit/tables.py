@@ -362,35 +362,38 @@ def operating_tables(cell: Cell, corners: list[Corner], ib_list: list[float], vy
     A table holds the levels (V), every replica MOS's vds, vdsat, margin and current, and
     the small-signal terms that arraysizer.model.conveyor reads.
     """
+    points = [(c, ib, vy_v, vz_v) for c in corners for ib in ib_list]
+    return operating_points(cell, points, root, pre_layout)
+
+
+def operating_points(cell: Cell, points: list, root: Path, pre_layout: int = 1) -> dict:
+    """{corner: {ib_ua: table}} for (corner, ib_ua, vy_v, vz_v) points, each corner with
+    its own bias and levels (the amplifier's conveyors run at a PTAT IB and Y at VREF)."""
     root = Path(root)
-    first = run_many({f"{c.name}_ib{ib:g}": pass1_deck(cell, c, ib * 1e-6, vy_v, pre_layout).text()
-                      for c in corners for ib in ib_list}, root / f"pass1_pre{pre_layout}")
+    keyed = {f"{c.name}_ib{ib:g}": (c, ib, vy, vz) for c, ib, vy, vz in points}
+    first = run_many({k: pass1_deck(cell, c, ib * 1e-6, vy, pre_layout).text()
+                      for k, (c, ib, vy, vz) in keyed.items()}, root / f"pass1_pre{pre_layout}")
     decks = {}
-    for c in corners:
-        for ib in ib_list:
-            key = f"{c.name}_ib{ib:g}"
-            _need(first[key], LEVEL_NAMES, f"levels {key}")
-            decks[key] = pass2_deck(cell, c, ib * 1e-6, vy_v, vz_v, first[key], pre_layout)
+    for key, (c, ib, vy, vz) in keyed.items():
+        _need(first[key], LEVEL_NAMES, f"levels {key}")
+        decks[key] = pass2_deck(cell, c, ib * 1e-6, vy, vz, first[key], pre_layout)
     second = run_many({k: d.text() for k, d in decks.items()}, root / f"pass2_pre{pre_layout}")
     has = {x.name for x in cell.devices}
     out: dict = {}
-    for c in corners:
-        out[c.name] = {}
-        for ib in ib_list:
-            key = f"{c.name}_ib{ib:g}"
-            p1, p2 = first[key], second[key]
-            names = list(SMALL_SIGNAL)
-            if any(n.startswith("MNO") for n in has):
-                names += ["zp_per_ic4", "zp_per_vx", "g_zp", "c_zp_ff"]
-            if any(n.startswith("MPO") for n in has):
-                names += ["zn_per_ic4", "zn_per_vx", "g_zn", "c_zn_ff", "v_pm"]
-            _need(p2, names, f"levels {key}")
-            tags2 = [t for t, dv in decks[key].placed.items() if dv.is_mos and "_" not in t]
-            mos = _margins(p2, tags2, f"levels {key}")
-            t = {k: p2[k] for k in names}
-            t.update({k: p1[k] for k in LEVEL_NAMES})
-            t["levels"] = dict(levels(p1, vy_v), C1=p2["v_c1"], C4=p2["v_c4"], D4=p2["v_d4"],
-                               **({"PM": p2["v_pm"]} if "v_pm" in p2 else {}))
-            t["mos"] = mos
-            out[c.name][ib] = t
+    for key, (c, ib, vy, vz) in keyed.items():
+        p1, p2 = first[key], second[key]
+        names = list(SMALL_SIGNAL)
+        if any(n.startswith("MNO") for n in has):
+            names += ["zp_per_ic4", "zp_per_vx", "g_zp", "c_zp_ff"]
+        if any(n.startswith("MPO") for n in has):
+            names += ["zn_per_ic4", "zn_per_vx", "g_zn", "c_zn_ff", "v_pm"]
+        _need(p2, names, f"levels {key}")
+        tags2 = [t for t, dv in decks[key].placed.items() if dv.is_mos and "_" not in t]
+        mos = _margins(p2, tags2, f"levels {key}")
+        t = {k: p2[k] for k in names}
+        t.update({k: p1[k] for k in LEVEL_NAMES})
+        t["levels"] = dict(levels(p1, vy), C1=p2["v_c1"], C4=p2["v_c4"], D4=p2["v_d4"],
+                           **({"PM": p2["v_pm"]} if "v_pm" in p2 else {}))
+        t["mos"] = mos
+        out.setdefault(c.name, {})[ib] = t
     return out

@@ -7,7 +7,10 @@ TERMINALS = {
     "npn13G2": ("c", "b", "e", "bn"),
     "sg13_hv_nmos": ("d", "g", "s", "b"),
     "sg13_hv_pmos": ("d", "g", "s", "b"),
+    "rppd": ("1", "2", "bn"),
+    "cap_cmim": ("PLUS", "MINUS"),
 }
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 
 @dataclass
@@ -16,7 +19,7 @@ class Device:
     model: str
     nets: dict
     nx: int = 1          # npn13G2 emitters
-    w_um: float = 0.0    # MOS total width
+    w_um: float = 0.0    # MOS total width, resistor or capacitor width
     l_um: float = 0.0
     ng: int = 1          # MOS gate fingers
     role: str = ""       # what the device does, for the views and the reports
@@ -36,7 +39,7 @@ class Device:
 
     @property
     def is_mos(self) -> bool:
-        return self.model != "npn13G2"
+        return self.model in MOS
 
     def spice(self) -> str:
         return self.instance(f"X{self.name}", self.nets)
@@ -46,6 +49,10 @@ class Device:
         nets = " ".join(nodes[t] for t in TERMINALS[self.model])
         if self.model == "npn13G2":
             return f"{name} {nets} npn13G2 Nx={self.nx}"
+        if self.model == "rppd":
+            return f"{name} {nets} rppd w={_um(self.w_um)} l={_um(self.l_um)} b=0 m=1"
+        if self.model == "cap_cmim":
+            return f"{name} {nets} cap_cmim w={_um(self.w_um)} l={_um(self.l_um)} m=1"
         return (f"{name} {nets} {self.model} w={_um(self.w_um)} l={_um(self.l_um)} "
                 f"ng={self.ng} m=1")
 
@@ -53,9 +60,28 @@ class Device:
         d = {"name": self.name, "model": self.model, "nets": dict(self.nets), "role": self.role}
         if self.is_mos:
             d.update(w_um=self.w_um, l_um=self.l_um, ng=self.ng)
-        else:
+        elif self.model == "npn13G2":
             d.update(nx=self.nx)
+        else:
+            d.update(w_um=self.w_um, l_um=self.l_um)
         return d
+
+
+@dataclass
+class Instance:
+    """A subcircuit of the project's own (a conveyor inside the amplifier), never with m=."""
+    name: str
+    cell: str
+    nets: list
+    role: str = ""
+    model = "subckt"
+    is_mos = False
+
+    def spice(self) -> str:
+        return f"X{self.name} {' '.join(self.nets)} {self.cell}"
+
+    def as_dict(self) -> dict:
+        return {"name": self.name, "cell": self.cell, "nets": list(self.nets), "role": self.role}
 
 
 def _um(x: float) -> str:
@@ -83,7 +109,8 @@ class Cell:
         raise KeyError(f"{self.name} has no device {name}")
 
     def nets(self) -> set:
-        return {n for d in self.devices for n in d.nets.values()}
+        return {n for d in self.devices
+                for n in (d.nets if isinstance(d, Instance) else d.nets.values())}
 
     def subckt(self, header: str = "") -> str:
         lines = [header.rstrip()] if header else []

@@ -1,23 +1,20 @@
 """xschem views of a cell: a schematic (.sch) and a symbol (.sym), from its device list.
 
 The file format is xschem's own (the XSCHEM manual, "Developer info", section "XSCHEM
-file format specification"): a "v {xschem version=... file_version=1.2 ...}" header whose
-text after the first line is free, then G, K, V, S, E blocks, then objects:
+file format specification"). The header "v {xschem version=... file_version=1.2" runs on
+over free text up to "}": here the generator, in the kit's symbols their licence. Objects
+follow the G, K, V, S, E blocks:
   C {library/symbol.sym} x y rotation flip {attributes}   an instance
-  B layer x1 y1 x2 y2 {name=... dir=... sim_pinnumber=...} a pin box (layer 5)
+  B 5 x1 y1 x2 y2 {name=... dir=... sim_pinnumber=...}    a pin box
   L layer x1 y1 x2 y2 {}                                  a line
   T {text} x y rotation flip hsize vsize {}               a text
-The header's free text names the generator; xschem reads past it, as it reads past the
-licence text that the kit's own symbols carry there.
 
-Devices are the kit's symbols, sg13g2_pr/npn13G2.sym, sg13g2_pr/sg13_hv_nmos.sym and
-sg13g2_pr/sg13_hv_pmos.sym under $PDK_ROOT/ihp-sg13g2/libs.tech/xschem, named by their
-library path as the kit's own schematics name them; the kit's xschemrc puts that folder on
-XSCHEM_LIBRARY_PATH. Each device is one instance with the Device's name and the
-parameters of its SPICE line (netlist.Device.spice()). Every pin carries a net label
-(devices/lab_pin.sym) at the pin's point, read from the symbol's pin box, so the
-schematic has no wires. Ports are devices/ipin.sym, opin.sym or iopin.sym, in the
-cell's port order.
+Kit devices are placed as sg13g2_pr/<model>.sym, under $PDK_ROOT/ihp-sg13g2/libs.tech/
+xschem, as the kit's own schematics name them. Every pin carries a net label at the pin's point,
+read from the symbol's pin box, so the schematic has no wires. A subcell (netlist.Instance)
+is placed as <cell>.sym, written beside the schematic. xschem looks for symbols on its
+library path only, so open such a schematic with XSCHEM_USER_LIBRARY_PATH naming its
+folder; the kit's xschemrc appends that variable to the path.
 """
 from __future__ import annotations
 
@@ -28,7 +25,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from ..sizing.netlist import TERMINALS, Cell
+from ..sizing.netlist import TERMINALS, Cell, Instance
 
 KIT = "ihp-sg13g2"
 XSCHEM_VERSION_LINE = "xschem version=3.4.7 file_version=1.2"
@@ -38,20 +35,34 @@ PIN_OF_TERMINAL = {
     "npn13G2": {"c": "C", "b": "B", "e": "E", "bn": "S"},
     "sg13_hv_nmos": {"d": "D", "g": "G", "s": "S", "b": "B"},
     "sg13_hv_pmos": {"d": "D", "g": "G", "s": "S", "b": "B"},
+    "rppd": {"1": "P", "2": "M"},
+    # c0 is PLUS: the kit's models read "cap_cmim PLUS MINUS" and the symbol lists c0 first;
+    # the kit's testbenches (sg13g2_tests/tran_mim_cap.sch) drive c0 as the plus side.
+    "cap_cmim": {"PLUS": "c0", "MINUS": "c1"},
 }
-# Port directions of the EXCCII cell; any other port is inout.
+# Terminals a kit symbol takes as an attribute, not a pin: rppd's format has @body.
+ATTRIBUTE_OF_TERMINAL = {"rppd": {"bn": "body"}}
+# Port directions of the conveyors (exccii and its halves) and of cmia; any other port is
+# inout.
 PORT_DIRECTION = {"Y": "in", "IB": "in", "X1": "inout", "X2": "inout",
                   "Z1P": "out", "Z1N": "out", "Z2P": "out", "Z2N": "out",
-                  "VDD": "inout", "VSS": "inout"}
+                  "VDD": "inout", "VSS": "inout",
+                  "IN1": "in", "IN2": "in", "OUT": "out", "VREF": "inout"}
 PIN_SYMBOL = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
 SUPPLIES = ("VDD", "VSS")
 
-# Schematic grid, in xschem units (a device symbol is 40 x 60).
-COLUMNS = 6              # devices a row
-COLUMN_PITCH = 200       # a device with its labels and size texts spans -45 .. 107
+# Schematic grid, in xschem units (a transistor symbol is 40 x 60).
+COLUMNS = 6              # transistors a row
+COLUMN_PITCH = 200       # a transistor with its labels and size texts spans -45 .. 107
 ROW_PITCH = 140          # and -46 .. 46
 PORT_X = -400            # the port column, left of the devices
 PORT_PITCH = 40
+# Passives go in blocks below the transistors: (columns, column pitch, first column x).
+# The pitches leave room for kit texts that xschem leaves unevaluated: cap_cmim's
+# capacitance, for sizes written in u, reaches 310 left of the symbol, and rppd's
+# R=@value reaches 670 right of it in a batch run.
+PASSIVE_GRID = {"cap_cmim": (4, 480, 320), "rppd": (4, 760, 80)}
+INSTANCE_PITCH = 560     # a subcell symbol with its pin labels spans about -200 .. 200
 
 # Symbol geometry.
 SYMBOL_PIN_PITCH = 40
@@ -64,6 +75,8 @@ _PIN_BOX = re.compile(r"^B\s+5\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\{([^}]*)\}", r
 class XschemError(RuntimeError):
     """A kit symbol, the xschem program or its netlist is missing or wrong."""
 
+
+# KIT SYMBOLS
 
 def symbol_folder() -> Path:
     """$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/sg13g2_pr; raises XschemError when missing."""
@@ -93,8 +106,12 @@ def pin_points(symbol: Path) -> list[tuple[str, float, float]]:
     """
     if not symbol.is_file():
         raise XschemError(f"the xschem symbol {symbol} is missing")
+    return _pin_points(symbol.read_text(), str(symbol))
+
+
+def _pin_points(text: str, where: str) -> list[tuple[str, float, float]]:
     pins = []
-    for x1, y1, x2, y2, attrs in _PIN_BOX.findall(symbol.read_text()):
+    for x1, y1, x2, y2, attrs in _PIN_BOX.findall(text):
         name = re.search(r"\bname=(\S+)", attrs)
         number = re.search(r"\bsim_pinnumber=(\d+)", attrs)
         if not name:
@@ -102,7 +119,7 @@ def pin_points(symbol: Path) -> list[tuple[str, float, float]]:
         pins.append((int(number.group(1)) if number else None, name.group(1),
                      (float(x1) + float(x2)) / 2, (float(y1) + float(y2)) / 2))
     if not pins:
-        raise XschemError(f"{symbol}: no pin boxes")
+        raise XschemError(f"{where}: no pin boxes")
     if all(p[0] is not None for p in pins):
         pins.sort(key=lambda p: p[0])
     return [(name, x, y) for _, name, x, y in pins]
@@ -111,13 +128,16 @@ def pin_points(symbol: Path) -> list[tuple[str, float, float]]:
 def _device_pins(folder: Path, model: str) -> dict[str, tuple[float, float]]:
     """Terminal -> pin point of the kit symbol of model; checks the pin order."""
     pins = pin_points(folder / f"{model}.sym")
-    want = [PIN_OF_TERMINAL[model][t] for t in TERMINALS[model]]
+    terminals = [t for t in TERMINALS[model] if t in PIN_OF_TERMINAL[model]]
+    want = [PIN_OF_TERMINAL[model][t] for t in terminals]
     if [p[0] for p in pins] != want:
         raise XschemError(f"{folder / f'{model}.sym'}: pins {[p[0] for p in pins]}, "
                           f"expected {want} in SPICE order")
     at = {name: (x, y) for name, x, y in pins}
-    return {t: at[PIN_OF_TERMINAL[model][t]] for t in TERMINALS[model]}
+    return {t: at[PIN_OF_TERMINAL[model][t]] for t in terminals}
 
+
+# VIEWS
 
 def _num(v: float) -> str:
     return f"{v:g}"
@@ -137,37 +157,100 @@ def _header(cell: Cell, view: str, generator: str) -> list[str]:
 
 
 def _parameters(device) -> list[str]:
-    """key=value of the Device's SPICE line, in its order (w l ng m, or Nx)."""
+    """key=value of the Device's SPICE line, in its order (w l ng m, Nx, or w l b m)."""
     return [tok for tok in device.spice().split() if "=" in tok]
 
 
-def schematic(cell: Cell, generator: str) -> str:
-    """The xschem schematic of cell: kit symbols, net labels at every pin, port pins."""
+def _label(number: int, x: float, y: float, px: float, net: str) -> str:
+    """Net label l<number> at the pin point x, y; px is the pin's x in its symbol."""
+    flip = 1 if px > 0 else 0   # the label's text away from the symbol
+    return (f"C {{devices/lab_pin.sym}} {_num(x)} {_num(y)} 0 {flip} "
+            f"{{name=l{number} sig_type=std_logic lab={net}}}")
+
+
+def schematic(cell: Cell, generator: str, subcells: dict[str, Cell] | None = None) -> str:
+    """The xschem schematic of cell: kit symbols, net labels at every pin, port pins.
+
+    Each Instance is placed under its SPICE name (X<name>) as <its cell>.sym, the symbol
+    that subcell_symbols() makes from subcells[its cell], in a row below the devices.
+    """
+    devices = [d for d in cell.devices if not isinstance(d, Instance)]
+    instances = [d for d in cell.devices if isinstance(d, Instance)]
     folder = symbol_folder()
-    pins = {model: _device_pins(folder, model) for model in sorted({d.model for d in cell.devices})}
+    pins = {model: _device_pins(folder, model) for model in sorted({d.model for d in devices})}
+    sub_pins = _subcell_pins(cell, instances, subcells or {}, generator)
     lines = _header(cell, "schematic", generator) + ["G {}", "K {}", "V {}", "S {}", "E {}"]
     for i, port in enumerate(cell.ports):
         direction = PORT_DIRECTION.get(port, "inout")
         lines.append(f"C {{{PIN_SYMBOL[direction]}}} {PORT_X} {i * PORT_PITCH} 0 0 "
                      f"{{name=p{i + 1} lab={port}}}")
+
+    # DEVICES
     label = 0
-    for i, d in enumerate(cell.devices):
-        x0, y0 = (i % COLUMNS) * COLUMN_PITCH, (i // COLUMNS) * ROW_PITCH
-        attrs = "\n".join([f"name={d.name}"] + _parameters(d) +
-                          [f"model={d.model}", "spiceprefix=X"])
+    places, below = _device_places(devices)
+    for d, x0, y0 in places:
+        attributes = [f"{key}={d.nets[terminal]}"
+                      for terminal, key in ATTRIBUTE_OF_TERMINAL.get(d.model, {}).items()]
+        attrs = "\n".join([f"name={d.name}"] + _parameters(d) + [f"model={d.model}"] +
+                          attributes + ["spiceprefix=X"])
         lines.append(f"C {{{SYMBOL_LIBRARY}/{d.model}.sym}} {x0} {y0} 0 0 {{{attrs}\n}}")
         for terminal, (px, py) in pins[d.model].items():
             label += 1
-            flip = 1 if px > 0 else 0   # the label's text away from the symbol
-            lines.append(f"C {{devices/lab_pin.sym}} {_num(x0 + px)} {_num(y0 + py)} 0 {flip} "
-                         f"{{name=l{label} sig_type=std_logic lab={d.nets[terminal]}}}")
+            lines.append(_label(label, x0 + px, y0 + py, px, d.nets[terminal]))
+
+    # SUBCELLS
+    reach = max((abs(y) for p in sub_pins.values() for _, _, y in p), default=0)
+    y0 = below + reach + 2 * SYMBOL_PIN_PITCH
+    for k, inst in enumerate(instances):
+        x0 = k * INSTANCE_PITCH
+        name = inst.spice().split()[0]
+        lines.append(f"C {{{inst.cell}.sym}} {x0} {y0} 0 0 {{name={name}}}")
+        for (_, px, py), net in zip(sub_pins[inst.cell], inst.nets):
+            label += 1
+            lines.append(_label(label, x0 + px, y0 + py, px, net))
     return "\n".join(lines) + "\n"
 
 
-def symbol(cell: Cell, generator: str) -> str:
+def _device_places(devices: list) -> tuple[list[tuple], int]:
+    """(device, x, y) of each kit device, and the y below them all.
+
+    Transistors fill the grid in their order; each passive model then fills a block of
+    its own (PASSIVE_GRID) below.
+    """
+    blocks = [([d for d in devices if d.model not in PASSIVE_GRID], (COLUMNS, COLUMN_PITCH, 0))]
+    blocks += [([d for d in devices if d.model == model], grid)
+               for model, grid in PASSIVE_GRID.items()]
+    places, top = [], 0
+    for members, (columns, pitch, x_first) in blocks:
+        for i, d in enumerate(members):
+            places.append((d, x_first + (i % columns) * pitch, top + (i // columns) * ROW_PITCH))
+        top += -(-len(members) // columns) * ROW_PITCH
+    return places, top
+
+
+def _subcell_pins(cell: Cell, instances: list, subcells: dict[str, Cell],
+                  generator: str) -> dict[str, list[tuple[str, float, float]]]:
+    """Pin points of the symbol of each subcell that cell's instances call."""
+    out = {}
+    for inst in instances:
+        if inst.cell not in subcells:
+            raise XschemError(f"{cell.name}: instance {inst.name} calls {inst.cell}, "
+                              f"which is not among the subcells given")
+        if inst.cell not in out:
+            text = symbol(subcells[inst.cell], generator, "primitive")
+            out[inst.cell] = _pin_points(text, f"{inst.cell}.sym")
+        if len(inst.nets) != len(out[inst.cell]):
+            raise XschemError(f"{cell.name}: instance {inst.name} has {len(inst.nets)} nets, "
+                              f"{inst.cell} has {len(out[inst.cell])} ports")
+    return out
+
+
+def symbol(cell: Cell, generator: str, symbol_type: str = "subcircuit") -> str:
     """The xschem symbol of cell: a box, one pin a port, sim_pinnumber in port order.
 
-    Inputs and supplies are on the left, the X and Z terminals on the right.
+    Inputs and supplies are on the left, the other ports on the right. symbol_type is the
+    xschem type: "subcircuit" for a cell whose schematic is written with it, "primitive"
+    for a subcell (subcell_symbols).
     """
     left = [p for p in cell.ports if PORT_DIRECTION.get(p, "inout") == "in" or p in SUPPLIES]
     right = [p for p in cell.ports if p not in left]
@@ -176,7 +259,7 @@ def symbol(cell: Cell, generator: str) -> str:
     w = SYMBOL_HALF_W
     lines = _header(cell, "symbol", generator) + [
         "G {}",
-        "K {type=subcircuit",
+        f"K {{type={symbol_type}",
         'format="@name @pinlist @symname"',
         'template="name=x1"',
         "}",
@@ -203,16 +286,36 @@ def symbol(cell: Cell, generator: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def write(cell: Cell, out_dir: Path, generator: str) -> list[Path]:
-    """out_dir/<cell>.sch and out_dir/<cell>.sym."""
-    out_dir = Path(out_dir)
-    sch_text, sym_text = schematic(cell, generator), symbol(cell, generator)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    sch, sym = out_dir / f"{cell.name}.sch", out_dir / f"{cell.name}.sym"
-    sch.write_text(sch_text)
-    sym.write_text(sym_text)
-    return [sch, sym]
+def subcell_symbols(subcells: dict[str, Cell], generator: str) -> dict[str, str]:
+    """{file name: text} of the symbol of each subcell.
 
+    Type primitive: xschem netlists an instance as its format line, one "X... nets... cell"
+    call, and does not descend. A subcircuit symbol makes xschem open <cell>.sch, and where
+    that is missing it writes an empty .subckt <cell>, which would shadow the real one.
+    """
+    return {f"{name}.sym": symbol(sub, generator, "primitive")
+            for name, sub in sorted(subcells.items())}
+
+
+def write(cell: Cell, out_dir: Path, generator: str,
+          subcells: dict[str, Cell] | None = None) -> list[Path]:
+    """out_dir/<cell>.sch, out_dir/<cell>.sym and, for a cell with instances, the symbol of
+    each subcell they call (subcells: {cell name: Cell})."""
+    out_dir = Path(out_dir)
+    called = {d.cell for d in cell.devices if isinstance(d, Instance)}
+    texts = {f"{cell.name}.sch": schematic(cell, generator, subcells),
+             f"{cell.name}.sym": symbol(cell, generator)}
+    texts |= subcell_symbols({n: c for n, c in (subcells or {}).items() if n in called},
+                             generator)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for name, text in texts.items():
+        paths.append(out_dir / name)
+        paths[-1].write_text(text)
+    return paths
+
+
+# NETLISTING
 
 # xschem batch netlisting: -n netlist, -s SPICE, -q quit after, -x no X display.
 # undo_type memory keeps undo buffers off the disk; top_is_subckt writes the top cell as
@@ -231,14 +334,20 @@ def netlist_command(sch: Path, out_dir: Path) -> list[str]:
             str(sch)]
 
 
-def run_env(env: dict | None = None) -> dict:
-    """The environment for an xschem run: env (or this process's) with PDK=ihp-sg13g2.
+def run_env(env: dict | None = None, folder: Path | None = None) -> dict:
+    """The environment for an xschem run: env (or this process's) with PDK=ihp-sg13g2,
+    and folder (the schematic's) first on XSCHEM_USER_LIBRARY_PATH.
 
     The kit's xschemrc takes the kit's folder from $PDK_ROOT/$PDK and sources
     xschem-drc and xschem-menu from there; a PDK naming another kit breaks that.
+    xschem looks for symbols on its library path only, not beside the schematic, so the
+    subcell symbols that write() puts there are found through the folder.
     """
     out = dict(os.environ if env is None else env)
     out["PDK"] = KIT
+    if folder is not None:
+        out["XSCHEM_USER_LIBRARY_PATH"] = ":".join(
+            p for p in (str(Path(folder).resolve()), out.get("XSCHEM_USER_LIBRARY_PATH")) if p)
     return out
 
 
@@ -250,7 +359,7 @@ def spice_netlist(sch: Path, out_dir: Path, env: dict | None = None) -> Path:
     and errors (open nets, undriven nodes); any is a failure here.
     """
     sch, out_dir = Path(sch), Path(out_dir)
-    env = run_env(env)
+    env = run_env(env, sch.parent)
     if shutil.which("xschem", path=env.get("PATH")) is None:
         raise XschemError("xschem is not on PATH: the schematic can't be netlisted")
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -275,6 +384,8 @@ def spice_netlist(sch: Path, out_dir: Path, env: dict | None = None) -> Path:
     return out
 
 
+# COMPARISON
+
 # SPICE scale factors (the ngspice user manual, its table of scale factors).
 _SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
           "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -295,13 +406,14 @@ def instance_key(name: str) -> str:
     return name[1:] if name.startswith("X") and len(name) > 1 else name
 
 
-def spice_cell(text: str) -> tuple[list[str], dict[str, tuple]]:
-    """(ports, {instance: (model, nets, parameters)}) of the one .subckt in a SPICE text.
+def spice_cell(text: str, name: str | None = None) -> tuple[list[str], dict[str, tuple]]:
+    """(ports, {instance: (model, nets, parameters)}) of the one .subckt in a SPICE text,
+    or of the one .subckt named name among others.
 
     Comment lines (*) are skipped and + lines joined. A device line is
-    "name net ... model key=value ...": the tokens before the first key=value are the
-    name, the nets and the model. Names, nets and models are upper-cased; parameter
-    keys lower-cased, values numbers (spice_value).
+    "name net ... model key=value ...": the tokens that are not key=value are the name,
+    the nets and the model (for a subcircuit call, the called cell). Names, nets and
+    models are upper-cased; parameter keys lower-cased, values numbers (spice_value).
     """
     lines = []
     for raw in text.splitlines():
@@ -317,6 +429,8 @@ def spice_cell(text: str) -> tuple[list[str], dict[str, tuple]]:
         tokens = line.split()
         head = tokens[0].lower()
         if head == ".subckt":
+            if name is not None and (len(tokens) < 2 or tokens[1].lower() != name.lower()):
+                continue
             subckts += 1
             ports, inside = [t.upper() for t in tokens[2:] if "=" not in t], True
         elif head == ".ends":
@@ -330,7 +444,8 @@ def spice_cell(text: str) -> tuple[list[str], dict[str, tuple]]:
             devices[key] = (plain[-1].upper(), tuple(n.upper() for n in plain[1:-1]),
                             {k.lower(): spice_value(v) for k, v in params.items()})
     if subckts != 1:
-        raise ValueError(f"{subckts} .subckt lines, expected one")
+        named = "" if name is None else f" {name}"
+        raise ValueError(f"{subckts} .subckt{named} lines, expected one")
     return ports, devices
 
 
@@ -340,16 +455,19 @@ def _same_value(a, b) -> bool:
     return a == b
 
 
-def difference(reference: str, netlist: str) -> list[str]:
+def difference(reference: str, netlist: str, cell: str | None = None) -> list[str]:
     """Where a netlist differs from the reference at the device level; empty when equal.
 
     Compared: the subcircuit's port list in order; the set of instances (names as
-    instance_key gives them); each instance's model, terminal nets in order, and
-    parameters (w, l, ng, m, or Nx) as numbers.
+    instance_key gives them); each instance's model or called cell, terminal nets in
+    order, and parameters (w, l, ng, m, Nx, b) as numbers. cell picks the reference's
+    subcircuit where it also holds the subcells. The netlist must hold one .subckt only:
+    a second one is an empty stand-in that xschem writes for a subcircuit symbol without
+    a schematic.
     """
     out = []
     try:
-        ref_ports, ref = spice_cell(reference)
+        ref_ports, ref = spice_cell(reference, cell)
     except ValueError as exc:
         return [f"reference: {exc}"]
     try:

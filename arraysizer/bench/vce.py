@@ -1,0 +1,347 @@
+from __future__ import annotations
+
+import math
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..sizing.netlist import TERMINALS
+from .post import PostError, load_sizing
+
+SIZING = Path("build/cmia/sizing.json")
+SIZING_VARIABLE = "ARRAYSIZER_SIZING"
+HBT = "npn13G2"
+RAMPS_S = {"ramp10n": 10e-9, "ramp1u": 1e-6}  # supply ramp of each run
+RUN_WORDS = {"ramp10n": "supply ramp of 10 ns", "ramp1u": "supply ramp of 1 us"}
+SETTLE_S = 4e-6                 # after the ramp, before the first step
+HOLD_S = 1e-6                   # each input step
+EDGE_S = 1e-9
+# Cap the step at 0.2 ns: the start-up peak some 50 ns after the 10 ns ramp is narrow; on
+# the prototype, 1 ns steps read it 15 mV below 0.05 ns steps, and 0.2 ns steps 4 mV below.
+MAX_STEP_S = 0.2e-9
+SETTLE_WINDOW_S = 0.5e-6
+# Fail a run whose supply or output current still moves by more than this between the two
+# windows before the steps: the steps would start from the start-up, not the operating point.
+SETTLE_REL = 0.01
+SETTLE_ABS_A = 1e-6
+PASSIVE_LINES = "RCLK"          # parasitics of an extracted netlist; no terminal of interest
+TOP_PORTS = ("IN1", "IN2", "OUT", "VDD", "VSS")
+
+
+# NETLISTS
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    lines: list = field(default_factory=list)   # (line number, tokens)
+
+
+@dataclass(frozen=True)
+class Leaf:
+    path: str                   # ngspice instance path, e.g. xdut.xc1.xq1
+    collector: str
+    emitter: str
+
+
+def _logical_lines(text: str) -> list[tuple[int, str]]:
+    """Lines with '+' continuations joined and comments dropped, each with its first line's number."""
+    out: list[list] = []
+    for n, raw in enumerate(text.splitlines(), 1):
+        line = raw.split(";", 1)[0]
+        line = line.split(" $ ", 1)[0].rstrip()
+        stripped = line.lstrip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not out:
+                raise PostError(f"line {n}: a continuation with no line before it")
+            out[-1][1] += " " + stripped[1:]
+        else:
+            out.append([n, stripped])
+    return [(n, line) for n, line in out]
+
+
+def read_cells(text: str) -> tuple[dict[str, Subckt], set[str]]:
+    """Every subcircuit of a netlist, by lower-case name, and its .global nets."""
+    cells: dict[str, Subckt] = {}
+    global_nets: set[str] = set()
+    open_cell = None
+    for n, line in _logical_lines(text):
+        p = line.split()
+        word = p[0].lower()
+        if word == ".subckt":
+            if open_cell is not None:
+                raise PostError(f"line {n}: .subckt inside {open_cell.name}, which has no .ends")
+            if len(p) < 2:
+                raise PostError(f"line {n}: .subckt with no name")
+            ports = [t for t in p[2:] if "=" not in t and t.lower() != "params:"]
+            open_cell = Subckt(p[1], ports)
+            if p[1].lower() in cells:
+                raise PostError(f"line {n}: a second subcircuit {p[1]}")
+        elif word == ".ends":
+            if open_cell is None:
+                raise PostError(f"line {n}: .ends with no .subckt")
+            cells[open_cell.name.lower()] = open_cell
+            open_cell = None
+        elif word == ".global":
+            global_nets.update(t.lower() for t in p[1:])
+        elif open_cell is not None:
+            if word == ".end":
+                break
+            if word == ".param":
+                continue
+            if word.startswith("x") or (word[0] in PASSIVE_LINES.lower() and len(p) >= 4):
+                open_cell.lines.append((n, p))
+            else:
+                raise PostError(f"line {n}: a line the bench can't read in "
+                                f"{open_cell.name}: {line[:60]}")
+    if open_cell is not None:
+        raise PostError(f"{open_cell.name} has no .ends")
+    return cells, global_nets
+
+
+def hbts(cells: dict[str, Subckt], top: str, global_nets: set[str] = frozenset(),
+         prefix: str = "xdut") -> list[Leaf]:
+    """Every npn13G2 under top, with the ngspice names of its collector and emitter nodes;
+    top's ports are the lower-case port names, as the deck places it."""
+    if top.lower() not in cells:
+        raise PostError(f"no subcircuit {top}")
+    cell = cells[top.lower()]
+    nodes = {port.lower(): port.lower() for port in cell.ports}
+    found: list[Leaf] = []
+    _expand(cells, cell, prefix, nodes, set(global_nets) | {"0"}, found, [cell.name.lower()])
+    return found
+
+
+def _expand(cells, cell, prefix, nodes, global_nets, found, stack):
+    def node(net):
+        net = net.lower()
+        if net in nodes:
+            return nodes[net]
+        return net if net in global_nets else f"{prefix}.{net}"
+
+    kit = {m.lower(): m for m in TERMINALS}
+    for n, p in cell.lines:
+        if not p[0].lower().startswith("x"):
+            continue
+        words = [t for t in p[1:] if "=" not in t]
+        if not words:
+            raise PostError(f"line {n}: {p[0]} names no subcircuit")
+        model, nets = words[-1].lower(), words[:-1]
+        path = f"{prefix}.{p[0].lower()}"
+        if model in kit:
+            terminals = TERMINALS[kit[model]]
+            if len(nets) != len(terminals):
+                raise PostError(f"line {n}: {p[0]} has {len(nets)} nets, {kit[model]} "
+                                f"takes {len(terminals)}")
+            if kit[model] == HBT:
+                pins = dict(zip(terminals, nets))
+                found.append(Leaf(path, node(pins["c"]), node(pins["e"])))
+        elif model in cells:
+            sub = cells[model]
+            if model in stack:
+                raise PostError(f"line {n}: {sub.name} instantiates itself")
+            if len(nets) != len(sub.ports):
+                raise PostError(f"line {n}: {p[0]} has {len(nets)} nets, {sub.name} "
+                                f"has {len(sub.ports)} ports")
+            inner = {port.lower(): node(net) for port, net in zip(sub.ports, nets)}
+            _expand(cells, sub, path, inner, global_nets, found, stack + [model])
+        else:
+            raise PostError(f"line {n}: {p[0]} is an instance of an unknown subcircuit "
+                            f"{words[-1]}")
+
+
+def read_netlist(path: Path, cell: str, hbt_count: int) -> tuple[list[str], list[Leaf]]:
+    """The ports of cell and its npn13G2 leaves, which must number hbt_count."""
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"no netlist {path}")
+    try:
+        cells, global_nets = read_cells(path.read_text())
+        leaves = hbts(cells, cell, global_nets)
+    except PostError as exc:
+        raise PostError(f"{path}: {exc}") from exc
+    if not leaves:
+        raise PostError(f"{path}: no {HBT} in {cell}")
+    if len(leaves) != hbt_count:
+        raise PostError(f"{path}: {len(leaves)} {HBT} in {cell}, sizing.json has "
+                        f"hbt_count {hbt_count}")
+    ports = cells[cell.lower()].ports
+    missing = [p for p in TOP_PORTS if p.lower() not in (q.lower() for q in ports)]
+    if missing:
+        raise PostError(f"{path}: {cell} has no port {', '.join(missing)}")
+    return ports, leaves
+
+
+# SIZING
+
+def read_sizing(path: Path) -> dict:
+    """hbt_count, the full-scale input currents in A and the output bias in V."""
+    data = load_sizing(Path(path))
+
+    def number(value, key):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            raise PostError(f"{path}: {key} = {value!r} is not a positive number")
+        return float(value)
+
+    if not isinstance(data, dict):
+        raise PostError(f"{path}: not a JSON object")
+    for key in ("hbt_count", "full_scale", "vout_bias_v"):
+        if key not in data:
+            raise PostError(f"{path}: no {key}")
+    count = data["hbt_count"]
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise PostError(f"{path}: hbt_count = {count!r} is not a whole number of 1 or more")
+    scale = data["full_scale"]
+    if not isinstance(scale, dict):
+        raise PostError(f"{path}: full_scale is not a table")
+    for key in ("iin_diff_ua", "iin_cm_ua"):
+        if key not in scale:
+            raise PostError(f"{path}: no full_scale.{key}")
+    return {"hbt_count": count,
+            "iin_diff_a": number(scale["iin_diff_ua"], "full_scale.iin_diff_ua") * 1e-6,
+            "iin_cm_a": number(scale["iin_cm_ua"], "full_scale.iin_cm_ua") * 1e-6,
+            "vout_bias_v": number(data["vout_bias_v"], "vout_bias_v")}
+
+
+# THE DECKS
+
+def steps_start_s(ramp_s: float) -> float:
+    return ramp_s + SETTLE_S
+
+
+def _pwl(points: list[tuple[float, float]]) -> str:
+    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def input_waves(start_s: float, diff_a: float, cm_a: float) -> tuple[list, list]:
+    """PWL points of IN1 and IN2: +diff, -diff, +cm, -cm, each held HOLD_S."""
+    levels = [(diff_a / 2, -diff_a / 2), (-diff_a / 2, diff_a / 2), (cm_a, cm_a), (-cm_a, -cm_a)]
+    one, two = [(0.0, 0.0), (start_s, 0.0)], [(0.0, 0.0), (start_s, 0.0)]
+    t = start_s
+    for a, b in levels:
+        one += [(t + EDGE_S, a), (t + HOLD_S, a)]
+        two += [(t + EDGE_S, b), (t + HOLD_S, b)]
+        t += HOLD_S
+    return one, two
+
+
+def _voltage(node: str) -> str:
+    return "0" if node == "0" else f"v({node})"
+
+
+def deck(header: Path, netlist: Path, cell: str, ports: list[str], leaves: list[Leaf],
+         vdd_v: float, sizing: dict, ramp_s: float) -> str:
+    start = steps_start_s(ramp_s)
+    stop = start + 4 * HOLD_S
+    one, two = input_waves(start, sizing["iin_diff_a"], sizing["iin_cm_a"])
+    lines = [f"* vce: VCE of every {HBT}, supply ramp of {ramp_s:g} s, then full-scale steps",
+             f".include {Path(header).resolve()}",
+             f".include {Path(netlist).resolve()}",
+             f"xdut {' '.join(p.lower() for p in ports)} {cell}",
+             "VSS vss 0 0",
+             f"VDD vdd 0 {_pwl([(0, 0), (ramp_s, vdd_v)])}",
+             "* OUT ramps with the supply: a fixed bias on OUT at VDD = 0 would feed VDD",
+             "* through the drain junctions of the output pmos.",
+             f"VOUT out 0 {_pwl([(0, 0), (ramp_s, sizing['vout_bias_v'])])}",
+             f"IIN1 vss in1 {_pwl(one)}",
+             f"IIN2 vss in2 {_pwl(two)}",
+             ".control",
+             f"tran {MAX_STEP_S / 2:g} {stop:g} 0 {MAX_STEP_S:g}",
+             "let t_end = time[length(time) - 1]",
+             "print t_end"]
+
+    # settling before the steps
+    for name, vector in (("idd", "i(vdd)"), ("iout", "i(vout)")):
+        for k, (a, b) in enumerate(((start - 2 * SETTLE_WINDOW_S, start - SETTLE_WINDOW_S),
+                                    (start - SETTLE_WINDOW_S, start))):
+            lines += [f"meas tran {name}_{k} avg {vector} from={a:g} to={b:g}",
+                      f"print {name}_{k}"]
+
+    # largest VCE of each HBT
+    for i, leaf in enumerate(leaves):
+        lines += [f"let vce_{i} = vecmax({_voltage(leaf.collector)} - {_voltage(leaf.emitter)})",
+                  f"print vce_{i}"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+# JUDGING
+
+def _value(printed: dict, key: str, run: str) -> float:
+    if key not in printed:
+        raise PostError(f"the {RUN_WORDS.get(run, run)} printed no {key}")
+    value = printed[key]
+    if not math.isfinite(value):
+        raise PostError(f"{key} of the {RUN_WORDS.get(run, run)} is {value}")
+    return value
+
+
+def settled(printed: dict, run: str, ramp_s: float) -> float:
+    """The run's supply current before the steps, once the run has reached its end and
+    the supply and output currents have stopped moving."""
+    stop = steps_start_s(ramp_s) + 4 * HOLD_S
+    end = _value(printed, "t_end", run)
+    if end < stop * (1 - 1e-6):
+        raise PostError(f"the {RUN_WORDS.get(run, run)} stopped at {end:g} s of {stop:g} s")
+    for name in ("idd", "iout"):
+        a, b = _value(printed, f"{name}_0", run), _value(printed, f"{name}_1", run)
+        if abs(a - b) > SETTLE_REL * abs(b) + SETTLE_ABS_A:
+            raise PostError(f"the {RUN_WORDS.get(run, run)} has not settled before the "
+                            f"steps: {name} {a:.4g} A, then {b:.4g} A")
+    return -_value(printed, "idd_1", run)
+
+
+def judge(runs: dict[str, dict], leaves: list[Leaf]) -> tuple[float, str, str]:
+    """The largest VCE over every HBT and run, with its HBT and run."""
+    worst = None
+    for run, printed in runs.items():
+        for i, leaf in enumerate(leaves):
+            value = _value(printed, f"vce_{i}", run)
+            if worst is None or value > worst[0]:
+                worst = (value, leaf.path, run)
+    if worst is None:
+        raise PostError(f"no {HBT} and no run to judge")
+    return worst
+
+
+def main() -> int:
+    """The command bench: reads sizing.json and $SIGNOFF_NETLIST, runs in $SIGNOFF_DIR."""
+    from ..kit import runner
+    try:
+        env = {k: os.environ.get(k, "") for k in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER",
+                                                   "SIGNOFF_DIR", "SIGNOFF_VDD")}
+        missing = [k for k, v in env.items() if not v]
+        if missing:
+            raise PostError(f"{', '.join(missing)} not set")
+        if len(sys.argv) < 2:
+            raise PostError("name the top cell: benches/vce.py CELL")
+        cell = sys.argv[1]
+        try:
+            vdd_v = float(env["SIGNOFF_VDD"])
+        except ValueError as exc:
+            raise PostError(f"SIGNOFF_VDD = {env['SIGNOFF_VDD']!r} is not a number") from exc
+        sizing = read_sizing(Path(os.environ.get(SIZING_VARIABLE) or SIZING))
+        netlist, header = Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_HEADER"])
+        ports, leaves = read_netlist(netlist, cell, sizing["hbt_count"])
+        if not header.is_file():
+            raise PostError(f"no header {header}")
+        jobs = {run: deck(header, netlist, cell, ports, leaves, vdd_v, sizing, ramp)
+                for run, ramp in RAMPS_S.items()}
+        try:
+            runs = runner.run_many(jobs, Path(env["SIGNOFF_DIR"]) / "vce")
+        except (runner.SimError, runner.KitError) as exc:
+            raise PostError(str(exc)) from exc
+        idd = {run: settled(runs[run], run, RAMPS_S[run]) for run in RAMPS_S}
+        value, path, run = judge(runs, leaves)
+    except PostError as exc:
+        print(f"vce: {exc}", file=sys.stderr)
+        return 1
+    print(f"largest VCE: {value:.4f} V, {path} in the {RUN_WORDS[run]}")
+    print("settled supply current: " + ", ".join(
+        f"{i * 1e3:.4f} mA after the {RUN_WORDS[r]}" for r, i in idd.items()))
+    print(f"vce_max_v = {value:.6g}")
+    print(f"hbt_count = {len(leaves)}")
+    return 0

@@ -1,0 +1,591 @@
+from __future__ import annotations
+
+import json
+import math
+import tomllib
+from dataclasses import replace
+from pathlib import Path
+
+from ..kit.runner import Corner, corner_lines, run_many
+from ..kit.tables import TableError, operating_points
+from ..model import amplifier, conveyor
+from ..model.ports import Conveyor
+from . import exccii
+from .amplifier import CONVEYORS, RESISTORS, build
+from .exccii import TargetError, check_corners, corners_of, load_targets, supply_ua
+from .netlist import Cell, Instance
+
+GENERATOR = "arraysizer.sizing.cmia (python -m arraysizer build targets/chip1.toml)"
+TEMP_NOMINAL_C = 27.0
+F_GAIN_HZ = 10e3              # the ac row's gain frequency
+IB_PIN_V = 0.8                # a conveyor's IB port, about one Vgs: the bias replica's load
+SIGNAL_RESISTORS = ("R1", "R3", "RC", "R5", "R6")
+
+# rppd (the kit's resistors_mod.lib): sheet resistance at res_typ, the head resistance
+# rzspec / w, the width offset and the head length that carry body capacitance.
+RPPD_SHEET_OHM = 260.0
+RPPD_HEAD_OHM_UM = 35.0
+RPPD_DW_UM = 0.006
+RPPD_HEAD_UM = 0.86
+RPPD_AREA_FF_UM2 = 0.090      # body capacitance, about 90 aF/um2 (design review DR12)
+RPPD_EDGE_FF_UM = 0.025       # and 25 aF/um of edge
+LEG_MAX_UM = 40.0             # longest leg of the plain 2 um resistors
+PLAIN_W_UM = 2.0
+SNAP_UM = 0.01
+# Square arrays of Q_B units around one Q_A: N = k^2 - 1.
+PTAT_RATIOS = (8, 24, 48)
+BIAS_PASSES = 4
+
+NEED = {"limits": str, "gain_db": float, "gain_band_db": float, "bandwidth_mhz": float,
+        "supply_ma": float, "ib_max_ua": float, "vref_v": float, "e1_headroom_v": float,
+        "iout_full_scale_ua": float, "iin_cm_full_scale_ua": float, "load_bias_v": float,
+        "r1_legs": int, "r1_body_um2": float, "rc_over_2rx": float, "r6_over_rx": float,
+        "ptat_dvbe_min_mv": float}
+POSITIVE = ("gain_band_db", "bandwidth_mhz", "supply_ma", "ib_max_ua", "e1_headroom_v",
+            "iout_full_scale_ua", "r1_body_um2", "rc_over_2rx", "r6_over_rx",
+            "ptat_dvbe_min_mv")
+R1_LEGS = (6, 8)              # architecture section 3.3
+VREF_RANGE_V = exccii.VY_RANGE_V
+GAIN_RANGE_DB = (6.0, 46.0)
+
+
+# TARGETS
+
+def load(path: Path) -> dict:
+    """The [cmia] table of the targets file, checked before any simulation."""
+    data = load_targets(path)
+    if "cmia" not in data:
+        raise TargetError(f"{path}: no [cmia] table")
+    t = data["cmia"]
+    for key, kind in NEED.items():
+        if key not in t:
+            raise TargetError(f"{path}: [cmia] has no {key}")
+        v = t[key]
+        if kind is str and not isinstance(v, str):
+            raise TargetError(f"{path}: [cmia] {key} is not a file name")
+        if kind is int and (isinstance(v, bool) or not isinstance(v, int)):
+            raise TargetError(f"{path}: [cmia] {key} is not a whole number")
+        if kind is float and (isinstance(v, bool) or not isinstance(v, (int, float))
+                              or not math.isfinite(v)):
+            raise TargetError(f"{path}: [cmia] {key} is not a number")
+    for key in POSITIVE:
+        if not t[key] > 0:
+            raise TargetError(f"{path}: [cmia] {key} = {t[key]!r} must be above zero")
+    if t["iin_cm_full_scale_ua"] < 0:
+        raise TargetError(f"{path}: [cmia] iin_cm_full_scale_ua can't be negative")
+    if not GAIN_RANGE_DB[0] <= t["gain_db"] <= GAIN_RANGE_DB[1]:
+        raise TargetError(f"{path}: [cmia] gain_db = {t['gain_db']:g} is outside "
+                          f"{GAIN_RANGE_DB[0]:g}..{GAIN_RANGE_DB[1]:g} dB, which three "
+                          f"conveyors and rppd resistors can give")
+    if not R1_LEGS[0] <= t["r1_legs"] <= R1_LEGS[1]:
+        raise TargetError(f"{path}: [cmia] r1_legs = {t['r1_legs']} is outside "
+                          f"{R1_LEGS[0]}..{R1_LEGS[1]} (architecture section 3.3)")
+    for key in ("vref_v", "load_bias_v"):
+        if not VREF_RANGE_V[0] <= t[key] <= VREF_RANGE_V[1]:
+            raise TargetError(f"{path}: [cmia] {key} = {t[key]:g} V is outside "
+                              f"{VREF_RANGE_V[0]:g}..{VREF_RANGE_V[1]:g} V, where the "
+                              f"conveyors' Y and Z can sit")
+    return data
+
+
+def supply_row(limits: Path) -> tuple[float, float]:
+    """(limit in mA, vdd in V) of the specification's supply row."""
+    data = tomllib.loads(Path(limits).read_text())
+    for row in data.get("spec", []):
+        if row.get("name") == "supply":
+            vdd = row.get("at", {}).get("vdd")
+            if not isinstance(vdd, (int, float)) or "max" not in row:
+                raise TargetError(f"{limits}: the supply row has no max or no vdd")
+            return float(row["max"]), float(vdd)
+    raise TargetError(f"{limits}: no supply row")
+
+
+def ptat_ratio(dvbe_min_mv: float) -> int:
+    """The smallest centred array whose VT ln N at 27 C reaches dvbe_min_mv."""
+    vt_mv = conveyor.vt_v(TEMP_NOMINAL_C) * 1e3
+    for n in PTAT_RATIOS:
+        if vt_mv * math.log(n) >= dvbe_min_mv:
+            return n
+    raise TargetError(f"ptat_dvbe_min_mv = {dvbe_min_mv:g} mV needs N above {PTAT_RATIOS[-1]}")
+
+
+# RPPD
+
+def snap(x: float) -> float:
+    return round(round(x / SNAP_UM) * SNAP_UM, 3)
+
+
+def leg_ohm(w_um: float, l_um: float) -> float:
+    """One rppd leg at res_typ and 27 C: body plus two heads."""
+    return RPPD_SHEET_OHM * l_um / (w_um + RPPD_DW_UM) + 2 * RPPD_HEAD_OHM_UM / w_um
+
+
+def body_ff(w_um: float, l_um: float) -> float:
+    """One leg's body capacitance to the substrate, both halves."""
+    length = l_um + RPPD_HEAD_UM
+    return RPPD_AREA_FF_UM2 * length * w_um + 2 * RPPD_EDGE_FF_UM * (length + w_um)
+
+
+def resistor(r_ohm: float, legs: int | None = None, w_um: float = PLAIN_W_UM) -> dict:
+    """Equal series legs of width w_um for r_ohm; legs enough for LEG_MAX_UM if not given."""
+    if not r_ohm > 0:
+        raise TargetError(f"a resistor of {r_ohm:.1f} ohm can't be drawn")
+    body_sq = lambda n: (r_ohm / n - 2 * RPPD_HEAD_OHM_UM / w_um) / RPPD_SHEET_OHM
+    if legs is None:
+        legs = max(1, math.ceil(body_sq(1) * (w_um + RPPD_DW_UM) / LEG_MAX_UM))
+    sq = body_sq(legs)
+    if sq * (w_um + RPPD_DW_UM) < 1.0:
+        raise TargetError(f"{r_ohm:.1f} ohm in {legs} legs of {w_um:g} um leaves a leg under "
+                          f"1 um long")
+    l_um = snap(sq * (w_um + RPPD_DW_UM))
+    return {"legs": legs, "w_um": w_um, "l_um": l_um,
+            "r_ohm": round(legs * leg_ohm(w_um, l_um), 2),
+            "body_um2": round(legs * w_um * l_um, 1),
+            "body_ff": round(legs * body_ff(w_um, l_um), 2)}
+
+
+def wide_resistor(r_ohm: float, legs: int, body_um2: float) -> dict:
+    """r_ohm in legs whose bodies add up to about body_um2 (R1 and R3: matching by area)."""
+    w = snap(math.sqrt(body_um2 * RPPD_SHEET_OHM / r_ohm))
+    return resistor(r_ohm, legs, max(w, PLAIN_W_UM))
+
+
+# BIAS REPLICA
+
+def bias_deck(cell: Cell, corner, probes: dict) -> str:
+    """The amplifier without its conveyors and signal resistors: PTAT loop, start-up, VREF
+    buffer and the IB outputs into IB_PIN_V; every signal resistor string apart across
+    0.1 V. Prints IB, VREF, Vbe of Q_A and the supply current at the corner's vdd and at
+    the supply row's."""
+    node = lambda n: {"VSS": "0", "VDD": "vdd"}.get(n, n.lower())
+    lines = ["* arraysizer cmia bias replica"] + corner_lines(corner) + \
+        [f"Vdd vdd 0 {corner.vdd}"]
+    for d in cell.devices:
+        if isinstance(d, Instance) or d.name.split("_")[0] in SIGNAL_RESISTORS:
+            continue
+        lines.append(d.instance(f"X{d.name}", {t: node(n) for t, n in d.nets.items()}))
+    for k in range(1, len(CONVEYORS) + 1):
+        lines.append(f"Vib{k} ib{k} 0 {IB_PIN_V}")
+    for name, devices in probes.items():
+        a, b = RESISTORS[name]
+        for d in devices:
+            nets = {t: "0" if (n == "VSS" and t == "bn") or n == b else f"t{name}_{n}".lower()
+                    for t, n in d.nets.items()}
+            lines.append(d.instance(f"Xt{d.name}", nets))
+        lines.append(f"Vt{name} t{name}_{a}".lower() + " 0 0.1")
+    ctl = [".control", "op"]
+    for k in range(1, len(CONVEYORS) + 1):
+        ctl += [f"let ib{k}_ua = i(vib{k}) * 1e6", f"print ib{k}_ua"]
+    ctl += ["let vref_v = v(vref)", "print vref_v", "let vbe_a_v = v(ba)", "print vbe_a_v",
+            "let vce_b_v = v(cb) - v(eb)", "print vce_b_v",
+            "let idd_ua = -i(vdd) * 1e6", "print idd_ua"]
+    for name in probes:
+        ctl += [f"let r_{name.lower()}_ohm = 0.1 / (-i(vt{name}))", f"print r_{name.lower()}_ohm"]
+    return "\n".join(lines + [".options rshunt=1e12"] + ctl + [".endc", ".end"])
+
+
+def bias_runs(cell: Cell, corners: list, probes: dict, supply_vdd: float, root: Path) -> dict:
+    """{corner: figures} at the corner's vdd, with idd_ua_row at the supply row's vdd."""
+    jobs = {}
+    for c in corners:
+        jobs[c.name] = bias_deck(cell, c, probes)
+        jobs[f"{c.name}_row"] = bias_deck(cell, replace(c, vdd=supply_vdd), {})
+    out = run_many(jobs, root)
+    result = {}
+    for c in corners:
+        f, row = out[c.name], out[f"{c.name}_row"]
+        need = ["ib1_ua", "ib2_ua", "ib3_ua", "vref_v", "vbe_a_v", "idd_ua"] + \
+            [f"r_{n.lower()}_ohm" for n in probes]
+        missing = [n for n in need if n not in f] + [n for n in ("idd_ua", "ib1_ua") if n not in row]
+        if missing:
+            raise TableError(f"bias replica at {c.name}: printed no {', '.join(missing)}")
+        result[c.name] = dict(f, idd_row_ua=row["idd_ua"], ib_row_ua=row["ib1_ua"])
+    return result
+
+
+def crossings(corners: list, temp: float, vdds) -> list[Corner]:
+    """Each process, res and hbt library of the corners, past the typical ones, at temp and
+    each of vdds. The ranges allow these though the corners do not list them all: the
+    supply is largest with res bcs at 125 C, and E1's headroom least with res wcs at -40 C."""
+    pick = lambda what, typical: sorted({getattr(c, what) for c in corners} - {typical})
+    return [Corner(name=f"{p}_res{r}_hbt{h}_{v:g}V_{temp:g}C", process=p, res=r,
+                   cap=corners[0].cap, hbt=h, vdd=v, temp=temp)
+            for p in pick("process", "tt") for r in pick("res", "typ")
+            for h in pick("hbt", "typ") for v in vdds]
+
+
+def row_runs(cell: Cell, corners: list, root: Path) -> dict:
+    """{corner: figures} of the bias replica alone, at each corner as given."""
+    out = run_many({c.name: bias_deck(cell, c, {}) for c in corners}, root)
+    for c in corners:
+        missing = [n for n in ("ib1_ua", "idd_ua", "vref_v", "vbe_a_v") if n not in out[c.name]]
+        if missing:
+            raise TableError(f"bias replica at {c.name}: printed no {', '.join(missing)}")
+    return out
+
+
+# CONVEYOR CURRENT GAIN AT 10 MHZ
+
+F_POLE_HZ = 10e6
+X_LOAD_OHM = 2e3              # X to VREF, about RC / 2 + Rx
+
+
+def alpha_deck(cell: Cell, corner, ib_ua: float, vref_v: float) -> str:
+    """The conveyor at the amplifier's IB with Y and Z at VREF and X loaded to VREF: the
+    phase of Iz / Ix at 10 MHz gives the pole of its current gain."""
+    lines = ["* arraysizer conveyor current gain"] + corner_lines(corner) + [
+        f"Vdd vdd 0 {corner.vdd}", f"Iib vdd ib {ib_ua:.4f}u", f"Vy y 0 {vref_v:.5f}",
+        f"Rx x1 xr {X_LOAD_OHM:g}", f"Vx xr 0 dc {vref_v:.5f} ac 1", f"Vz z 0 {vref_v:.5f}",
+        f"X1 y x1 z ib vdd 0 {cell.name}"]
+    lines.append(cell.subckt())
+    ctl = [".control", f"ac lin 1 {F_GAIN_HZ:g} {F_GAIN_HZ:g}",
+           "let a_lf = mag(i(vz) / i(vx))", "print a_lf",
+           f"ac lin 1 {F_POLE_HZ:g} {F_POLE_HZ:g}",
+           "let a_hf = mag(i(vz) / i(vx))", "print a_hf",
+           "let a_phase = cph(i(vz) / i(vx)) * 180 / pi", "print a_phase"]
+    return "\n".join(lines + [".options rshunt=1e12"] + ctl + [".endc", ".end"])
+
+
+def alpha_poles(cells: dict, corners: list, bias: dict, root: Path) -> dict:
+    """{corner: {cell: pole in Hz}} from the excess phase of Iz / Ix at 10 MHz, whose sign
+    at low frequency is the output's (0 for Z+, 180 degrees for Z-)."""
+    jobs = {f"{name}_{c.name}": alpha_deck(cell, c, bias[c.name]["ib1_ua"], bias[c.name]["vref_v"])
+            for name, cell in cells.items() for c in corners}
+    out = run_many(jobs, root)
+    poles: dict = {c.name: {} for c in corners}
+    for name in cells:
+        for c in corners:
+            f = out[f"{name}_{c.name}"]
+            if "a_phase" not in f:
+                raise TableError(f"current gain of {name} at {c.name}: printed no a_phase")
+            lag = abs(f["a_phase"]) if abs(f["a_phase"]) < 90 else 180 - abs(f["a_phase"])
+            if not 0 < lag < 80:
+                raise TableError(f"current gain of {name} at {c.name}: phase lag {lag:.1f} "
+                                 f"degrees at 10 MHz is outside one pole's reach")
+            poles[c.name][name] = F_POLE_HZ / math.tan(math.radians(lag))
+    return poles
+
+
+# AMPLIFIER MODEL
+
+def conveyor_of(pred: dict, extra_cy_ff: float = 0.0) -> Conveyor:
+    """ports.Conveyor from conveyor.predict figures; an absent output's alpha is 1."""
+    return Conveyor(rx_ohm=pred["rx_ohm"], beta=pred["beta_vv"],
+                    alpha_p=pred.get("alpha_p") or 1.0, alpha_n=pred.get("alpha_n") or 1.0,
+                    ry_ohm=pred["ry_ohm"], cy_f=(pred["cy_ff"] + extra_cy_ff) * 1e-15,
+                    rz_ohm=pred.get("rz_p_ohm") or pred.get("rz_n_ohm"),
+                    cz_f=(pred.get("cz_p_ff") or pred.get("cz_n_ff")) * 1e-15)
+
+
+def response(conv: dict, r: dict, body: dict, f_hz: float) -> amplifier.Response:
+    """The improved-CMRR amplifier with each resistor's body capacitance, half at each end:
+    R1's at Y1, R3's at Y2, R5's at Y3 (the X ends are low impedance), and each conveyor's
+    current-gain pole ("pole_hz" in conv) on the Z currents it gives."""
+    c1 = conveyor_of(conv["C1"], body["R1"] / 2)
+    c2 = conveyor_of(conv["C2"], body["R3"] / 2)
+    c3 = conveyor_of(conv["C3"], body["R5"] / 2)
+    out = amplifier.improved(c1, c2, c3, {k: r[k] for k in ("r1", "r3", "rc", "r5", "r6")},
+                             f_hz)
+    lag = {k: 1.0 / (1.0 + 1j * f_hz / conv[k]["pole_hz"]) if "pole_hz" in conv[k] else 1.0
+           for k in CONVEYORS}
+    first = (c1.alpha_n * lag["C1"] + c2.alpha_p * lag["C2"]) / (c1.alpha_n + c2.alpha_p)
+    h = first * lag["C3"]
+    return amplifier.Response(ad=out.ad * h, acm=out.acm * h, cmrr=out.cmrr)
+
+
+def gain_db(conv: dict, r: dict, body: dict) -> float:
+    return response(conv, r, body, F_GAIN_HZ).ad_db
+
+
+def f3db_hz(conv: dict, r: dict, body: dict) -> float:
+    """Where |Ad| falls 3 dB under its 10 kHz value, by bisection in log f."""
+    target = gain_db(conv, r, body) - 20 * math.log10(math.sqrt(2))
+    lo, hi = math.log10(F_GAIN_HZ), 10.0
+    if response(conv, r, body, 10 ** hi).ad_db > target:
+        raise TargetError("the modelled gain has not fallen 3 dB by 10 GHz")
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        if response(conv, r, body, 10 ** mid).ad_db > target:
+            lo = mid
+        else:
+            hi = mid
+    return 10 ** ((lo + hi) / 2)
+
+
+def at_corner(base: dict, scale: float) -> dict:
+    return {k: v * scale for k, v in base.items()}
+
+
+# SIZING
+
+def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
+         conveyor_record: dict) -> tuple[dict, Cell]:
+    """Resistors, PTAT ratio and IB of the amplifier, checked at every corner; returns the
+    sizing record and the cell. conveyor_cells: the exccii variants by name."""
+    data = load(targets_path)
+    t = data["cmia"]
+    limits = root / t["limits"]
+    corners = corners_of(limits)
+    check_corners(corners)
+    row_ma, row_vdd = supply_row(limits)
+    if t["supply_ma"] > row_ma:
+        raise TargetError(f"supply_ma = {t['supply_ma']:g} mA is above the supply row's "
+                          f"{row_ma:g} mA")
+    n_ratio = ptat_ratio(t["ptat_dvbe_min_mv"])
+    tt = next((c for c in corners if c.name == "tt"), None)
+    if tt is None:
+        raise TargetError(f"{limits}: no tt corner, where the tool sets IB and VREF")
+    work = Path(work)
+
+    # IB, RP AND RR
+    # IB scales as 1/RP and VREF - Vbe as IB RR; each pass rescales both from the last.
+    per_ib = {c.name: sum(conveyor_record["variants"][sub]["supply_ua"][c.name]
+                          for sub, *_rest in CONVEYORS.values()) / conveyor_record["ib_ua"]
+              for c in corners}
+    hot = crossings(corners, max(c.temp for c in corners), [row_vdd])
+    ib = 20.0
+    rp = conveyor.vt_v(TEMP_NOMINAL_C) * math.log(n_ratio) / (ib * 1e-6)
+    rr = (t["vref_v"] - 0.75) / (ib * 1e-6)
+    placeholder = {k: resistor(10e3) for k in RESISTORS}
+    for n in range(BIAS_PASSES):
+        sized = dict(placeholder, RP=resistor(rp), RR=resistor(rr))
+        cell = build(sized, n_ratio)
+        bias = bias_runs(cell, corners, {}, row_vdd, work / f"bias{n}")
+        idd = {c: (b["idd_row_ua"] + per_ib[c] * b["ib_row_ua"]) / 1e3 for c, b in bias.items()}
+        hot_runs = row_runs(cell, hot, work / f"hot{n}")
+        idd.update({x: (b["idd_ua"] + max(per_ib.values()) * b["ib1_ua"]) / 1e3
+                    for x, b in hot_runs.items()})
+        worst = max(idd, key=idd.get)
+        ib_tt = bias["tt"]["ib1_ua"]
+        # Aim a little under the budget: the drawn RP snaps to 10 nm.
+        scale = min(0.995 * t["supply_ma"] / idd[worst],
+                    t["ib_max_ua"] / max(b["ib1_ua"] for b in bias.values()))
+        rp = sized["RP"]["r_ohm"] / scale
+        rr = sized["RR"]["r_ohm"] / scale + (t["vref_v"] - bias["tt"]["vref_v"]) / (ib_tt * scale * 1e-6)
+        ib = ib_tt * scale
+    sized = dict(placeholder, RP=resistor(rp), RR=resistor(rr))
+
+    # CONVEYORS AT EACH CORNER'S IB AND VREF
+    cell = build(sized, n_ratio)
+    bias = bias_runs(cell, corners, {"RP": [d for d in cell.devices
+                                            if d.name.split("_")[0] == "RP"]},
+                     row_vdd, work / "bias")
+    tables = {}
+    for sub in sorted({s for s, *_rest in CONVEYORS.values()}):
+        points = [(c, round(bias[c.name]["ib1_ua"], 3), bias[c.name]["vref_v"],
+                   bias[c.name]["vref_v"]) for c in corners]
+        tables[sub] = operating_points(conveyor_cells[sub], points, work / sub)
+    poles = alpha_poles({s: conveyor_cells[s] for s in tables}, corners, bias, work / "alpha")
+    conv = {c.name: {} for c in corners}
+    vbe1 = {c.name: {} for c in corners}
+    for inst, (sub, *_rest) in CONVEYORS.items():
+        outputs = exccii.VARIANTS[sub]
+        for c in corners:
+            ib_c = round(bias[c.name]["ib1_ua"], 3)
+            tab = tables[sub][c.name][ib_c]
+            conv[c.name][inst] = dict(conveyor.predict(tab, ib_c * 1e-6, c.temp, None, outputs),
+                                      pole_hz=poles[c.name][sub])
+            vbe1[c.name][inst] = tab["vbe1"]
+    res_scale = {c.name: bias[c.name]["r_rp_ohm"] / bias["tt"]["r_rp_ohm"] for c in corners}
+
+    # SIGNAL RESISTORS
+    rx1 = (conv["tt"]["C1"]["rx_ohm"] + conv["tt"]["C2"]["rx_ohm"]) / 2
+    rx3 = conv["tt"]["C3"]["rx_ohm"]
+    full_out = t["iout_full_scale_ua"] * 1e-6
+    i_diff = full_out / 10 ** (t["gain_db"] / 20)
+    i_y = t["iin_cm_full_scale_ua"] * 1e-6 + i_diff / 2
+    # E1 at the cold crossings: Q1's Vbe is Q_A's of the bias replica plus the largest
+    # difference between them at a corner of the same temperature.
+    cold_temp = min(c.temp for c in corners)
+    cold = crossings(corners, cold_temp, sorted({c.vdd for c in corners}))
+    rp_probe = {"RP": [d for d in cell.devices if d.name.split("_")[0] == "RP"]}
+    cold_runs = run_many({x.name: bias_deck(cell, x, rp_probe) for x in cold}, work / "cold")
+    offset = max(max(vbe1[c.name]["C1"], vbe1[c.name]["C2"]) - bias[c.name]["vbe_a_v"]
+                 for c in corners if c.temp == cold_temp)
+    room = {c.name: (bias[c.name]["vref_v"] - max(vbe1[c.name]["C1"], vbe1[c.name]["C2"])
+                     - t["e1_headroom_v"], res_scale[c.name]) for c in corners}
+    for x in cold:
+        b = cold_runs[x.name]
+        if "r_rp_ohm" not in b or "vbe_a_v" not in b:
+            raise TableError(f"bias replica at {x.name}: printed no r_rp_ohm or vbe_a_v")
+        room[x.name] = (b["vref_v"] - b["vbe_a_v"] - offset - t["e1_headroom_v"],
+                        b["r_rp_ohm"] / bias["tt"]["r_rp_ohm"])
+    r1_bound = {name: v / (i_y * s) for name, (v, s) in room.items()}
+    tightest = min(r1_bound, key=r1_bound.get)
+    r1_max = r1_bound[tightest]
+    if r1_max <= 0:
+        raise TargetError(f"VREF leaves the E1 sinks under {t['e1_headroom_v']:g} V at "
+                          f"{tightest}: raise vref_v")
+    r1 = wide_resistor(r1_max * 0.98, t["r1_legs"], t["r1_body_um2"])
+    rc = resistor(t["rc_over_2rx"] * 2 * rx1)
+    # R6 and Rx carry the full-scale output current, which moves Y3 and so E1 of conveyor 3.
+    # Rx at a crossing scales with the resistors, from a corner at the same temperature.
+    rx_per_scale = {c.temp: max(conv[d.name]["C3"]["rx_ohm"] / res_scale[d.name]
+                                for d in corners if d.temp == c.temp) for c in corners}
+    temps = {c.name: c.temp for c in corners} | {x.name: x.temp for x in cold}
+    r6_bound = {name: v / (full_out * s) - rx_per_scale[temps[name]]
+                for name, (v, s) in room.items()}
+    r6 = resistor(min(t["r6_over_rx"] * rx3, 0.98 * min(r6_bound.values())))
+    nominal = {"r1": r1["r_ohm"], "r3": r1["r_ohm"], "rc": rc["r_ohm"], "r6": r6["r_ohm"]}
+
+    def gains(r5_ohm: float) -> dict:
+        r = dict(nominal, r5=r5_ohm)
+        return {c.name: gain_db(conv[c.name], at_corner(r, res_scale[c.name]),
+                                body_of(r1, r1, resistor(r5_ohm)))
+                for c in corners}
+
+    lo, hi = 1e3, 1e6
+    for _ in range(60):
+        mid = math.sqrt(lo * hi)
+        g = gains(mid)
+        if sum(g.values()) / len(g) < t["gain_db"]:
+            lo = mid
+        else:
+            hi = mid
+    r5 = resistor(math.sqrt(lo * hi))
+    sized = dict(sized, R1=r1, R3=dict(r1), RC=rc, R5=r5, R6=r6)
+
+    # FINAL CELL AT EVERY CORNER
+    cell = build(sized, n_ratio)
+    probes = {name: [d for d in cell.devices if d.name.split("_")[0] == name]
+              for name in SIGNAL_RESISTORS + ("RP",)}
+    final = bias_runs(cell, corners, probes, row_vdd, work / "final")
+    body = body_of(r1, r1, r5)
+    predictions = {}
+    for c in corners:
+        b = final[c.name]
+        r = {k.lower(): b[f"r_{k.lower()}_ohm"] for k in SIGNAL_RESISTORS}
+        g = gain_db(conv[c.name], r, body)
+        f3 = f3db_hz(conv[c.name], r, body)
+        conv_ua = sum(supply_ua(tables[sub][c.name][round(bias[c.name]["ib1_ua"], 3)],
+                                conveyor_cells[sub], exccii.VARIANTS[sub])
+                      for sub, *_rest in CONVEYORS.values())
+        ib_c = bias[c.name]["ib1_ua"]
+        rx3_c = conv[c.name]["C3"]["rx_ohm"]
+        e1 = {inst: b["vref_v"] - vbe1[c.name][inst] - (i_y * r["r1"] if inst != "C3" else
+                                                          full_out * (r["r6"] + rx3_c))
+              for inst in CONVEYORS}
+        predictions[c.name] = {
+            "gain_db": round(g, 4), "f3db_mhz": round(f3 / 1e6, 3),
+            "idd_ma": round((b["idd_row_ua"] + conv_ua * b["ib_row_ua"] / ib_c) / 1e3, 4),
+            "idd_at_corner_ma": round((b["idd_ua"] + conv_ua) / 1e3, 4),
+            "ib_ua": round(b["ib1_ua"], 3), "vref_v": round(b["vref_v"], 4),
+            "vce_b_v": round(b["vce_b_v"], 4),
+            "e1_headroom_v": round(min(e1.values()), 4),
+            "rx_ohm": {k: round(v["rx_ohm"], 2) for k, v in conv[c.name].items()},
+            "resistors_ohm": {k: round(v, 2) for k, v in r.items()},
+        }
+    check(predictions, t, corners, full_out)
+
+    # SUPPLY AND E1 AT THE CROSSINGS
+    hot_runs = row_runs(cell, hot, work / "hot")
+    conv_per_ib = max(per_ib.values())
+    budget = {x: round((b["idd_ua"] + conv_per_ib * b["ib1_ua"]) / 1e3, 4)
+              for x, b in hot_runs.items()}
+    e1_cross = {x.name: round(room[x.name][0] + t["e1_headroom_v"] - i_y * r1["r_ohm"]
+                              * room[x.name][1], 4) for x in cold}
+    check_crossings(budget, e1_cross, t)
+    hbts = count_hbts(cell, conveyor_cells)
+    return {
+        "generator": GENERATOR,
+        "cell": cell.name,
+        "ports": cell.ports,
+        "ptat_ratio": n_ratio,
+        "ib_tt_ua": round(final["tt"]["ib1_ua"], 3),
+        "resistors": sized,
+        "full_scale": {"iout_ua": t["iout_full_scale_ua"], "iin_diff_ua": round(i_diff * 1e6, 4),
+                       "iin_cm_ua": t["iin_cm_full_scale_ua"]},
+        "vout_bias_v": t["load_bias_v"],
+        "targets": {k: t[k] for k in ("gain_db", "gain_band_db", "bandwidth_mhz", "supply_ma",
+                                      "vref_v", "e1_headroom_v")},
+        "corners": {c.name: {"process": c.process, "vdd_v": c.vdd, "temp_c": c.temp}
+                    for c in corners},
+        "hbt_count": hbts,
+        "crossings": {"supply_ma": budget, "e1_headroom_v": e1_cross},
+        "devices": [d.as_dict() for d in cell.devices],
+        "conveyors": {c: {k: {n: (round(v, 6) if isinstance(v, float) else v)
+                              for n, v in p.items()} for k, p in conv[c].items()}
+                      for c in conv},
+        "predictions": predictions,
+        "units": {"gain_db": "dB", "f3db_mhz": "MHz", "idd_ma": "mA", "ib_ua": "uA",
+                  "vref_v": "V", "e1_headroom_v": "V", "r_ohm": "ohm", "body_um2": "um2",
+                  "body_ff": "fF"},
+    }, cell
+
+
+def body_of(r1: dict, r3: dict, r5: dict) -> dict:
+    return {"R1": r1["body_ff"], "R3": r3["body_ff"], "R5": r5["body_ff"]}
+
+
+def check(predictions: dict, t: dict, corners: list, full_out: float) -> None:
+    """Each corner's gain within the band, the worst bandwidth, the supply, E1's headroom and
+    the class A limit |Ix| < 2 IB at full scale."""
+    for c in corners:
+        p = predictions[c.name]
+        if abs(p["gain_db"] - t["gain_db"]) > t["gain_band_db"]:
+            raise TargetError(f"gain {p['gain_db']:.2f} dB at {c.name} is outside "
+                              f"{t['gain_db']:g} +- {t['gain_band_db']:g} dB")
+        if p["f3db_mhz"] < t["bandwidth_mhz"]:
+            raise TargetError(f"bandwidth {p['f3db_mhz']:.1f} MHz at {c.name} is under "
+                              f"{t['bandwidth_mhz']:g} MHz")
+        if p["idd_ma"] > t["supply_ma"] * 1.001:
+            raise TargetError(f"supply {p['idd_ma']:.3f} mA at {c.name} is above "
+                              f"{t['supply_ma']:g} mA")
+        if p["e1_headroom_v"] < t["e1_headroom_v"]:
+            raise TargetError(f"E1 headroom {p['e1_headroom_v']:.3f} V at {c.name} is under "
+                              f"{t['e1_headroom_v']:g} V at full scale")
+        if full_out > 2 * p["ib_ua"] * 1e-6:
+            raise TargetError(f"full-scale output {full_out * 1e6:g} uA at {c.name} passes "
+                              f"the class A limit 2 IB = {2 * p['ib_ua']:.1f} uA")
+
+
+def check_crossings(supply_ma: dict, e1_headroom_v: dict, t: dict) -> None:
+    """The supply at the hot crossings and E1's headroom at the cold ones."""
+    for x, v in supply_ma.items():
+        if v > t["supply_ma"] * 1.001:
+            raise TargetError(f"supply {v:.3f} mA at the crossing {x} is above "
+                              f"{t['supply_ma']:g} mA")
+    for x, v in e1_headroom_v.items():
+        if v < t["e1_headroom_v"]:
+            raise TargetError(f"E1 headroom {v:.3f} V at the crossing {x} is under "
+                              f"{t['e1_headroom_v']:g} V at full scale")
+
+
+def count_hbts(cell: Cell, conveyor_cells: dict) -> int:
+    n = 0
+    for d in cell.devices:
+        if isinstance(d, Instance):
+            n += sum(1 for x in conveyor_cells[d.cell].devices if x.model == "npn13G2")
+        elif d.model == "npn13G2":
+            n += 1
+    return n
+
+
+# VIEWS
+
+def subcells(cell: Cell) -> list[str]:
+    return sorted({d.cell for d in cell.devices if isinstance(d, Instance)})
+
+
+def spice_view(cell: Cell, record: dict, conveyor_cells: dict, conveyor_record: dict) -> str:
+    """The LVS reference: the conveyor variants the cell instantiates, then the cell."""
+    p = record["predictions"]["tt"]
+    header = (f"* {cell.name}: current-mode instrumentation amplifier, the LVS reference.\n"
+              f"* Generated by {GENERATOR}; do not edit.\n"
+              f"* PTAT IB {p['ib_ua']:.1f} uA, VREF {p['vref_v']:.3f} V, predicted gain "
+              f"{p['gain_db']:.2f} dB and supply {p['idd_ma']:.3f} mA at tt.\n"
+              f"* Ports: {' '.join(cell.ports)}.")
+    text = "\n".join(exccii.spice_view(conveyor_cells[s], conveyor_record)
+                     for s in subcells(cell))
+    return text + "\n" + cell.subckt(header)
+
+
+def write(record: dict, cell: Cell, conveyor_cells: dict, conveyor_record: dict,
+          folder: Path) -> list[Path]:
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    out_json = folder / "sizing.json"
+    out_json.write_text(json.dumps(record, indent=1) + "\n")
+    spice = folder / f"{cell.name}.spice"
+    spice.write_text(spice_view(cell, record, conveyor_cells, conveyor_record))
+    return [out_json, spice]

@@ -7,7 +7,9 @@ layout, and hands both to `signoff`.
 Chip 1 is a current-mode instrumentation amplifier of three EXCCII conveyors (npn13G2
 translinear input, sg13_hv mirrors on 3.3 V, cascoded HBTs), then a track-and-hold, then two
 retargets. Release 1 is the EXCCII conveyor cell, `exccii`, with its one-X variants
-`exccii_zplus` and `exccii_zminus` for the amplifier (doc/exccii_notes.md).
+`exccii_zplus` and `exccii_zminus` for the amplifier (doc/exccii_notes.md). Release 2, the
+amplifier `cmia`, is sized and signed off at schematic level so far (doc/cmia.md); its layout
+is still to come.
 
 ## Set-up
 
@@ -26,7 +28,8 @@ The kit must lie under $PDK_ROOT/ihp-sg13g2.
 ## Use
 
     make                # builds every view from source: build/exccii/sizing.json, the
-                        # netlists build/exccii/exccii*.spice, build/gds/exccii.gds
+                        # netlists build/exccii/exccii*.spice, build/gds/exccii.gds,
+                        # build/cmia/sizing.json and build/cmia/cmia.spice
     make test           # the unit tests, the tool's cross-check, then `signoff run` for
                         # every block
 
@@ -34,12 +37,15 @@ The tool itself:
 
     python -m arraysizer build targets/chip1.toml [--no-layout]
     python -m arraysizer postlayout [--extracted build/extracted/exccii.spice]
+    python -m arraysizer netlist
 
-`build` sizes the cells and writes build/exccii/ and build/gds/. It writes into a scratch
+`build` sizes the cells and writes build/exccii/, build/cmia/ and build/gds/. The amplifier
+is sized only when the targets file has a [cmia] table. It writes into a scratch
 folder and moves the files into build/ only when every step has passed. `postlayout` adds
 the post-layout predictions from `signoff extract` to build/exccii/sizing.json. A bad input
 ends with one line on stderr and exit 2. The ngspice runs take 2 cores, or
-ARRAYSIZER_WORKERS of them.
+ARRAYSIZER_WORKERS of them. `netlist` writes build/cmia/cmia.spice again from the two sizing
+records, with no simulation.
 
 Other targets:
 
@@ -48,6 +54,8 @@ Other targets:
   changed design takes `make views` before `make`.
 - `make datasheet` writes doc/exccii.md from the last `make signoff` run. The test run
   writes its own copy to build/datasheet/.
+- `make cmia-views` runs `netlist` and copies the amplifier's netlist into cells/ (the
+  cascode_removed fault's build).
 - `make check-tool` runs the equations' cross-check.
 
 `bash .ci/run` on a clean clone, held to 2 cores, took 8 min 20 s at commit 8137622, of
@@ -68,7 +76,8 @@ every failing item is a row of signoff/pending.
     arraysizer/   kit/ (ngspice runner, device tables), model/ (equations),
                   sizing/ (topology, solver, predictions), layout/ (klayout.db generators),
                   bench/ (post scripts, margins bench), views/ (xschem views, datasheet), cli.py
-    targets/      chip1.toml: IB range, Rx target, Y bias; names the locked limits
+    targets/      chip1.toml: the conveyor's IB range, Rx target and Y bias, the amplifier's
+                  gain, bandwidth, supply and full scale; names the locked limits
     cells/        generated schematic netlists (the header names the generator)
     benches/      ngspice decks and their scripts
     signoff/      <block>.toml, the locked limits, pending
