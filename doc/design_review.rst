@@ -2,7 +2,8 @@ Design review table
 ===================
 
 Every finding of the reviews of the architecture (DR1 to DR21), the three cases of the second
-review of the plan (issue 6) and the probe cases of the release 1 cell (issue 8), each with
+review of the plan (issue 6), the probe cases of the release 1 cell (issue 8) and the cases
+that the amplifier's crossings found (issue 10), each with
 its failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A finding whose part is not built yet stands in signoff/pending under that part's
 rows.
@@ -17,6 +18,10 @@ Runs named below:
   that doc/exccii.md names.
 - *crossings*: the margins bench and the vyvx deck on the extracted cell at the 128
   crossings of the specification's ranges (doc/exccii_notes.md, "Crossings").
+- *cmia signoff*: ``signoff run signoff/cmia.toml`` on the amplifier's schematic at seven
+  corners, SIGNOFF OPEN with the layout rows pending (doc/cmia.md, "Results").
+- *cmia crossings*: the amplifier's ac and op decks at the 128 crossings (doc/cmia.md,
+  "Crossings").
 
 .. list-table::
    :header-rows: 1
@@ -38,14 +43,14 @@ Runs named below:
      - every cascode of an HBT's collector chain is gated from the emitter side: MC1 at B4,
        the folded cascode MFCk at Xk
      - tests/test_topology.py (test_collector_chains_are_cascoded_from_the_emitter_side);
-       the vce ramp bench is not built yet (pending cmia:*)
+       the vce bench in *cmia signoff*, 10 ns and 1 us ramps: at most 1.41 V (cold_low)
    * - DR3
      - the vce bench breaks under a layout fault; a VBIC npn has no vce probe
      - medium
      - vce as a command bench on $SIGNOFF_NETLIST that counts the HBTs against sizing.json
        (hbt_count, 5 for exccii)
-     - not built yet (pending cmia:*). The margins bench is a command bench of the same
-       form; tests/test_margins.py
+     - benches/vce.py, tests/test_vce.py (a missing instance, a garbled line, a count
+       mismatch); the cascode_removed fault in *cmia signoff*
    * - DR4
      - the 40-sample CMRR statistic scatters
      - medium
@@ -86,7 +91,8 @@ Runs named below:
      - a stacked npn cascode puts 3.26 V across two HBTs
      - high
      - hv nmos cascode MC1 on Q1; Q4's collector folded; no HBT stacked on another
-     - tests/test_topology.py (test_no_hbt_is_stacked_on_another); vce bench pending
+     - tests/test_topology.py (test_no_hbt_is_stacked_on_another); the vce bench in
+       *cmia signoff*: at most 1.31 V at fast_cold and 1.37 V at cross_cold
    * - DR11
      - the area budget counts bodies, not footprints
      - medium
@@ -95,19 +101,24 @@ Runs named below:
    * - DR12
      - bandwidth ignores rppd body capacitance
      - high
-     - the tool models it
-     - not built yet (release 2)
+     - the tool models it, half of each body at the Y nodes; R1 x body area is 17.8 kohm x
+       2,486 um2 = 4.4e7 ohm um2, under the 2e8 of the finding
+     - tests/test_cmia.py (the body capacitance and resistance of one R1 leg against an
+       ngspice run of the kit's rppd); the bandwidth row in *cmia signoff*: at least
+       24.1 MHz (slow_hot)
    * - DR13
      - supply budgeted at tt only
      - medium
      - budget at the worst corner; the tool predicts each variant's supply at every corner
      - tests/test_predictions.py (test_supply_of_each_variant_against_an_operating_point):
-       within 0.2 % at tt; the cmia op bench is pending
+       within 0.2 % at tt; the supply row in *cmia signoff*: at most 1.058 mA (hot_low);
+       *cmia crossings*: at most 1.288 mA
    * - DR14
      - cascode_removed on Q4 may escape
      - medium
-     - the patch removes Q1's collector cascode MC1
-     - not built yet (cmia fault)
+     - the patch removes Q1's collector cascode MC1 from conveyor 1 in the amplifier's
+       netlist writer
+     - the cascode_removed fault in *cmia signoff*: spec:vce fails with 2.86 to 3.62 V on Q1
    * - DR15
      - a 40/1 um pmos mirror has -62 mV of headroom at 80 uA, 2.97 V, 125 C
      - high
@@ -147,7 +158,8 @@ Runs named below:
      - Q1's cascode gate at the loop top B4; MC1 sized wide (8 fingers of 20/0.5 um) to keep
        Q1's VBC under +0.2 V
      - tests/test_topology.py; *signoff*: vbc at most +0.172 V (slow_hot); *crossings*:
-       at most +0.185 V. Start-up ramps are pending (cmia vce)
+       at most +0.185 V; the vce bench in *cmia signoff*: at most 1.41 V, on Q41 after the
+       10 ns ramp
    * - issue 6, case 1
      - tha-boot's boost capacitor charged from VDD stresses a 1.2 V gate oxide
      - high
@@ -193,3 +205,15 @@ Runs named below:
      - the generator writes the one-X variants exccii_zplus and exccii_zminus
      - tests/test_predictions.py: 448 uA (11.2 IB) and 533 uA (13.3 IB) at tt against an
        op run within 0.2 %
+   * - issue 10, crossing 1
+     - the amplifier's first sizing held the seven corners, but drew 1.587 mA at 3.3 V at ff,
+       res bcs, 125 C, a crossing the lock does not list (its hot corners all have res wcs)
+     - high
+     - the tool checks the supply at the 16 crossings at 125 C and sets IB by the worst
+     - *cmia crossings*: at most 1.288 mA; the tool's budget there is 1.294 mA
+   * - issue 10, crossing 2
+     - the same sizing left E1 0.290 V at fs, res wcs, 2.97 V, -40 C, under the 0.3 V of
+       architecture section 3.2
+     - medium
+     - the tool bounds R1 and R6 by E1's headroom at the 48 cold crossings
+     - *cmia crossings*: at least 0.3008 V; the e1_headroom row in *cmia signoff*

@@ -252,3 +252,21 @@ def test_the_benches_state_the_full_scale_of_the_targets():
     assert f"alter I2 dc = -{cm - round(diff, 1) / 2:g}u" in op
     for deck in ("benches/cmia_ac.sp", "benches/cmia_op.sp"):
         assert f"VOUT OUT 0 {t['load_bias_v']:g}" in Path(deck).read_text()
+
+
+# RPPD BODY CAPACITANCE AGAINST THE KIT'S MODEL (DESIGN REVIEW DR12)
+
+def test_body_capacitance_and_resistance_of_one_r1_leg_against_ngspice(tmp_path):
+    # One R1 leg with its far end open: the input admittance at 1 MHz is j w C of the whole
+    # body. Its resistance from a DC run with the far end grounded.
+    from arraysizer.kit import runner
+    w, l = 6.04, 51.45
+    deck = "\n".join(["* rppd leg"] + runner.corner_lines(runner.Corner("tt")) + [
+        f"Xc a open 0 rppd w={w}u l={l}u b=0 m=1", "Va a 0 dc 0 ac 1",
+        f"Xr b 0 0 rppd w={w}u l={l}u b=0 m=1", "Vb b 0 dc 0.1",
+        ".control", "op", "let r_ohm = 0.1 / (-i(vb))", "print r_ohm",
+        "ac lin 1 1meg 1meg", "let c_ff = imag(-i(va)) / (2 * pi * 1e6) * 1e15",
+        "print c_ff", ".endc", ".end"])
+    f = runner.run(deck, tmp_path / "leg")
+    assert f["c_ff"] == pytest.approx(cmia.body_ff(w, l), rel=0.10)
+    assert f["r_ohm"] == pytest.approx(cmia.leg_ohm(w, l), rel=0.02)

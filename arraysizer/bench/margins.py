@@ -1,12 +1,11 @@
 from __future__ import annotations
 
 import math
-import os
 import sys
 from pathlib import Path
 
 from ..sizing.netlist import TERMINALS, read_subckt
-from .post import PostError
+from .post import PostError, command_environment
 
 IB_UA = (10, 40, 80)
 VY_V = 1.2
@@ -120,11 +119,7 @@ def main() -> int:
     """The command bench: reads $SIGNOFF_NETLIST, runs in $SIGNOFF_DIR."""
     from ..kit import runner
     try:
-        env = {k: os.environ.get(k, "") for k in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER",
-                                                   "SIGNOFF_DIR", "SIGNOFF_VDD")}
-        missing = [k for k, v in env.items() if not v]
-        if missing:
-            raise PostError(f"{', '.join(missing)} not set")
+        env = command_environment()
         cell = sys.argv[1] if len(sys.argv) > 1 else "exccii"
         schematic = Path(sys.argv[2]) if len(sys.argv) > 2 else Path(f"cells/{cell}.spice")
         ports, devices = read_netlist(Path(env["SIGNOFF_NETLIST"]), cell)

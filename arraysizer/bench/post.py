@@ -56,6 +56,17 @@ def corner_env() -> dict:
     return out
 
 
+def command_environment() -> dict:
+    """SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR and SIGNOFF_VDD of a command bench; a
+    missing one fails."""
+    env = {k: os.environ.get(k, "") for k in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER",
+                                               "SIGNOFF_DIR", "SIGNOFF_VDD")}
+    missing = [k for k, v in env.items() if not v]
+    if missing:
+        raise PostError(f"{', '.join(missing)} not set")
+    return env
+
+
 def bench_run() -> tuple[dict, Path, str]:
     """The corner environment, the run's folder and the text of its run.log."""
     env = corner_env()

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..sizing.netlist import TERMINALS
-from .post import PostError, load_sizing
+from .post import PostError, command_environment, load_sizing
 
 SIZING = Path("build/cmia/sizing.json")
 SIZING_VARIABLE = "ARRAYSIZER_SIZING"
@@ -311,11 +311,7 @@ def main() -> int:
     """The command bench: reads sizing.json and $SIGNOFF_NETLIST, runs in $SIGNOFF_DIR."""
     from ..kit import runner
     try:
-        env = {k: os.environ.get(k, "") for k in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER",
-                                                   "SIGNOFF_DIR", "SIGNOFF_VDD")}
-        missing = [k for k, v in env.items() if not v]
-        if missing:
-            raise PostError(f"{', '.join(missing)} not set")
+        env = command_environment()
         if len(sys.argv) < 2:
             raise PostError("name the top cell: benches/vce.py CELL")
         cell = sys.argv[1]

@@ -332,8 +332,7 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
         raise TargetError(f"supply_ma = {t['supply_ma']:g} mA is above the supply row's "
                           f"{row_ma:g} mA")
     n_ratio = ptat_ratio(t["ptat_dvbe_min_mv"])
-    tt = next((c for c in corners if c.name == "tt"), None)
-    if tt is None:
+    if not any(c.name == "tt" for c in corners):
         raise TargetError(f"{limits}: no tt corner, where the tool sets IB and VREF")
     work = Path(work)
 
@@ -343,9 +342,9 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
                           for sub, *_rest in CONVEYORS.values()) / conveyor_record["ib_ua"]
               for c in corners}
     hot = crossings(corners, max(c.temp for c in corners), [row_vdd])
-    ib = 20.0
-    rp = conveyor.vt_v(TEMP_NOMINAL_C) * math.log(n_ratio) / (ib * 1e-6)
-    rr = (t["vref_v"] - 0.75) / (ib * 1e-6)
+    # First guesses: 20 uA, and Vbe of Q_A 0.75 V.
+    rp = conveyor.vt_v(TEMP_NOMINAL_C) * math.log(n_ratio) / 20e-6
+    rr = (t["vref_v"] - 0.75) / 20e-6
     placeholder = {k: resistor(10e3) for k in RESISTORS}
     for n in range(BIAS_PASSES):
         sized = dict(placeholder, RP=resistor(rp), RR=resistor(rr))
@@ -361,8 +360,8 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
         scale = min(0.995 * t["supply_ma"] / idd[worst],
                     t["ib_max_ua"] / max(b["ib1_ua"] for b in bias.values()))
         rp = sized["RP"]["r_ohm"] / scale
-        rr = sized["RR"]["r_ohm"] / scale + (t["vref_v"] - bias["tt"]["vref_v"]) / (ib_tt * scale * 1e-6)
-        ib = ib_tt * scale
+        rr = sized["RR"]["r_ohm"] / scale + \
+            (t["vref_v"] - bias["tt"]["vref_v"]) / (ib_tt * scale * 1e-6)
     sized = dict(placeholder, RP=resistor(rp), RR=resistor(rr))
 
     # CONVEYORS AT EACH CORNER'S IB AND VREF
@@ -471,8 +470,8 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
             "idd_at_corner_ma": round((b["idd_ua"] + conv_ua) / 1e3, 4),
             "ib_ua": round(b["ib1_ua"], 3), "vref_v": round(b["vref_v"], 4),
             "vce_b_v": round(b["vce_b_v"], 4),
-            "e1_headroom_v": round(min(e1.values()), 4),
-            "rx_ohm": {k: round(v["rx_ohm"], 2) for k, v in conv[c.name].items()},
+            "e1_headroom_v": round(float(min(e1.values())), 4),
+            "rx_ohm": {k: round(float(v["rx_ohm"]), 2) for k, v in conv[c.name].items()},
             "resistors_ohm": {k: round(v, 2) for k, v in r.items()},
         }
     check(predictions, t, corners, full_out)
@@ -482,8 +481,11 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
     conv_per_ib = max(per_ib.values())
     budget = {x: round((b["idd_ua"] + conv_per_ib * b["ib1_ua"]) / 1e3, 4)
               for x, b in hot_runs.items()}
-    e1_cross = {x.name: round(room[x.name][0] + t["e1_headroom_v"] - i_y * r1["r_ohm"]
-                              * room[x.name][1], 4) for x in cold}
+    e1_cross = {}
+    for x in cold:
+        v, s = room[x.name]
+        drop = max(i_y * r1["r_ohm"], full_out * (r6["r_ohm"] + rx_per_scale[x.temp])) * s
+        e1_cross[x.name] = round(float(v + t["e1_headroom_v"] - drop), 4)
     check_crossings(budget, e1_cross, t)
     hbts = count_hbts(cell, conveyor_cells)
     return {

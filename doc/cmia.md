@@ -1,0 +1,149 @@
+# cmia: current-mode instrumentation amplifier
+
+cmia is the improved-CMRR instrumentation amplifier of the EXCCII thesis, section 4.1, built
+from three one-X conveyors of release 1 with its own PTAT bias and buffered reference, on one
+3.3 V supply. It is sized by the tool (arraysizer.sizing.cmia) and signed off at schematic
+level. The layout, the CMRR trim and the noise and swing benches come later (signoff/pending).
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| IN1, IN2 | in | input currents into Y of conveyors 1 and 2 |
+| OUT | out | output current, Z+ of conveyor 3, into a load held near 1.2 V |
+| VREF | inout | the buffered reference, brought out for a monitor or more decoupling |
+| VDD, VSS | inout | 3.3 V supply (2.97 to 3.63 V) and ground |
+
+## Design
+
+The signal path follows architecture section 3.2. IN1 and IN2 sit on R1 and R3 to VREF. RC
+joins X of conveyors 1 and 2, so one current Ix = (Vy2 - Vy1) / (RC + 2 Rx) crosses it. Z- of
+conveyor 1 (exccii_zminus) and Z+ of conveyor 2 (exccii_zplus) both give Ix to Y3, which sits
+on R5 to VREF. X3 returns through R6 to VREF, and OUT is Z+ of conveyor 3 (exccii_zplus).
+The ideal gain is Ad = 2 R1 / (RC + 2 Rx) x R5 / (R6 + Rx).
+
+The conveyors are the release 1 variants, sized for IB = 10 to 80 uA. Every resistor is rppd
+in series legs, with its body on VSS.
+
+| resistor | legs | leg w x l (um) | R at tt (ohm) | body (um2) |
+|---|---|---|---|---|
+| R1, R3 | 8 | 6.04 x 51.45 | 17,793 | 2,486 |
+| RC | 1 | 2.00 x 33.29 | 4,350 | 67 |
+| R5 | 2 | 2.00 x 28.24 | 7,390 | 113 |
+| R6 | 1 | 2.00 x 11.36 | 1,507 | 23 |
+| RP | 1 | 2.00 x 22.28 | 2,923 | 45 |
+| RR | 5 | 2.00 x 36.80 | 24,023 | 368 |
+
+R values are the tool's nominal ones (sheet and heads at res_typ, 27 C).
+
+### Bias
+
+- IB is PTAT. Q_A (one npn13G2) and eight units of Q_B share a base. A pmos mirror (10/2 um
+  units) forces equal currents, so RP carries VT ln 8 and IB = VT ln 8 / RP, 19.1 uA at tt.
+  Rx = VT / (2 IB) is then RP / (2 ln 8), which tracks the other rppd resistors, and the gain
+  is a ratio of resistors.
+- Q_B's collector reaches the mirror diode through an hv nmos cascode MCB. Its gate CG sits
+  one Vbe and one Vgs above VSS (QG and the diode MNG, fed by one pmos unit), so it is
+  referenced to the emitter side as in the conveyors. Q_B's VCE is 0.61 to 0.82 V over the
+  corners. Q_A and QG are diode-connected, as the conveyors' stack diodes are.
+- Start-up: while CG is low, an always-on long pmos (0.5/20 um) holds SU high and MST draws
+  current from the mirror diode. Once the loop runs, CG turns MSD on and SU falls to VSS.
+- Three more pmos units give IB to the conveyors' IB ports.
+
+### VREF
+
+VREF is Vbe of Q_A plus IB RR, taken at the top of RR, and a two-stage amplifier buffers it
+at unity gain. It is decoupled by a 36 x 36 um cap_cmim (about 2 pF) and compensated by a
+26 x 26 um one (about 1 pF) from VREF to the first stage.
+
+- We set VREF to 1.2 V at tt, not 1.15 V. E1 of each conveyor sits at VREF - Vbe of Q1,
+  which is about IB RR, the PTAT part of VREF, and that part falls to 0.78 of its 27 C value
+  at -40 C. With 1.2 V, E1 keeps 0.30 V at -40 C with the full-scale input applied. VREF
+  rises to 1.26 V at 125 C.
+- The buffer's output sink (120/0.5 um, 12 fingers) runs in weak inversion. With a 30/2 um
+  sink, VREF's impedance peaked at 3.2 kohm near 12 MHz. The amplifier's bandwidth then fell
+  from 28.7 MHz, which an ideal VREF gave, to 14.6 MHz at tt. More decoupling made it worse
+  (10.5 MHz with 5 pF more), because the peak moved down. The wide sink brought the peak to
+  0.9 kohm. The output currents of R5 and R6 return through VREF, and the capacitance of Y3
+  to ground turns VREF's movement into an error at Y3.
+
+### Full scale
+
+The targets file sets the full scale at 20 uA out (1.0 uA differential in at 26 dB) with
+2 uA of common-mode current on each input. R1 is the largest that keeps E1 at 0.3 V with
+that input at every corner and cold crossing. R6 is at most 3 Rx and less where E1 of
+conveyor 3 needs it, since R6 and Rx carry the output current and move Y3. It came out at
+2.1 Rx.
+
+## Sizing
+
+`python -m arraysizer build` sizes the amplifier after the conveyor:
+
+1. N = 8, the smallest centred array of Q_B units whose VT ln N reaches 50 mV at 27 C.
+2. A replica of the bias and the buffer, with the conveyors' IB ports held at 0.8 V, runs at
+   each corner. RP and RR are rescaled over four passes, so that the supply at 3.3 V and
+   125 C stays within 1.3 mA (the row's 1.5 mA less what extraction may add) and VREF is
+   1.2 V at tt. The supply is also checked at the 16 crossings at 125 C. With res bcs, IB
+   there is 22 % above the lock's hot corners, which all have res wcs.
+3. The conveyors are characterised at each corner's IB and VREF: two passes of replicas, and
+   one AC run each for the pole of Iz / Ix (38 MHz for Z-, 62 MHz for Z+ at tt).
+4. RC = 6 Rx (Rx is 725 ohm at tt), R6 as above, R1 from E1's headroom in 8 legs of about 2,500 um2 body in all,
+   and R5 so that the mean gain over the corners is 26 dB.
+5. Each corner is checked: gain within 26 +- 0.5 dB, bandwidth at least 20 MHz, supply, E1's
+   headroom, and the full-scale output under 2 IB. A miss stops the build and names the
+   corner.
+
+The model of the gain is the improved circuit (arraysizer.model.amplifier.improved) with
+each conveyor's beta, alpha, Rx, Ry, Cy, Rz and Cz. Half the body capacitance of R1, R3 and R5
+is added at Y1, Y2 and Y3, and each conveyor's current gain carries its pole. VREF is ideal
+in the model.
+
+## Results
+
+From `signoff run signoff/cmia.toml` on the schematic, run on the working tree that was then
+committed as 4f05c73 (it differed only in signoff/pending, README.md and a test input's first
+line). The tool's prediction is in brackets.
+
+| corner | gain (dB) | bandwidth (MHz) | supply at 3.3 V (mA) | E1 headroom (V) | VCE (V) | IB (uA) |
+|---|---|---|---|---|---|---|
+| tt | 26.14 (26.03) | 27.2 (25.9) | 0.884 (0.884) | 0.411 (0.411) | 1.29 | 19.1 |
+| slow_hot | 25.95 (25.87) | 24.1 (23.5) | 1.054 (1.049) | 0.559 (0.562) | 1.22 | 22.9 |
+| fast_cold | 26.26 (26.07) | 29.6 (27.4) | 0.766 (0.769) | 0.311 (0.311) | 1.31 | 16.5 |
+| cross_cold | 26.16 (25.98) | 28.7 (27.3) | 0.768 (0.772) | 0.312 (0.312) | 1.37 | 16.5 |
+| cross_hot | 26.16 (26.05) | 25.0 (23.6) | 1.056 (1.051) | 0.561 (0.563) | 1.17 | 22.9 |
+| cold_low | 26.04 (25.93) | 29.1 (27.0) | 0.767 (0.763) | 0.311 (0.311) | 1.41 | 16.5 |
+| hot_low | 26.17 (26.07) | 24.4 (23.7) | 1.058 (1.053) | 0.562 (0.563) | 1.06 | 23.0 |
+
+- The gain spans 25.95 to 26.26 dB over the seven corners, 0.31 dB.
+- The model reads the gain 0.08 to 0.19 dB low and the bandwidth 3 to 8 % low.
+- The largest VCE is on Q41, the X follower of conveyor 2 or 3, about 50 ns after the 10 ns
+  supply ramp. X is pulled up before the IB ports have charged (design review DR21). The
+  input steps give less.
+- The cascode_removed fault is caught. With MC1 gone from conveyor 1, spec:vce fails at
+  every corner, with 2.86 to 3.62 V on Q1 of conveyor 1 (3.28 V at tt).
+
+## Crossings
+
+Outside CI we ran the ac deck and the op deck (at the crossing's supply and at 3.3 V) on the
+schematic at the 128 crossings of the specification's ranges: ss, ff, sf and fs, with res,
+cap and hbt each at bcs and wcs, 2.97 and 3.63 V, and -40 and 125 C. Every run converged.
+
+| figure | least | largest |
+|---|---|---|
+| gain | 25.88 dB (ss, res bcs, cap bcs, hbt wcs, 2.97 V, 125 C) | 26.33 dB (ff, res wcs, cap bcs, hbt bcs, 3.63 V, -40 C) |
+| bandwidth | 24.1 MHz (ss, all wcs, 2.97 V, 125 C) | 29.7 MHz (ff, res bcs, cap bcs, hbt wcs, 3.63 V, -40 C) |
+| supply at 3.3 V | 0.63 mA | 1.288 mA (ff, res bcs, cap bcs, hbt bcs, 125 C) |
+| E1 headroom | 0.3008 V (fs, res wcs, cap bcs, hbt bcs, 2.97 V, -40 C) | 0.573 V |
+
+The first sizing held the seven corners but missed two rows at crossings: 1.587 mA of supply
+at ff, res bcs, 125 C, and 0.290 V of E1 headroom at fs, res wcs, -40 C. The tool now checks
+both at the crossings (step 2 and step 4 above), and the figures in the table are after that
+mend.
+
+## Not yet done
+
+- The layout, and with it drc, lvs, pex, the area row and the post-layout figures.
+- The cmrr bench and the trim, and the noise and swing benches (the next issue).
+- The model holds VREF ideal. The measured bandwidth is 3 to 8 % above the prediction.
+- E1's headroom at the worst crossing is 0.3008 V against the 0.3 V target, and VCE at
+  cold_low 1.41 V against the 1.5 V row.
