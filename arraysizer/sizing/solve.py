@@ -7,6 +7,7 @@ from ..kit import tables
 from ..kit.runner import Corner, run_many
 from ..model.conveyor import vt_v
 from .netlist import Device
+from .topology import FOLD_CASCODE_UNITS
 
 FINGER_W_UM = 10.0          # MOS finger width
 # Cascode fingers by kind: the nmos ones and MC1 are wide, and fewer fingers keep the
@@ -129,7 +130,7 @@ def _window_deck(kind: str, corner: Corner, ib_a: float, main: dict, pairs,
 def _fold_deck(corner: Corner, ib_a: float, vy_v: float, vbe_v: float, main_fingers, main_l,
                cascodes) -> tables.Deck:
     """The fold source (4 units, gate on a 1-unit diode at IB) into Q4's collector node, less
-    Q4's 2 IB, through the folded cascode (2 units, gate at X = Y) to a 1 V drain."""
+    Q4's 2 IB, through the folded cascode (gate at X = Y) to a 1 V drain."""
     d = tables.Deck("* arraysizer fold headroom", corner)
     model = "sg13_hv_pmos"
     d.add(f"Vx x 0 {vy_v}", "Vd4 d4 0 1.0")
@@ -139,7 +140,8 @@ def _fold_deck(corner: Corner, ib_a: float, vy_v: float, vbe_v: float, main_fing
             d.add(f"Ig{t} g{t} 0 {ib_a:.6e}", f"Iq{t} c{t} 0 {2 * ib_a:.6e}")
             d.put(_mos(model, pf, main_l), f"dio{t}", d=f"g{t}", g=f"g{t}", s="vdd")
             d.put(_mos(model, pf, main_l, 4), f"pf{t}", d=f"c{t}", g=f"g{t}", s="vdd")
-            d.put(_mos(model, cf, CASCODE_L_UM, 2, finger_w_um=CASCODE_FINGER_W_UM["p"]), f"fc{t}",
+            d.put(_mos(model, cf, CASCODE_L_UM, FOLD_CASCODE_UNITS,
+                       finger_w_um=CASCODE_FINGER_W_UM["p"]), f"fc{t}",
                   d="d4", g="x", s=f"c{t}")
             d.mos_figures(f"pf{t}")
             d.let(f"c4_{t}", f"v(c{t})")

@@ -13,6 +13,11 @@ VARIANTS = {
 }
 
 
+# The folded cascode carries the whole fold current while the bias starts, and its Vsg then
+# sets Q4's VCE. In the amplifier at ss, 3.63 V, -40 C, 8 units kept the start-up peak at
+# 1.30 V where 2 gave 1.50 V.
+FOLD_CASCODE_UNITS = 8
+
 # Devices of each X branch: the name is the base and the X's index.
 X_DEVICES = ("Q4", "MXC", "MX", "MPF", "MFC", "MNDC", "MND", "MNOC", "MNO", "MPKC", "MPK",
              "MNMC", "MNM", "MPMC", "MPM", "MPOC", "MPO", "MNKC", "MNK")
@@ -87,7 +92,7 @@ def build(sizes: dict, outputs: dict | None = None, name: str = "exccii") -> Cel
             nmos(f"MXC{k}", x, "VBN", f"NX{k}", nc, 2, f"X{k} sink, cascode"),
             nmos(f"MX{k}", f"NX{k}", "IB", "VSS", n, 2, f"X{k} sink, 2 IB"),
             pmos(f"MPF{k}", c4, "PBC", "VDD", p, 4, f"fold source into Q4{k}'s collector, 4 IB"),
-            pmos(f"MFC{k}", d4, x, c4, pc, 2, f"folded cascode, gate at X{k}"),
+            pmos(f"MFC{k}", d4, x, c4, pc, FOLD_CASCODE_UNITS, f"folded cascode, gate at X{k}"),
             nmos(f"MNDC{k}", d4, "VBN", f"ND{k}", nc, 2, "fold mirror input, cascode"),
             nmos(f"MND{k}", f"ND{k}", d4, "VSS", n, 2, "fold mirror input, main (wide-swing)"))
 
