@@ -43,7 +43,7 @@ Runs named below:
      - every cascode of an HBT's collector chain is gated from the emitter side: MC1 at B4,
        the folded cascode MFCk at Xk
      - tests/test_topology.py (test_collector_chains_are_cascoded_from_the_emitter_side);
-       the vce bench in *cmia signoff*, 10 ns and 1 us ramps: at most 1.41 V (cold_low)
+       the vce bench in *cmia signoff*, 10 ns and 1 us ramps: at most 1.24 V (cross_cold)
    * - DR3
      - the vce bench breaks under a layout fault; a VBIC npn has no vce probe
      - medium
@@ -92,7 +92,7 @@ Runs named below:
      - high
      - hv nmos cascode MC1 on Q1; Q4's collector folded; no HBT stacked on another
      - tests/test_topology.py (test_no_hbt_is_stacked_on_another); the vce bench in
-       *cmia signoff*: at most 1.31 V at fast_cold and 1.37 V at cross_cold
+       *cmia signoff*: at most 1.19 V at fast_cold and 1.24 V at cross_cold
    * - DR11
      - the area budget counts bodies, not footprints
      - medium
@@ -102,10 +102,10 @@ Runs named below:
      - bandwidth ignores rppd body capacitance
      - high
      - the tool models it, half of each body at the Y nodes; R1 x body area is 17.8 kohm x
-       2,486 um2 = 4.4e7 ohm um2, under the 2e8 of the finding
+       2,491 um2 = 4.4e7 ohm um2, under the 2e8 of the finding
      - tests/test_cmia.py (the body capacitance and resistance of one R1 leg against an
        ngspice run of the kit's rppd); the bandwidth row in *cmia signoff*: at least
-       24.1 MHz (slow_hot)
+       24.7 MHz (slow_hot)
    * - DR13
      - supply budgeted at tt only
      - medium
@@ -118,7 +118,7 @@ Runs named below:
      - medium
      - the patch removes Q1's collector cascode MC1 from conveyor 1 in the amplifier's
        netlist writer
-     - the cascode_removed fault in *cmia signoff*: spec:vce fails with 2.86 to 3.62 V on Q1
+     - the cascode_removed fault in *cmia signoff*: spec:vce fails with 2.80 to 3.62 V on Q1
    * - DR15
      - a 40/1 um pmos mirror has -62 mV of headroom at 80 uA, 2.97 V, 125 C
      - high
@@ -158,7 +158,7 @@ Runs named below:
      - Q1's cascode gate at the loop top B4; MC1 sized wide (8 fingers of 20/0.5 um) to keep
        Q1's VBC under +0.2 V
      - tests/test_topology.py; *signoff*: vbc at most +0.172 V (slow_hot); *crossings*:
-       at most +0.185 V; the vce bench in *cmia signoff*: at most 1.41 V, on Q41 after the
+       at most +0.185 V; the vce bench in *cmia signoff*: at most 1.24 V, on Q41 after the
        10 ns ramp
    * - issue 6, case 1
      - tha-boot's boost capacitor charged from VDD stresses a 1.2 V gate oxide
@@ -217,3 +217,11 @@ Runs named below:
      - medium
      - the tool bounds R1 and R6 by E1's headroom at the 48 cold crossings
      - *cmia crossings*: at least 0.3008 V; the e1_headroom row in *cmia signoff*
+   * - issue 10, crossing 3
+     - Q4's VCE peaked at 1.50 V about 50 ns after a 10 ns supply ramp at ss, 3.63 V, -40 C,
+       a crossing; 1.41 V at cold_low. The IB port overshoots while the conveyor's pmos bias
+       is still off, the X sink pulls X low, and C4 sits one Vsg of the folded cascode above X
+     - high
+     - the folded cascode is 8 units (240/0.5 um) in every conveyor, the exccii cell
+       included; doc/cmia.md lists the other changes tried
+     - the vce row in *cmia signoff*: at most 1.24 V; exccii signed off again with it

@@ -27,12 +27,12 @@ in series legs, with its body on VSS.
 
 | resistor | legs | leg w x l (um) | R at tt (ohm) | body (um2) |
 |---|---|---|---|---|
-| R1, R3 | 8 | 6.04 x 51.45 | 17,793 | 2,486 |
-| RC | 1 | 2.00 x 33.29 | 4,350 | 67 |
-| R5 | 2 | 2.00 x 28.24 | 7,390 | 113 |
-| R6 | 1 | 2.00 x 11.36 | 1,507 | 23 |
-| RP | 1 | 2.00 x 22.28 | 2,923 | 45 |
-| RR | 5 | 2.00 x 36.80 | 24,023 | 368 |
+| R1, R3 | 8 | 6.05 x 51.47 | 17,771 | 2,491 |
+| RC | 1 | 2.00 x 33.31 | 4,352 | 67 |
+| R5 | 2 | 2.00 x 28.22 | 7,385 | 113 |
+| R6 | 1 | 2.00 x 11.34 | 1,505 | 23 |
+| RP | 1 | 2.00 x 22.29 | 2,924 | 45 |
+| RR | 5 | 2.00 x 36.81 | 24,030 | 368 |
 
 R values are the tool's nominal ones (sheet and heads at res_typ, 27 C).
 
@@ -86,9 +86,9 @@ conveyor 3 needs it, since R6 and Rx carry the output current and move Y3. It ca
    1.2 V at tt. The supply is also checked at the 16 crossings at 125 C. With res bcs, IB
    there is 22 % above the lock's hot corners, which all have res wcs.
 3. The conveyors are characterised at each corner's IB and VREF: two passes of replicas, and
-   one AC run each for the pole of Iz / Ix (38 MHz for Z-, 62 MHz for Z+ at tt).
-4. RC = 6 Rx (Rx is 725 ohm at tt), R6 as above, R1 from E1's headroom in 8 legs of about 2,500 um2 body in all,
-   and R5 so that the mean gain over the corners is 26 dB.
+   one AC run each for the pole of Iz / Ix (37 MHz for Z-, 59 MHz for Z+ at tt).
+4. RC = 6 Rx (Rx is 725 ohm at tt), R6 as above, R1 from E1's headroom in 8 legs of about
+   2,500 um2 of body in all, and R5 so that the mean gain over the corners is 26 dB.
 5. Each corner is checked: gain within 26 +- 0.5 dB, bandwidth at least 20 MHz, supply, E1's
    headroom, and the full-scale output under 2 IB. A miss stops the build and names the
    corner.
@@ -100,38 +100,56 @@ in the model.
 
 ## Results
 
-From `signoff run signoff/cmia.toml` on the schematic, run on the working tree that was then
-committed as 4f05c73 (it differed only in signoff/pending, README.md and a test input's first
-line). The tool's prediction is in brackets.
+From `signoff run signoff/cmia.toml` on the schematic, SIGNOFF OPEN, run on the tree of
+commit c840c36 before that commit gave the vce bench its 30 minutes. The tool's prediction is
+in brackets.
 
 | corner | gain (dB) | bandwidth (MHz) | supply at 3.3 V (mA) | E1 headroom (V) | VCE (V) | IB (uA) |
 |---|---|---|---|---|---|---|
-| tt | 26.14 (26.03) | 27.2 (25.9) | 0.884 (0.884) | 0.411 (0.411) | 1.29 | 19.1 |
-| slow_hot | 25.95 (25.87) | 24.1 (23.5) | 1.054 (1.049) | 0.559 (0.562) | 1.22 | 22.9 |
-| fast_cold | 26.26 (26.07) | 29.6 (27.4) | 0.766 (0.769) | 0.311 (0.311) | 1.31 | 16.5 |
-| cross_cold | 26.16 (25.98) | 28.7 (27.3) | 0.768 (0.772) | 0.312 (0.312) | 1.37 | 16.5 |
-| cross_hot | 26.16 (26.05) | 25.0 (23.6) | 1.056 (1.051) | 0.561 (0.563) | 1.17 | 22.9 |
-| cold_low | 26.04 (25.93) | 29.1 (27.0) | 0.767 (0.763) | 0.311 (0.311) | 1.41 | 16.5 |
-| hot_low | 26.17 (26.07) | 24.4 (23.7) | 1.058 (1.053) | 0.562 (0.563) | 1.06 | 23.0 |
+| tt | 26.14 (26.02) | 27.7 (25.2) | 0.884 (0.883) | 0.411 (0.411) | 1.16 | 19.1 |
+| slow_hot | 25.96 (25.89) | 24.7 (22.8) | 1.054 (1.049) | 0.559 (0.562) | 1.09 | 22.9 |
+| fast_cold | 26.26 (26.06) | 30.0 (26.7) | 0.765 (0.769) | 0.311 (0.311) | 1.19 | 16.5 |
+| cross_cold | 26.16 (25.98) | 29.2 (26.6) | 0.768 (0.771) | 0.312 (0.312) | 1.24 | 16.5 |
+| cross_hot | 26.16 (26.06) | 25.4 (22.9) | 1.056 (1.051) | 0.561 (0.563) | 1.03 | 22.9 |
+| cold_low | 26.04 (25.93) | 29.4 (26.1) | 0.766 (0.763) | 0.311 (0.311) | 1.23 | 16.5 |
+| hot_low | 26.17 (26.07) | 25.0 (23.1) | 1.058 (1.053) | 0.562 (0.563) | 0.94 | 22.9 |
 
-- The gain spans 25.95 to 26.26 dB over the seven corners, 0.31 dB.
-- The model reads the gain 0.08 to 0.19 dB low and the bandwidth 3 to 8 % low.
+- The gain spans 25.96 to 26.26 dB over the seven corners, 0.30 dB.
+- The model reads the gain 0.07 to 0.20 dB low and the bandwidth 8 to 13 % low.
 - The largest VCE is on Q41, the X follower of conveyor 2 or 3, about 50 ns after the 10 ns
-  supply ramp. X is pulled up before the IB ports have charged (design review DR21). The
-  input steps give less.
+  supply ramp (1.24 V at cross_cold). The input steps give less.
 - The cascode_removed fault is caught. With MC1 gone from conveyor 1, spec:vce fails at
-  every corner, with 2.86 to 3.62 V on Q1 of conveyor 1 (3.28 V at tt).
+  every corner, with 2.80 to 3.62 V on Q1 of conveyor 1 (3.26 V at tt).
+
+### Start-up and the folded cascode
+
+At first the start-up peak reached 1.50 V at a crossing (ss, 3.63 V, -40 C) and 1.41 V at
+cold_low. At start-up the IB port overshoots (0.98 V against 0.82 V settled) while the
+conveyor's own bias PBC is still high. The X sink then pulls X down to 0.39 V with B4 at
+1.19 V, and C4 sits one Vsg of the folded cascode above X. That Vsg, 1.28 V settled at that
+crossing, is the base of the peak. We tried these on the schematic at that crossing:
+
+| change | peak VCE (V) |
+|---|---|
+| none | 1.50 |
+| start-up kick 0.5/4 or 0.5/10 um instead of 1/1 um | 1.49 |
+| 1, 2 or 4 pF from each IB port to VSS | 1.46, 1.43, 1.36 |
+| folded cascode 2x or 4x wider | 1.44, 1.30 |
+
+The folded cascode is now 8 units of 30/0.5 um (240 um) in every conveyor, the exccii cell
+included, which adds 90 um2 of gate to each X branch.
 
 ## Crossings
 
 Outside CI we ran the ac deck and the op deck (at the crossing's supply and at 3.3 V) on the
-schematic at the 128 crossings of the specification's ranges: ss, ff, sf and fs, with res,
-cap and hbt each at bcs and wcs, 2.97 and 3.63 V, and -40 and 125 C. Every run converged.
+schematic of commit c840c36 at the 128 crossings of the specification's ranges: ss, ff, sf and
+fs, with res, cap and hbt each at bcs and wcs, 2.97 and 3.63 V, and -40 and 125 C. Every run
+converged.
 
 | figure | least | largest |
 |---|---|---|
-| gain | 25.88 dB (ss, res bcs, cap bcs, hbt wcs, 2.97 V, 125 C) | 26.33 dB (ff, res wcs, cap bcs, hbt bcs, 3.63 V, -40 C) |
-| bandwidth | 24.1 MHz (ss, all wcs, 2.97 V, 125 C) | 29.7 MHz (ff, res bcs, cap bcs, hbt wcs, 3.63 V, -40 C) |
+| gain | 25.89 dB (ss, res bcs, cap bcs, hbt wcs, 2.97 V, 125 C) | 26.33 dB (ff, res wcs, cap bcs, hbt bcs, 3.63 V, -40 C) |
+| bandwidth | 24.7 MHz (ss, all wcs, 2.97 V, 125 C) | 30.0 MHz (ff, res bcs, cap bcs, hbt wcs, 3.63 V, -40 C) |
 | supply at 3.3 V | 0.63 mA | 1.288 mA (ff, res bcs, cap bcs, hbt bcs, 125 C) |
 | E1 headroom | 0.3008 V (fs, res wcs, cap bcs, hbt bcs, 2.97 V, -40 C) | 0.573 V |
 
@@ -145,5 +163,4 @@ mend.
 - The layout, and with it drc, lvs, pex, the area row and the post-layout figures.
 - The cmrr bench and the trim, and the noise and swing benches (the next issue).
 - The model holds VREF ideal. The measured bandwidth is 3 to 8 % above the prediction.
-- E1's headroom at the worst crossing is 0.3008 V against the 0.3 V target, and VCE at
-  cold_low 1.41 V against the 1.5 V row.
+- E1's headroom at the worst crossing is 0.3008 V against the 0.3 V target.

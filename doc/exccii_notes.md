@@ -68,7 +68,9 @@ The simulated supply is an operating point of each committed netlist at tt
    all corners at 10 and 80 uA. The narrowest cascode that leaves 60 mV is taken. The nmos
    window is narrow (61 mV) and sets a 160 um cascode a unit.
 5. The pmos main and the folded cascode come from the fold source's headroom,
-   VDD - X - Vsg(folded cascode), at 80 uA.
+   VDD - X - Vsg(folded cascode), at 80 uA. The folded cascode takes 8 units, not 2: at
+   start-up it carries the whole fold current, and its Vsg sets Q4's VCE (doc/cmia.md,
+   "Start-up and the folded cascode").
 6. MC1 comes from Q1's VBC, held under +0.17 V.
 
 Then two passes of replicas give every node's level and every device's margin, current and
@@ -79,24 +81,26 @@ when any MOS is under 50 mV or any npn13G2 over +0.2 V. The sizes are in build/e
 
 ## Results
 
-`signoff run signoff/exccii.toml` on the extracted cell, seven corners: SIGNOFF PASS.
+`signoff run signoff/exccii.toml` on the extracted cell, seven corners: SIGNOFF PASS, run on
+the tree of commit c840c36 (8 units of folded cascode).
 
 | row | limit | worst | corner |
 |---|---|---|---|
-| beta_err | at most 0.5 % | 0.018 % | slow_hot |
-| alpha_err | at most 1 % | 0.0034 % | cross_hot |
-| rx_err | at most 10 % | 0.33 % | cold_low |
-| ry_err | at most 20 % | 1.68 % | slow_hot |
-| cy_err | at most 20 % | 6.88 % | slow_hot |
-| rz_err | at most 20 % | 0.078 % | hot_low |
+| beta_err | at most 0.5 % | 0.021 % | slow_hot |
+| alpha_err | at most 1 % | 0.0021 % | cold_low |
+| rx_err | at most 10 % | 0.62 % | cold_low |
+| ry_err | at most 20 % | 1.47 % | slow_hot |
+| cy_err | at most 20 % | 6.91 % | slow_hot |
+| rz_err | at most 20 % | 0.077 % | hot_low |
 | cz_err | at most 20 % | 1.34 % | hot_low |
 | vrange (stretch) | at least 1.5 V | 0.33 V, missed | slow_hot |
-| irange (stretch) | at least 80 uA | 139 uA | slow_hot |
+| irange (stretch) | at least 80 uA | 146 uA | slow_hot |
 | vds_margin (project) | at least 50 mV | 61.2 mV, MB0C at 80 uA | hot_low |
 | vbc (project) | at most +0.2 V | +0.172 V, Q1 at 80 uA | slow_hot |
 | zspan (project) | at least 1.5 V | 2.3 V | slow_hot |
 
-At the two crossings that joined the lock, the extracted cell gives these figures.
+At the two crossings that joined the lock, the extracted cell with 2 units of folded cascode
+(the run of commit 8137622) gave these figures.
 
 | corner | beta | alpha Z+ / Z- | Rx at 10, 20, 40, 80 uA (ohm) | least margin | largest VBC |
 |---|---|---|---|---|---|
@@ -107,9 +111,10 @@ The Z compliance spans at 40 uA are 2.3 V to 2.9 V over the four outputs and sev
 
 ## Crossings
 
-Outside CI we ran the margins bench and the vyvx deck on the extracted cell at the 128
-crossings of the specification's ranges. These are ss, ff, sf and fs, with res, cap and hbt
-each at bcs and wcs, 2.97 and 3.63 V, and -40 and 125 C. Every run converged, and none fails.
+Outside CI we ran the margins bench and the vyvx deck on the extracted cell with 2 units of
+folded cascode at the 128 crossings of the specification's ranges. These are ss, ff, sf and
+fs, with res, cap and hbt each at bcs and wcs, 2.97 and 3.63 V, and -40 and 125 C. Every run
+converged, and none fails. We have not run them again with 8 units.
 
 | worst | figure | crossing |
 |---|---|---|
