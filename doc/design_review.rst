@@ -54,9 +54,12 @@ Runs named below:
    * - DR4
      - the 40-sample CMRR statistic scatters
      - medium
-     - the tool predicts the statistic's distribution and pass probability
-     - tests/test_equations.py (seeded numpy draw); sigma from mismatch pending
-       (arraysizer:mismatch)
+     - the tool predicts the statistic's distribution and pass probability, from sigma of
+       cm_ratio: the rppd pair term of the kit's r3_cmc mismatch parameters and the conveyor
+       beta term of 20 seeded mismatch runs; the cmrr bench prints each sample's signed ratio
+     - tests/test_equations.py (seeded numpy draw); tests/test_mismatch.py (the pair term by
+       hand); the cm_spread row in *cmia signoff*: measured sigma over the tool's 1.016,
+       within 0.5 to 2
    * - DR5
      - the project can't mark the locked cmrr row out of reach
      - medium

@@ -270,3 +270,66 @@ def test_body_capacitance_and_resistance_of_one_r1_leg_against_ngspice(tmp_path)
     f = runner.run(deck, tmp_path / "leg")
     assert f["c_ff"] == pytest.approx(cmia.body_ff(w, l), rel=0.10)
     assert f["r_ohm"] == pytest.approx(cmia.leg_ohm(w, l), rel=0.02)
+
+
+def test_cmrr_ratio_is_put_in_units_of_the_predicted_sigma():
+    from arraysizer.bench import cmia as bench
+    from arraysizer.bench.post import PostError
+    log = "cm_ratio_untrimmed = -9.0e-4\ncmrr_untrimmed_db = 60.9\n"
+    out = bench.judge("cmrr", log, dict(_sizing(), mismatch={"cm_ratio_sigma": 4.5e-4}), _env())
+    assert out["cm_ratio_norm"] == pytest.approx(-2.0)
+    with pytest.raises(PostError, match="cm_ratio_sigma"):
+        bench.judge("cmrr", log, _sizing(), _env())
+    with pytest.raises(PostError, match="cm_ratio_untrimmed"):
+        bench.judge("cmrr", "cmrr_untrimmed_db = 60.9\n",
+                    dict(_sizing(), mismatch={"cm_ratio_sigma": 4.5e-4}), _env())
+
+
+# NOISE AND SWING
+
+FAKE_CMIA = """.subckt cmia IN1 IN2 OUT VREF VDD VSS
+R1 IN1 VREF 17770
+R3 IN2 VREF 17770
+VR VREF VSS 1.2
+G1 OUT VSS IN1 IN2 1m
+.ends
+"""
+
+
+def test_noise_bench_reads_a_resistor_pair_as_its_thermal_noise(tmp_path):
+    # Ideal gain after R1 and R3 alone: in = sqrt(4 k T (1/R1 + 1/R3)) = 1.3655 pA/rtHz at
+    # 27 C for 17.77 kohm each.
+    from arraysizer.kit import runner
+    body = Path("benches/cmia_noise.sp").read_text().split("\n", 1)[1]
+    deck = "* noise bench on ideal parts\n.param vdd=3.3\n" + FAKE_CMIA + body
+    f = runner.run(deck, tmp_path / "noise")
+    assert f["in_pa_rthz"] == pytest.approx(1.3655, rel=0.01)
+
+
+def _fourier(runs):
+    text = ""
+    for amp, mag, thd in runs:
+        text += (f"Fourier analysis for i(vout):\n  No. Harmonics: 10, THD: {thd} %, Gridsize: 200,"
+                 f" Interpolation Degree: 1\nHarmonic Frequency   Magnitude   Phase\n"
+                 f" 0       0           1e-9   0\n 1       100000      {mag}  179.6\n"
+                 f" 2       200000      1e-8   90\nswing_run = {amp}\n")
+    return text
+
+
+def test_swing_is_where_thd_reaches_one_percent():
+    from arraysizer.bench import cmia as bench
+    # THD 0.5 % at 2 uA and 2 % at 8 uA: 1 % lies at 4 uA in log-log.
+    runs = bench.swing_runs(_fourier([("0.1u", "-2e-6", 0.5), ("0.4u", "-8e-6", 2.0)]))
+    assert runs == [(2e-6, 0.5), (8e-6, 2.0)]
+    assert bench.swing_ua(runs) == pytest.approx(4.0, rel=1e-6)
+    assert bench.swing_ua(list(reversed(runs))) == pytest.approx(4.0, rel=1e-6)
+    assert bench.swing_ua([(2e-6, 0.5), (8e-6, 0.9)]) == pytest.approx(8.0)
+
+
+def test_swing_fails_on_a_missing_run_or_thd_over_the_limit_at_once():
+    from arraysizer.bench import cmia as bench
+    from arraysizer.bench.post import PostError
+    with pytest.raises(PostError, match="fourier"):
+        bench.swing_runs(_fourier([("0.1u", "2e-6", 0.5)]) + "swing_run = 0.4u\n")
+    with pytest.raises(PostError, match="smallest"):
+        bench.swing_ua([(2e-6, 1.0), (8e-6, 2.0)])

@@ -1,16 +1,54 @@
 from __future__ import annotations
 
+import math
+import re
 import sys
 from pathlib import Path
 
 from . import post
+from ..model.conveyor import BOLTZMANN_J_K, KELVIN_0C
 
 SIZING = Path("build/cmia/sizing.json")
 BENCHES = {
     "ac": {"simulated": ["gain_db", "f3db_mhz"], "predicted": ["gain_db", "f3db_mhz"]},
     "op": {"simulated": ["idd_ma", "e1_zero_v", "e1_plus_v", "e1_minus_v"],
            "predicted": ["idd_ma", "e1_headroom_v"]},
+    "cmrr": {"simulated": ["cm_ratio_untrimmed", "cmrr_untrimmed_db"], "predicted": []},
+    "noise": {"simulated": ["in_pa_rthz"], "predicted": ["resistors_ohm", "ib_ua"]},
+    "swing": {"simulated": [], "predicted": ["ib_ua"]},
 }
+THD_LIMIT_PCT = 1.0
+_FOURIER = re.compile(r"THD:\s*(\S+)\s*%.*?^\s*1\s+\S+\s+(\S+).*?^swing_run = (\S+)",
+                      re.M | re.S)
+
+
+def swing_runs(log: str) -> list[tuple[float, float]]:
+    """(fundamental amplitude in A, THD in %) of each run of the swing deck, in order."""
+    runs = []
+    for thd, mag, _ in _FOURIER.findall(log):
+        try:
+            runs.append((abs(float(mag)), float(thd)))
+        except ValueError as exc:
+            raise post.PostError(f"a fourier line is garbled: {thd!r}, {mag!r}") from exc
+    if len(runs) < 2 or len(runs) != log.count("swing_run = "):
+        raise post.PostError(f"the run printed {len(runs)} fourier results for "
+                             f"{log.count('swing_run = ')} amplitudes")
+    return runs
+
+
+def swing_ua(runs: list[tuple[float, float]]) -> float:
+    """The output amplitude where THD reaches 1 %, between the last run under it and the first
+    over it (THD of a class A stage grows about as the amplitude); the largest run if none is
+    over, and a failure if the smallest already is."""
+    runs = sorted(runs)
+    if runs[0][1] >= THD_LIMIT_PCT:
+        raise post.PostError(f"THD is {runs[0][1]:.2f} % at the smallest amplitude, "
+                             f"{runs[0][0] * 1e6:.2f} uA")
+    for (a0, d0), (a1, d1) in zip(runs, runs[1:]):
+        if d1 >= THD_LIMIT_PCT:
+            f = math.log(THD_LIMIT_PCT / d0) / math.log(d1 / d0)
+            return math.exp(math.log(a0) + f * math.log(a1 / a0)) * 1e6
+    return runs[-1][0] * 1e6
 
 
 def predicted(sizing: dict, env: dict, names: list[str]) -> dict:
@@ -30,7 +68,8 @@ def predicted(sizing: dict, env: dict, names: list[str]) -> dict:
         key = "idd_at_corner_ma" if name == "idd_ma" and at_corner else name
         if key not in figures:
             raise post.PostError(f"build/cmia/sizing.json predicts no {key} at {corner}")
-        out[name] = float(figures[key])
+        value = figures[key]
+        out[name] = value if isinstance(value, dict) else float(value)
     return out
 
 
@@ -38,11 +77,25 @@ def judge(bench: str, log: str, sizing: dict, env: dict) -> dict:
     """The run's figures, each beside the tool's prediction."""
     spec = BENCHES[bench]
     f = post.figures(log, spec["simulated"])
-    p = predicted(sizing, env, spec["predicted"])
+    p = predicted(sizing, env, spec["predicted"]) if spec["predicted"] else {}
     out = {f"{k}_predicted": v for k, v in p.items()}
     if bench == "ac":
         out["gain_error_db"] = f["gain_db"] - p["gain_db"]
         out["f3db_ratio"] = f["f3db_mhz"] / p["f3db_mhz"]
+    elif bench == "noise":
+        r = p["resistors_ohm"]
+        kt = BOLTZMANN_J_K * (float(env["SIGNOFF_TEMP"]) + KELVIN_0C)
+        hand = math.sqrt(4 * kt * (1 / r["r1"] + 1 / r["r3"])) * 1e12
+        out = {"in_r1_pa_rthz": hand, "in_over_r1": f["in_pa_rthz"] / hand}
+    elif bench == "swing":
+        out = {"iout_pk_ua": swing_ua(swing_runs(log)),
+               "class_a_limit_ua": 2 * p["ib_ua"]}
+    elif bench == "cmrr":
+        sigma = sizing.get("mismatch", {}).get("cm_ratio_sigma")
+        if not isinstance(sigma, (int, float)) or not sigma > 0:
+            raise post.PostError("build/cmia/sizing.json has no cm_ratio_sigma")
+        out["cm_ratio_sigma_predicted"] = float(sigma)
+        out["cm_ratio_norm"] = f["cm_ratio_untrimmed"] / sigma
     else:
         out["e1_headroom_v"] = min(f["e1_zero_v"], f["e1_plus_v"], f["e1_minus_v"])
         out["idd_ratio"] = f["idd_ma"] / p["idd_ma"]

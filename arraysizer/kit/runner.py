@@ -175,3 +175,13 @@ def run_many(jobs: dict[str, str], root: Path, workers: int | None = None) -> di
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(run, deck, root / name) for name, deck in jobs.items()}
         return {name: f.result() for name, f in futures.items()}
+
+
+def run_seeds(deck: str, seeds, root: Path, workers: int | None = None) -> dict[int, dict]:
+    """One deck at each seed (a mismatch draw each), in parallel; {seed: figures}."""
+    seeds = list(seeds)
+    workers = max(1, min(len(seeds), workers or default_workers()))
+    root = Path(root)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {s: pool.submit(run, deck, root / f"seed{s}", s) for s in seeds}
+        return {s: f.result() for s, f in futures.items()}

@@ -6,9 +6,9 @@ import tomllib
 from dataclasses import replace
 from pathlib import Path
 
-from ..kit.runner import Corner, corner_lines, run_many
+from ..kit.runner import Corner, corner_lines, models_dir, run_many, run_seeds
 from ..kit.tables import TableError, operating_points
-from ..model import amplifier, conveyor
+from ..model import amplifier, conveyor, mismatch, statistics
 from ..model.ports import Conveyor
 from . import exccii
 from .amplifier import CONVEYORS, RESISTORS, build
@@ -98,6 +98,15 @@ def supply_row(limits: Path) -> tuple[float, float]:
                 raise TargetError(f"{limits}: the supply row has no max or no vdd")
             return float(row["max"]), float(vdd)
     raise TargetError(f"{limits}: no supply row")
+
+
+def row_min(limits: Path, name: str) -> float:
+    """The min of the specification's row name."""
+    data = tomllib.loads(Path(limits).read_text())
+    for row in data.get("spec", []):
+        if row.get("name") == name and isinstance(row.get("min"), (int, float)):
+            return float(row["min"])
+    raise TargetError(f"{limits}: no {name} row with a min")
 
 
 def ptat_ratio(dvbe_min_mv: float) -> int:
@@ -264,6 +273,56 @@ def alpha_poles(cells: dict, corners: list, bias: dict, root: Path) -> dict:
                                  f"degrees at 10 MHz is outside one pole's reach")
             poles[c.name][name] = F_POLE_HZ / math.tan(math.radians(lag))
     return poles
+
+
+# MISMATCH
+
+BETA_SAMPLES = 20
+MISMATCH_LIBRARY = "resistors_mod_mismatch.lib"
+
+
+def beta_deck(cell: Cell, corner, ib_ua: float, vref_v: float) -> str:
+    """Vx / Vy of one conveyor at 1 kHz, X unloaded, with the kit's mismatch libraries."""
+    lines = ["* arraysizer conveyor beta with mismatch"] + corner_lines(corner) + [
+        f"Vdd vdd 0 {corner.vdd}", f"Iib vdd ib {ib_ua:.4f}u",
+        f"Vy y 0 dc {vref_v:.5f} ac 1", f"Vz z 0 {vref_v:.5f}",
+        f"X1 y x1 z ib vdd 0 {cell.name}", cell.subckt()]
+    ctl = [".control", f"ac lin 1 {F_GAIN_HZ:g} {F_GAIN_HZ:g}",
+           "let beta_vv = real(v(x1) / v(y))", "print beta_vv"]
+    return "\n".join(lines + [".options rshunt=1e12"] + ctl + [".endc", ".end"])
+
+
+def beta_pair_sigma(cell: Cell, corner, ib_ua: float, vref_v: float, root: Path) -> float:
+    """sqrt(2) times the sigma of beta over BETA_SAMPLES seeded mismatch draws of one
+    conveyor: two conveyors draw apart."""
+    drawn = replace(corner, name=f"{corner.name}_mismatch", process=f"{corner.process}_mismatch",
+                    res=f"{corner.res}_mismatch", hbt=f"{corner.hbt}_mismatch")
+    deck = beta_deck(cell, drawn, ib_ua, vref_v)
+    out = run_seeds(deck, range(1, BETA_SAMPLES + 1), root)
+    values = []
+    for seed, f in out.items():
+        if "beta_vv" not in f:
+            raise TableError(f"conveyor beta, mismatch seed {seed}: printed no beta_vv")
+        values.append(f["beta_vv"])
+    return math.sqrt(2.0) * mismatch.sample_sigma(values)
+
+
+def mismatch_record(r1: dict, conveyor_cell: Cell, corner, ib_ua: float, vref_v: float,
+                    limit_db: float, root: Path) -> dict:
+    """The tool's sigma of cm_ratio and what it predicts for the 40-sample statistic."""
+    smm = mismatch.read_smm(models_dir() / MISMATCH_LIBRARY)
+    leg = leg_ohm(r1["w_um"], r1["l_um"])
+    body = 1.0 - 2 * RPPD_HEAD_OHM_UM / r1["w_um"] / leg
+    r_pair = mismatch.pair_sigma(r1["legs"], r1["w_um"] + RPPD_DW_UM, r1["l_um"], smm, body)
+    b_pair = beta_pair_sigma(conveyor_cell, corner, ib_ua, vref_v, root)
+    sigma = mismatch.cm_sigma(r_pair, b_pair)
+    q = statistics.statistic_quantiles_db(sigma)
+    return {"rppd_pair_sigma": round(r_pair, 8), "beta_pair_sigma": round(b_pair, 8),
+            "beta_samples": BETA_SAMPLES, "cm_ratio_sigma": round(sigma, 8),
+            "statistic_db": {"p05": round(q[0], 2), "median": round(q[1], 2),
+                             "p95": round(q[2], 2)},
+            "limit_db": limit_db,
+            "pass_probability": round(statistics.pass_probability(sigma, limit_db), 4)}
 
 
 # AMPLIFIER MODEL
@@ -487,6 +546,11 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
         drop = max(i_y * r1["r_ohm"], full_out * (r6["r_ohm"] + rx_per_scale[x.temp])) * s
         e1_cross[x.name] = round(float(v + t["e1_headroom_v"] - drop), 4)
     check_crossings(budget, e1_cross, t)
+
+    # COMMON-MODE SPREAD
+    tt = next(c for c in corners if c.name == "tt")
+    spread = mismatch_record(r1, conveyor_cells["exccii_zplus"], tt, final["tt"]["ib1_ua"],
+                             final["tt"]["vref_v"], row_min(limits, "cmrr"), work / "mismatch")
     hbts = count_hbts(cell, conveyor_cells)
     return {
         "generator": GENERATOR,
@@ -504,6 +568,7 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
                     for c in corners},
         "hbt_count": hbts,
         "crossings": {"supply_ma": budget, "e1_headroom_v": e1_cross},
+        "mismatch": spread,
         "devices": [d.as_dict() for d in cell.devices],
         "conveyors": {c: {k: {n: (round(v, 6) if isinstance(v, float) else v)
                               for n, v in p.items()} for k, p in conv[c].items()}

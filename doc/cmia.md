@@ -158,9 +158,26 @@ at ff, res bcs, 125 C, and 0.290 V of E1 headroom at fs, res wcs, -40 C. The too
 both at the crossings (step 2 and step 4 above), and the figures in the table are after that
 mend.
 
+## CMRR, noise and swing
+
+These three come with the next issue. What is built so far runs in `signoff run`:
+
+- The cmrr bench measures the untrimmed amplifier. Over 40 mismatch samples at tt the
+  statistic is 41.6 dB against the 55 dB row. The sigma of the common-mode ratio is 4.78e-4,
+  and the tool predicts 4.71e-4 from the kit's mismatch data. doc/attempts/cmrr_attempt1.md
+  records the attempt and why only a trim reaches the row.
+- Input-referred noise at 100 kHz is 2.63 to 3.31 pA/rtHz over the corners (stretch, at most
+  3). R1's and R3's thermal noise alone is 1.28 to 1.49 pA/rtHz, so the rest of the amplifier
+  adds about as much again.
+- The output reaches 1 % THD at 100 kHz near 5 uA (4.4 to 6.0 uA over the corners), against
+  the 40 uA stretch row. The distortion is second order and grows with the amplitude (0.4 %
+  at 2 uA, 2 % at 10 uA at tt). It comes from the class A X stage of conveyor 3, whose Rx
+  moves with Ix while R6 is only 2.1 Rx. The hard limit of that stage, 2 IB, is 33 to 46 uA.
+
 ## Not yet done
 
 - The layout, and with it drc, lvs, pex, the area row and the post-layout figures.
-- The cmrr bench and the trim, and the noise and swing benches (the next issue).
-- The model holds VREF ideal. The measured bandwidth is 3 to 8 % above the prediction.
+- The input trim and its code search, and with them the cmrr and cmrr_corners rows (the next
+  issue).
+- The model holds VREF ideal. The measured bandwidth is 8 to 13 % above the prediction.
 - E1's headroom at the worst crossing is 0.3008 V against the 0.3 V target.
