@@ -139,12 +139,15 @@ Runs named below:
      - a trim step that passes the cmrr row reliably does not fit the area
      - medium
      - an rppd interpolating divider across one segment; budget for a 95 % chance
-     - not built yet (pending arraysizer:trim)
+     - tests/test_trim.py (the step at its 2.0e-4 edge, codes at both ends, a ratio just past
+       each step boundary in both signs); the trim circuit and its search are not built
+       yet (pending arraysizer:trim)
    * - DR18
      - rppd_leg_long escapes cmrr_corners at the old leg rule's limit
      - medium
      - half-range under 0.7 x (5 % x Rbody / R / legs) - 0.18 %, 6 to 8 legs
-     - not built yet (pending arraysizer:trim)
+     - tests/test_trim.py (the rule at its edge; a leg 5 % long predicted under 55 dB
+       trimmed); the fault run needs the layout (pending arraysizer:trim)
    * - DR19
      - the trim switch's on-resistance moves the trimmed ratio by -5.0e-4 at slow_hot
      - medium

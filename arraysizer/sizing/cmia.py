@@ -10,7 +10,7 @@ from ..kit.runner import Corner, corner_lines, models_dir, run_many, run_seeds
 from ..kit.tables import TableError, operating_points
 from ..model import amplifier, conveyor, mismatch, statistics
 from ..model.ports import Conveyor
-from . import exccii
+from . import exccii, trim
 from .amplifier import CONVEYORS, RESISTORS, build
 from .exccii import TargetError, check_corners, corners_of, load_targets, supply_ua
 from .netlist import Cell, Instance
@@ -151,6 +151,11 @@ def resistor(r_ohm: float, legs: int | None = None, w_um: float = PLAIN_W_UM) ->
             "r_ohm": round(legs * leg_ohm(w_um, l_um), 2),
             "body_um2": round(legs * w_um * l_um, 1),
             "body_ff": round(legs * body_ff(w_um, l_um), 2)}
+
+
+def body_fraction(r: dict) -> float:
+    """The share of a leg's resistance in its body; the heads take the rest."""
+    return 1.0 - 2 * RPPD_HEAD_OHM_UM / r["w_um"] / leg_ohm(r["w_um"], r["l_um"])
 
 
 def wide_resistor(r_ohm: float, legs: int, body_um2: float) -> dict:
@@ -311,9 +316,8 @@ def mismatch_record(r1: dict, conveyor_cell: Cell, corner, ib_ua: float, vref_v:
                     limit_db: float, root: Path) -> dict:
     """The tool's sigma of cm_ratio and what it predicts for the 40-sample statistic."""
     smm = mismatch.read_smm(models_dir() / MISMATCH_LIBRARY)
-    leg = leg_ohm(r1["w_um"], r1["l_um"])
-    body = 1.0 - 2 * RPPD_HEAD_OHM_UM / r1["w_um"] / leg
-    r_pair = mismatch.pair_sigma(r1["legs"], r1["w_um"] + RPPD_DW_UM, r1["l_um"], smm, body)
+    r_pair = mismatch.pair_sigma(r1["legs"], r1["w_um"] + RPPD_DW_UM, r1["l_um"], smm,
+                                 body_fraction(r1))
     b_pair = beta_pair_sigma(conveyor_cell, corner, ib_ua, vref_v, root)
     sigma = mismatch.cm_sigma(r_pair, b_pair)
     q = statistics.statistic_quantiles_db(sigma)
@@ -551,6 +555,15 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
     tt = next(c for c in corners if c.name == "tt")
     spread = mismatch_record(r1, conveyor_cells["exccii_zplus"], tt, final["tt"]["ib1_ua"],
                              final["tt"]["vref_v"], row_min(limits, "cmrr"), work / "mismatch")
+
+    # TRIM
+    try:
+        trimmed = trim.design(spread["cm_ratio_sigma"], r1["r_ohm"], r1["legs"],
+                              body_fraction(r1))
+    except trim.TrimError as exc:
+        raise TargetError(str(exc)) from exc
+    trimmed["leg_long_cmrr_db"] = trim.cmrr_db(trim.residual(-trimmed["leg_shift"],
+                                                             trimmed["step"]))
     hbts = count_hbts(cell, conveyor_cells)
     return {
         "generator": GENERATOR,
@@ -569,6 +582,7 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
         "hbt_count": hbts,
         "crossings": {"supply_ma": budget, "e1_headroom_v": e1_cross},
         "mismatch": spread,
+        "trim": {k: (round(v, 8) if isinstance(v, float) else v) for k, v in trimmed.items()},
         "devices": [d.as_dict() for d in cell.devices],
         "conveyors": {c: {k: {n: (round(v, 6) if isinstance(v, float) else v)
                               for n, v in p.items()} for k, p in conv[c].items()}

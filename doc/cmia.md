@@ -153,6 +153,12 @@ converged.
 | supply at 3.3 V | 0.63 mA | 1.288 mA (ff, res bcs, cap bcs, hbt bcs, 125 C) |
 | E1 headroom | 0.3008 V (fs, res wcs, cap bcs, hbt bcs, 2.97 V, -40 C) | 0.573 V |
 
+We also ran the vce bench on the schematic of commit c840c36 at the 64 crossings at -40 C,
+where the corners gave the highest peaks. Every run converged. The peak VCE lies between
+1.10 V (ff, res wcs, cap bcs, hbt bcs, 2.97 V) and 1.355 V (ss, res bcs, cap wcs, hbt wcs,
+3.63 V), each on Q41 of conveyor 3 after the 10 ns ramp. We did not run it at the 64
+crossings at 125 C, where the corners gave at most 1.09 V.
+
 The first sizing held the seven corners but missed two rows at crossings: 1.587 mA of supply
 at ff, res bcs, 125 C, and 0.290 V of E1 headroom at fs, res wcs, -40 C. The tool now checks
 both at the crossings (step 2 and step 4 above), and the figures in the table are after that
@@ -173,6 +179,12 @@ These three come with the next issue. What is built so far runs in `signoff run`
   the 40 uA stretch row. The distortion is second order and grows with the amplitude (0.4 %
   at 2 uA, 2 % at 10 uA at tt). It comes from the class A X stage of conveyor 3, whose Rx
   moves with Ix while R6 is only 2.1 Rx. The hard limit of that stage, 2 IB, is 33 to 46 uA.
+
+The tool sizes the trim from its sigma (arraysizer/sizing/trim.py): a half-range of
+2.35e-3 of R3, five sigma, in 31 steps of 1.52e-4 over 32 taps, which takes a trim element of
+84 ohm. The leg rule of architecture section 3.3 allows a half-range up to 2.55e-3 for 8 legs,
+and with one R1 leg 5 % long the tool predicts 48.3 dB trimmed, under the 55 dB row. The
+trim's element, divider, switches and decoder are not drawn yet.
 
 ## Not yet done
 

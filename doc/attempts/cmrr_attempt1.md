@@ -16,8 +16,8 @@ and it is the analysis behind the input trim of architecture section 3.3.
 
 ## Measured
 
-`signoff run signoff/cmia.toml` on the tree of commit c840c36 with the cmrr bench added, the
-stretch row cmrr_untrimmed at tt over 40 samples:
+`signoff run signoff/cmia.toml` on the working tree that became commit f034c20, before its
+noise and swing benches were added. The stretch row cmrr_untrimmed at tt over 40 samples:
 
 | figure | measured | tool |
 |---|---|---|
