@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import post
-from ..model.conveyor import BOLTZMANN_J_K, KELVIN_0C
+from ..model.physics import BOLTZMANN_J_K, KELVIN_0C
 
 SIZING = Path("build/cmia/sizing.json")
 BENCHES = {

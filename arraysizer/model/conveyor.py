@@ -4,9 +4,8 @@ import math
 
 import numpy as np
 
-BOLTZMANN_J_K = 1.380649e-23
-CHARGE_C = 1.602176634e-19
-KELVIN_0C = 273.15
+from .physics import BOLTZMANN_J_K, CHARGE_C, KELVIN_0C
+
 F_LOW_HZ = 1e3        # the benches' low frequency: beta, alpha, Rx, Ry, Rz
 F_CAP_HZ = 10e6       # the benches' capacitance frequency: Cy, Cz
 STACK_NODES = ("E1", "N2", "B4")
