@@ -82,7 +82,7 @@ every failing item is a row of signoff/pending.
     benches/      ngspice decks and their scripts
     signoff/      <block>.toml, the locked limits, pending
     tests/        unit tests; cases/ (own inputs); fixtures/; faults/
-    doc/          design review table, datasheets, block notes
+    doc/          design review table, datasheets, block notes, attempts/ (attempt records)
 
 ## Unmet figures
 

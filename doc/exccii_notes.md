@@ -111,16 +111,16 @@ The Z compliance spans at 40 uA are 2.3 V to 2.9 V over the four outputs and sev
 
 ## Crossings
 
-Outside CI we ran the margins bench and the vyvx deck on the extracted cell with 2 units of
-folded cascode at the 128 crossings of the specification's ranges. These are ss, ff, sf and
-fs, with res, cap and hbt each at bcs and wcs, 2.97 and 3.63 V, and -40 and 125 C. Every run
-converged, and none fails. We have not run them again with 8 units.
+Outside CI we ran the margins bench and the vyvx deck on the extracted cell at the 128
+crossings of the specification's ranges. These are ss, ff, sf and fs, with res, cap and hbt
+each at bcs and wcs, 2.97 and 3.63 V, and -40 and 125 C. We ran them with 2 units of folded
+cascode and again with 8 (the cell of commit c840c36). Every run converged, and none fails.
 
-| worst | figure | crossing |
-|---|---|---|
-| least Vds - Vdsat | 55.5 mV, MB0C at 80 uA | ff, 3.63 V, 125 C (any passives) |
-| largest VBC | +0.185 V, Q1 at 80 uA | ss, hbt bcs, 2.97 V, 125 C |
-| beta | 0.99387 to 0.99471 | |
+| worst | 2 units | 8 units | crossing |
+|---|---|---|---|
+| least Vds - Vdsat | 55.5 mV, MB0C at 80 uA | 55.5 mV, MB0C at 80 uA | ff, 3.63 V, 125 C |
+| largest VBC | +0.185 V, Q1 at 80 uA | +0.185 V, Q1 at 80 uA | ss, hbt bcs, 2.97 V, 125 C |
+| beta | 0.99387 to 0.99471 | 0.99403 to 0.99470 | |
 
 ## Extraction
 
