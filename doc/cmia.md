@@ -3,7 +3,7 @@
 cmia is the improved-CMRR instrumentation amplifier of the EXCCII thesis, section 4.1, built
 from three one-X conveyors of release 1 with its own PTAT bias and buffered reference, on one
 3.3 V supply. It is sized by the tool (arraysizer.sizing.cmia) and signed off at schematic
-level. The layout, the CMRR trim and the noise and swing benches come later (signoff/pending).
+level. The layout and the CMRR trim come later (signoff/pending).
 
 ## Ports
 
@@ -60,9 +60,10 @@ at unity gain. It is decoupled by a 36 x 36 um cap_cmim (about 2 pF) and compens
   which is about IB RR, the PTAT part of VREF, and that part falls to 0.78 of its 27 C value
   at -40 C. With 1.2 V, E1 keeps 0.30 V at -40 C with the full-scale input applied. VREF
   rises to 1.26 V at 125 C.
-- The buffer's output sink (120/0.5 um, 12 fingers) runs in weak inversion. With a 30/2 um
-  sink, VREF's impedance peaked at 3.2 kohm near 12 MHz. The amplifier's bandwidth then fell
-  from 28.7 MHz, which an ideal VREF gave, to 14.6 MHz at tt. More decoupling made it worse
+- The buffer's output sink (120/0.5 um, 12 fingers) runs in weak inversion. In the first
+  hand-sized prototype (R1 = 10 kohm, IB = 21 uA) with a 30/2 um sink, VREF's impedance
+  peaked at 3.2 kohm near 12 MHz, and the amplifier's bandwidth fell from 28.7 MHz, which an
+  ideal VREF gave, to 14.6 MHz at tt. More decoupling made it worse
   (10.5 MHz with 5 pF more), because the peak moved down. The wide sink brought the peak to
   0.9 kohm. The output currents of R5 and R6 return through VREF, and the capacitance of Y3
   to ground turns VREF's movement into an error at Y3.
@@ -177,8 +178,9 @@ These three come with the next issue. What is built so far runs in `signoff run`
   adds about as much again.
 - The output reaches 1 % THD at 100 kHz near 5 uA (4.4 to 6.0 uA over the corners), against
   the 40 uA stretch row. The distortion is second order and grows with the amplitude (0.4 %
-  at 2 uA, 2 % at 10 uA at tt). It comes from the class A X stage of conveyor 3, whose Rx
-  moves with Ix while R6 is only 2.1 Rx. The hard limit of that stage, 2 IB, is 33 to 46 uA.
+  at 2 uA, 2 % at 10 uA at tt). We expect it from the class A X stage of conveyor 3, whose
+  Rx moves with Ix while R6 is only 2.1 Rx, but no run has separated the stages yet. The hard
+  limit of that stage, 2 IB, is 33 to 46 uA.
 
 The tool sizes the trim from its sigma (arraysizer/sizing/trim.py): a half-range of
 2.35e-3 of R3, five sigma, in 31 steps of 1.52e-4 over 32 taps, which takes a trim element of
