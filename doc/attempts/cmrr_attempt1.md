@@ -8,8 +8,11 @@ and it is the analysis behind the input trim of architecture section 3.3.
 
 - cmia as doc/cmia.md describes it, at schematic level.
 - R1 and R3 are 8 series legs of 6.05 x 51.47 um rppd each, 17.77 kohm with 2,491 um2 of
-  body. This is the body that the leg rule of architecture section 3.3 sets for the trim
-  (near 2,500 um2). It is not yet the largest body that the area and bandwidth budgets allow.
+  body. The area budget gives R1 and R3 with their dummies 9,000 um2 of footprint
+  (architecture section 4), and dummies, heads and spacing make a footprint 1.6 to 1.9 times
+  the body (design review DR11). That leaves 2,370 to 2,810 um2 of body each, so 2,491 um2
+  is near the largest the area allows. The bandwidth does not bind: half of R1's body and Cy
+  put the Y1 pole near 70 MHz.
 - The cmrr bench (benches/cmia_cmrr.sp) drives 1 A at 1 kHz into IN1 alone and then into IN2
   alone. From the two gains it prints the signed cm_ratio_untrimmed = Re(Acm / Ad) and
   cmrr_untrimmed_db.
