@@ -109,13 +109,13 @@ def netlist(root: Path) -> Path:
     """build/cmia/cmia.spice again from build/exccii/ and build/cmia/sizing.json."""
     from .sizing.amplifier import build as amplifier
     from .sizing.netlist import read_subckt
-    folder = root / "build"
     try:
-        conveyor_record = json.loads((folder / SIZING.relative_to("build")).read_text())
-        record = json.loads((folder / CMIA_SIZING.relative_to("build")).read_text())
+        conveyor_record = json.loads((root / SIZING).read_text())
+        record = json.loads((root / CMIA_SIZING).read_text())
         cells = {}
         for name in sorted({d["cell"] for d in record["devices"] if "cell" in d}):
-            cells[name] = read_subckt((folder / "exccii" / f"{name}.spice").read_text(), name)
+            text = (root / SIZING.parent / f"{name}.spice").read_text()
+            cells[name] = read_subckt(text, name)
         cell = amplifier(record["resistors"], record["ptat_ratio"], record["cell"])
     except FileNotFoundError as exc:
         raise BuildError(f"no {exc.filename}: run the build first") from exc
@@ -124,7 +124,7 @@ def netlist(root: Path) -> Path:
     except (KeyError, ValueError) as exc:
         raise BuildError(f"the sizing records don't make the cell ({exc}): run the build "
                          f"again") from exc
-    path = folder / "cmia" / f"{cell.name}.spice"
+    path = root / CMIA_SIZING.parent / f"{cell.name}.spice"
     path.write_text(cmia.spice_view(cell, record, cells, conveyor_record))
     return path
 

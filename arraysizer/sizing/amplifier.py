@@ -1,7 +1,7 @@
 from __future__ import annotations
 
 from .netlist import Cell, Device, Instance
-from .topology import npn
+from .topology import nmos, npn, pmos
 
 PORTS = ["IN1", "IN2", "OUT", "VREF", "VDD", "VSS"]
 CONVEYORS = {                     # instance: (cell, Y, X, Z, IB)
@@ -36,16 +36,6 @@ COMPENSATION_UM = 26.0            # cap_cmim side, about 1 pF
 DECOUPLING_UM = 36.0              # cap_cmim side, about 2 pF
 
 
-def _nmos(name, d, g, s, size, role):
-    return Device(name, "sg13_hv_nmos", {"d": d, "g": g, "s": s, "b": "VSS"},
-                  w_um=size["w_um"], l_um=size["l_um"], ng=size["ng"], role=role)
-
-
-def _pmos(name, d, g, s, size, role):
-    return Device(name, "sg13_hv_pmos", {"d": d, "g": g, "s": s, "b": "VDD"},
-                  w_um=size["w_um"], l_um=size["l_um"], ng=size["ng"], role=role)
-
-
 def _cmim(name, plus, minus, side_um, role):
     return Device(name, "cap_cmim", {"PLUS": plus, "MINUS": minus}, w_um=side_um, l_um=side_um,
                   role=role)
@@ -74,40 +64,39 @@ def build(resistors: dict, n_ratio: int, name: str = "cmia") -> Cell:
     # Q_A and the N units of Q_B share a base; the pmos mirror forces equal currents, so
     # RP carries VT ln N. Q_B's collector reaches the mirror diode through an hv cascode
     # whose gate sits one Vbe and one Vgs above VSS, referenced to the emitter side.
-    add(_pmos("MPD", "VBP", "VBP", "VDD", u, "loop mirror diode"),
-        _pmos("MPA", "VR0", "VBP", "VDD", u, "loop mirror output into RR and Q_A"),
+    add(pmos("MPD", "VBP", "VBP", "VDD", u, 1, "loop mirror diode"),
+        pmos("MPA", "VR0", "VBP", "VDD", u, 1, "loop mirror output into RR and Q_A"),
         npn("QA", "BA", "BA", "VSS", 1, "loop diode, area 1"))
     for k in range(1, n_ratio + 1):
         add(npn(f"QB{k}", "CB", "BA", "EB", 1, f"loop transistor, unit {k} of N"))
-    add(_nmos("MCB", "VBP", "CG", "CB", FIXED["cascode"], "Q_B collector cascode"),
-        _pmos("MPG", "CG", "VBP", "VDD", u, "cascode gate leg, IB"),
-        _nmos("MNG", "CG", "CG", "NG", FIXED["cascode_gate"], "cascode gate diode"),
+    add(nmos("MCB", "VBP", "CG", "CB", FIXED["cascode"], 1, "Q_B collector cascode"),
+        pmos("MPG", "CG", "VBP", "VDD", u, 1, "cascode gate leg, IB"),
+        nmos("MNG", "CG", "CG", "NG", FIXED["cascode_gate"], 1, "cascode gate diode"),
         npn("QG", "NG", "NG", "VSS", 1, "cascode gate Vbe"))
 
     # START-UP
     # With no loop current CG is low, the pull-up holds SU high and the kick device draws
     # current from the mirror diode; once CG rises the sense device pulls SU to VSS.
-    add(_pmos("MSP", "SU", "VSS", "VDD", FIXED["start_pullup"], "start-up pull-up"),
-        _nmos("MSD", "SU", "CG", "VSS", FIXED["start_sense"], "start-up sense"),
-        _nmos("MST", "VBP", "SU", "VSS", FIXED["start_kick"], "start-up kick"))
+    add(pmos("MSP", "SU", "VSS", "VDD", FIXED["start_pullup"], 1, "start-up pull-up"),
+        nmos("MSD", "SU", "CG", "VSS", FIXED["start_sense"], 1, "start-up sense"),
+        nmos("MST", "VBP", "SU", "VSS", FIXED["start_kick"], 1, "start-up kick"))
 
     # IB OUTPUTS
     for k, (_, _, _, _, ib) in enumerate(CONVEYORS.values(), 1):
-        add(_pmos(f"MPI{k}", ib, "VBP", "VDD", u, f"IB of conveyor {k}"))
+        add(pmos(f"MPI{k}", ib, "VBP", "VDD", u, 1, f"IB of conveyor {k}"))
 
     # VREF BUFFER
     # A two-stage amplifier in unity gain: pmos pair, nmos mirror, nmos sink against a pmos
     # source. The sink runs in weak inversion for the largest gm, which keeps VREF's
     # impedance low above the loop's bandwidth.
-    add(_pmos("MPT", "TL", "VBP", "VDD", u, "buffer tail, IB"),
-        _pmos("MP1", "D1", "VREF", "TL", FIXED["pair"], "buffer pair, feedback side"),
-        _pmos("MP2", "O1", "VR0", "TL", FIXED["pair"], "buffer pair, reference side"),
-        _nmos("MN3", "D1", "D1", "VSS", FIXED["load"], "buffer mirror diode"),
-        _nmos("MN4", "O1", "D1", "VSS", FIXED["load"], "buffer mirror output"),
-        _nmos("MNO", "VREF", "O1", "VSS", FIXED["sink"], "buffer output sink"),
-        _pmos("MPO", "VREF", "VBP", "VDD", dict(u, w_um=u["w_um"] * OUTPUT_UNITS,
-                                                ng=u["ng"] * OUTPUT_UNITS),
-              f"buffer output source, {OUTPUT_UNITS} IB"),
+    add(pmos("MPT", "TL", "VBP", "VDD", u, 1, "buffer tail, IB"),
+        pmos("MP1", "D1", "VREF", "TL", FIXED["pair"], 1, "buffer pair, feedback side"),
+        pmos("MP2", "O1", "VR0", "TL", FIXED["pair"], 1, "buffer pair, reference side"),
+        nmos("MN3", "D1", "D1", "VSS", FIXED["load"], 1, "buffer mirror diode"),
+        nmos("MN4", "O1", "D1", "VSS", FIXED["load"], 1, "buffer mirror output"),
+        nmos("MNO", "VREF", "O1", "VSS", FIXED["sink"], 1, "buffer output sink"),
+        pmos("MPO", "VREF", "VBP", "VDD", u, OUTPUT_UNITS,
+             f"buffer output source, {OUTPUT_UNITS} IB"),
         _cmim("CC", "VREF", "O1", COMPENSATION_UM, "buffer compensation"),
         _cmim("CD", "VREF", "VSS", DECOUPLING_UM, "VREF decoupling"))
 

@@ -6,8 +6,8 @@ import tomllib
 from dataclasses import replace
 from pathlib import Path
 
-from ..kit.runner import Corner, corner_lines, models_dir, run_many, run_seeds
-from ..kit.tables import TableError, operating_points
+from ..kit.runner import Corner, models_dir, run_many, run_seeds
+from ..kit.tables import Deck, TableError, operating_points
 from ..model import amplifier, conveyor, mismatch, statistics
 from ..model.ports import Conveyor
 from . import exccii, trim
@@ -88,25 +88,30 @@ def load(path: Path) -> dict:
     return data
 
 
-def supply_row(limits: Path) -> tuple[float, float]:
-    """(limit in mA, vdd in V) of the specification's supply row."""
+def spec_row(limits: Path, name: str) -> dict:
+    """The specification's row name."""
     data = tomllib.loads(Path(limits).read_text())
     for row in data.get("spec", []):
-        if row.get("name") == "supply":
-            vdd = row.get("at", {}).get("vdd")
-            if not isinstance(vdd, (int, float)) or "max" not in row:
-                raise TargetError(f"{limits}: the supply row has no max or no vdd")
-            return float(row["max"]), float(vdd)
-    raise TargetError(f"{limits}: no supply row")
+        if row.get("name") == name:
+            return row
+    raise TargetError(f"{limits}: no {name} row")
+
+
+def supply_row(limits: Path) -> tuple[float, float]:
+    """(limit in mA, vdd in V) of the specification's supply row."""
+    row = spec_row(limits, "supply")
+    vdd = row.get("at", {}).get("vdd")
+    if not isinstance(vdd, (int, float)) or not isinstance(row.get("max"), (int, float)):
+        raise TargetError(f"{limits}: the supply row has no max or no vdd")
+    return float(row["max"]), float(vdd)
 
 
 def row_min(limits: Path, name: str) -> float:
     """The min of the specification's row name."""
-    data = tomllib.loads(Path(limits).read_text())
-    for row in data.get("spec", []):
-        if row.get("name") == name and isinstance(row.get("min"), (int, float)):
-            return float(row["min"])
-    raise TargetError(f"{limits}: no {name} row with a min")
+    low = spec_row(limits, name).get("min")
+    if not isinstance(low, (int, float)):
+        raise TargetError(f"{limits}: the {name} row has no min")
+    return float(low)
 
 
 def ptat_ratio(dvbe_min_mv: float) -> int:
@@ -169,33 +174,31 @@ def wide_resistor(r_ohm: float, legs: int, body_um2: float) -> dict:
 def bias_deck(cell: Cell, corner, probes: dict) -> str:
     """The amplifier without its conveyors and signal resistors: PTAT loop, start-up, VREF
     buffer and the IB outputs into IB_PIN_V; every signal resistor string apart across
-    0.1 V. Prints IB, VREF, Vbe of Q_A and the supply current at the corner's vdd and at
-    the supply row's."""
+    0.1 V. Prints IB, VREF, Vbe of Q_A and the supply current at the corner's vdd."""
     node = lambda n: {"VSS": "0", "VDD": "vdd"}.get(n, n.lower())
-    lines = ["* arraysizer cmia bias replica"] + corner_lines(corner) + \
-        [f"Vdd vdd 0 {corner.vdd}"]
-    for d in cell.devices:
-        if isinstance(d, Instance) or d.name.split("_")[0] in SIGNAL_RESISTORS:
+    d = Deck("* arraysizer cmia bias replica", corner)
+    for x in cell.devices:
+        if isinstance(x, Instance) or x.name.split("_")[0] in SIGNAL_RESISTORS:
             continue
-        lines.append(d.instance(f"X{d.name}", {t: node(n) for t, n in d.nets.items()}))
+        d.add(x.instance(f"X{x.name}", {t: node(n) for t, n in x.nets.items()}))
     for k in range(1, len(CONVEYORS) + 1):
-        lines.append(f"Vib{k} ib{k} 0 {IB_PIN_V}")
+        d.add(f"Vib{k} ib{k} 0 {IB_PIN_V}")
     for name, devices in probes.items():
         a, b = RESISTORS[name]
-        for d in devices:
+        for x in devices:
             nets = {t: "0" if (n == "VSS" and t == "bn") or n == b else f"t{name}_{n}".lower()
-                    for t, n in d.nets.items()}
-            lines.append(d.instance(f"Xt{d.name}", nets))
-        lines.append(f"Vt{name} t{name}_{a}".lower() + " 0 0.1")
-    ctl = [".control", "op"]
+                    for t, n in x.nets.items()}
+            d.add(x.instance(f"Xt{x.name}", nets))
+        d.add(f"Vt{name} t{name}_{a}".lower() + " 0 0.1")
     for k in range(1, len(CONVEYORS) + 1):
-        ctl += [f"let ib{k}_ua = i(vib{k}) * 1e6", f"print ib{k}_ua"]
-    ctl += ["let vref_v = v(vref)", "print vref_v", "let vbe_a_v = v(ba)", "print vbe_a_v",
-            "let vce_b_v = v(cb) - v(eb)", "print vce_b_v",
-            "let idd_ua = -i(vdd) * 1e6", "print idd_ua"]
+        d.let(f"ib{k}_ua", f"i(vib{k}) * 1e6")
+    d.let("vref_v", "v(vref)")
+    d.let("vbe_a_v", "v(ba)")
+    d.let("vce_b_v", "v(cb) - v(eb)")
+    d.let("idd_ua", "-i(vdd) * 1e6")
     for name in probes:
-        ctl += [f"let r_{name.lower()}_ohm = 0.1 / (-i(vt{name}))", f"print r_{name.lower()}_ohm"]
-    return "\n".join(lines + [".options rshunt=1e12"] + ctl + [".endc", ".end"])
+        d.let(f"r_{name.lower()}_ohm", f"0.1 / (-i(vt{name}))")
+    return d.text()
 
 
 def bias_runs(cell: Cell, corners: list, probes: dict, supply_vdd: float, root: Path) -> dict:
@@ -247,17 +250,13 @@ X_LOAD_OHM = 2e3              # X to VREF, about RC / 2 + Rx
 def alpha_deck(cell: Cell, corner, ib_ua: float, vref_v: float) -> str:
     """The conveyor at the amplifier's IB with Y and Z at VREF and X loaded to VREF: the
     phase of Iz / Ix at 10 MHz gives the pole of its current gain."""
-    lines = ["* arraysizer conveyor current gain"] + corner_lines(corner) + [
-        f"Vdd vdd 0 {corner.vdd}", f"Iib vdd ib {ib_ua:.4f}u", f"Vy y 0 {vref_v:.5f}",
-        f"Rx x1 xr {X_LOAD_OHM:g}", f"Vx xr 0 dc {vref_v:.5f} ac 1", f"Vz z 0 {vref_v:.5f}",
-        f"X1 y x1 z ib vdd 0 {cell.name}"]
-    lines.append(cell.subckt())
-    ctl = [".control", f"ac lin 1 {F_GAIN_HZ:g} {F_GAIN_HZ:g}",
-           "let a_lf = mag(i(vz) / i(vx))", "print a_lf",
-           f"ac lin 1 {F_POLE_HZ:g} {F_POLE_HZ:g}",
-           "let a_hf = mag(i(vz) / i(vx))", "print a_hf",
-           "let a_phase = cph(i(vz) / i(vx)) * 180 / pi", "print a_phase"]
-    return "\n".join(lines + [".options rshunt=1e12"] + ctl + [".endc", ".end"])
+    d = Deck("* arraysizer conveyor current gain", corner)
+    d.add(f"Iib vdd ib {ib_ua:.4f}u", f"Vy y 0 {vref_v:.5f}", f"Rx x1 xr {X_LOAD_OHM:g}",
+          f"Vx xr 0 dc {vref_v:.5f} ac 1", f"Vz z 0 {vref_v:.5f}",
+          f"X1 y x1 z ib vdd 0 {cell.name}", cell.subckt())
+    d.control.append(f"ac lin 1 {F_POLE_HZ:g} {F_POLE_HZ:g}")
+    d.let("a_phase", "cph(i(vz) / i(vx)) * 180 / pi")
+    return d.text()
 
 
 def alpha_poles(cells: dict, corners: list, bias: dict, root: Path) -> dict:
@@ -288,13 +287,12 @@ MISMATCH_LIBRARY = "resistors_mod_mismatch.lib"
 
 def beta_deck(cell: Cell, corner, ib_ua: float, vref_v: float) -> str:
     """Vx / Vy of one conveyor at 1 kHz, X unloaded, with the kit's mismatch libraries."""
-    lines = ["* arraysizer conveyor beta with mismatch"] + corner_lines(corner) + [
-        f"Vdd vdd 0 {corner.vdd}", f"Iib vdd ib {ib_ua:.4f}u",
-        f"Vy y 0 dc {vref_v:.5f} ac 1", f"Vz z 0 {vref_v:.5f}",
-        f"X1 y x1 z ib vdd 0 {cell.name}", cell.subckt()]
-    ctl = [".control", f"ac lin 1 {F_GAIN_HZ:g} {F_GAIN_HZ:g}",
-           "let beta_vv = real(v(x1) / v(y))", "print beta_vv"]
-    return "\n".join(lines + [".options rshunt=1e12"] + ctl + [".endc", ".end"])
+    d = Deck("* arraysizer conveyor beta with mismatch", corner)
+    d.add(f"Iib vdd ib {ib_ua:.4f}u", f"Vy y 0 dc {vref_v:.5f} ac 1", f"Vz z 0 {vref_v:.5f}",
+          f"X1 y x1 z ib vdd 0 {cell.name}", cell.subckt())
+    d.control.append(f"ac lin 1 {F_GAIN_HZ:g} {F_GAIN_HZ:g}")
+    d.let("beta_vv", "real(v(x1) / v(y))")
+    return d.text()
 
 
 def beta_pair_sigma(cell: Cell, corner, ib_ua: float, vref_v: float, root: Path) -> float:

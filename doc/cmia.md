@@ -195,3 +195,8 @@ trim's element, divider, switches and decoder are not drawn yet.
   issue).
 - The model holds VREF ideal. The measured bandwidth is 8 to 13 % above the prediction.
 - E1's headroom at the worst crossing is 0.3008 V against the 0.3 V target.
+- A first netlist with the trim (element, 31-unit divider, 32 tap switches, an always-on Y1
+  switch, a 5-to-32 decoder) found no operating point in the op deck at tt. With the divider
+  taken out it converged with VREF at 0.34 V instead of 1.2 V. The cell as it stands, nearly
+  the same circuit, converges to 1.2 V, so the amplifier's DC solution is fragile. That
+  netlist is not kept.
