@@ -3,7 +3,8 @@
 * held at 1.2 V, the load bias of targets/chip1.toml. gain_db at 10 kHz; f3db_mhz where the
 * gain has fallen 3 dB under it.
 
-XDUT IN1 IN2 OUT VREF VDD VSS cmia
+* The trim at its reset code, 16: TRIM4 on VDD, TRIM3 to TRIM0 on VSS.
+XDUT IN1 IN2 OUT VREF VSS VSS VSS VSS VDD VDD VSS cmia
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 I1 0 IN1 dc 0 ac 0.5

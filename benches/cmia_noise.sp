@@ -3,7 +3,8 @@
 * source of 1 V/A, whose noise density is the output noise in A/rtHz. Dividing it by the
 * differential gain Iout / (Iin1 - Iin2) at 100 kHz gives in_pa_rthz.
 
-XDUT IN1 IN2 OUT VREF VDD VSS cmia
+* The trim at its reset code, 16: TRIM4 on VDD, TRIM3 to TRIM0 on VSS.
+XDUT IN1 IN2 OUT VREF VSS VSS VSS VSS VDD VDD VSS cmia
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 I1 0 IN1 dc 0 ac 0.5

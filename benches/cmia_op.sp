@@ -5,7 +5,8 @@
 * (20 uA out at 26 dB). The post script prints the least as e1_headroom_v. The output load
 * is held at 1.2 V.
 
-XDUT IN1 IN2 OUT VREF VDD VSS cmia
+* The trim at its reset code, 16: TRIM4 on VDD, TRIM3 to TRIM0 on VSS.
+XDUT IN1 IN2 OUT VREF VSS VSS VSS VSS VDD VDD VSS cmia
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 I1 0 IN1 dc 0

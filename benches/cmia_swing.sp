@@ -5,7 +5,8 @@
 * THD is under 1 % as iout_pk_ua.
 
 .param amp=1u
-XDUT IN1 IN2 OUT VREF VDD VSS cmia
+* The trim at its reset code, 16: TRIM4 on VDD, TRIM3 to TRIM0 on VSS.
+XDUT IN1 IN2 OUT VREF VSS VSS VSS VSS VDD VDD VSS cmia
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 I1 0 IN1 dc 0 sin(0 {amp / 2} 100k)

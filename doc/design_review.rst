@@ -2,8 +2,9 @@ Design review table
 ===================
 
 Every finding of the reviews of the architecture (DR1 to DR21), the three cases of the second
-review of the plan (issue 6), the probe cases of the release 1 cell (issue 8) and the cases
-that the amplifier's crossings found (issue 10), each with
+review of the plan (issue 6), the probe cases of the release 1 cell (issue 8), the cases
+that the amplifier's crossings found (issue 10) and the two reviews of the trim's switches
+(issue 11), each with
 its failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A finding whose part is not built yet stands in signoff/pending under that part's
 rows.
@@ -22,6 +23,10 @@ Runs named below:
   corners, SIGNOFF OPEN with the layout rows pending (doc/cmia.md, "Results").
 - *cmia crossings*: the amplifier's ac and op decks at the 128 crossings (doc/cmia.md,
   "Crossings").
+- *trim samples*: ``signoff sim signoff/cmia.toml cmrr --schematic --samples 40`` at
+  slow_hot, hot_low, cross_hot and cold_low, outside CI (doc/cmia.md, "CMRR").
+- *trim sweep*: the cmrr deck at all 32 codes at tt, 27 C and 3.3 V, outside CI
+  (doc/cmia.md, "CMRR").
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +41,9 @@ Runs named below:
      - rppd_leg_long can't be caught on spec:cmrr; a 5 % leg among 200 moves R1 by 2.5e-4
      - medium
      - R1 and R3 of 6 to 8 series legs; the fault targets spec:cmrr_corners
-     - not built yet (pending cmia:*, arraysizer:primitives, arraysizer:trim)
+     - the rppd_leg_long faults in *cmia signoff* on cmrr_corners and on cmrr, caught
+       (the trim runs to code 31 and leaves 47 to 50 dB); the fault patches the netlist
+       writer until the layout exists (pending arraysizer:trim)
    * - DR2
      - a cascode gate that rises with VDD puts 2.00 V across Q4 at start-up
      - high
@@ -58,7 +65,7 @@ Runs named below:
        cm_ratio: the rppd pair term of the kit's r3_cmc mismatch parameters and the conveyor
        beta term of 20 seeded mismatch runs; the cmrr bench prints each sample's signed ratio
      - tests/test_equations.py (seeded numpy draw); tests/test_mismatch.py (the pair term by
-       hand); the cm_spread row in *cmia signoff*: measured sigma over the tool's 1.016,
+       hand); the cm_spread row in *cmia signoff*: measured sigma over the tool's 0.93,
        within 0.5 to 2
    * - DR5
      - the project can't mark the locked cmrr row out of reach
@@ -140,24 +147,26 @@ Runs named below:
      - medium
      - an rppd interpolating divider across one segment; budget for a 95 % chance
      - tests/test_trim.py (the step at its 2.0e-4 edge, codes at both ends, a ratio just past
-       each step boundary in both signs); the trim circuit and its search are not built
-       yet (pending arraysizer:trim)
+       each step boundary in both signs); the cmrr row in *cmia signoff*: 77.2 dB trimmed
+       over 40 samples, residual at most 8.9e-5
    * - DR18
      - rppd_leg_long escapes cmrr_corners at the old leg rule's limit
      - medium
      - half-range under 0.7 x (5 % x Rbody / R / legs) - 0.18 %, 6 to 8 legs
      - tests/test_trim.py (the rule at its edge; a leg 5 % long predicted under 55 dB
-       trimmed); the fault run needs the layout (pending arraysizer:trim)
+       trimmed); the rppd_leg_long faults in *cmia signoff*, as DR1
    * - DR19
      - the trim switch's on-resistance moves the trimmed ratio by -5.0e-4 at slow_hot
      - medium
-     - an always-on switch of the same size in series with Y1
-     - not built yet (pending arraysizer:trim)
+     - an always-on switch of the same size in series with Y1; with the two-level switches
+       of issue 11, two in series
+     - the cmrr_corners row in *cmia signoff* (code set at 27 C, least 82.8 dB at tt); the
+       40 samples at slow_hot, hot_low, cross_hot and cold_low in *trim samples*
    * - DR20
      - rsil drifts a trimmed correction by 3 to 4 steps over temperature
      - medium
      - rppd interpolating divider
-     - not built yet (pending arraysizer:trim)
+     - the cmrr_corners row in *cmia signoff*, every corner with its 27 C code
    * - DR21
      - Q1's cascode gate at C4 raises start-up VCE to 1.61 to 1.82 V
      - medium
@@ -231,3 +240,64 @@ Runs named below:
      - the folded cascode is 8 units (240/0.5 um) in every conveyor, the exccii cell
        included; doc/cmia.md lists the other changes tried
      - the vce row in *cmia signoff*: at most 1.24 V; exccii signed off again with it
+   * - issue 11, net clash
+     - the first trim netlist named the decoder's outputs D0 to D31, and D1 was already the
+       buffer's mirror node: the op deck found no operating point, and without the divider
+       VREF settled at 0.34 V
+     - high
+     - the trim's nets have names of their own
+     - tests/test_cmia.py (test_the_multiplexer_shares_only_its_ends_with_the_analog_part)
+   * - issue 11, review 1, R1
+     - with the switch gates on the pins, a pin at 3.3 V with VDD at 2.97 V lowers the Y2
+       chain's on-resistance against Y1's
+     - high
+     - two inverters a bit drive the gates from the cell's own supply
+     - tests/test_cmia.py: no switch gate hangs on a pin
+   * - issue 11, review 1, R2
+     - five switches a side (the binary tree) drift from the 27 C trim with the conveyors'
+       beta mismatch
+     - medium
+     - two levels of switches (review 2)
+     - *trim samples*: 57.8 dB at slow_hot with the tree (trimmed sigma 1.33e-4), 59.7 dB
+       with two levels (1.0e-4); cold_low 66.9 dB
+   * - issue 11, review 1, R3, and review 2, R7
+     - the switches' thermal noise adds to the input noise
+     - low
+     - none; the noise row is a stretch row and already missed
+     - the noise row in *cmia signoff*
+   * - issue 11, review 1, R4, and review 2, R3
+     - the decoder's devices slow every transient and may not fit CI
+     - medium
+     - two levels of switches with 131 MOS against the one-hot's 323; the vce bench runs the
+       input steps after the fast ramp only, with 0.5 us holds after 2 us
+     - tests/test_vce.py (only the fast ramp carries the steps); the CI time in README
+   * - issue 11, review 1, R5, and review 2, R1
+     - the trim's capacitance on IN2, whose node already peaks near 16 MHz, lowers the
+       bandwidth from 27.7 MHz at tt (untrimmed) to 17.4 MHz, and the tool's model does not
+       see it; wiring will add more
+     - medium
+     - none yet; the 10 MHz row holds at 15.2 MHz (slow_hot) on the schematic; the layout
+       issue must add the wiring and may swap the two levels (GROUPSELECT at the taps)
+     - the bandwidth row in *cmia signoff*; pending cmia:spec:bandwidth
+   * - issue 11, review 1, R6
+     - an open TRIM pin floats its gates and leaves an inverter at mid-rail
+     - low
+     - a 0.5/20 um holder on each pin gives the reset code; a driver against them sources
+       about 7 uA a pin, and VDD 2.3 uA more at code 15
+     - tests/test_cmia.py (test_an_open_trim_pin_is_pulled_to_the_reset_code); an op run at
+       codes 15 and 16 outside CI
+   * - issue 11, review 1, R7, and review 2, R5
+     - a swapped select or level still passes LVS and signoff, which read only codes 0 and 31
+     - medium
+     - the generator's code-to-tap map is tested for all 32 codes; a 32-code sweep at tt
+       was run once outside CI; no fault entry, the plan's section 7 names none
+     - tests/test_cmia.py (test_each_code_joins_y2_to_its_own_tap_through_two_switches);
+       *trim sweep*
+   * - issue 11, review 2, R2
+     - two slow_hot samples found no DC point at 27 C without rshunt in the cmrr bench's deck
+     - medium
+     - rshunt = 1e12 in that deck only; a supply ramp of sample 18 at the production point
+       without it settles at VREF 1.222 V and 0.830 mA, so the cell starts; the node where
+       ngspice failed is not found
+     - *trim samples*: 40 of 40 at slow_hot and cold_low with it
+

@@ -155,7 +155,9 @@ def test_hbts_are_counted_through_the_conveyors():
 
 
 def test_the_cell_has_n_loop_units_and_no_ideal_element():
-    r = {k: {"legs": 2, "w_um": 2.0, "l_um": 10.0} for k in ("R1", "R3", "RC", "R5", "R6", "RP", "RR")}
+    from arraysizer.sizing.amplifier import RESISTORS
+    r = {k: {"legs": 2, "w_um": 2.0, "l_um": 10.0} for k in RESISTORS}
+    r["RD"]["legs"] = 31
     cell = build(r, 8)
     names = [d.name for d in cell.devices]
     assert sum(n.startswith("QB") for n in names) == 8
@@ -164,6 +166,83 @@ def test_the_cell_has_n_loop_units_and_no_ideal_element():
     assert "m=" not in " ".join(d.spice() for d in cell.devices if isinstance(d, Instance))
     with pytest.raises(ValueError, match="no size"):
         build({k: v for k, v in r.items() if k != "RP"}, 8)
+
+
+def _trim_cell():
+    from arraysizer.sizing.amplifier import RESISTORS
+    r = {k: {"legs": 2, "w_um": 2.0, "l_um": 10.0} for k in RESISTORS}
+    r["RD"]["legs"] = 31
+    return build(r, 8)
+
+
+def test_the_multiplexer_shares_only_its_ends_with_the_analog_part():
+    # A first trim netlist named its decoder's outputs D0 .. D31, and D1 was already the
+    # buffer's mirror node: the amplifier found no operating point.
+    from arraysizer.sizing.amplifier import TRIM_DEVICES
+    cell = _trim_cell()
+    trim, rest = set(), set()
+    for d in cell.devices:
+        nets = set(d.nets.values()) if hasattr(d.nets, "values") else set(d.nets)
+        (trim if d.name.startswith(TRIM_DEVICES) else rest).update(nets)
+    taps = {"TB", "IN2"} | {f"RD_{k}" for k in range(1, 31)}
+    assert trim & rest == {"VDD", "VSS", "IN1", "Y1", "Y2"} | taps
+
+
+def _levels(cell, code):
+    """Static levels of the trim's logic: a gate's output is high when a pmos path from VDD
+    conducts, worked through until every output is known."""
+    from arraysizer.sizing.amplifier import TRIM_DEVICES
+    level = {"VDD": 1, "VSS": 0} | {f"TRIM{b}": code >> b & 1 for b in range(5)}
+    pmos = [d for d in cell.devices if d.name.startswith(TRIM_DEVICES[2:5])
+            and d.model == "sg13_hv_pmos"]
+    outputs = {d.nets["d"] for d in pmos} - {d.nets["s"] for d in pmos}
+    while outputs - level.keys():
+        for out in sorted(outputs - level.keys()):
+            reach, grew = {"VDD"}, True
+            while grew:
+                grew = False
+                for d in pmos:
+                    g = d.nets["g"]
+                    if d.nets["s"] in reach and d.nets["d"] not in reach and g in level \
+                            and level[g] == 0:
+                        reach.add(d.nets["d"])
+                        grew = True
+            inputs = {d.nets["g"] for d in cell.devices if d.model == "sg13_hv_nmos"
+                      and d.nets["d"] == out and d.name.startswith(TRIM_DEVICES[2:5])}
+            if inputs <= level.keys():
+                level[out] = int(out in reach)
+    return level
+
+
+@pytest.mark.parametrize("code", range(32))
+def test_each_code_joins_y2_to_its_own_tap_through_two_switches(code):
+    cell = _trim_cell()
+    level = _levels(cell, code)
+    on = [d for d in cell.devices if d.name.startswith("MSW") and level[d.nets["g"]]]
+    reached, path = {"Y2"}, 0
+    while True:
+        step = {d.nets["s"] for d in on if d.nets["d"] in reached} - reached
+        if not step:
+            break
+        reached |= step
+        path += 1
+    taps = {"TB": 0, "IN2": 31} | {f"RD_{k}": k for k in range(1, 31)}
+    assert [taps[n] for n in reached if n in taps] == [code]
+    assert path == 2
+    chain = [d for d in cell.devices if d.name.startswith("MSY")]
+    assert len(chain) == 2 and all(d.nets["g"] == "VDD" for d in chain)
+    # No switch gate hangs on a pin.
+    assert not any(d.nets["g"].startswith("TRIM") for d in cell.devices
+                   if d.name.startswith("MSW"))
+
+
+def test_an_open_trim_pin_is_pulled_to_the_reset_code():
+    from arraysizer.sizing.amplifier import RESET_CODE
+    cell = _trim_cell()
+    for b in range(5):
+        pull = cell.device(f"MPULL{b}")
+        assert pull.nets["d"] == f"TRIM{b}"
+        assert pull.nets["s"] == ("VDD" if RESET_CODE >> b & 1 else "VSS")
 
 
 # THE PREDICTION AGAINST A HAND CALCULATION
@@ -272,22 +351,9 @@ def test_body_capacitance_and_resistance_of_one_r1_leg_against_ngspice(tmp_path)
     assert f["r_ohm"] == pytest.approx(cmia.leg_ohm(w, l), rel=0.02)
 
 
-def test_cmrr_ratio_is_put_in_units_of_the_predicted_sigma():
-    from arraysizer.bench import cmia as bench
-    from arraysizer.bench.post import PostError
-    log = "cm_ratio_untrimmed = -9.0e-4\ncmrr_untrimmed_db = 60.9\n"
-    out = bench.judge("cmrr", log, dict(_sizing(), mismatch={"cm_ratio_sigma": 4.5e-4}), _env())
-    assert out["cm_ratio_norm"] == pytest.approx(-2.0)
-    with pytest.raises(PostError, match="cm_ratio_sigma"):
-        bench.judge("cmrr", log, _sizing(), _env())
-    with pytest.raises(PostError, match="cm_ratio_untrimmed"):
-        bench.judge("cmrr", "cmrr_untrimmed_db = 60.9\n",
-                    dict(_sizing(), mismatch={"cm_ratio_sigma": 4.5e-4}), _env())
-
-
 # NOISE AND SWING
 
-FAKE_CMIA = """.subckt cmia IN1 IN2 OUT VREF VDD VSS
+FAKE_CMIA = """.subckt cmia IN1 IN2 OUT VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
 R1 IN1 VREF 17770
 R3 IN2 VREF 17770
 VR VREF VSS 1.2

@@ -41,32 +41,51 @@ def test_a_leg_five_percent_long_is_predicted_under_55_db_trimmed():
     assert trim.cmrr_db(trim.residual(d["leg_shift"], d["step"])) < 55.0
 
 
+def ends(ratio: float, step: float) -> tuple[float, float]:
+    """The ratios at codes 0 and 31 of a trim whose centre leaves ratio."""
+    return ratio - trim.CENTRE * step, ratio + trim.CENTRE * step
+
+
 def test_codes_at_both_ends_of_the_range():
     step = 1.5e-4
-    assert trim.code_for(+1.0, step) == 0
-    assert trim.code_for(-1.0, step) == trim.TAPS - 1
-    assert trim.code_for(+15.5 * step, step) == 0
-    assert trim.code_for(-15.5 * step, step) == trim.TAPS - 1
+    assert trim.code_for(*ends(+1.0, step)) == 0
+    assert trim.code_for(*ends(-1.0, step)) == trim.TAPS - 1
+    assert trim.code_for(*ends(+15.5 * step, step)) == 0
+    assert trim.code_for(*ends(-15.5 * step, step)) == trim.TAPS - 1
 
 
 def test_a_ratio_just_past_a_step_boundary_in_both_signs():
     step, eps = 1.5e-4, 1e-9
-    # Code 16 moves R3 by +0.5 step, code 15 by -0.5 step: the boundary between them is 0.
-    assert trim.code_for(+eps, step) == 15
-    assert trim.code_for(-eps, step) == 16
+    # Code 16 moves the ratio by +0.5 step, code 15 by -0.5 step: the boundary is at 0.
+    assert trim.code_for(*ends(+eps, step)) == 15
+    assert trim.code_for(*ends(-eps, step)) == 16
     # Between codes 14 and 15 the boundary is at +1 step.
-    assert trim.code_for(step - eps, step) == 15
-    assert trim.code_for(step + eps, step) == 14
-    assert trim.code_for(-step + eps, step) == 16
-    assert trim.code_for(-step - eps, step) == 17
+    assert trim.code_for(*ends(step - eps, step)) == 15
+    assert trim.code_for(*ends(step + eps, step)) == 14
+    assert trim.code_for(*ends(-step + eps, step)) == 16
+    assert trim.code_for(*ends(-step - eps, step)) == 17
     for ratio in (0.3e-4, -0.3e-4, 7e-4, -7e-4):
         assert abs(trim.residual(ratio, step)) <= step / 2 + 1e-15
 
 
-@pytest.mark.parametrize("ratio", [float("nan"), float("inf"), "1e-4", None])
-def test_a_garbled_or_missing_measurement_fails(ratio):
-    with pytest.raises(TrimError):
-        trim.code_for(ratio, 1.5e-4)
+def test_a_trim_of_the_other_sense_is_read_from_its_ends():
+    # Falling with the code, the same ratio asks for the mirrored code.
+    step = 1.5e-4
+    low, high = ends(3.2 * step, step)
+    assert trim.code_for(low, high) == 12
+    assert trim.code_for(high, low) == 19
+
+
+@pytest.mark.parametrize("low, high", [(float("nan"), 1e-3), (-1e-3, float("inf")),
+                                       ("1e-4", 1e-3), (-1e-3, None), (True, 1e-3)])
+def test_a_garbled_or_missing_measurement_fails(low, high):
+    with pytest.raises(TrimError, match="not a number"):
+        trim.code_for(low, high)
+
+
+def test_a_trim_that_does_not_act_fails():
+    with pytest.raises(TrimError, match="does not act"):
+        trim.code_for(4e-4, 4e-4)
 
 
 def test_bad_designs_fail():

@@ -115,7 +115,15 @@ def test_a_missing_netlist_fails(tmp_path):
 def test_sizing_json_is_read_in_amperes(tmp_path):
     got = vce.read_sizing(_sizing(tmp_path, SIZING))
     assert got == {"hbt_count": 5, "iin_diff_a": pytest.approx(4e-6),
-                   "iin_cm_a": pytest.approx(10e-6), "vout_bias_v": 1.2}
+                   "iin_cm_a": pytest.approx(10e-6), "vout_bias_v": 1.2, "reset_code": None}
+
+
+def test_trim_ports_sit_at_the_reset_code():
+    ports = ["IN1", "TRIM0", "TRIM1", "TRIM4", "VSS"]
+    assert vce.port_nets(ports, 16) == ["in1", "vss", "vss", "vdd", "vss"]
+    assert vce.port_nets(ports, 3) == ["in1", "vdd", "vdd", "vss", "vss"]
+    with pytest.raises(PostError, match="reset_code"):
+        vce.port_nets(ports, None)
 
 
 @pytest.mark.parametrize("change, says", [
@@ -165,15 +173,15 @@ def _settling(end, idd, iout=(1e-7, 1e-7)):
 
 
 def test_a_run_that_stopped_early_or_had_not_settled_fails():
-    stop = vce.steps_start_s(1e-6) + 4 * vce.HOLD_S
-    assert vce.settled(_settling(stop, (-9.6e-4, -9.6e-4)), "ramp1u", 1e-6) == 9.6e-4
+    stop = vce.stop_s("ramp1u")
+    assert vce.settled(_settling(stop, (-9.6e-4, -9.6e-4)), "ramp1u") == 9.6e-4
     with pytest.raises(PostError, match="stopped at"):
-        vce.settled(_settling(stop / 2, (-9.6e-4, -9.6e-4)), "ramp1u", 1e-6)
+        vce.settled(_settling(stop / 2, (-9.6e-4, -9.6e-4)), "ramp1u")
     with pytest.raises(PostError, match="not settled"):
-        vce.settled(_settling(stop, (-8e-4, -9.6e-4)), "ramp1u", 1e-6)
+        vce.settled(_settling(stop, (-8e-4, -9.6e-4)), "ramp1u")
     with pytest.raises(PostError, match="printed no iout_1"):
         vce.settled({k: v for k, v in _settling(stop, (-1e-3, -1e-3)).items()
-                     if k != "iout_1"}, "ramp1u", 1e-6)
+                     if k != "iout_1"}, "ramp1u")
 
 
 # THE BENCH
@@ -226,3 +234,17 @@ def test_a_failed_simulation_fails_the_bench(tmp_path):
     p = _bench(tmp_path, CASES / "small_cmia.spice", sizing, header)
     assert p.returncode == 1 and "ngspice failed" in p.stderr
     assert "vce_max_v" not in p.stdout
+
+
+def test_only_the_fast_ramp_carries_the_input_steps():
+    sizing = {"iin_diff_a": 1e-6, "iin_cm_a": 2e-6, "vout_bias_v": 1.2, "reset_code": 16,
+              "hbt_count": 0}
+    fast = vce.deck(Path("h.spice"), Path("n.spice"), "cmia", ["IN1", "VDD", "VSS"], [], 3.3,
+                    sizing, "ramp10n")
+    slow = vce.deck(Path("h.spice"), Path("n.spice"), "cmia", ["IN1", "VDD", "VSS"], [], 3.3,
+                    sizing, "ramp1u")
+    assert "5e-07" in fast.split("IIN1", 1)[1].split("\n", 1)[0]
+    assert slow.split("IIN1", 1)[1].split("\n", 1)[0] == f" vss in1 PWL(0 0 {vce.stop_s('ramp1u'):g} 0)"
+    assert f"tran 1e-10 {vce.stop_s('ramp10n'):g} 0 2e-10" in fast
+    assert vce.stop_s("ramp10n") == pytest.approx(10e-9 + vce.SETTLE_S + 4 * vce.HOLD_S)
+    assert vce.stop_s("ramp1u") == pytest.approx(1e-6 + vce.SETTLE_S)

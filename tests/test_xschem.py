@@ -13,8 +13,8 @@ from arraysizer.views import xschem
 REFERENCE = Path("cells/exccii.spice")
 SUBCELLS = ("exccii_zminus", "exccii_zplus")
 AMPLIFIER_GENERATOR = "tests/test_xschem.py"
-RESISTORS = {r: {"legs": 2, "w_um": 2.0, "l_um": 10.0}
-             for r in ("R1", "R3", "RC", "R5", "R6", "RP", "RR")}
+RESISTORS = {r: {"legs": 31 if r == "RD" else 2, "w_um": 2.0, "l_um": 10.0}
+             for r in ("R1", "R3", "RT", "RD", "RC", "R5", "R6", "RP", "RR")}
 
 
 def _cell():
@@ -121,7 +121,8 @@ def test_amplifier_schematic_netlists_to_its_reference(tmp_path):
     got = _netlist(tmp_path, sch, "netlist")
     assert xschem.difference(reference, got, name) == []
     # xschem's own reading of the port pins.
-    assert "*.PININFO IN1:I IN2:I OUT:O VREF:B VDD:B VSS:B" in got.splitlines()
+    assert ("*.PININFO IN1:I IN2:I OUT:O VREF:B TRIM0:I TRIM1:I TRIM2:I TRIM3:I TRIM4:I "
+            "VDD:B VSS:B") in got.splitlines()
 
 
 def test_amplifier_views_and_subcell_symbols(tmp_path):
@@ -136,12 +137,13 @@ def test_amplifier_views_and_subcell_symbols(tmp_path):
         assert [p[0] for p in xschem.pin_points(tmp_path / "views" / f"{name}.sym")] == \
             subcells[name].ports
     directions = dict(re.findall(r"^B 5 .*\{name=(\S+) dir=(\S+) ", paths[1].read_text(), re.M))
-    assert directions == {"IN1": "in", "IN2": "in", "OUT": "out",
-                          "VREF": "inout", "VDD": "inout", "VSS": "inout"}
+    assert directions == {"IN1": "in", "IN2": "in", "OUT": "out", "VREF": "inout",
+                          **{f"TRIM{k}": "in" for k in range(5)},
+                          "VDD": "inout", "VSS": "inout"}
     ports = re.findall(r"^C \{devices/(\w+)\.sym\} .*lab=(\w+)\}$", paths[0].read_text(), re.M)
     assert [p for p in ports if p[0] != "lab_pin"] == [
-        ("ipin", "IN1"), ("ipin", "IN2"), ("opin", "OUT"),
-        ("iopin", "VREF"), ("iopin", "VDD"), ("iopin", "VSS")]
+        ("ipin", "IN1"), ("ipin", "IN2"), ("opin", "OUT"), ("iopin", "VREF"),
+        *[("ipin", f"TRIM{k}") for k in range(5)], ("iopin", "VDD"), ("iopin", "VSS")]
 
 
 def test_resistor_body_and_capacitor_plus():
@@ -187,7 +189,7 @@ def test_a_missing_subcell_is_an_error(tmp_path):
     ("exccii", "MC1", 4, 0, 2,
      "MC1: nets VDD B4 C1 VSS in the reference, C1 B4 VDD VSS in the netlist"),
     ("cmia", "XC1", 6, 0, 1,
-     "C1: nets IN1 X1 Y3 IB1 VDD VSS in the reference, X1 IN1 Y3 IB1 VDD VSS in the netlist"),
+     "C1: nets Y1 X1 Y3 IB1 VDD VSS in the reference, X1 Y1 Y3 IB1 VDD VSS in the netlist"),
     ("cmia", "CC", 2, 0, 1, "CC: nets VREF O1 in the reference, O1 VREF in the netlist"),
 ])
 def test_a_swapped_net_is_found(tmp_path, which, name, count, first, second, found):

@@ -13,7 +13,6 @@ BENCHES = {
     "ac": {"simulated": ["gain_db", "f3db_mhz"], "predicted": ["gain_db", "f3db_mhz"]},
     "op": {"simulated": ["idd_ma", "e1_zero_v", "e1_plus_v", "e1_minus_v"],
            "predicted": ["idd_ma", "e1_headroom_v"]},
-    "cmrr": {"simulated": ["cm_ratio_untrimmed", "cmrr_untrimmed_db"], "predicted": []},
     "noise": {"simulated": ["in_pa_rthz"], "predicted": ["resistors_ohm", "ib_ua"]},
     "swing": {"simulated": [], "predicted": ["ib_ua"]},
 }
@@ -77,7 +76,7 @@ def judge(bench: str, log: str, sizing: dict, env: dict) -> dict:
     """The run's figures, each beside the tool's prediction."""
     spec = BENCHES[bench]
     f = post.figures(log, spec["simulated"])
-    p = predicted(sizing, env, spec["predicted"]) if spec["predicted"] else {}
+    p = predicted(sizing, env, spec["predicted"])
     out = {f"{k}_predicted": v for k, v in p.items()}
     if bench == "ac":
         out["gain_error_db"] = f["gain_db"] - p["gain_db"]
@@ -90,12 +89,6 @@ def judge(bench: str, log: str, sizing: dict, env: dict) -> dict:
     elif bench == "swing":
         out = {"iout_pk_ua": swing_ua(swing_runs(log)),
                "class_a_limit_ua": 2 * p["ib_ua"]}
-    elif bench == "cmrr":
-        sigma = sizing.get("mismatch", {}).get("cm_ratio_sigma")
-        if not isinstance(sigma, (int, float)) or not sigma > 0:
-            raise post.PostError("build/cmia/sizing.json has no cm_ratio_sigma")
-        out["cm_ratio_sigma_predicted"] = float(sigma)
-        out["cm_ratio_norm"] = f["cm_ratio_untrimmed"] / sigma
     else:
         out["e1_headroom_v"] = min(f["e1_zero_v"], f["e1_plus_v"], f["e1_minus_v"])
         out["idd_ratio"] = f["idd_ma"] / p["idd_ma"]

@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import math
+import re
 import os
 import sys
 from dataclasses import dataclass, field
@@ -14,8 +15,11 @@ SIZING_VARIABLE = "ARRAYSIZER_SIZING"
 HBT = "npn13G2"
 RAMPS_S = {"ramp10n": 10e-9, "ramp1u": 1e-6}  # supply ramp of each run
 RUN_WORDS = {"ramp10n": "supply ramp of 10 ns", "ramp1u": "supply ramp of 1 us"}
-SETTLE_S = 4e-6                 # after the ramp, before the first step
-HOLD_S = 1e-6                   # each input step
+# The input steps run after the fast ramp only, and the slow ramp's run stops once it has
+# settled: each time point costs about twice what it did before the trim's switches.
+STEPPED = ("ramp10n",)
+SETTLE_S = 2e-6                 # after the ramp, before the first step
+HOLD_S = 0.5e-6                 # each input step
 EDGE_S = 1e-9
 # Cap the step at 0.2 ns: the start-up peak some 50 ns after the 10 ns ramp is narrow; on
 # the prototype, 1 ns steps read it 15 mV below 0.05 ns steps, and 0.2 ns steps 4 mV below.
@@ -201,16 +205,37 @@ def read_sizing(path: Path) -> dict:
     for key in ("iin_diff_ua", "iin_cm_ua"):
         if key not in scale:
             raise PostError(f"{path}: no full_scale.{key}")
+    reset = data.get("trim", {}).get("reset_code")
+    if reset is not None and (isinstance(reset, bool) or not isinstance(reset, int) or reset < 0):
+        raise PostError(f"{path}: trim.reset_code = {reset!r} is not a code")
     return {"hbt_count": count,
             "iin_diff_a": number(scale["iin_diff_ua"], "full_scale.iin_diff_ua") * 1e-6,
             "iin_cm_a": number(scale["iin_cm_ua"], "full_scale.iin_cm_ua") * 1e-6,
-            "vout_bias_v": number(data["vout_bias_v"], "vout_bias_v")}
+            "vout_bias_v": number(data["vout_bias_v"], "vout_bias_v"), "reset_code": reset}
+
+
+def port_nets(ports: list[str], reset_code: int | None) -> list[str]:
+    """The deck's net of each port: TRIMk on vdd or vss by bit k of the trim's reset code."""
+    out = []
+    for p in ports:
+        m = re.fullmatch(r"TRIM(\d+)", p, re.I)
+        if m is None:
+            out.append(p.lower())
+        elif reset_code is None:
+            raise PostError(f"port {p}: sizing.json gives no trim.reset_code")
+        else:
+            out.append("vdd" if reset_code >> int(m.group(1)) & 1 else "vss")
+    return out
 
 
 # THE DECKS
 
 def steps_start_s(ramp_s: float) -> float:
     return ramp_s + SETTLE_S
+
+
+def stop_s(run: str) -> float:
+    return steps_start_s(RAMPS_S[run]) + (4 * HOLD_S if run in STEPPED else 0.0)
 
 
 def _pwl(points: list[tuple[float, float]]) -> str:
@@ -234,14 +259,18 @@ def _voltage(node: str) -> str:
 
 
 def deck(header: Path, netlist: Path, cell: str, ports: list[str], leaves: list[Leaf],
-         vdd_v: float, sizing: dict, ramp_s: float) -> str:
-    start = steps_start_s(ramp_s)
-    stop = start + 4 * HOLD_S
-    one, two = input_waves(start, sizing["iin_diff_a"], sizing["iin_cm_a"])
-    lines = [f"* vce: VCE of every {HBT}, supply ramp of {ramp_s:g} s, then full-scale steps",
+         vdd_v: float, sizing: dict, run: str) -> str:
+    ramp_s = RAMPS_S[run]
+    start, stop = steps_start_s(ramp_s), stop_s(run)
+    if run in STEPPED:
+        one, two = input_waves(start, sizing["iin_diff_a"], sizing["iin_cm_a"])
+    else:
+        one = two = [(0.0, 0.0), (stop, 0.0)]
+    lines = [f"* vce: VCE of every {HBT}, supply ramp of {ramp_s:g} s" +
+             (", then full-scale steps" if run in STEPPED else ""),
              f".include {Path(header).resolve()}",
              f".include {Path(netlist).resolve()}",
-             f"xdut {' '.join(p.lower() for p in ports)} {cell}",
+             f"xdut {' '.join(port_nets(ports, sizing['reset_code']))} {cell}",
              "VSS vss 0 0",
              f"VDD vdd 0 {_pwl([(0, 0), (ramp_s, vdd_v)])}",
              "* OUT ramps with the supply: a fixed bias on OUT at VDD = 0 would feed VDD",
@@ -279,10 +308,10 @@ def _value(printed: dict, key: str, run: str) -> float:
     return value
 
 
-def settled(printed: dict, run: str, ramp_s: float) -> float:
+def settled(printed: dict, run: str) -> float:
     """The run's supply current before the steps, once the run has reached its end and
     the supply and output currents have stopped moving."""
-    stop = steps_start_s(ramp_s) + 4 * HOLD_S
+    stop = stop_s(run)
     end = _value(printed, "t_end", run)
     if end < stop * (1 - 1e-6):
         raise PostError(f"the {RUN_WORDS.get(run, run)} stopped at {end:g} s of {stop:g} s")
@@ -324,13 +353,13 @@ def main() -> int:
         ports, leaves = read_netlist(netlist, cell, sizing["hbt_count"])
         if not header.is_file():
             raise PostError(f"no header {header}")
-        jobs = {run: deck(header, netlist, cell, ports, leaves, vdd_v, sizing, ramp)
-                for run, ramp in RAMPS_S.items()}
+        jobs = {run: deck(header, netlist, cell, ports, leaves, vdd_v, sizing, run)
+                for run in RAMPS_S}
         try:
             runs = runner.run_many(jobs, Path(env["SIGNOFF_DIR"]) / "vce")
         except (runner.SimError, runner.KitError) as exc:
             raise PostError(str(exc)) from exc
-        idd = {run: settled(runs[run], run, RAMPS_S[run]) for run in RAMPS_S}
+        idd = {run: settled(runs[run], run) for run in RAMPS_S}
         value, path, run = judge(runs, leaves)
     except PostError as exc:
         print(f"vce: {exc}", file=sys.stderr)

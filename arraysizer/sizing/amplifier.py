@@ -2,16 +2,24 @@ from __future__ import annotations
 
 from .netlist import Cell, Device, Instance
 from .topology import nmos, npn, pmos
+from .trim import TAPS
 
-PORTS = ["IN1", "IN2", "OUT", "VREF", "VDD", "VSS"]
+TRIM_BITS = 5                     # TRIM4 .. TRIM0 pick one of the 32 taps
+TRIM_PORTS = [f"TRIM{k}" for k in range(TRIM_BITS)]
+RESET_CODE = TAPS // 2            # TRIM4 high, the others low
+PORTS = ["IN1", "IN2", "OUT", "VREF"] + TRIM_PORTS + ["VDD", "VSS"]
 CONVEYORS = {                     # instance: (cell, Y, X, Z, IB)
-    "C1": ("exccii_zminus", "IN1", "X1", "Y3", "IB1"),
-    "C2": ("exccii_zplus", "IN2", "X2", "Y3", "IB2"),
+    "C1": ("exccii_zminus", "Y1", "X1", "Y3", "IB1"),
+    "C2": ("exccii_zplus", "Y2", "X2", "Y3", "IB2"),
     "C3": ("exccii_zplus", "Y3", "X3", "OUT", "IB3"),
 }
+# R3 is its main legs from TB to VREF and the trim element RT from IN2 to TB. The divider
+# RD, TAPS - 1 equal units from TB to IN2, spans RT, and Y2 reads one of its taps.
 RESISTORS = {                     # name: (from, to)
     "R1": ("IN1", "VREF"),
-    "R3": ("IN2", "VREF"),
+    "R3": ("TB", "VREF"),
+    "RT": ("IN2", "TB"),
+    "RD": ("TB", "IN2"),
     "RC": ("X1", "X2"),
     "R5": ("Y3", "VREF"),
     "R6": ("X3", "VREF"),
@@ -21,6 +29,12 @@ RESISTORS = {                     # name: (from, to)
 
 # Bias and buffer devices: w, l in um and fingers. Every bias leg is one pmos unit at IB.
 PMOS_UNIT = {"w_um": 10.0, "l_um": 2.0, "ng": 1}
+SWITCH = {"w_um": 1.0, "l_um": 0.45, "ng": 1}               # the taps' and Y1's switches
+LOGIC_N = {"w_um": 1.0, "l_um": 0.45, "ng": 1}
+LOGIC_P = {"w_um": 2.0, "l_um": 0.45, "ng": 1}
+PULL = {"w_um": 0.5, "l_um": 20.0, "ng": 1}                 # holds an open TRIM pin at reset
+GROUP_TAPS = 4                                              # taps a group, picked by bits 1 and 0
+TRIM_DEVICES = ("MSY", "MSW", "MBIT", "MTAP", "MGROUP", "MPULL")  # the trim's name prefixes
 FIXED = {
     "cascode": {"w_um": 10.0, "l_um": 1.0, "ng": 1},        # Q_B's collector cascode
     "cascode_gate": {"w_um": 6.0, "l_um": 1.0, "ng": 1},    # diode under the cascode gate
@@ -46,6 +60,60 @@ def series(name: str, a: str, b: str, legs: int, w_um: float, l_um: float, role:
     nets = [a] + [f"{name}_{k}" for k in range(1, legs)] + [b]
     return [Device(f"{name}_{k + 1}", "rppd", {"1": nets[k], "2": nets[k + 1], "bn": "VSS"},
                    w_um=w_um, l_um=l_um, role=role) for k in range(legs)]
+
+
+def tap(k: int) -> str:
+    """The net of tap k of the divider: TB at 0, IN2 at the top."""
+    return "TB" if k == 0 else "IN2" if k == TAPS - 1 else f"RD_{k}"
+
+
+def inverter(name: str, out: str, inp: str) -> list:
+    return [nmos(f"{name}N", out, inp, "VSS", LOGIC_N, 1, "inverter"),
+            pmos(f"{name}P", out, inp, "VDD", LOGIC_P, 1, "inverter")]
+
+
+def nor(name: str, out: str, inputs: list) -> list:
+    """Parallel nmos from out to VSS, series pmos from VDD to out."""
+    chain = ["VDD"] + [f"{name}_{k}" for k in range(1, len(inputs))] + [out]
+    devices = [nmos(f"{name}N{k}", out, g, "VSS", LOGIC_N, 1, "nor")
+               for k, g in enumerate(inputs)]
+    devices += [pmos(f"{name}P{k}", chain[k + 1], g, chain[k], LOGIC_P, 1, "nor")
+                for k, g in enumerate(inputs)]
+    return devices
+
+
+def matching(bits: list, value: int) -> list:
+    """The nets that are all low when bits hold value: BITHIGH for a 0, BITLOW for a 1."""
+    return [f"BITLOW{b}" if value >> k & 1 else f"BITHIGH{b}" for k, b in enumerate(bits)]
+
+
+def multiplexer() -> list:
+    """Y2 to tap k of the divider through two switches: tap k joins GROUP(k div 4) when
+    TAPSELECT(k mod 4) is high, and that group joins Y2 when GROUPSELECT(k div 4) is high."""
+    out = []
+    for b in range(TRIM_BITS):
+        # Two inverters a bit drive the decoder from the cell's own supply, whatever the
+        # pin's level.
+        out += inverter(f"MBITLOW{b}", f"BITLOW{b}", f"TRIM{b}")
+        out += inverter(f"MBITHIGH{b}", f"BITHIGH{b}", f"BITLOW{b}")
+        # An open pin reads the reset code.
+        if RESET_CODE >> b & 1:
+            out.append(pmos(f"MPULL{b}", f"TRIM{b}", "VSS", "VDD", PULL, 1, f"TRIM{b} pull-up"))
+        else:
+            out.append(nmos(f"MPULL{b}", f"TRIM{b}", "VDD", "VSS", PULL, 1, f"TRIM{b} pull-down"))
+    low_bits = list(range(GROUP_TAPS.bit_length() - 1))
+    high_bits = list(range(len(low_bits), TRIM_BITS))
+    for j in range(GROUP_TAPS):
+        out += nor(f"MTAP{j}", f"TAPSELECT{j}", matching(low_bits, j))
+    for m in range(TAPS // GROUP_TAPS):
+        out += nor(f"MGROUP{m}", f"GROUPSELECT{m}", matching(high_bits, m))
+        out.append(nmos(f"MSWG{m}", "Y2", f"GROUPSELECT{m}", f"GROUP{m}", SWITCH, 1,
+                        f"group {m} switch"))
+        for j in range(GROUP_TAPS):
+            k = m * GROUP_TAPS + j
+            out.append(nmos(f"MSWT{k}", f"GROUP{m}", f"TAPSELECT{j}", tap(k), SWITCH, 1,
+                            f"tap {k} switch"))
+    return out
 
 
 def build(resistors: dict, n_ratio: int, name: str = "cmia") -> Cell:
@@ -100,11 +168,23 @@ def build(resistors: dict, n_ratio: int, name: str = "cmia") -> Cell:
         _cmim("CC", "VREF", "O1", COMPENSATION_UM, "buffer compensation"),
         _cmim("CD", "VREF", "VSS", DECOUPLING_UM, "VREF decoupling"))
 
+    # INPUT SWITCHES AND TRIM MULTIPLEXER
+    # Y2 meets two switches in series for every code, so Y1 reads IN1 through two always-on
+    # switches of the same size: Q1's base current meets the same on-resistance on both
+    # sides (design review DR19).
+    chain = ["IN1", "Y1_1", "Y1"]
+    for k in range(len(chain) - 1):
+        add(nmos(f"MSY{k + 1}", chain[k + 1], "VDD", chain[k], SWITCH, 1,
+                 f"Y1 switch {k + 1}, always on"))
+    add(*multiplexer())
+
     # CONVEYORS
     for inst, (sub, y, x, z, ib) in CONVEYORS.items():
         add(Instance(inst, sub, [y, x, z, ib, "VDD", "VSS"], f"conveyor {inst[1]}"))
 
     # RESISTORS
+    if resistors["RD"]["legs"] != TAPS - 1:
+        raise ValueError(f"{name}: the divider takes {TAPS - 1} units")
     for r, (a, b) in RESISTORS.items():
         s = resistors[r]
         add(*series(r, a, b, s["legs"], s["w_um"], s["l_um"], f"{r}, {s['legs']} legs"))

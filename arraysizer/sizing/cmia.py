@@ -11,7 +11,7 @@ from ..kit.tables import Deck, TableError, operating_points
 from ..model import amplifier, conveyor, mismatch, statistics
 from ..model.ports import Conveyor
 from . import exccii, trim
-from .amplifier import CONVEYORS, RESISTORS, build
+from .amplifier import CONVEYORS, RESET_CODE, RESISTORS, TRIM_DEVICES, build
 from .exccii import TargetError, check_corners, corners_of, load_targets, supply_ua
 from .netlist import Cell, Instance
 
@@ -19,7 +19,13 @@ GENERATOR = "arraysizer.sizing.cmia (python -m arraysizer build targets/chip1.to
 TEMP_NOMINAL_C = 27.0
 F_GAIN_HZ = 10e3              # the ac row's gain frequency
 IB_PIN_V = 0.8                # a conveyor's IB port, about one Vgs: the bias replica's load
-SIGNAL_RESISTORS = ("R1", "R3", "RC", "R5", "R6")
+SIGNAL_RESISTORS = ("R1", "R3", "RT", "RC", "R5", "R6")
+TRIM_W_UM = 5.0               # the trim element: wide, so that its one leg is over 1 um long
+# A divider unit. Y2 meets the tap's source resistance, up to 7.75 units at mid-range, and
+# with 2 kohm units that bent the trim by half a step there; 500 ohm units bend it by about
+# an eighth and load RT by 0.54 %.
+DIVIDER_UNIT_OHM = 500.0
+DIVIDER_W_UM = 2.0
 
 # rppd (the kit's resistors_mod.lib): sheet resistance at res_typ, the head resistance
 # rzspec / w, the width offset and the head length that carry body capacitance.
@@ -178,7 +184,8 @@ def bias_deck(cell: Cell, corner, probes: dict) -> str:
     node = lambda n: {"VSS": "0", "VDD": "vdd"}.get(n, n.lower())
     d = Deck("* arraysizer cmia bias replica", corner)
     for x in cell.devices:
-        if isinstance(x, Instance) or x.name.split("_")[0] in SIGNAL_RESISTORS:
+        if isinstance(x, Instance) or x.name.split("_")[0] in SIGNAL_RESISTORS + ("RD",) \
+                or x.name.startswith(TRIM_DEVICES):
             continue
         d.add(x.instance(f"X{x.name}", {t: node(n) for t, n in x.nets.items()}))
     for k in range(1, len(CONVEYORS) + 1):
@@ -407,6 +414,7 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
     rp = conveyor.vt_v(TEMP_NOMINAL_C) * math.log(n_ratio) / 20e-6
     rr = (t["vref_v"] - 0.75) / 20e-6
     placeholder = {k: resistor(10e3) for k in RESISTORS}
+    placeholder["RD"] = resistor(DIVIDER_UNIT_OHM * (trim.TAPS - 1), trim.TAPS - 1, DIVIDER_W_UM)
     for n in range(BIAS_PASSES):
         sized = dict(placeholder, RP=resistor(rp), RR=resistor(rr))
         cell = build(sized, n_ratio)
@@ -488,10 +496,33 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
     r6 = resistor(min(t["r6_over_rx"] * rx3, 0.98 * min(r6_bound.values())))
     nominal = {"r1": r1["r_ohm"], "r3": r1["r_ohm"], "rc": rc["r_ohm"], "r6": r6["r_ohm"]}
 
+    # COMMON-MODE SPREAD AND TRIM
+    # R3 is R1 less half the trim element, in legs as wide as R1's, so that the taps span
+    # R1 plus and minus the half-range.
+    tt = next(c for c in corners if c.name == "tt")
+    spread = mismatch_record(r1, conveyor_cells["exccii_zplus"], tt, bias["tt"]["ib1_ua"],
+                             bias["tt"]["vref_v"], row_min(limits, "cmrr"), work / "mismatch")
+    try:
+        trimmed = trim.design(spread["cm_ratio_sigma"], r1["r_ohm"], r1["legs"],
+                              body_fraction(r1))
+    except trim.TrimError as exc:
+        raise TargetError(str(exc)) from exc
+    trimmed["leg_long_cmrr_db"] = trim.cmrr_db(trim.residual(-trimmed["leg_shift"],
+                                                             trimmed["step"]))
+    # RT is drawn so that with the divider across it the element is the design's.
+    rd = resistor(DIVIDER_UNIT_OHM * (trim.TAPS - 1), trim.TAPS - 1, DIVIDER_W_UM)
+    element = trimmed["element_ohm"]
+    rt = resistor(element * rd["r_ohm"] / (rd["r_ohm"] - element), 1, TRIM_W_UM)
+    r3 = resistor(r1["r_ohm"] - element / 2, r1["legs"], r1["w_um"])
+    # A higher code lengthens R3 and so lowers the ratio.
+    loaded = rt["r_ohm"] * rd["r_ohm"] / (rt["r_ohm"] + rd["r_ohm"])
+    trimmed.update(reset_code=RESET_CODE, element=rt, divider=rd,
+                   ratio_per_code=-loaded / (trim.TAPS - 1) / r1["r_ohm"])
+
     def gains(r5_ohm: float) -> dict:
         r = dict(nominal, r5=r5_ohm)
         return {c.name: gain_db(conv[c.name], at_corner(r, res_scale[c.name]),
-                                body_of(r1, r1, resistor(r5_ohm)))
+                                body_of(r1, r3, resistor(r5_ohm)))
                 for c in corners}
 
     lo, hi = 1e3, 1e6
@@ -503,18 +534,19 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
         else:
             hi = mid
     r5 = resistor(math.sqrt(lo * hi))
-    sized = dict(sized, R1=r1, R3=dict(r1), RC=rc, R5=r5, R6=r6)
+    sized = dict(sized, R1=r1, R3=r3, RT=rt, RD=rd, RC=rc, R5=r5, R6=r6)
 
     # FINAL CELL AT EVERY CORNER
     cell = build(sized, n_ratio)
     probes = {name: [d for d in cell.devices if d.name.split("_")[0] == name]
               for name in SIGNAL_RESISTORS + ("RP",)}
     final = bias_runs(cell, corners, probes, row_vdd, work / "final")
-    body = body_of(r1, r1, r5)
+    body = body_of(r1, r3, r5)
     predictions = {}
     for c in corners:
         b = final[c.name]
         r = {k.lower(): b[f"r_{k.lower()}_ohm"] for k in SIGNAL_RESISTORS}
+        r["r3"] += r.pop("rt") * RESET_CODE / (trim.TAPS - 1)
         g = gain_db(conv[c.name], r, body)
         f3 = f3db_hz(conv[c.name], r, body)
         conv_ua = sum(supply_ua(tables[sub][c.name][round(bias[c.name]["ib1_ua"], 3)],
@@ -549,19 +581,6 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
         e1_cross[x.name] = round(float(v + t["e1_headroom_v"] - drop), 4)
     check_crossings(budget, e1_cross, t)
 
-    # COMMON-MODE SPREAD
-    tt = next(c for c in corners if c.name == "tt")
-    spread = mismatch_record(r1, conveyor_cells["exccii_zplus"], tt, final["tt"]["ib1_ua"],
-                             final["tt"]["vref_v"], row_min(limits, "cmrr"), work / "mismatch")
-
-    # TRIM
-    try:
-        trimmed = trim.design(spread["cm_ratio_sigma"], r1["r_ohm"], r1["legs"],
-                              body_fraction(r1))
-    except trim.TrimError as exc:
-        raise TargetError(str(exc)) from exc
-    trimmed["leg_long_cmrr_db"] = trim.cmrr_db(trim.residual(-trimmed["leg_shift"],
-                                                             trimmed["step"]))
     hbts = count_hbts(cell, conveyor_cells)
     return {
         "generator": GENERATOR,

@@ -1,10 +1,3 @@
-"""The input trim's sizing and code search (architecture section 3.3, design review DR17 and
-DR18).
-
-R3 ends in a trim element whose taps, through one-hot switches, set where Y2 meets R3. Code
-k of TAPS moves R3 by (k - CENTRE) steps, so the trim corrects a common-mode ratio delta
-(Acm / Ad, which follows (R3 - R1) / R) within plus and minus half the range.
-"""
 from __future__ import annotations
 
 import math
@@ -55,20 +48,26 @@ def design(sigma: float, r3_ohm: float, legs: int, body_fraction: float) -> dict
             "element_ohm": 2 * half * r3_ohm, "leg_shift": leg_shift(body_fraction, legs)}
 
 
-def code_for(ratio: float, step: float) -> int:
-    """The code that brings a measured common-mode ratio nearest zero: R3 moves by
-    (code - CENTRE) steps and the ratio with it, so the code is CENTRE - ratio / step,
-    rounded and held to the taps."""
-    if not (isinstance(ratio, (int, float)) and math.isfinite(ratio)):
-        raise TrimError(f"the measured ratio {ratio!r} is not a number")
-    if not (math.isfinite(step) and step > 0):
-        raise TrimError(f"step {step!r} must be positive")
-    return int(min(TAPS - 1, max(0, math.floor(CENTRE - ratio / step + 0.5))))
+def code_for(low: float, high: float) -> int:
+    """The code nearest the zero of the common-mode ratio, from the ratios measured at the
+    two end codes: the ratio moves in equal steps between them. Held to the taps."""
+    for name, value in (("code 0", low), (f"code {TAPS - 1}", high)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise TrimError(f"the ratio measured at {name}, {value!r}, is not a number")
+    slope = (high - low) / (TAPS - 1)
+    if slope == 0:
+        raise TrimError(f"the ratio is {low!r} at both end codes: the trim does not act")
+    return int(min(TAPS - 1, max(0, math.floor(-low / slope + 0.5))))
 
 
 def residual(ratio: float, step: float) -> float:
-    """The ratio left after the trim's code is set."""
-    return ratio + (code_for(ratio, step) - CENTRE) * step
+    """The ratio left after the trim is set, for a ratio at the centre of the range and
+    steps of step per code."""
+    if not (math.isfinite(step) and step > 0):
+        raise TrimError(f"step {step!r} must be positive")
+    code = code_for(ratio - CENTRE * step, ratio + CENTRE * step)
+    return ratio + (code - CENTRE) * step
 
 
 def cmrr_db(ratio: float) -> float:

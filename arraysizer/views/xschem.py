@@ -47,7 +47,8 @@ ATTRIBUTE_OF_TERMINAL = {"rppd": {"bn": "body"}}
 PORT_DIRECTION = {"Y": "in", "IB": "in", "X1": "inout", "X2": "inout",
                   "Z1P": "out", "Z1N": "out", "Z2P": "out", "Z2N": "out",
                   "VDD": "inout", "VSS": "inout",
-                  "IN1": "in", "IN2": "in", "OUT": "out", "VREF": "inout"}
+                  "IN1": "in", "IN2": "in", "OUT": "out", "VREF": "inout",
+                  **{f"TRIM{k}": "in" for k in range(5)}}
 PIN_SYMBOL = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
 SUPPLIES = ("VDD", "VSS")
 
@@ -55,6 +56,9 @@ SUPPLIES = ("VDD", "VSS")
 COLUMNS = 6              # transistors a row
 COLUMN_PITCH = 200       # a transistor with its labels and size texts spans -45 .. 107
 ROW_PITCH = 140          # and -46 .. 46
+# Net labels of more than LABEL_CHARS characters widen the columns on both sides.
+LABEL_CHARS = 4
+LABEL_CHAR_W = 12
 PORT_X = -400            # the port column, left of the devices
 PORT_PITCH = 40
 # Passives go in blocks below the transistors: (columns, column pitch, first column x).
@@ -217,7 +221,10 @@ def _device_places(devices: list) -> tuple[list[tuple], int]:
     Transistors fill the grid in their order; each passive model then fills a block of
     its own (PASSIVE_GRID) below.
     """
-    blocks = [([d for d in devices if d.model not in PASSIVE_GRID], (COLUMNS, COLUMN_PITCH, 0))]
+    active = [d for d in devices if d.model not in PASSIVE_GRID]
+    longest = max((len(n) for d in active for n in d.nets.values()), default=0)
+    pitch = COLUMN_PITCH + 2 * LABEL_CHAR_W * max(0, longest - LABEL_CHARS)
+    blocks = [(active, (COLUMNS, pitch, 0))]
     blocks += [([d for d in devices if d.model == model], grid)
                for model, grid in PASSIVE_GRID.items()]
     places, top = [], 0

@@ -54,8 +54,8 @@ Other targets:
   changed design takes `make views` before `make`.
 - `make datasheet` writes doc/exccii.md from the last `make signoff` run. The test run
   writes its own copy to build/datasheet/.
-- `make cmia-views` runs `netlist` and copies the amplifier's netlist into cells/ (the
-  cascode_removed fault's build).
+- `make cmia-views` runs `netlist` and copies the amplifier's netlist into cells/ (the build
+  of the cascode_removed and rppd_leg_long faults).
 - `make check-tool` runs the equations' cross-check.
 
 `bash .ci/run` on a clean clone, held to 2 cores, took 24 min 20 s at commit c840c36, of

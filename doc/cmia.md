@@ -2,8 +2,9 @@
 
 cmia is the improved-CMRR instrumentation amplifier of the EXCCII thesis, section 4.1, built
 from three one-X conveyors of release 1 with its own PTAT bias and buffered reference, on one
-3.3 V supply. It is sized by the tool (arraysizer.sizing.cmia) and signed off at schematic
-level. The layout and the CMRR trim come later (signoff/pending).
+3.3 V supply. An input trim, set once as a production test sets it, brings the CMRR past
+55 dB. It is sized by the tool (arraysizer.sizing.cmia) and signed off at schematic level.
+The layout comes later (signoff/pending).
 
 ## Ports
 
@@ -12,6 +13,7 @@ level. The layout and the CMRR trim come later (signoff/pending).
 | IN1, IN2 | in | input currents into Y of conveyors 1 and 2 |
 | OUT | out | output current, Z+ of conveyor 3, into a load held near 1.2 V |
 | VREF | inout | the buffered reference, brought out for a monitor or more decoupling |
+| TRIM4 .. TRIM0 | in | trim code, 0 to 31; an open pin reads the reset code 16, and a driver against its holder sources or sinks about 7 uA |
 | VDD, VSS | inout | 3.3 V supply (2.97 to 3.63 V) and ground |
 
 ## Design
@@ -27,7 +29,10 @@ in series legs, with its body on VSS.
 
 | resistor | legs | leg w x l (um) | R at tt (ohm) | body (um2) |
 |---|---|---|---|---|
-| R1, R3 | 8 | 6.05 x 51.47 | 17,771 | 2,491 |
+| R1 | 8 | 6.05 x 51.47 | 17,771 | 2,491 |
+| R3 | 8 | 6.05 x 51.35 | 17,729 | 2,485 |
+| RT, trim element | 1 | 5.00 x 1.35 | 84 | 7 |
+| RD, trim divider | 31 | 2.00 x 3.59 | 15,509 | 223 |
 | RC | 1 | 2.00 x 33.31 | 4,352 | 67 |
 | R5 | 2 | 2.00 x 28.22 | 7,385 | 113 |
 | R6 | 1 | 2.00 x 11.34 | 1,505 | 23 |
@@ -76,6 +81,59 @@ that input at every corner and cold crossing. R6 is at most 3 Rx and less where 
 conveyor 3 needs it, since R6 and Rx carry the output current and move Y3. It came out at
 2.1 Rx.
 
+### Input trim
+
+Untrimmed, R1 to R3 mismatch and the beta mismatch of conveyors 1 and 2 leave a common-mode
+ratio whose sigma is about 4.7e-4, and the 40-sample statistic near 42 dB
+(doc/attempts/cmrr_attempt1.md). We trim R3 once, as precision amplifiers do (architecture
+section 3.3).
+
+- R3 is R1 less half the trim element RT, in legs as wide as R1's. RT (84 ohm, one 5 um wide
+  leg) runs from IN2 to TB, the top of R3's legs.
+- A divider RD of 31 equal 500 ohm units spans RT, and tap k puts R3 plus k/31 of RT in
+  front of Y2. A higher code lengthens R3 and lowers the ratio by 1.52e-4 a code. The range
+  is plus and minus 2.35e-3, five of the tool's sigma.
+- Y2 reaches its tap through two sg13_hv nmos switches (1/0.45 um) in series. The taps
+  form eight groups of four. Tap k joins the node of its group when TAPSELECT(k mod 4) is
+  high, and that node joins Y2 when GROUPSELECT(k div 4) is high.
+- A static hv CMOS decoder (1/0.45 um nmos, 2/0.45 um pmos) makes the selects. Two
+  inverters a bit drive it from the cell's own supply, four NOR2 gates decode bits 1 and 0,
+  and eight NOR3 gates bits 4 to 2. A long device on each pin (0.5/20 um) holds an open pin
+  at the reset code 16.
+- Y1 reads IN1 through two always-on switches of the same size in series, so that Q1's
+  base current meets the same on-resistance on both sides (design review DR19).
+- The trim takes 131 MOS (40 switches, 84 in the decoder, 5 pin holders and Y1's 2) and
+  229 um2 of rppd body (RT and RD).
+- The divider's units were 2 kohm at first. Y2 then meets the tap's source resistance, up
+  to 7.75 units at mid-range, and at tt the ratios at codes 15 and 16 sat 6.9e-5 off the line
+  through the two end codes, half a step. With 500 ohm units the bend is about an eighth of
+  a step, and the divider loads RT by 0.54 %. The tool draws RT so that RT in parallel with
+  RD is the element it sized.
+
+We built three forms of the switches (doc/design_review.rst, issue 11 review):
+
+| form | switches in series | MOS added | bandwidth tt, slow_hot | trimmed CMRR, 40 samples at slow_hot |
+|---|---|---|---|---|
+| one-hot, 5-to-32 decoder (the plan) | 1 | 323 | 18.7 MHz at tt, no corner run | not run |
+| binary tree | 5 | 92 | 15.0, 13.1 MHz | 57.8 dB |
+| two levels (built) | 2 | 131 | 17.4, 15.2 MHz | 59.7 dB |
+
+- The plan's decoder made every transient time point cost 4.4 times as much as the
+  untrimmed cell (74.5 s against 16.6 s for the first 2 us of the vce bench at tt, run side
+  by side). The vce bench and its fault would not fit CI's hour on two cores.
+- The tree puts five switches in front of Y2. Q1's base current through them, against the
+  Y1 chain, drifts from the 27 C trim with the conveyors' beta mismatch, and at slow_hot the
+  trimmed ratio spread to 1.33e-4 sigma (4.3e-5 at tt).
+- Every form costs bandwidth. The untrimmed cell gave 27.7 MHz at tt. IN2's node already
+  peaks to 65 kohm near 16 MHz there, and the switches' and the divider's capacitance on IN2
+  moves that peak down. With the switches taken out and Y2 wired to tap 16, the bandwidth
+  at tt is 22.5 MHz.
+
+The code is set as in production: at 27 C and 3.3 V, with the corner's process, the bench
+measures the ratio at codes 0 and 31 and takes the code nearest the zero of the line between
+them (arraysizer/sizing/trim.py, code_for). A production tester does not know the step, and
+the two ends give it, sign included.
+
 ## Sizing
 
 `python -m arraysizer build` sizes the amplifier after the conveyor:
@@ -101,26 +159,29 @@ in the model.
 
 ## Results
 
-From `signoff run signoff/cmia.toml` on the schematic, SIGNOFF OPEN, run on the tree of
-commit c840c36 before that commit gave the vce bench its 30 minutes. The tool's prediction is
-in brackets.
+From `signoff run signoff/cmia.toml` on the schematic with the trim, SIGNOFF OPEN, run on the
+tree that commit RESULTS_COMMIT holds. The tool's prediction is in brackets.
 
-| corner | gain (dB) | bandwidth (MHz) | supply at 3.3 V (mA) | E1 headroom (V) | VCE (V) | IB (uA) |
+| corner | gain (dB) | bandwidth (MHz) | supply at 3.3 V (mA) | E1 headroom (V) | VCE (V) | trimmed CMRR (dB) |
 |---|---|---|---|---|---|---|
-| tt | 26.14 (26.02) | 27.7 (25.2) | 0.884 (0.883) | 0.411 (0.411) | 1.16 | 19.1 |
-| slow_hot | 25.96 (25.89) | 24.7 (22.8) | 1.054 (1.049) | 0.559 (0.562) | 1.09 | 22.9 |
-| fast_cold | 26.26 (26.06) | 30.0 (26.7) | 0.765 (0.769) | 0.311 (0.311) | 1.19 | 16.5 |
-| cross_cold | 26.16 (25.98) | 29.2 (26.6) | 0.768 (0.771) | 0.312 (0.312) | 1.24 | 16.5 |
-| cross_hot | 26.16 (26.06) | 25.4 (22.9) | 1.056 (1.051) | 0.561 (0.563) | 1.03 | 22.9 |
-| cold_low | 26.04 (25.93) | 29.4 (26.1) | 0.766 (0.763) | 0.311 (0.311) | 1.23 | 16.5 |
-| hot_low | 26.17 (26.07) | 25.0 (23.1) | 1.058 (1.053) | 0.562 (0.563) | 0.94 | 22.9 |
+| tt | 26.13 (26.02) | 17.4 (25.2) | 0.884 (0.884) | 0.411 (0.411) | 1.16 | 82.8 |
+| slow_hot | 25.92 (25.89) | 15.2 (22.8) | 1.054 (1.049) | 0.558 (0.562) | 1.09 | 90.7 |
+| fast_cold | 26.26 (26.06) | 19.2 (26.7) | 0.765 (0.769) | 0.311 (0.311) | 1.19 | 95.5 |
+| cross_cold | 26.15 (25.98) | 18.1 (26.6) | 0.768 (0.771) | 0.312 (0.312) | 1.24 | 98.6 |
+| cross_hot | 26.15 (26.06) | 16.2 (22.9) | 1.056 (1.051) | 0.561 (0.563) | 1.04 | 95.9 |
+| cold_low | 26.04 (25.94) | 18.8 (26.2) | 0.766 (0.763) | 0.310 (0.311) | 1.23 | 98.7 |
+| hot_low | 26.16 (26.07) | 15.5 (23.1) | 1.058 (1.053) | 0.561 (0.563) | 0.94 | 96.0 |
 
-- The gain spans 25.96 to 26.26 dB over the seven corners, 0.30 dB.
-- The model reads the gain 0.07 to 0.20 dB low and the bandwidth 8 to 13 % low.
+- The gain spans 25.92 to 26.26 dB over the seven corners, 0.34 dB. The model reads it
+  0.04 to 0.19 dB low.
+- The bandwidth is 15.2 to 19.2 MHz. It passes the 10 MHz row but not the tool's 20 MHz
+  target, and the model, which leaves out the trim's switches and the peak at IN2, reads it
+  31 to 34 % high (section "Input trim"). Before the trim it gave 24.7 to 30.0 MHz.
 - The largest VCE is on Q41, the X follower of conveyor 2 or 3, about 50 ns after the 10 ns
   supply ramp (1.24 V at cross_cold). The input steps give less.
-- The cascode_removed fault is caught. With MC1 gone from conveyor 1, spec:vce fails at
-  every corner, with 2.80 to 3.62 V on Q1 of conveyor 1 (3.26 V at tt).
+- The three faults are caught. With MC1 gone from conveyor 1, spec:vce fails at every
+  corner. With one R1 leg 5 % long the trim runs out at code 31 and leaves 47 to 50 dB, so
+  both cmrr_corners and the 40-sample cmrr fail.
 
 ### Start-up and the folded cascode
 
@@ -142,23 +203,29 @@ included, which adds 90 um2 of gate to each X branch.
 
 ## Crossings
 
-Outside CI we ran the ac deck and the op deck (at the crossing's supply and at 3.3 V) on the
-schematic of commit c840c36 at the 128 crossings of the specification's ranges: ss, ff, sf and
-fs, with res, cap and hbt each at bcs and wcs, 2.97 and 3.63 V, and -40 and 125 C. Every run
-converged.
+Outside CI we ran the ac deck and the op deck (at the crossing's supply and at 3.3 V) at the
+128 crossings of the specification's ranges: ss, ff, sf and fs, with res, cap and hbt each at
+bcs and wcs, 2.97 and 3.63 V, and -40 and 125 C. We ran them first on the schematic of commit
+c840c36, before the trim, and again with the trim, on the cell of the Results table. Every
+run converged, the second time with rshunt as in signoff.
 
-| figure | least | largest |
-|---|---|---|
-| gain | 25.89 dB (ss, res bcs, cap bcs, hbt wcs, 2.97 V, 125 C) | 26.33 dB (ff, res wcs, cap bcs, hbt bcs, 3.63 V, -40 C) |
-| bandwidth | 24.7 MHz (ss, all wcs, 2.97 V, 125 C) | 30.0 MHz (ff, res bcs, cap bcs, hbt wcs, 3.63 V, -40 C) |
-| supply at 3.3 V | 0.63 mA | 1.288 mA (ff, res bcs, cap bcs, hbt bcs, 125 C) |
-| E1 headroom | 0.3008 V (fs, res wcs, cap bcs, hbt bcs, 2.97 V, -40 C) | 0.573 V |
+| figure | least | largest | before the trim |
+|---|---|---|---|
+| gain | 25.86 dB (ss, res bcs, cap bcs, hbt wcs, 2.97 V, 125 C) | 26.33 dB (ff, res wcs, cap bcs, hbt bcs, 3.63 V, -40 C) | 25.89 to 26.33 dB |
+| bandwidth | 15.2 MHz (ss, all wcs, 2.97 V, 125 C) | 19.3 MHz (ff, res bcs, cap bcs, hbt wcs, 3.63 V, -40 C) | 24.7 to 30.0 MHz |
+| supply at 3.3 V | 0.628 mA | 1.288 mA (ff, res bcs, cap bcs, hbt bcs, 125 C) | 0.63 to 1.288 mA |
+| E1 headroom | 0.3007 V (fs, res wcs, cap bcs, hbt bcs, 2.97 V, -40 C) | | 0.3008 V least |
 
-We also ran the vce bench on the schematic of commit c840c36 at the 64 crossings at -40 C,
-where the corners gave the highest peaks. Every run converged. The peak VCE lies between
+The cmrr bench, without mismatch, also ran at the 128 crossings with the code set at 27 C
+and 3.3 V. It chose code 15 or 16 each time, and CMRR lies between 79.5 dB (ff, res bcs, cap
+bcs, hbt wcs, 3.63 V, 125 C) and 98.8 dB. The measured step is 0.985 to 1.018 of the tool's.
+
+Before the trim we also ran the vce bench on the schematic of commit c840c36 at the 64
+crossings at -40 C, where the corners gave the highest peaks. Every run converged. The peak VCE lies between
 1.10 V (ff, res wcs, cap bcs, hbt bcs, 2.97 V) and 1.355 V (ss, res bcs, cap wcs, hbt wcs,
 3.63 V), each on Q41 of conveyor 3 after the 10 ns ramp. We did not run it at the 64
-crossings at 125 C, where the corners gave at most 1.09 V.
+crossings at 125 C, where the corners gave at most 1.09 V, and we have not run it at the
+crossings with the trim. At the seven corners the peaks moved by less than 0.01 V.
 
 The first sizing held the seven corners but missed two rows at crossings: 1.587 mA of supply
 at ff, res bcs, 125 C, and 0.290 V of E1 headroom at fs, res wcs, -40 C. The tool now checks
@@ -167,36 +234,49 @@ mend.
 
 ## CMRR, noise and swing
 
-These three come with the next issue. What is built so far runs in `signoff run`:
+The cmrr bench (benches/cmrr.py, a command bench) runs two ngspice decks a corner or sample,
+both with its seed, so both draw the same mismatch. The first sets the trim at 27 C and
+3.3 V from codes 0 and 31. The second measures the ratio at the corner's own supply and
+temperature with the reset code and with the chosen code. From the run of the Results
+table:
 
-- The cmrr bench measures the untrimmed amplifier. Over 40 mismatch samples at tt the
-  statistic is 41.6 dB against the 55 dB row. The sigma of the common-mode ratio is 4.78e-4,
-  and the tool predicts 4.71e-4 from the kit's mismatch data. doc/attempts/cmrr_attempt1.md
-  records the attempt and why only a trim reaches the row.
-- Input-referred noise at 100 kHz is 2.63 to 3.31 pA/rtHz over the corners (stretch, at most
-  3). R1's and R3's thermal noise alone is 1.28 to 1.49 pA/rtHz, so the rest of the amplifier
-  adds about as much again.
+| figure | value |
+|---|---|
+| trimmed CMRR, 40 samples at tt, mean less 3 sigma | 72.4 dB (mean 89.5, sd 5.7, least 81.3) |
+| untrimmed, the same samples with the reset code | 43.3 dB (mean 72.5, sd 9.7) |
+| trimmed ratio, largest of 40 | 8.5e-5 (half a step is 7.6e-5) |
+| codes chosen over the 40 samples | 4 to 21 |
+| sigma of the untrimmed ratio, measured | 4.90e-4 |
+| sigma predicted by the tool | 4.71e-4 (rppd pair 4.40e-4, conveyor beta 1.69e-4) |
+| measured step over the tool's, seven corners | 0.985 to 1.018 |
+| trimmed CMRR without mismatch, seven corners | 82.8 to 98.7 dB (codes 15 and 16) |
+
+- The tool's sigma is 4 % under the measured one. Its pass prediction for the untrimmed
+  statistic was 0.04 %, and the run missed by 11.7 dB.
+- Outside CI we ran the 40 samples with the code set at 27 C and CMRR measured at the corner
+  (design review DR19, *trim samples*). The statistic is 59.7 dB at slow_hot and 66.9 dB at
+  cold_low. At slow_hot the trimmed ratio moves by 1.1e-4 on average and spreads to
+  1.0e-4 sigma. These corners are not the row's, which holds the samples at tt, but they show
+  what is left of the margin there.
+- A sweep of all 32 codes at tt, 27 C and 3.3 V (*trim sweep*) falls monotonically in steps
+  of 1.50e-4 to 1.54e-4, and lies at most 1.6e-5 off the line through the end codes.
+- Input-referred noise at 100 kHz is 2.72 to 3.56 pA/rtHz over the corners (stretch, at
+  most 3). R1's and R3's thermal noise alone is 1.28 to 1.49 pA/rtHz, and the switches in
+  front of Y1 and Y2 add to the rest. Before the trim the worst was 3.31 pA/rtHz.
 - The output reaches 1 % THD at 100 kHz near 5 uA (4.4 to 6.0 uA over the corners), against
   the 40 uA stretch row. The distortion is second order and grows with the amplitude (0.4 %
   at 2 uA, 2 % at 10 uA at tt). We expect it from the class A X stage of conveyor 3, whose
   Rx moves with Ix while R6 is only 2.1 Rx, but no run has separated the stages yet. The hard
   limit of that stage, 2 IB, is 33 to 46 uA.
-
-The tool sizes the trim from its sigma (arraysizer/sizing/trim.py): a half-range of
-2.35e-3 of R3, five sigma, in 31 steps of 1.52e-4 over 32 taps, which takes a trim element of
-84 ohm. The leg rule of architecture section 3.3 allows a half-range up to 2.55e-3 for 8 legs,
-and with one R1 leg 5 % long the tool predicts 48.3 dB trimmed, under the 55 dB row. The
-trim's element, divider, switches and decoder are not drawn yet.
+- Every simulation of the cell runs with rshunt = 1e12 (signoff/cmia.toml). Without it the op
+  deck found no operating point at fast_cold, and two of 40 samples at slow_hot none in the
+  trim's production deck. A supply ramp of one of those samples, without rshunt, settles at
+  VREF 1.222 V and 0.830 mA, so the cell starts.
 
 ## Not yet done
 
-- The layout, and with it drc, lvs, pex, the area row and the post-layout figures.
-- The input trim and its code search, and with them the cmrr and cmrr_corners rows (the next
-  issue).
-- The model holds VREF ideal. The measured bandwidth is 8 to 13 % above the prediction.
+- The layout, and with it drc, lvs, pex, the area row and the post-layout figures. The
+  rppd_leg_long fault patches the netlist writer until the layout generator exists.
+- The model holds VREF ideal and leaves out the trim's switches. It reads the bandwidth
+  31 to 34 % high.
 - E1's headroom at the worst crossing is 0.3008 V against the 0.3 V target.
-- A first netlist with the trim (element, 31-unit divider, 32 tap switches, an always-on Y1
-  switch, a 5-to-32 decoder) found no operating point in the op deck at tt. With the divider
-  taken out it converged with VREF at 0.34 V instead of 1.2 V. The cell as it stands, nearly
-  the same circuit, converges to 1.2 V, so the amplifier's DC solution is fragile. That
-  netlist is not kept.

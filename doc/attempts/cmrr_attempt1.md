@@ -13,8 +13,8 @@ and it is the analysis behind the input trim of architecture section 3.3.
   the body (design review DR11). That leaves 2,370 to 2,810 um2 of body each, so 2,491 um2
   is near the largest the area allows. The bandwidth does not bind: half of R1's body and Cy
   put the Y1 pole near 70 MHz.
-- The cmrr bench (benches/cmia_cmrr.sp) drives 1 A at 1 kHz into IN1 alone and then into IN2
-  alone. From the two gains it prints the signed cm_ratio_untrimmed = Re(Acm / Ad) and
+- The cmrr bench of that time (benches/cmia_cmrr.sp, now replaced by benches/cmrr.py) drove 1 A at 1 kHz into IN1 alone and then into IN2
+  alone. From the two gains it printed the signed cm_ratio_untrimmed = Re(Acm / Ad) and
   cmrr_untrimmed_db.
 
 ## Measured
@@ -45,3 +45,9 @@ near 1e-5 and the spread is all mismatch.
   than now: about 26,500 um2 of body each, more than half the amplifier's 40,000 um2.
 
 The row is therefore met with a one-time trim of R3, as architecture section 3.3 plans.
+
+## With the trim in place
+
+The trim's devices draw their own mismatch, so the 40 samples of the trimmed cell are new
+draws. With the code held at reset, the same statistic is 43.3 dB and sigma of cm_ratio
+4.90e-4 (doc/cmia.md, "CMRR, noise and swing"). Trimmed, the row reads 72.4 dB.
