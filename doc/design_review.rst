@@ -296,8 +296,10 @@ Runs named below:
    * - issue 11, review 2, R2
      - two slow_hot samples found no DC point at 27 C without rshunt in the cmrr bench's deck
      - medium
-     - rshunt = 1e12 in that deck only; a supply ramp of sample 18 at the production point
-       without it settles at VREF 1.222 V and 0.830 mA, so the cell starts; the node where
-       ngspice failed is not found
-     - *trim samples*: 40 of 40 at slow_hot and cold_low with it
+     - rshunt = 1e12 for every simulation of the cell (signoff/cmia.toml), after the op
+       deck also failed at fast_cold; a supply ramp of sample 18 at the production point
+       without it settles at VREF 1.222 V and 0.830 mA, so the cell starts; ngspice named
+       inner nodes of R3 and R5, and the cause is not found
+     - *trim samples*: 40 of 40 at slow_hot and cold_low with it; *cmia signoff* and the
+       *cmia crossings* with the trim, every run
 

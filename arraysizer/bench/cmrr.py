@@ -60,10 +60,8 @@ def deck(header: list[str], netlist: Path, ports: list[str], codes: list[int], t
     imaginary parts, cm_ratio_N and cm_ratio_imag_N for the N-th code."""
     bits = trim_bits(ports)
     nets = [f"trim{m.group(1)}" if (m := _TRIM.fullmatch(p)) else p.lower() for p in ports]
-    # rshunt gives the decoder's stacked inner nodes a path to ground at DC: without it two
-    # of 40 samples at slow_hot found no operating point. It draws 1.2 pA at VREF.
     lines = ["* cmrr: common-mode ratio at each trim code"] + header + [
-        f".include {Path(netlist).resolve()}", f".temp {temp_c:g}", ".option rshunt=1e12",
+        f".include {Path(netlist).resolve()}", f".temp {temp_c:g}",
         f"xdut {' '.join(nets)} cmia", f"VDD vdd 0 {vdd_v:g}", "VSS vss 0 0",
         "I1 0 in1 dc 0 ac 1", "I2 0 in2 dc 0 ac 0", f"VOUT out 0 {LOAD_V:g}"]
     lines += [f"VTRIM{b} trim{b} 0 0" for b in bits]

@@ -160,7 +160,7 @@ in the model.
 ## Results
 
 From `signoff run signoff/cmia.toml` on the schematic with the trim, SIGNOFF OPEN, run on the
-tree that commit RESULTS_COMMIT holds. The tool's prediction is in brackets.
+tree of commit dae73f3. The tool's prediction is in brackets.
 
 | corner | gain (dB) | bandwidth (MHz) | supply at 3.3 V (mA) | E1 headroom (V) | VCE (V) | trimmed CMRR (dB) |
 |---|---|---|---|---|---|---|
