@@ -58,7 +58,7 @@ Other targets:
   of the cascode_removed and rppd_leg_long faults).
 - `make check-tool` runs the equations' cross-check.
 
-`bash .ci/run` on a clean clone, held to 2 cores, took 24 min 20 s at commit c840c36, of
+`bash .ci/run` on a clean clone, held to 2 cores, took 35 min 20 s at commit 5bbb263, of
 which `make test` is all but the installs. The verdict of each block is the last line that its
 `signoff run signoff/<block>.toml` prints in the output of `make test`, and the verdict of
 build/signoff/<block>/report.json. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
