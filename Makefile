@@ -6,7 +6,7 @@ PYTHON := $(if $(wildcard $(VENV)/bin/python),$(abspath $(VENV))/bin/python,pyth
 export PATH := $(if $(wildcard $(VENV)/bin/python),$(abspath $(VENV))/bin:,)$(PATH)
 BLOCKS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
-.PHONY: all build views cmia-views datasheet unit check-tool signoff test clean
+.PHONY: all build views cmia-views datasheet unit check-tool rules signoff test clean
 
 all: build
 
@@ -44,6 +44,12 @@ unit:
 check-tool:
 	$(PYTHON) -m arraysizer.model.crosscheck
 
+# The project's own layout rules on every layout that the build draws.
+rules: build
+	@set -e; layouts=$$(ls build/gds/*.gds 2>/dev/null || true); \
+	  test -n "$$layouts" || { echo "rules: no layout in build/gds"; exit 1; }; \
+	  for g in $$layouts; do $(PYTHON) rules/wide_spacing.py $$g; done
+
 # The test run's datasheet goes to build/datasheet/; only `make datasheet` writes doc/.
 signoff: build
 	$(PYTHON) -m arraysizer.views.datasheet --note-commit
@@ -51,7 +57,7 @@ signoff: build
 	  signoff run signoff/$$b.toml; done
 	$(PYTHON) -m arraysizer.views.datasheet --out build/datasheet
 
-test: unit check-tool signoff
+test: unit check-tool rules signoff
 
 clean:
 	rm -rf build

@@ -57,6 +57,8 @@ Other targets:
 - `make cmia-views` runs `netlist` and copies the amplifier's netlist into cells/ (the build
   of the cascode_removed and rppd_leg_long faults).
 - `make check-tool` runs the equations' cross-check.
+- `make rules` runs the project's own layout rules (rules/) on every layout in build/gds.
+  `make test` runs it before signoff. doc/rules.md describes them.
 
 `bash .ci/run` on a clean clone, held to 2 cores, took 35 min 20 s at commit 5bbb263, of
 which `make test` is all but the installs. The verdict of each block is the last line that its
