@@ -131,7 +131,10 @@ def test_trim_ports_sit_at_the_reset_code():
     ({"hbt_count": 5.0}, "hbt_count = 5.0"),
     ({"full_scale": {"iin_diff_ua": 4}}, "no full_scale.iin_cm_ua"),
     ({"full_scale": {"iin_diff_ua": "4", "iin_cm_ua": 10}}, "full_scale.iin_diff_ua = '4'"),
-    ({"vout_bias_v": None}, "no vout_bias_v")])
+    ({"vout_bias_v": None}, "no vout_bias_v"),
+    ({"trim": {"reset_code": 32}}, "reset_code = 32"),
+    ({"trim": {"reset_code": -1}}, "reset_code = -1"),
+    ({"trim": {"reset_code": True}}, "reset_code = True")])
 def test_a_garbled_sizing_json_fails(tmp_path, change, says):
     data = {k: v for k, v in {**SIZING, **change}.items() if v is not None}
     with pytest.raises(PostError, match=says):

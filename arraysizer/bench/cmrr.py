@@ -9,14 +9,13 @@ from pathlib import Path
 from ..sizing import trim
 from ..sizing.amplifier import TRIM_BITS
 from .post import PostError, command_environment, load_sizing
-from .vce import SIZING, SIZING_VARIABLE
+from .vce import SIZING, SIZING_VARIABLE, TRIM_PORT
 
 PRODUCTION_TEMP_C = 27.0      # where the trim is set, as a production test does
 PRODUCTION_VDD_V = 3.3
 LOAD_V = 1.2
 F_HZ = 1e3
 _DROPPED = re.compile(r"^\s*\.(temp\b|param\s+vdd\s*=)", re.I)
-_TRIM = re.compile(r"TRIM(\d+)", re.I)
 
 
 def cell_ports(text: str, cell: str) -> list[str]:
@@ -42,7 +41,7 @@ def header_lines(text: str) -> list[str]:
 
 def trim_bits(ports: list[str]) -> list[int]:
     """Bit k of each TRIMk port, in port order; a cell without all five fails."""
-    bits = [int(m.group(1)) for p in ports if (m := _TRIM.fullmatch(p))]
+    bits = [int(m.group(1)) for p in ports if (m := TRIM_PORT.fullmatch(p))]
     if sorted(bits) != list(range(TRIM_BITS)):
         raise PostError(f"the cell's ports {' '.join(ports)} lack TRIM0 to TRIM4")
     return bits
@@ -59,7 +58,7 @@ def deck(header: list[str], netlist: Path, ports: list[str], codes: list[int], t
     cm_ratio = Acm / Ad with Ad = (h1 - h2) / 2 and Acm = h1 + h2, printed as its real and
     imaginary parts, cm_ratio_N and cm_ratio_imag_N for the N-th code."""
     bits = trim_bits(ports)
-    nets = [f"trim{m.group(1)}" if (m := _TRIM.fullmatch(p)) else p.lower() for p in ports]
+    nets = [f"trim{m.group(1)}" if (m := TRIM_PORT.fullmatch(p)) else p.lower() for p in ports]
     lines = ["* cmrr: common-mode ratio at each trim code"] + header + [
         f".include {Path(netlist).resolve()}", f".temp {temp_c:g}",
         f"xdut {' '.join(nets)} cmia", f"VDD vdd 0 {vdd_v:g}", "VSS vss 0 0",

@@ -1,19 +1,21 @@
 from __future__ import annotations
 
 import math
-import re
 import os
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..sizing.netlist import TERMINALS
+from ..sizing.trim import TAPS
 from .post import PostError, command_environment, load_sizing
 
 SIZING = Path("build/cmia/sizing.json")
 SIZING_VARIABLE = "ARRAYSIZER_SIZING"
 HBT = "npn13G2"
 RAMPS_S = {"ramp10n": 10e-9, "ramp1u": 1e-6}  # supply ramp of each run
+TRIM_PORT = re.compile(r"TRIM(\d+)", re.I)
 RUN_WORDS = {"ramp10n": "supply ramp of 10 ns", "ramp1u": "supply ramp of 1 us"}
 # The input steps run after the fast ramp only, and the slow ramp's run stops once it has
 # settled: each time point costs about twice what it did before the trim's switches.
@@ -206,7 +208,8 @@ def read_sizing(path: Path) -> dict:
         if key not in scale:
             raise PostError(f"{path}: no full_scale.{key}")
     reset = data.get("trim", {}).get("reset_code")
-    if reset is not None and (isinstance(reset, bool) or not isinstance(reset, int) or reset < 0):
+    if reset is not None and (isinstance(reset, bool) or not isinstance(reset, int)
+                              or not 0 <= reset < TAPS):
         raise PostError(f"{path}: trim.reset_code = {reset!r} is not a code")
     return {"hbt_count": count,
             "iin_diff_a": number(scale["iin_diff_ua"], "full_scale.iin_diff_ua") * 1e-6,
@@ -218,7 +221,7 @@ def port_nets(ports: list[str], reset_code: int | None) -> list[str]:
     """The deck's net of each port: TRIMk on vdd or vss by bit k of the trim's reset code."""
     out = []
     for p in ports:
-        m = re.fullmatch(r"TRIM(\d+)", p, re.I)
+        m = TRIM_PORT.fullmatch(p)
         if m is None:
             out.append(p.lower())
         elif reset_code is None:
