@@ -6,7 +6,7 @@ PYTHON := $(if $(wildcard $(VENV)/bin/python),$(abspath $(VENV))/bin/python,pyth
 export PATH := $(if $(wildcard $(VENV)/bin/python),$(abspath $(VENV))/bin:,)$(PATH)
 BLOCKS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
-.PHONY: all build views cmia-views datasheet unit check-tool rules signoff test clean
+.PHONY: all build views cmia-views layouts datasheet unit check-tool rules signoff test clean
 
 all: build
 
@@ -33,6 +33,11 @@ cmia-views:
 	$(PYTHON) -m arraysizer netlist
 	cp build/cmia/cmia.spice cells/
 
+# The conveyor layouts again from the last build's netlists, with no simulation (the
+# guard_ring_deleted fault's build).
+layouts:
+	$(PYTHON) -m arraysizer layout
+
 # The conveyor datasheet, doc/exccii.md, from the last signoff run.
 datasheet:
 	$(PYTHON) -m arraysizer.views.datasheet
@@ -48,7 +53,8 @@ check-tool:
 rules: build
 	@set -e; layouts=$$(ls build/gds/*.gds 2>/dev/null || true); \
 	  test -n "$$layouts" || { echo "rules: no layout in build/gds"; exit 1; }; \
-	  for g in $$layouts; do $(PYTHON) rules/wide_spacing.py $$g; done
+	  for g in $$layouts; do for rule in wide_spacing guard_rings latchup; do \
+	    $(PYTHON) rules/$$rule.py $$g; done; done
 
 # The test run's datasheet goes to build/datasheet/; only `make datasheet` writes doc/.
 signoff: build

@@ -6,6 +6,8 @@
                                                      build/exccii/sizing.json
   python -m arraysizer netlist                       rewrite build/cmia/cmia.spice from the
                                                      sizing records, with no simulation
+  python -m arraysizer layout                        redraw build/gds/ from the conveyor
+                                                     netlists in build/exccii/
 
 A bad input or a missing tool ends with one line on stderr and exit 2.
 """
@@ -84,7 +86,7 @@ def _build_into(targets: Path, root: Path, layout: bool, scratch: Path) -> list[
         made.append(scratch / "cmia" / "tables")
     if layout:
         from .layout import exccii as drawing
-        made += drawing.write(record, scratch / "gds")
+        made += drawing.write(cells, scratch / "gds")
     return made
 
 
@@ -129,6 +131,23 @@ def netlist(root: Path) -> Path:
     return path
 
 
+def layout(root: Path) -> list[Path]:
+    """build/gds/ again from build/exccii/: the conveyor and its variants, with no simulation."""
+    from .layout import exccii as drawing
+    from .sizing.netlist import read_subckt
+    try:
+        record = json.loads((root / SIZING).read_text())
+        cells = {name: read_subckt((root / SIZING.parent / f"{name}.spice").read_text(), name)
+                 for name in record["variants"]}
+    except FileNotFoundError as exc:
+        raise BuildError(f"no {exc.filename}: run the build first") from exc
+    except json.JSONDecodeError as exc:
+        raise BuildError(f"{SIZING}: not valid JSON ({exc}): run the build again") from exc
+    except (KeyError, ValueError) as exc:
+        raise BuildError(f"the conveyor's records don't make its cells ({exc}): run the build again") from exc
+    return drawing.write(cells, root / "build" / "gds")
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="arraysizer", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -139,11 +158,15 @@ def main(argv: list[str] | None = None) -> int:
     pl = sub.add_parser("postlayout", help="add post-layout predictions from the extracted netlist")
     pl.add_argument("--extracted", type=Path, default=Path("build/extracted/exccii.spice"))
     sub.add_parser("netlist", help="rewrite the amplifier's netlist from the sizing records")
+    sub.add_parser("layout", help="redraw the conveyor layouts from the built netlists")
     args = ap.parse_args(argv)
     root = Path(".")
     try:
         if args.cmd == "netlist":
             print(f"wrote {netlist(root)}")
+        elif args.cmd == "layout":
+            for path in layout(root):
+                print(f"wrote {path}")
         elif args.cmd == "postlayout":
             path = postlayout(args.extracted, root)
             print(f"wrote {path} (post-layout predictions from {args.extracted})")

@@ -9,9 +9,12 @@ from arraysizer.layout import checks, exccii as layout, pdk
 from arraysizer.sizing.netlist import read_subckt
 
 
-@pytest.fixture(scope="module")
-def built():
-    cell = read_subckt(Path("cells/exccii.spice").read_text(), "exccii")
+CELLS = ["exccii", "exccii_zplus", "exccii_zminus"]
+
+
+@pytest.fixture(scope="module", params=CELLS)
+def built(request):
+    cell = read_subckt(Path(f"cells/{request.param}.spice").read_text(), request.param)
     record = {"cell": cell.name, "ports": cell.ports,
               "devices": [d.as_dict() for d in cell.devices]}
     b = layout.Builder(record)
@@ -32,9 +35,15 @@ def test_every_device_is_drawn(built):
     n_hbt = sum(1 for d in cell.devices if d.model == "npn13G2")
     n_nmos = sum(1 for d in cell.devices if d.model == "sg13_hv_nmos")
     n_pmos = sum(1 for d in cell.devices if d.model == "sg13_hv_pmos")
-    assert len(_pcells(b.layout, top, "npn13G2")) == n_hbt == 5
-    assert len(_pcells(b.layout, top, "nmosHV")) == n_nmos
-    assert len(_pcells(b.layout, top, "pmosHV")) == n_pmos
+    assert len(_pcells(b.layout, top, "npn13G2")) == n_hbt == (5 if cell.name == "exccii" else 4)
+    widths = {}
+    for model, pcell in (("sg13_hv_nmos", "nmosHV"), ("sg13_hv_pmos", "pmosHV")):
+        drawn = sum(box.width() > 0 for box in _pcells(b.layout, top, pcell))
+        fingers = sum(d.ng for d in cell.devices if d.model == model)
+        widths[model] = drawn
+        assert drawn >= sum(1 for d in cell.devices if d.model == model)
+        assert drawn <= fingers + 2 * sum(1 for d in cell.devices if d.model == model)
+    assert n_nmos and n_pmos and all(widths.values())
 
 
 def test_every_npn_lies_in_a_closed_ring(built):
@@ -52,6 +61,23 @@ def test_every_port_is_labelled_in_the_top_cell(built):
         if index is not None:
             texts |= {s.text_string for s in top.shapes(index).each() if s.is_text()}
     assert set(cell.ports) <= texts
+
+
+def test_every_mos_lies_in_a_closed_ring(built):
+    b, top, _ = built
+    metal1 = checks.metal_pieces(top, pdk.METAL1)
+    for pcell in ("nmosHV", "pmosHV"):
+        for box in _pcells(b.layout, top, pcell):
+            assert checks.ring_is_closed(metal1, box), f"{pcell} at {box} has no closed ring"
+
+
+def test_the_full_cell_is_denser_than_release_1():
+    cell = read_subckt(Path("cells/exccii.spice").read_text(), "exccii")
+    record = {"cell": cell.name, "ports": cell.ports, "devices": [d.as_dict() for d in cell.devices]}
+    builder = layout.Builder(record)  # the cell dies with its layout: keep the builder
+    box = builder.build().dbbox()
+    gate = layout.gate_area_um2(record["devices"])
+    assert gate / (box.width() * box.height()) > 0.30  # release 1 drew 10.8 %, the version 2 cell 8.7 %
 
 
 def test_a_port_with_no_device_fails():

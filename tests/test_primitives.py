@@ -2,8 +2,10 @@
 
 import json
 import os
+import shutil
 import subprocess
 import sys
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import klayout.db as db
@@ -151,6 +153,30 @@ def test_hbt_pair_sits_in_one_closed_ring(layout):
     assert pins["a.e"][0].right < pins["b.e"][0].left
 
 
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_hbt_pair_has_its_collector_cascode_beside_it(layout, kind):
+    cascode, _ = prim.mos(layout, kind, 40, 0.5, 4)
+    cell, pins = prim.hbt_pair(layout, 1, None, cascode=(cascode, kind))
+    npn = [inst.dbbox() for inst in cell.each_inst() if inst.cell_index != cascode.cell_index()]
+    placed = cascode.dbbox().transformed(pins["cascode"])
+    assert len(npn) == 1 and placed.left > npn[0].right
+    assert checks.ring_is_closed(pins["ring"], npn[0])
+    if kind == "n":
+        assert checks.ring_is_closed(pins["ring"], placed)
+        assert "cascode.ring" not in pins
+    else:
+        assert not checks.ring_is_closed(pins["ring"], placed)
+        assert checks.ring_is_closed(pins["cascode.ring"], placed)
+        assert checks.labels_on(cell, pins["cascode.ring"]) == ["VDD"]
+
+
+@pytest.mark.parametrize("cascode", [(None, "n"), ("cell", "x"), ("cell",)])
+def test_hbt_pair_refuses_a_bad_cascode(layout, cascode):
+    cascode = tuple(prim.mos(layout, "n", 4, 0.5, 2)[0] if part == "cell" else part for part in cascode)
+    with pytest.raises(prim.LayoutError, match="cascode must be"):
+        prim.hbt_pair(layout, 1, 1, cascode=cascode)
+
+
 def test_via_stack(layout):
     cell = layout.create_cell("vias")
     drawn = prim.via_stack(layout, cell, db.DBox(0, 0, 2, 2), "Metal1", "Metal4")
@@ -180,6 +206,41 @@ def test_samples_write_their_gds(tmp_path):
         top = db.Layout()
         top.read(str(path))
         assert top.top_cell().name == path.stem
+
+
+def test_samples_are_clean_in_the_kits_deck(tmp_path):
+    """All samples side by side in one layout, run once through the kit's main and maximal decks."""
+    sys.path.insert(0, str(ROOT / "tests" / "cases"))
+    try:
+        import primitive_samples
+    finally:
+        sys.path.pop(0)
+    layout = pdk.new_layout()
+    top = layout.create_cell("samples")
+    x = 0.0
+    for make in primitive_samples.SAMPLES.values():
+        cell, _ = make(layout)
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + 10.0
+    path = tmp_path / "samples.gds"
+    options = db.SaveLayoutOptions()
+    options.add_cell(top.cell_index())
+    layout.write(str(path), options)
+
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH: the kit's deck can't run"
+    decks = pdk.kit_root() / "libs.tech/klayout/tech/drc"
+    for deck in (decks / "ihp-sg13g2.drc", decks / "rule_decks/sg13g2_maximal.drc"):
+        report = tmp_path / f"{deck.stem}.lyrdb"
+        run = subprocess.run([klayout, "-b", "-r", str(deck), "-rd", f"input={path}", "-rd", f"report={report}",
+                              "-rd", f"log={tmp_path / 'drc.log'}", "-rd", "threads=1"],
+                             cwd=tmp_path, capture_output=True, text=True, timeout=300)
+        assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+        root = ElementTree.parse(report).getroot()
+        assert len(list(root.iter("category"))) > 10, f"no rules in the report of {deck.name}"
+        items = [item.find("category").text for item in root.iter("item")]
+        assert items == [], f"{deck.name}: {len(items)} DRC items: {sorted(set(items))}"
 
 
 def test_primitives_run_inside_klayout(tmp_path):

@@ -31,6 +31,15 @@ def read_netlist(path: Path, cell: str) -> tuple[list[str], list[tuple[str, str,
     return found.ports, devices
 
 
+def conducting(devices: list) -> tuple[list, int]:
+    """The devices less the shorted MOS dummies (drain, gate and source on one net), which carry no
+    current and have no margin to keep; and how many were left out."""
+    kept = [d for d in devices if d[1] == "npn13G2" or len({net_of(n) for n in d[2][:3]}) > 1]
+    if not any(m != "npn13G2" for _, m, _ in kept):
+        raise PostError("every MOS of the netlist is a shorted dummy")
+    return kept, len(devices) - len(kept)
+
+
 def net_of(node: str) -> str:
     """The schematic net of an extracted node: the part before '__', any case."""
     return node.split("__")[0].upper()
@@ -123,6 +132,7 @@ def main() -> int:
         cell = sys.argv[1] if len(sys.argv) > 1 else "exccii"
         schematic = Path(sys.argv[2]) if len(sys.argv) > 2 else Path(f"cells/{cell}.spice")
         ports, devices = read_netlist(Path(env["SIGNOFF_NETLIST"]), cell)
+        devices, dummies = conducting(devices)
         _, reference = read_netlist(schematic, cell)
         header_path = Path(env["SIGNOFF_HEADER"])
         header = header_path.read_text() if header_path.is_file() else env["SIGNOFF_HEADER"]
@@ -139,6 +149,7 @@ def main() -> int:
     (m, m_name, m_ib), (b, b_name, b_ib) = result["least"], result["largest"]
     print(f"least Vds - Vdsat: {m * 1e3:.1f} mV, {m_name} at IB {m_ib} uA")
     print(f"largest VBC: {b:+.4f} V, {b_name} at IB {b_ib} uA")
+    print(f"shorted dummies left out: {dummies}")
     print(f"vds_margin_min_v = {m:.6g}")
     print(f"vbc_max_v = {b:.6g}")
     return 0

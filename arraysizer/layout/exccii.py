@@ -1,22 +1,3 @@
-"""The EXCCII cell layout (architecture section 4), from the sizing record's device list.
-
-Devices are the kit's PCells through the primitives (mos, hbt_pair). The plan:
-- rows of devices of one kind: HBT pairs (each in its own substrate ring), nmos rows in a
-  substrate ring tied to VSS, pmos rows in an NWell ring tied to VDD;
-- in each MOS device, Metal2 bars join its source strips and its drain strips;
-- every terminal rises on a Metal3 strap inside its device's width to a Metal4 track of its
-  net in the channel above its row;
-- nets in more than one channel have a Metal3 trunk in a column right of the rows; a port
-  is labelled on its trunk (Metal3 label purpose 30/25), or, in one channel only, on its
-  track at its first strap (Metal4 label purpose 50/25), so that Y, a high-impedance input,
-  carries no more wire than it needs.
-Metal3 runs vertical, Metal4 horizontal, so no two nets cross on one layer.
-
-Wire resistance moves mirror ratios: 1 mV between two sources of a mirror at gm/Id near
-15 /V is 1.5 % of its current. So the supplies run on wide tracks and trunks, their straps
-are 1 um wide, and the nets that carry a diode's current to the gates of a mirror, or the
-X current, run 1 um wide.
-"""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -25,60 +6,44 @@ from pathlib import Path
 import klayout.db as db
 
 from . import pdk
-from .primitives import LayoutError, guard_ring, hbt, hbt_pair, label, mos, via_stack
+from .mirror import Block, Main, Pad, mirror_row, mos_block
+from .primitives import RING_GAP_UM, RING_W_UM, LayoutError, guard_ring, hbt_group, label, via_stack
 
-ROW_W_MAX_UM = 110.0     # a row is closed when the next device would pass this width
-DEVICE_GAP_UM = 1.0      # between device boxes in a row (TGO.e: ThickGateOx space 0.86 um)
-PAIR_GAP_UM = 1.0        # between HBT pair rings
-STRAP_GAP_UM = 0.35     # between strap edges in one device (Mn.b 0.21; wide-line spacing 0.24)
-STRAP_EDGE_UM = 0.15     # strap centre to its device's box edge, at least
-WIRE_GAP_UM = 0.60       # between tracks, and between trunks (Mn.b, and Mn.f for wide lines)
-CHANNEL_MARGIN_UM = 1.0  # ring top to the first track, and last track to the next row
-TRUNK_GAP_UM = 2.0       # rightmost ring to the first trunk
-BAR_H_UM = 0.80          # Metal2 source and drain bar height
-BAR_INSET_UM = 0.80      # bar centre from the strip's end
-VIA_UM = 0.19
-RING_KIND = {"sg13_hv_nmos": "p", "sg13_hv_pmos": "n"}
+BLOCK_GAP_UM = 0.9       # between blocks in a row (TGO.e 0.86 um), and between HBT groups
+ROW_FILLS = (1.1, 1.3, 1.6, 2.0, 2.5)  # row widths tried, as shares of the widest block
+LOOSE_GAP_UM = 1.0       # ring to ring beside a row (NW.d, NW.e)
+ROW_GAP_UM = {True: 0.6, False: 1.0}  # ring to ring: rings of one kind, of two kinds (NW.d, NW.e)
+STRAP_GAP_UM = 0.35      # between strap edges (Mn.b 0.21, Mn.e 0.24 beside a wide strap)
+TRACK_GAP_UM = 0.35
+TRUNK_GAP_UM = 0.50
+TRACK_MARGIN_UM = 0.40   # row edge to its first and last track
+RING_RISE_UM = RING_GAP_UM + RING_W_UM + pdk.GRID_UM  # a MOS row's ring outer edge to its blocks
+HBT_PAD_PITCH_UM = 0.65  # b, e and c pads of an npn13G2 side by side, clear of its emitter Metal2
+# Wire resistance moves mirror ratios: 1 mV between two sources of a mirror at gm/Id near
+# 15 /V is 1.5 % of its current. So the supplies run wide, with a pad every 10 um of each source
+# rail, and the nets that carry a diode's current or the X current run 1 um wide.
+RING_KIND = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
+RING_OF = {"n": "p", "p": "n"}
 RING_NET = {"p": "VSS", "n": "VDD"}
-
-# Rows of the conveyor: each mirror's main devices in one row, its reference in the middle.
-ROW_PLAN = [
-    ("p", ["ME1", "MX1", "MNK1", "MRV", "MB0", "MRP", "MNK2", "MX2"]),
-    ("p", ["MNO1", "MND1", "MNM1", "MNO2", "MND2", "MNM2"]),
-    ("n", ["MPF1", "MPK1", "MPS", "MP0", "MPK2", "MPF2"]),
-    ("n", ["MPO1", "MPM1", "MPO2", "MPM2"]),
-]
 POWER = {"VDD", "VSS"}
 # Nets that carry a diode's current past the gates of its mirror, or the X current.
 HEAVY = {"IB", "PBC", "VBP", "VBN", "D41", "D42", "PM1", "PM2", "X1", "X2", "E1", "B4",
          "C41", "C42"}
 
 
-def strap_w_um(net: str) -> float:
-    return 1.0 if net in POWER else 0.30
+def strap_w_um(pad: Pad) -> float:
+    """1 um on a supply pad with room for it; a ring tie or a one-finger device's bar takes 0.3 um."""
+    return 1.0 if pad.net in POWER and pad.hi - pad.lo >= 0.5 else 0.30
 
 
-def track_w_um(net: str) -> float:
-    return 4.0 if net in POWER else 1.0 if net in HEAVY else 0.30
+def track_w_um(net: str, row_kind: str = "n") -> float:
+    if net in POWER:
+        return 1.5 if row_kind == "hbt" else 3.0  # the HBT row's supplies carry its cascodes' current only
+    return 1.0 if net in HEAVY else 0.30
 
 
 def trunk_w_um(net: str) -> float:
-    return 6.0 if net in POWER else 1.0 if net in HEAVY else 0.30
-
-
-@dataclass
-class Strap:
-    net: str
-    x: float
-    y: float            # where the strap starts (its via pad's centre), um
-    w: float = 0.30
-
-
-@dataclass
-class Row:
-    kind: str           # 'hbt', 'n' or 'p'
-    box: db.DBox = None
-    straps: list = field(default_factory=list)
+    return 4.0 if net in POWER else 1.0 if net in HEAVY else 0.30
 
 
 def _snap(x_um: float) -> float:
@@ -89,33 +54,46 @@ def _box(x: float, y: float, w: float, h: float) -> db.DBox:
     return db.DBox(_snap(x - w / 2), _snap(y - h / 2), _snap(x + w / 2), _snap(y + h / 2))
 
 
-def _pick_columns(groups: dict, widths: dict, lo: float, hi: float) -> dict:
-    """One x per terminal from its candidates, their straps STRAP_GAP_UM apart, in lo..hi;
-    the candidates are tried in order, and every combination before none is taken."""
-    names = list(groups)
+@dataclass
+class Row:
+    kind: str                    # 'n', 'p' (MOS rows, by device kind) or 'hbt'
+    blocks: list
+    box: db.DBox = None          # the ring's outer box, or the HBT groups' extent
+    pads: list = field(default_factory=list)
+    tracks: dict = field(default_factory=dict)
+    loose: list = field(default_factory=list)  # blocks in rings of their own, right of the row's ring
 
-    def fits(name, x, chosen):
-        w = widths[name]
-        if not lo + w / 2 - STRAP_EDGE_UM <= x <= hi - w / 2 + STRAP_EDGE_UM:
-            return False
-        return all(abs(x - y) >= (w + widths[n]) / 2 + STRAP_GAP_UM - 1e-9
-                   for n, y in chosen.items())
 
-    def search(k, chosen):
-        if k == len(names):
-            return chosen
-        for x in groups[names[k]]:
-            if fits(names[k], x, chosen):
-                found = search(k + 1, dict(chosen, **{names[k]: x}))
-                if found:
-                    return found
-        return None
+def _span(blocks: list, loose: list, ringed: bool) -> float:
+    """The width of a row: its blocks side by side in one ring (or none), then each loose block in
+    a ring of its own."""
+    width = sum(b.box.width() for b in blocks) + BLOCK_GAP_UM * max(len(blocks) - 1, 0)
+    if ringed and blocks:
+        width += 2 * RING_RISE_UM
+    for b in loose:
+        width += (LOOSE_GAP_UM if width else 0.0) + b.box.width() + 2 * RING_RISE_UM
+    return width
 
-    found = search(0, {})
-    if found is None:
-        raise LayoutError(f"no strap columns for terminals {', '.join(names)} in "
-                          f"{lo:.2f}..{hi:.2f} um")
-    return found
+
+def _area(rows: list) -> float:
+    """A plan's area before routing: its widest row times the rows' heights and gaps."""
+    width = max(_span(r.blocks, r.loose, r.kind != "hbt") for r in rows)
+    height = 0.0
+    for at, row in enumerate(rows):
+        parts = row.blocks + row.loose
+        ring = 2 * RING_RISE_UM if row.kind != "hbt" or row.loose else 0.0
+        height += max(b.box.height() for b in parts) + ring
+        if at:
+            height += ROW_GAP_UM[rows[at - 1].kind == row.kind and row.kind != "hbt"]
+    return width * height
+
+
+def cascode_of(devices: dict, main: dict):
+    """The MOS whose source is main's drain, of main's model: its cascode, or None."""
+    for d in devices.values():
+        if d is not main and d["model"] == main["model"] and d["nets"]["s"] == main["nets"]["d"]:
+            return d
+    return None
 
 
 class Builder:
@@ -124,281 +102,331 @@ class Builder:
         self.layout = pdk.new_layout()
         self.top = self.layout.create_cell(record["cell"])
         self.devices = {d["name"]: d for d in record["devices"]}
-        self._macros: dict = {}
+        self.drawn: set = set()
 
-    # ---- device macros: the primitive plus its bars and strap pads -------------------
-    def mos_macro(self, model: str, w: float, l: float, ng: int, wide: frozenset = frozenset()):
-        """A MOS with its source and drain bars and a strap pad for s, d and g.
+    # BLOCKS
+    def block(self, d: dict) -> Block:
+        self.drawn.add(d["name"])
+        kind = RING_KIND[d["model"]]
+        return mos_block(self.layout, d["name"], kind, d["w_um"], d["l_um"], d["ng"], d["nets"])
 
-        wide: the terminals ('s', 'd') on a supply net, whose straps are 1 um wide and sit
-        on the middle strip, halving the bar's path.
-        """
-        key = (model, w, l, ng, wide)
-        if key in self._macros:
-            return self._macros[key]
-        kind = "n" if model == "sg13_hv_nmos" else "p"
-        dev, pins = mos(self.layout, kind, w, l, ng)
-        tag = "".join(sorted(wide))
-        cell = self.layout.create_cell(f"m{kind}_w{w:g}_l{l:g}_ng{ng}_{tag}".replace(".", "p"))
-        cell.insert(db.DCellInstArray(dev.cell_index(), db.DTrans()))
-        box = dev.dbbox()
-        s_strips, d_strips = pins["s"], pins["d"]
-        strip = s_strips[0]
-        if strip.height() < 2 * BAR_INSET_UM + BAR_H_UM + pdk.METALN_SPACE_UM:
-            raise LayoutError(f"{model} finger {w / ng:g} um is too short for two Metal2 bars")
-        y_s = _snap(strip.bottom + BAR_INSET_UM)
-        y_d = _snap(strip.top - BAR_INSET_UM)
-        m2 = pdk.layer(self.layout, pdk.METAL2)
-        for strips, y in ((s_strips, y_s), (d_strips, y_d)):
-            for s in strips:
-                via_stack(self.layout, cell, _box(s.center().x, y, VIA_UM, BAR_H_UM - 0.1),
-                          "Metal1", "Metal2")
-            left = min(s.center().x for s in strips) - 0.25
-            right = max(s.center().x for s in strips) + 0.25
-            cell.shapes(m2).insert(db.DBox(_snap(left), _snap(y - BAR_H_UM / 2),
-                                           _snap(right), _snap(y + BAR_H_UM / 2)))
-        gate = pins["g"][0]
-        y_g = gate.center().y
-        strips = sorted(s_strips + d_strips, key=lambda r: r.left)
-        gate_xs = [_snap((a.center().x + b.center().x) / 2) for a, b in zip(strips[:-1], strips[1:])]
-        mid = box.center().x
-
-        def candidates(rects, term):
-            xs = [_snap(r.center().x) for r in rects]
-            return sorted(xs, key=lambda x: abs(x - mid)) if term in wide else xs
-
-        widths = {t: (1.0 if t in wide else 0.30) for t in ("s", "d", "g")}
-        order = sorted(("s", "d"), key=lambda t: t not in wide)  # wide straps choose first
-        groups = {t: candidates(s_strips if t == "s" else d_strips, t) for t in order}
-        groups["g"] = gate_xs
-        try:
-            cols = _pick_columns(groups, widths, box.left + STRAP_EDGE_UM, box.right - STRAP_EDGE_UM)
-        except LayoutError:
-            # A device of one or two fingers has no room for a 1 um supply strap: its bar
-            # carries the current to a narrow one.
-            widths = {t: 0.30 for t in widths}
-            groups = {t: candidates(s_strips if t == "s" else d_strips, "") for t in ("s", "d")}
-            groups["g"] = gate_xs
-            cols = _pick_columns(groups, widths, box.left + STRAP_EDGE_UM, box.right - STRAP_EDGE_UM)
-        for term, y, frm in (("s", y_s, "Metal2"), ("d", y_d, "Metal2"), ("g", y_g, "Metal1")):
-            h = BAR_H_UM - 0.1 if frm == "Metal2" else VIA_UM
-            via_stack(self.layout, cell, _box(cols[term], y, widths[term] - 0.1 if widths[term] > 0.5
-                                              else VIA_UM, h), frm, "Metal3")
-        pads = {"s": (cols["s"], y_s, widths["s"]), "d": (cols["d"], y_d, widths["d"]),
-                "g": (cols["g"], y_g, widths["g"])}
-        self._macros[key] = (cell, pads, box)
-        return self._macros[key]
-
-    def _hbt_pads(self, cell, pins: dict, tags, ring: list) -> dict:
-        """Metal3 pads on the c, b and e of each HBT of pins (keys 'tag.c' ...) and on the ring."""
-        pads = {}
-        pitch = 0.30 + STRAP_GAP_UM
-        for tag in tags:
-            e, c, b = pins[f"{tag}.e"][0], pins[f"{tag}.c"][0], pins[f"{tag}.b"][0]
-            mid = _snap(e.center().x)
-            xs = {"b": mid - pitch, "e": mid, "c": mid + pitch}
-            for term, box, frm in (("c", c, "Metal1"), ("b", b, "Metal1"), ("e", e, "Metal2")):
-                x, y = _snap(xs[term]), _snap(box.center().y)
-                via_stack(self.layout, cell, _box(x, y, VIA_UM, VIA_UM), frm, "Metal3")
-                pads[f"{tag}.{term}"] = (x, y)
-        upper, left = ring[1], ring[2]
-        x, y = _snap(left.center().x), _snap(upper.center().y)
-        via_stack(self.layout, cell, _box(x, y, VIA_UM, VIA_UM), "Metal1", "Metal3")
-        pads["ring"] = (x, y)
-        return pads
-
-    def hbt_pair_macro(self, nx_a: int, nx_b: int):
-        key = ("pair", nx_a, nx_b)
-        if key not in self._macros:
-            cell, pins = hbt_pair(self.layout, nx_a, nx_b, net="VSS")
-            pads = self._hbt_pads(cell, pins, ("a", "b"), pins["ring"])
-            self._macros[key] = (cell, pads, cell.dbbox())
-        return self._macros[key]
-
-    def hbt_single_macro(self, nx: int):
-        """A lone npn13G2 in its own substrate ring, pads as hbt_pair_macro's 'a' device."""
-        key = ("single", nx)
-        if key not in self._macros:
-            dev, pins = hbt(self.layout, nx)
-            cell = self.layout.create_cell(f"npn13G2_single_{nx}")
-            cell.insert(db.DCellInstArray(dev.cell_index(), db.DTrans()))
-            ring = guard_ring(self.layout, cell, dev.dbbox(), "p", net="VSS")
-            pads = self._hbt_pads(cell, {f"a.{t}": v for t, v in pins.items()}, ("a",), ring)
-            self._macros[key] = (cell, pads, cell.dbbox())
-        return self._macros[key]
-
-    # ---- rows -------------------------------------------------------------------------
-    def _wide(self, d: dict) -> frozenset:
-        return frozenset(t for t in ("s", "d") if d["nets"][t] in POWER)
-
-    def plan_rows(self) -> list:
-        """Device names grouped in rows: HBT pairs, then nmos, then pmos rows.
-
-        Each mirror sits in one row with its reference in the middle (ROW_PLAN), so that no
-        supply drop between rows falls between a mirror's input and its outputs. Devices
-        the plan does not name fill further rows in device order.
-        """
+    def hbt_groups(self) -> list:
+        """Two HBT groups, each in one ring with its collector cascodes beside it: the input stack
+        (Q1, Q2, Q3) and the X followers."""
         hbts = [d for d in self.record["devices"] if d["model"] == "npn13G2"]
-        # The X followers pair with each other; an odd one out stands in its own ring.
-        xs = [d["name"] for d in hbts if d["name"].startswith("Q4")]
-        rest = [d["name"] for d in hbts if not d["name"].startswith("Q4")]
-        pairs = [(rest[i], rest[i + 1]) for i in range(0, len(rest) - 1, 2)]
-        pairs += [(xs[i], xs[i + 1]) for i in range(0, len(xs) - 1, 2)]
-        pairs += [(n, None) for n in (rest[-1:] if len(rest) % 2 else [])]
-        pairs += [(n, None) for n in (xs[-1:] if len(xs) % 2 else [])]
-        rows = [("hbt", pairs)]
-        placed = set()
-        for kind, names in ROW_PLAN:
-            present = [n for n in names if n in self.devices]
-            if present:
-                rows.append((kind, present))
-                placed.update(present)
+        ports = set(self.record["ports"])
+        groups = [[d for d in hbts if d["nets"]["e"] not in ports], [d for d in hbts if d["nets"]["e"] in ports]]
+        return [self.hbt_group(members) for members in groups if members]
+
+    def hbt_group(self, members: list) -> Block:
+        cascodes = []
+        for q in members:
+            self.drawn.add(q["name"])
+            for m in self.devices.values():
+                if m["model"] != "npn13G2" and m["nets"]["s"] == q["nets"]["c"] and m["name"] not in self.drawn:
+                    cascodes.append(self.block(m))
+                    break
+        kinds = [RING_KIND[self.devices[c.order[0]]["model"]] for c in cascodes]
+        cell, pins = hbt_group(self.layout, [q["nx"] for q in members],
+                               [(c.cell, kind) for c, kind in zip(cascodes, kinds)])
+        pads = []
+        for k, q in enumerate(members):
+            mid = _snap(pins[f"{k}.e"][0].center().x)
+            for term, dx in (("b", -HBT_PAD_PITCH_UM), ("e", 0.0), ("c", HBT_PAD_PITCH_UM)):
+                strip = pins[f"{k}.{term}"][0]
+                x, y = _snap(mid + dx), _snap(strip.center().y)
+                pads.append(Pad(q["nets"][term], "Metal2" if term == "e" else "Metal1", y, x, x))
+        rings = [("p", pins["ring"])] + ([("n", pins["cascode.ring"])] if "cascode.ring" in pins else [])
+        for ring_kind, sides in rings:
+            upper = sides[1]
+            pads.append(Pad(RING_NET[ring_kind], "Metal1", _snap(upper.center().y), upper.left + 1.0,
+                            upper.right - 1.0))
+        for k, c in enumerate(cascodes):
+            t = pins[f"cascode.{k}"]
+            pads += [p.moved(t.disp.x, t.disp.y) for p in c.pads]
+        return Block(cell, cell.dbbox(), pads, "hbt", [q["name"] for q in members])
+
+    def mirrors(self, model: str) -> list:
+        """Every mirror of one model (the devices of one gate, source, length and finger width, two or
+        more, with their cascodes), and the devices left over, each a block of its own."""
+        kind = RING_KIND[model]
+        free = [d for d in self.record["devices"] if d["model"] == model and d["name"] not in self.drawn]
+        cascodes = {}
+        for d in free:
+            c = cascode_of(self.devices, d)
+            if c is not None and c["name"] not in self.drawn and d["nets"]["s"] in POWER:
+                cascodes[d["name"]] = c
+        mains = [d for d in free if d["nets"]["s"] in POWER]
+        groups: dict = {}
+        for d in mains:
+            key = (d["nets"]["g"], d["nets"]["s"], d["l_um"], round(d["w_um"] / d["ng"], 4))
+            groups.setdefault(key, []).append(d)
+        blocks = []
+        for (gate, source, l_um, finger_um), members in groups.items():
+            if len(members) < 2:
+                continue
+            reference = _reference(members, cascodes, gate)
+            built = {m["name"]: self.block(cascodes[m["name"]]) for m in members if m["name"] in cascodes}
+            for m in members:
+                self.drawn.add(m["name"])
+            blocks.append(mirror_row(self.layout, reference["name"], kind, finger_um, l_um,
+                                     [Main(m["name"], m["ng"], m["nets"]["d"]) for m in members],
+                                     reference["name"], gate, source, built))
+        return blocks, [self.block(d) for d in free if d["name"] not in self.drawn]
+
+    # ROWS
+    def plan_rows(self) -> list:
+        """Rows from the bottom: nmos mirrors, HBT groups, pmos mirrors; the packing of the least
+        estimated area among ROW_FILLS."""
+        hbt = self.hbt_groups()
+        mirrors, singles = {}, []
         for model in ("sg13_hv_nmos", "sg13_hv_pmos"):
-            row, width = [], 0.0
-            for d in self.record["devices"]:
-                if d["model"] != model or d["name"] in placed:
-                    continue
-                _, _, box = self.mos_macro(model, d["w_um"], d["l_um"], d["ng"], self._wide(d))
-                if row and width + box.width() > ROW_W_MAX_UM:
-                    rows.append((RING_KIND[model], row))
-                    row, width = [], 0.0
-                row.append(d["name"])
-                width += box.width() + DEVICE_GAP_UM
-            if row:
-                rows.append((RING_KIND[model], row))
-        for kind, names in rows[1:]:
-            for n in names:
-                if RING_KIND[self.devices[n]["model"]] != kind:
-                    raise LayoutError(f"{n} is not a {kind}-ring device")
+            found, left = self.mirrors(model)
+            mirrors[model] = sorted(found, key=lambda b: -b.box.width())
+            singles += left
+        missing = set(self.devices) - self.drawn
+        if missing:
+            raise LayoutError(f"devices that no row holds: {', '.join(sorted(missing))}")
+        widest = max([_span([b], [], True) for found in mirrors.values() for b in found] + [_span(hbt, [], False)])
+        plans = [self.pack(mirrors, singles, hbt, fill * widest) for fill in ROW_FILLS]
+        return min(plans, key=_area)
+
+    def pack(self, mirrors: dict, singles: list, hbt: list, limit: float) -> list:
+        """The mirrors of one kind packed widest first, each into the row that it leaves narrowest,
+        up to limit; then each single device in a row of its kind, or in a ring of its own beside
+        any row, wherever the row stays narrowest."""
+        rows = []
+        for model, found in mirrors.items():
+            packed = []
+            for b in found:
+                widths = [_span(row + [b], [], True) for row in packed]
+                fits = [at for at, width in enumerate(widths) if width <= limit + 1e-6]
+                if fits:
+                    packed[min(fits, key=lambda at: widths[at])].append(b)
+                else:
+                    packed.append([b])
+            if model == "sg13_hv_nmos":
+                # the row that sinks the HBTs' emitters lies next to them
+                emitters = {d["nets"]["e"] for d in self.devices.values() if d["model"] == "npn13G2"}
+                packed.sort(key=lambda row: sum(p.net in emitters for b in row for p in b.pads))
+            rows += [Row(RING_KIND[model], row) for row in packed]
+            if model == "sg13_hv_nmos":
+                rows.append(Row("hbt", list(hbt)))
+
+        for b in sorted(singles, key=lambda b: -b.box.width()):
+            options = []
+            for row in rows:
+                ringed = row.kind != "hbt"
+                if row.kind == b.kind:
+                    options.append((_span(row.blocks + [b], row.loose, ringed), row, False))
+                options.append((_span(row.blocks, row.loose + [b], ringed), row, True))
+            width, row, loose = min(options, key=lambda option: option[0])
+            if width > limit + 1e-6:
+                rows.append(Row(b.kind, [b]))
+            elif loose:
+                row.loose.append(b)
+            else:
+                row.blocks.append(b)
         return rows
 
-    def place_row(self, kind: str, members: list, y0: float) -> Row:
-        row = Row(kind)
-        x = 0.0
-        if kind == "hbt":
-            for a, b in members:
-                da = self.devices[a]
-                dbv = self.devices[b] if b else None
-                if dbv:
-                    cell, pads, box = self.hbt_pair_macro(da["nx"], dbv["nx"])
-                else:
-                    cell, pads, box = self.hbt_single_macro(da["nx"])
-                dx, dy = x - box.left, y0 - box.bottom
-                self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(dx, dy)))
-                for tag, dev in (("a", da), ("b", dbv)) if dbv else (("a", da),):
-                    for term in ("c", "b", "e"):
-                        px, py = pads[f"{tag}.{term}"]
-                        row.straps.append(Strap(dev["nets"][term], px + dx, py + dy))
-                px, py = pads["ring"]
-                row.straps.append(Strap("VSS", px + dx, py + dy))
-                placed = box.moved(dx, dy)
-                row.box = placed if row.box is None else row.box + placed
-                x = placed.right + PAIR_GAP_UM
-            return row
-        inner = None
-        for name in members:
-            d = self.devices[name]
-            wide = self._wide(d)
-            cell, pads, box = self.mos_macro(d["model"], d["w_um"], d["l_um"], d["ng"], wide)
-            dx, dy = x - box.left, y0 - box.bottom
-            self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(dx, dy)))
-            for term in ("s", "d", "g"):
-                px, py, w = pads[term]
-                row.straps.append(Strap(d["nets"][term], px + dx, py + dy, w))
-            placed = box.moved(dx, dy)
-            inner = placed if inner is None else inner + placed
-            x = placed.right + DEVICE_GAP_UM
-        sides = guard_ring(self.layout, self.top, inner, kind, net=RING_NET[kind])
-        upper, left = sides[1], sides[2]
-        px, py = _snap(left.center().x), _snap(upper.center().y)
-        via_stack(self.layout, self.top, _box(px, py, VIA_UM, VIA_UM), "Metal1", "Metal3")
-        row.straps.append(Strap(RING_NET[kind], px, py))
-        ring_box = db.DBox()
-        for s in sides:
-            ring_box += s
-        row.box = ring_box
-        return row
+    def place_row(self, row: Row, y0: float, width: float) -> None:
+        ringed = row.kind != "hbt"
+        x = _snap((width - _span(row.blocks, row.loose, ringed)) / 2 + (RING_RISE_UM if ringed else 0.0))
+        inner = db.DBox()
+        for b in row.blocks:
+            inner += self._place(row, b, x, y0)
+            x += b.box.width() + BLOCK_GAP_UM
+        row.box = db.DBox()
+        if ringed:
+            row.box = self._ring(row, inner, RING_OF[row.kind])
+        else:
+            row.box = inner
+        x = row.box.right + LOOSE_GAP_UM + RING_RISE_UM
+        for b in row.loose:
+            placed = self._place(row, b, x, y0)
+            row.box += self._ring(row, placed, RING_OF[b.kind])
+            x = row.box.right + LOOSE_GAP_UM + RING_RISE_UM
 
-    # ---- routing ----------------------------------------------------------------------
+    def _place(self, row: Row, b: Block, x: float, y0: float) -> db.DBox:
+        dx, dy = _snap(x - b.box.left), _snap(y0 - b.box.bottom)
+        self.top.insert(db.DCellInstArray(b.cell.cell_index(), db.DTrans(db.DVector(dx, dy))))
+        row.pads += [p.moved(dx, dy) for p in b.pads]
+        return b.box.moved(dx, dy)
+
+    def _ring(self, row: Row, inner: db.DBox, ring: str) -> db.DBox:
+        sides = guard_ring(self.layout, self.top, inner, ring, net=RING_NET[ring])
+        left = sides[2]  # outside every block's columns
+        row.pads.append(Pad(RING_NET[ring], "Metal1", _snap(left.center().y), _snap(left.center().x),
+                            _snap(left.center().x)))
+        box = db.DBox()
+        for side in sides:
+            box += side
+        return box
+
+    # ROUTING
+    def assign_tracks(self, row: Row) -> float:
+        """Tracks over the row, nets ordered by the mean height of their pads; returns the height
+        that they need beyond the row's top."""
+        ys: dict = {}
+        for pad in row.pads:
+            ys.setdefault(pad.net, []).append(pad.y)
+        nets = sorted(ys, key=lambda n: sum(ys[n]) / len(ys[n]))
+        edge = row.box.bottom + TRACK_MARGIN_UM
+        for net in nets:
+            w = track_w_um(net, row.kind)
+            row.tracks[net] = _snap(edge + w / 2)
+            edge += w + TRACK_GAP_UM
+        return max(0.0, edge - TRACK_GAP_UM + TRACK_MARGIN_UM - row.box.top)
+
+    def columns(self, row: Row) -> list:
+        """One x for every pad of the row, earliest deadline first, each strap STRAP_GAP_UM from every
+        strap that it passes. Straps of one net keep the gap too: two via arrays that overlap are no
+        legal via (V3.a)."""
+        placed = []
+        for pad in sorted(row.pads, key=lambda p: (p.hi, p.lo)):
+            w = strap_w_um(pad)
+            low, high = self.strap_span(row, pad)
+            x = _snap(pad.lo)
+            moved = True
+            while moved:
+                moved = False
+                for px, pw, other, (plow, phigh) in placed:
+                    if low > phigh + STRAP_GAP_UM or high < plow - STRAP_GAP_UM:
+                        continue
+                    need = (w + pw) / 2 + STRAP_GAP_UM
+                    if abs(x - px) < need - 1e-6:
+                        x = _snap(px + need + pdk.GRID_UM / 2)
+                        moved = True
+            if x > pad.hi + 1e-6:
+                raise LayoutError(f"no strap column for {pad.net} at y = {pad.y:.2f} um in "
+                                  f"{pad.lo:.2f}..{pad.hi:.2f} um")
+            placed.append((x, w, pad, (low, high)))
+        return [(x, w, pad) for x, w, pad, _ in placed]
+
+    def strap_span(self, row: Row, pad: Pad) -> tuple:
+        ty, tw = row.tracks[pad.net], track_w_um(pad.net, row.kind)
+        low, high = min(pad.y - 0.15, ty - tw / 2), max(pad.y + 0.15, ty + tw / 2)
+        if (high - low) * strap_w_um(pad) < pdk.METALN_AREA_UM2 + 0.01:  # Mn.d: a pad on its own track
+            middle = (low + high) / 2
+            low, high = middle - 0.3, middle + 0.3
+        return low, high
+
     def build(self) -> db.Cell:
-        rows, channels = [], []
-        y = 0.0
-        for kind, members in self.plan_rows():
-            row = self.place_row(kind, members, y)
-            rows.append(row)
-            nets = sorted({s.net for s in row.straps})
-            tracks, edge = {}, row.box.top + CHANNEL_MARGIN_UM
-            for n in nets:
-                w = track_w_um(n)
-                tracks[n] = _snap(edge + w / 2)
-                edge += w + WIRE_GAP_UM
-            channels.append(tracks)
-            y = edge + CHANNEL_MARGIN_UM + 2.0
         ports = list(self.record["ports"])
-        count = {}
-        for tracks in channels:
-            for n in tracks:
-                count[n] = count.get(n, 0) + 1
+        rows = self.plan_rows()
+        width = max(_span(r.blocks, r.loose, r.kind != "hbt") for r in rows)
+        y, previous = 0.0, None
+        placed = []
+        for row in rows:
+            if previous is not None:
+                y += ROW_GAP_UM[previous.kind == row.kind and row.kind != "hbt"]
+            self.place_row(row, y + (0.0 if row.kind == "hbt" else RING_RISE_UM), width)
+            extra = self.assign_tracks(row)
+            columns = self.columns(row)
+            placed.append((row, columns))
+            y = row.box.top + extra
+            row.box = db.DBox(row.box.left, row.box.bottom, row.box.right, row.box.top + extra)
+            previous = row
+
+        count: dict = {}
+        for row, _ in placed:
+            for net in row.tracks:
+                count[net] = count.get(net, 0) + 1
         missing = [p for p in ports if p not in count]
         if missing:
             raise LayoutError(f"ports with no device terminal: {missing}")
-        trunk_nets = [n for n in sorted(count) if count[n] > 1]
-        x_edge = max(r.box.right for r in rows) + TRUNK_GAP_UM
-        trunk_x = {}
-        for n in trunk_nets:
-            w = trunk_w_um(n)
-            trunk_x[n] = _snap(x_edge + w / 2)
-            x_edge += w + WIRE_GAP_UM
-        m3 = pdk.layer(self.layout, pdk.METAL3)
-        m4 = pdk.layer(self.layout, pdk.METAL4)
-        span = {}
-        for row, tracks in zip(rows, channels):
-            xs = {}
-            for s in row.straps:
-                ty, tw = tracks[s.net], track_w_um(s.net)
-                self.top.shapes(m3).insert(db.DBox(_snap(s.x - s.w / 2), _snap(s.y - 0.15),
-                                                   _snap(s.x + s.w / 2), _snap(ty + tw / 2)))
-                self._via3(s.x, ty, s.w, tw)
-                xs.setdefault(s.net, []).append(s)
-            for net, ty in tracks.items():
-                tw = track_w_um(net)
-                lo = min(s.x - s.w / 2 for s in xs[net])
-                hi = max(s.x + s.w / 2 for s in xs[net])
-                if net in trunk_x:
-                    bw = trunk_w_um(net)
-                    hi = trunk_x[net] + bw / 2
-                    self._via3(trunk_x[net], ty, bw, tw)
-                    span.setdefault(net, []).append((ty, tw))
+        trunks = self.trunks(placed, [n for n in count if count[n] > 1], width)
+
+        m3, m4, m5 = (pdk.layer(self.layout, m) for m in (pdk.METAL3, pdk.METAL4, pdk.METAL5))
+        labelled = set()
+        for row, columns in placed:
+            reach: dict = {}
+            for x, w, pad in columns:
+                ty, tw = row.tracks[pad.net], track_w_um(pad.net, row.kind)
+                via_stack(self.layout, self.top, _box(x, pad.y, max(w - 0.1, pdk.VIA_UM), pdk.VIA_UM),
+                          pad.layer, "Metal3", joined=("Metal3",))
+                low, high = self.strap_span(row, pad)
+                self.top.shapes(m3).insert(_box(x, (low + high) / 2, w, high - low))
+                self._via(x, ty, w, tw, "Metal3")
+                reach.setdefault(pad.net, []).append((x, w))
+            for net, ty in row.tracks.items():
+                tw = track_w_um(net, row.kind)
+                xs = reach[net] + ([(trunks[net], trunk_w_um(net))] if net in trunks else [])
+                lo = min(x - w / 2 for x, w in xs)
+                hi = max(x + w / 2 for x, w in xs)
                 if hi - lo < 0.6:
                     hi = lo + 0.6
-                if net in ports and net not in trunk_x:
-                    label(self.top, "Metal4", net, xs[net][0].x, ty)
-                self.top.shapes(m4).insert(db.DBox(_snap(lo), _snap(ty - tw / 2),
-                                                   _snap(hi), _snap(ty + tw / 2)))
-        for net, x in trunk_x.items():
+                self.top.shapes(m4).insert(db.DBox(_snap(lo), _snap(ty - tw / 2), _snap(hi), _snap(ty + tw / 2)))
+                if net in trunks:
+                    self._via(trunks[net], ty, trunk_w_um(net), tw, "Metal4")
+                if net in ports and net not in labelled:
+                    label(self.top, "Metal4", net, _snap(reach[net][0][0]), ty)
+                    labelled.add(net)
+        for net, x in trunks.items():
+            ys = [(row.tracks[net], track_w_um(net, row.kind)) for row, _ in placed if net in row.tracks]
             bw = trunk_w_um(net)
-            lo = min(ty - tw / 2 for ty, tw in span[net])
-            hi = max(ty + tw / 2 for ty, tw in span[net])
-            self.top.shapes(m3).insert(db.DBox(_snap(x - bw / 2), _snap(lo), _snap(x + bw / 2),
-                                               _snap(hi)))
-            if net in ports:
-                label(self.top, "Metal3", net, x, _snap((lo + hi) / 2))
+            self.top.shapes(m5).insert(db.DBox(_snap(x - bw / 2), _snap(min(y - w / 2 for y, w in ys)),
+                                               _snap(x + bw / 2), _snap(max(y + w / 2 for y, w in ys))))
         return self.top
 
-    def _via3(self, x: float, y: float, w: float, h: float) -> None:
-        """Vias from a Metal3 strap or trunk w wide to a Metal4 track h high."""
-        via_stack(self.layout, self.top, _box(x, y, max(w - 0.1, VIA_UM), max(h - 0.1, VIA_UM)),
-                  "Metal3", "Metal4")
+    def trunks(self, placed: list, nets: list, width: float) -> dict:
+        """A Metal5 x for each net in more than one row, near the middle of its pads, TRUNK_GAP_UM apart."""
+        want = {}
+        for net in nets:
+            xs = sorted(x for _, columns in placed for x, _, pad in columns if pad.net == net)
+            want[net] = xs[len(xs) // 2]
+        order = sorted(nets, key=lambda n: want[n])
+        xs = {}
+        last = None
+        for net in order:
+            w = trunk_w_um(net)
+            x = want[net] if last is None else max(want[net], last[0] + (last[1] + w) / 2 + TRUNK_GAP_UM)
+            xs[net] = _snap(x)
+            last = (xs[net], w)
+        right = width
+        for net in reversed(order):
+            w = trunk_w_um(net)
+            xs[net] = _snap(min(xs[net], right - w / 2))
+            right = xs[net] - w / 2 - TRUNK_GAP_UM
+        if order and xs[order[0]] - trunk_w_um(order[0]) / 2 < 0:
+            raise LayoutError(f"{len(order)} trunks do not fit in {width:.1f} um")
+        return xs
+
+    def _via(self, x: float, y: float, w: float, h: float, frm: str) -> None:
+        to = "Metal4" if frm == "Metal3" else "Metal5"
+        via_stack(self.layout, self.top, _box(x, y, max(w - 0.1, pdk.VIA_UM), max(h - 0.1, pdk.VIA_UM)), frm, to,
+                  joined=(frm, to))
 
 
-def write(record: dict, out_dir: Path) -> list[Path]:
-    """out_dir/<cell>.gds from the sizing record."""
-    b = Builder(record)
-    top = b.build()
-    out = Path(out_dir) / f"{record['cell']}.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    b.layout.write(str(out))
-    area = top.dbbox().width() * top.dbbox().height()
-    print(f"{record['cell']}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um "
-          f"= {area:.0f} um2")
-    return [out]
+def _reference(members: list, cascodes: dict, gate: str) -> dict:
+    """The mirror's input: the main whose drain, or whose cascode's drain, is the gate net."""
+    for m in members:
+        c = cascodes.get(m["name"])
+        if m["nets"]["d"] == gate or (c is not None and c["nets"]["d"] == gate):
+            return m
+    # no diode in this group (its gate comes from another row): the widest main stands in the middle
+    return max(members, key=lambda m: (m["ng"], m["name"]))
+
+
+def gate_area_um2(devices: list) -> float:
+    return sum(d["w_um"] * d["l_um"] for d in devices if d["model"] != "npn13G2")
+
+
+def write(cells: dict, out_dir: Path) -> list[Path]:
+    """out_dir/<cell>.gds for each cell (the full cell and its variants), with its area and density."""
+    written = []
+    for name, cell in cells.items():
+        record = {"cell": name, "ports": cell.ports, "devices": [d.as_dict() for d in cell.devices]}
+        b = Builder(record)
+        top = b.build()
+        out = Path(out_dir) / f"{name}.gds"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.add_cell(top.cell_index())
+        b.layout.write(str(out), options)
+        box = top.dbbox()
+        area = box.width() * box.height()
+        print(f"{name}: {box.width():.1f} x {box.height():.1f} um = {area:.0f} um2, gate density "
+              f"{100 * gate_area_um2(record['devices']) / area:.1f} %")
+        written.append(out)
+    return written

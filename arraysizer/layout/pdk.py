@@ -1,12 +1,3 @@
-"""The IHP SG13G2 kit as the layout code sees it: its PCell library, layer numbers and design rules.
-
-Rules are those of "SG13G2 Layout Rules", Rev. 0.4 (2024-12-19), section 5 (layers), 6.1.3 (npn) and
-7.2 (latch-up): $PDK_ROOT/ihp-sg13g2/libs.doc/doc/SG13G2_os_layout_rules.pdf.
-The numbers are those that the kit's KLayout deck reads, libs.tech/klayout/tech/drc/rule_decks/
-sg13g2_tech_default.json (rule Cnt.a is key Cnt_a there); each also agrees with the document.
-Rules marked "maximal deck" are written as numbers in rule_decks/sg13g2_maximal.drc, with no key in the json.
-"""
-
 import os
 import sys
 from pathlib import Path
@@ -33,15 +24,22 @@ NWELL = (31, 0)
 THICKGATEOX = (44, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
 METAL1_LABEL = (8, 25)
 METAL2_LABEL = (10, 25)
 METAL3_LABEL = (30, 25)
 METAL4_LABEL = (50, 25)
+METAL5_LABEL = (67, 25)
 
-METALS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4}
-LABELS = {"Metal1": METAL1_LABEL, "Metal2": METAL2_LABEL, "Metal3": METAL3_LABEL, "Metal4": METAL4_LABEL}
-VIAS_ABOVE = {"Metal1": VIA1, "Metal2": VIA2, "Metal3": VIA3}  # the via from this metal to the next
+METALS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4, "Metal5": METAL5}
+LABELS = {"Metal1": METAL1_LABEL, "Metal2": METAL2_LABEL, "Metal3": METAL3_LABEL, "Metal4": METAL4_LABEL,
+          "Metal5": METAL5_LABEL}
+VIAS_ABOVE = {"Metal1": VIA1, "Metal2": VIA2, "Metal3": VIA3, "Metal4": VIA4}  # the via from this metal to the next
 
+# The rules of "SG13G2 Layout Rules" (Rev. 0.4), sections 5, 6.1.3 and 7.2, with the numbers
+# that the kit's KLayout deck reads from its rule file (rule Cnt.a is key Cnt_a there). Those
+# marked "maximal deck" are numbers in the kit's maximal deck, with no key in the file.
 # Design rules in um: 5.5 Activ, 5.8 GatPoly, 5.14 Cont, 5.16 Metal1, 5.17 Metal(n), 5.19 Via1, 5.20 Via(n),
 # 5.1 NWell, 5.10 pSD, 5.7 ThickGateOx, 6.1.3 npn13G2, 7.2 latch-up.
 ACTIV_W_UM = 0.15  # Act.a: min. Activ width

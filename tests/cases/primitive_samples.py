@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import klayout.db as db  # noqa: E402
 
-from arraysizer.layout import pdk, primitives as prim  # noqa: E402
+from arraysizer.layout import mirror, pdk, primitives as prim  # noqa: E402
 
 
 def _top(layout, name, child=None):
@@ -135,8 +135,42 @@ def lvs_pair(layout):
                  "XQ2 cb bb eb VSS npn13G2 Nx=2\n.ends\n")
 
 
+def _ringed(layout, name, block, kind):
+    top = _top(layout, name, block.cell)
+    prim.guard_ring(layout, top, block.box, "p" if kind == "n" else "n", net="VSS" if kind == "n" else "VDD")
+    return top, None
+
+
+def mirror_n(layout):
+    cascodes = {"MB0": mirror.mos_block(layout, "MB0C", "n", 80, 0.5, 4, {"d": "IB", "g": "VBN", "s": "NB0"}),
+                "MX1": mirror.mos_block(layout, "MXC1", "n", 160, 0.5, 8, {"d": "X1", "g": "VBN", "s": "NX1"})}
+    block = mirror.mirror_row(layout, "sample_n", "n", 10, 2, [mirror.Main("MB0", 3, "NB0"), mirror.Main("MRV", 3, "VBP"),
+                              mirror.Main("ME1", 6, "E1"), mirror.Main("MX1", 6, "NX1")], "MB0", "IB", "VSS", cascodes)
+    return _ringed(layout, "mirror_n", block, "n")
+
+
+def mirror_p(layout):
+    cascodes = {"MP0": mirror.mos_block(layout, "MP0C", "p", 30, 0.5, 3, {"d": "PBC", "g": "VBP", "s": "PB0"})}
+    block = mirror.mirror_row(layout, "sample_p", "p", 10, 1, [mirror.Main("MP0", 2, "PB0"), mirror.Main("MPS", 2, "B4"),
+                              mirror.Main("MPF1", 8, "C41"), mirror.Main("MPV", 1, "V")], "MP0", "PBC", "VDD", cascodes)
+    return _ringed(layout, "mirror_p", block, "p")
+
+
+def hbt_cascode_n(layout):
+    cascode = mirror.mos_block(layout, "MC1", "n", 160, 0.5, 8, {"d": "VDD", "g": "B4", "s": "C1"})
+    cell, _ = prim.hbt_pair(layout, 1, 1, cascode=(cascode.cell, "n"))
+    return _top(layout, "hbt_cascode_n", cell), None
+
+
+def hbt_cascode_p(layout):
+    cascode = mirror.mos_block(layout, "MFC1", "p", 240, 0.5, 24, {"d": "D41", "g": "X1", "s": "C41"})
+    cell, _ = prim.hbt_pair(layout, 2, None, cascode=(cascode.cell, "p"))
+    return _top(layout, "hbt_cascode_p", cell), None
+
+
 SAMPLES = {f.__name__: f for f in (mos_n1, mos_n2, mos_n3, mos_p3, hbt_nx2, hbt_pair, ring_p, ring_n, vias,
-                                   lvs_nmos, lvs_pmos, lvs_npn, lvs_pair)}
+                                   lvs_nmos, lvs_pmos, lvs_npn, lvs_pair, mirror_n, mirror_p, hbt_cascode_n,
+                                   hbt_cascode_p)}
 
 
 def write(out_dir, names=None):

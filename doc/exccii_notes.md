@@ -4,8 +4,8 @@ We size the conveyor from its Rx target and from the headroom that the coldest a
 corners leave at the low supply. IB follows from Rx = VT / (2 IB) (the CCCII paper,
 section II) at 27 C, and the tool solves every device so that each MOS keeps 50 mV out of
 triode and each npn13G2 keeps its base-collector junction under +0.2 V at all seven corners
-over IB = 10 to 80 uA. The layout is still drawn in release 1's style; its compaction is a
-later step.
+over IB = 10 to 80 uA. The layout places each mirror in one row in common centroid, with the
+HBTs beside their sinks.
 
 ## Design
 
@@ -122,6 +122,62 @@ cascode and again with 8 (the cell of commit c840c36). Every run converged, and 
 | largest VBC | +0.185 V, Q1 at 80 uA | +0.185 V, Q1 at 80 uA | ss, hbt bcs, 2.97 V, 125 C |
 | beta | 0.99387 to 0.99471 | 0.99403 to 0.99470 | |
 
+## Layout
+
+The generator (arraysizer/layout/exccii.py) draws the full cell and both one-X variants from
+the same netlists, in four rows from the bottom (architecture section 4.1).
+
+| row | blocks |
+|---|---|
+| nmos | the D41 and D42 mirrors, MNDk in the middle of MNOk and MNMk, each under its cascodes |
+| nmos | the IB mirror, MB0 in the middle of MRV, MRP, ME1, MXk and MNKk, under its cascodes |
+| HBT | Q1, Q2 and Q3 with MC1 in one substrate ring; Q41 and Q42 in another, with MFC1 and MFC2 in an NWell ring beside it |
+| pmos | the PBC mirror (MP0 in the middle of MPS, MPFk and MPKk), the PM1, PM2 and VBP mirrors, and MVBN in a ring of its own |
+
+- Each mirror is one mirror_row (doc/layout_primitives.md). Its main devices are interdigitated
+  in common centroid with a shorted dummy finger at each end, and its cascodes stand above them
+  in the same order.
+- Each MOS row sits in one guard ring, no device more than 17 um from it (LU.b allows 20).
+- The IB mirror's row lies next to the HBTs, so that E1 and X1 reach their sinks across one
+  ring.
+- Every pad rises on a Metal3 strap in a column of its own to a Metal4 track of its net over
+  its row. A net in more than one row runs on a Metal5 trunk. The supplies run on 3 um Metal4
+  tracks (1.5 um in the HBT row) and 4 um Metal5 trunks, and each source rail has a pad every
+  10 um.
+- The rows are packed to the least area among a few row widths. A device that belongs to no
+  mirror joins a row of its kind or stands in a ring of its own beside any row.
+
+`signoff run signoff/exccii.toml` checks all three cells in DRC, LVS and extraction, and the
+own rules (doc/rules.md) run on each. The areas are those of that run; the gate area counts MOS
+only.
+
+| cell | size (um) | area (um2) | MOS gate area (um2) | gate density |
+|---|---|---|---|---|
+| exccii | 101.3 x 118.3 | 11,984 | 4,265 | 35.6 % |
+| exccii_zplus | 93.5 x 83.3 | 7,793 | 1,755 | 22.5 % |
+| exccii_zminus | 72.8 x 118.1 | 8,596 | 2,105 | 24.5 % |
+
+The release 1 style layout of the same netlist was 48,996 um2 (8.7 %).
+
+### Wiring at Y and Z
+
+From the extracted full cell (capacitance only), at tt and 40 uA. The device part is the
+tool's post-layout model without the wiring. Coupling from a Z node to its own cascodes'
+sources is left out, as the tool does, because the cascode returns that current to Z.
+
+| node | devices (fF) | wiring (fF) | wiring share | wiring in the release 1 style layout (fF) |
+|---|---|---|---|---|
+| Y | 0.51 | 0.42 | 45 % | 1.8 |
+| Z1+ | 135.2 | 27.0 | 17 % | 57.8 |
+| Z1- | 125.8 | 31.3 | 20 % | 61.7 |
+| Z2+ | 135.2 | 32.4 | 19 % | 45.2 |
+| Z2- | 125.8 | 31.2 | 20 % | 52.5 |
+
+The largest part of the Z wiring is coupling to the cascodes' gate net VBN, 10 to 20 fF. We
+did not trace which shapes carry it. The 16.5 fF from each Z to its nmos cascode's
+source (NK1, NO1 and the others) is left out as above. Z1- also couples 7.2 fF to PM1 and Z1+
+7.9 fF to D41, mirror gate lines that the tool counts as quiet.
+
 ## Extraction
 
 exccii is signed off on capacitance-only extraction. We ran the four benches at tt on both
@@ -144,11 +200,15 @@ and had not finished after 25 minutes.
 
 - vrange (stretch) misses, 0.33 V against 1.5 V. The class-A X stage's Rx moves with Ix under
   the vyvx bench's 10 kohm load, as in release 1.
-- The layout is 48,996 um2, more than release 1's 36,827 um2, because the cascodes are wide.
-  The plan's 12,000 um2 for the full cell and 4,500 um2 for a one-X variant wait for the
-  compact layout.
-- The one-X variants' gate area (1,665 and 2,015 um2) is sized for IB up to 80 uA. The
-  amplifier's conveyors need about 30 uA, where the same solve gives less.
+- The one-X variants miss the plan's 4,500 um2: 7,793 um2 (exccii_zplus) and 8,596 um2
+  (exccii_zminus). The kit's device cells alone, with no ring, gap or wire, take 3,378 and
+  4,015 um2, and the full cell packs its devices at 67 %. At that packing the variants would
+  take about 5,050 and 6,000 um2. Their devices are sized for IB up to 80 uA (wide cascodes of
+  320/0.5 um), while the amplifier's conveyors run near 30 uA, where the same solve gives
+  narrower ones. The IB range as an input of the targets file (architecture section 1) is the
+  lever.
+- The variants' rows are as tall as the full cell's (the 20 um cascode fingers), so they pack
+  worse than it does (43 % and 47 % of their area is device cells).
 - Wire resistance is not in the sign-off (see "Extraction").
 - The nmos wide-swing window leaves 61 to 74 mV at the corners and 55.5 mV at one crossing.
   An 8:1 IB range is what limits it.
