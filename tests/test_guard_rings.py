@@ -186,44 +186,17 @@ def test_each_device_has_its_own_line(tmp_path, capsys):
 
 
 # A CHECK THAT CAN'T RUN
-def _fails(run, *words):
-    lines = run.stderr.strip().splitlines()
-    assert run.returncode == 2 and run.stdout == "", (run.returncode, run.stdout, run.stderr)
-    assert len(lines) == 1 and "Traceback" not in run.stderr, run.stderr
-    for word in words:
-        assert word in lines[0], lines[0]
-
-
-def test_a_missing_file_fails(tmp_path):
-    _fails(_run(tmp_path / "none.gds"), "none.gds", "no such file")
-
-
-def test_a_garbled_file_fails(tmp_path):
-    (tmp_path / "text.gds").write_text("no stream at all\n")
-    _fails(_run(tmp_path / "text.gds"), "text.gds", "no readable layout")
-
-    layout, _, _ = _hbt_in_ring()
-    whole = _write(layout, tmp_path / "whole.gds").read_bytes()
-    (tmp_path / "cut.gds").write_bytes(whole[:len(whole) // 2])
-    _fails(_run(tmp_path / "cut.gds"), "cut.gds", "no readable layout")
-
-
-def test_a_layout_with_no_top_cell_fails(tmp_path):
-    db.Layout().write(str(tmp_path / "empty.gds"))
-    _fails(_run(tmp_path / "empty.gds"), "no top cell")
-
-
-def test_a_layout_with_no_hbt_fails(tmp_path):
+def test_a_layout_with_no_hbtcannot_check(tmp_path, cannot_check):
     layout, top = _layout()
     prim.guard_ring(layout, top, db.DBox(0, 0, 5, 5), "p", net="VSS")
-    _fails(_run(_write(layout, tmp_path / "ring.gds")), "has no HBT", "TRANS (26/0)")
+    cannot_check(_run(_write(layout, tmp_path / "ring.gds")), "has no HBT", "TRANS (26/0)")
 
 
-def test_another_database_unit_fails(tmp_path):
+def test_another_database_unitcannot_check(tmp_path, cannot_check):
     layout = db.Layout()
     layout.dbu = 0.0005
     layout.create_cell("TOP").shapes(layout.layer(*rule.TRANS)).insert(db.DBox(0, 0, 5, 5))
-    _fails(_run(_write(layout, tmp_path / "dbu.gds")), "database unit")
+    cannot_check(_run(_write(layout, tmp_path / "dbu.gds")), "database unit")
 
 
 def test_a_clean_layout_passes_with_one_line(tmp_path):

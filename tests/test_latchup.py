@@ -133,41 +133,15 @@ def test_nmos_in_a_guard_ring_passes(tmp_path, capsys):
 
 
 # A CHECK THAT CAN'T RUN
-def _fails(run, *words):
-    lines = run.stderr.strip().splitlines()
-    assert run.returncode == 2 and run.stdout == "", (run.returncode, run.stdout, run.stderr)
-    assert len(lines) == 1 and "Traceback" not in run.stderr, run.stderr
-    for word in words:
-        assert word in lines[0], lines[0]
-
-
-def test_a_missing_file_fails(tmp_path):
-    _fails(_run(tmp_path / "none.gds"), "none.gds", "no such file")
-
-
-def test_a_garbled_file_fails(tmp_path):
-    (tmp_path / "text.gds").write_text("no stream at all\n")
-    _fails(_run(tmp_path / "text.gds"), "text.gds", "no readable layout")
-
-    whole = _write(tmp_path / "whole.gds", _tie() + [(pdk.ACTIV, (2, 0, 3, 1))]).read_bytes()
-    (tmp_path / "cut.gds").write_bytes(whole[:len(whole) // 2])
-    _fails(_run(tmp_path / "cut.gds"), "cut.gds", "no readable layout")
-
-
-def test_a_layout_with_no_top_cell_fails(tmp_path):
-    db.Layout().write(str(tmp_path / "empty.gds"))
-    _fails(_run(tmp_path / "empty.gds"), "no top cell")
-
-
-def test_a_layout_with_no_nplus_fails(tmp_path):
+def test_a_layout_with_no_npluscannot_check(tmp_path, cannot_check):
     shapes = _tie() + [(pdk.ACTIV, (3, 0, 4, 1)), (pdk.NWELL, (2, -1, 5, 2))]
-    _fails(_run(_write(tmp_path / "ties.gds", shapes)), "no N+ Activ in PWell",
+    cannot_check(_run(_write(tmp_path / "ties.gds", shapes)), "no N+ Activ in PWell",
            "Activ (1/0) outside pSD (14/0), nSD block (7/21), NWell (31/0), PWell block (46/21)")
 
 
-def test_another_database_unit_fails(tmp_path):
+def test_another_database_unitcannot_check(tmp_path, cannot_check):
     path = _write(tmp_path / "dbu.gds", _tie() + [(pdk.ACTIV, (2, 0, 3, 1))], dbu=0.0005)
-    _fails(_run(path), "database unit")
+    cannot_check(_run(path), "database unit")
 
 
 def test_a_clean_layout_passes_with_one_line(tmp_path):

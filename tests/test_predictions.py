@@ -110,14 +110,14 @@ def test_supply_of_each_variant_against_an_operating_point(tmp_path, name):
 
 def test_wiring_from_a_hand_written_extracted_netlist():
     # Design review DR6. By hand from tests/cases/postlayout_extracted.spice:
-    # Y: 1 fF to VSS, 2 fF to E1; Z1P: 10 fF to VSS, 5 fF to Z1N and 4 fF to NO1, 19 fF;
+    # Y: 1 fF to VSS, 2 fF to E1; Z1P: 10 fF to VSS, 5 fF to Z1N, 4 fF to NO1, 3 fF to D41, 22 fF;
     # E1: 3 fF to VSS counts, 4 fF to B4 does not (both move with Y); N2: 6 fF to VDD;
     # X1's emitter lies 15 ohm from the port (10 + 5 against 20); X2's on the port, 0.
     from arraysizer.model import postlayout
     nets = {"Y", "X1", "X2", "Z1P", "Z1N", "VSS", "VDD", "E1", "N2", "B4", "C1", "C41", "C42"}
     w = postlayout.wiring(postlayout.read(Path("tests/cases/postlayout_extracted.spice"), nets))
     assert w["y_caps_ff"] == pytest.approx({"VSS": 1.0, "E1": 2.0})
-    assert w["cz_wire_ff"]["Z1P"] == pytest.approx(19.0)
+    assert w["cz_wire_ff"]["Z1P"] == pytest.approx(22.0)
     assert w["c_ff"]["E1"] == pytest.approx(3.0)
     assert w["c_ff"]["N2"] == pytest.approx(6.0)
     assert "B4" not in w["c_ff"]
@@ -126,7 +126,7 @@ def test_wiring_from_a_hand_written_extracted_netlist():
 
 def test_z_wiring_to_its_own_cascode_source_is_left_out():
     # Z1P's 4 fF to NO1, the source of its nmos cascode, returns through the cascode: Cz+
-    # wiring is 15 fF, not 19 fF. Z1P's 5 fF to Z1N still counts (the bench holds Z1N).
+    # wiring is 18 fF, not 22 fF. Z1P's 5 fF to Z1N still counts (the bench holds Z1N).
     from arraysizer.model import postlayout
     nets = {"Y", "X1", "X2", "Z1P", "Z1N", "VSS", "VDD", "E1", "N2", "B4", "NO1"}
     devices = [{"name": "MNOC1", "nets": {"d": "Z1P", "g": "VBN", "s": "NO1", "b": "VSS"}},
@@ -134,7 +134,31 @@ def test_z_wiring_to_its_own_cascode_source_is_left_out():
     assert postlayout.cascode_sources(devices) == {"Z1P": {"NO1"}}
     ex = postlayout.read(Path("tests/cases/postlayout_extracted.spice"), nets)
     w = postlayout.wiring(ex, postlayout.cascode_sources(devices))
-    assert w["cz_wire_ff"]["Z1P"] == pytest.approx(15.0)
+    assert w["cz_wire_ff"]["Z1P"] == pytest.approx(18.0)
+
+
+MIRROR = [{"name": "MNOC1", "model": "n", "w_um": 320, "nets": {"d": "Z1P", "g": "VBN", "s": "NO1"}},
+          {"name": "MNO1", "model": "n", "w_um": 60, "nets": {"d": "NO1", "g": "D41", "s": "VSS"}},
+          {"name": "MNDC1", "model": "n", "w_um": 320, "nets": {"d": "D41", "g": "VBN", "s": "ND1"}},
+          {"name": "MND1", "model": "n", "w_um": 30, "nets": {"d": "ND1", "g": "D41", "s": "VSS"}}]
+
+
+@pytest.mark.parametrize("devices", [MIRROR, MIRROR[::-1]])
+def test_a_mirror_input_beside_z_counts_one_plus_its_ratio(devices):
+    # Z1P's 3 fF to D41, the input of the 2:1 mirror that feeds it, counts 3 times: 10 + 5 + 9 = 24 fF.
+    # The second simulation: at hot_low the yz bench read Z1- 169.1 fF, against 156.2 fF with such
+    # coupling counted once and 164.3 fF with it counted 1 + ratio times (doc/exccii_notes.md).
+    from arraysizer.model import postlayout
+    assert postlayout.mirror_inputs(devices) == {"Z1P": {"D41": pytest.approx(2.0)}}
+    nets = {"Y", "X1", "X2", "Z1P", "Z1N", "VSS", "VDD", "E1", "N2", "B4", "NO1", "D41"}
+    ex = postlayout.read(Path("tests/cases/postlayout_extracted.spice"), nets)
+    w = postlayout.wiring(ex, postlayout.cascode_sources(devices), postlayout.mirror_inputs(devices))
+    assert w["cz_wire_ff"]["Z1P"] == pytest.approx(24.0)
+
+
+def test_a_mirror_with_no_input_device_counts_a_ratio_of_one():
+    from arraysizer.model import postlayout
+    assert postlayout.mirror_inputs(MIRROR[:2]) == {"Z1P": {"D41": pytest.approx(1.0)}}
 
 
 def test_missing_or_garbled_extracted_netlist_fails(tmp_path):

@@ -161,54 +161,27 @@ def test_a_wide_topmetal2_line_within_ind_is_not_wide(tmp_path, capsys):
 
 
 # A CHECK THAT CAN'T RUN
-def _fails(run, *words):
-    lines = run.stderr.strip().splitlines()
-    assert run.returncode == 2 and run.stdout == "", (run.returncode, run.stdout, run.stderr)
-    assert len(lines) == 1 and "Traceback" not in run.stderr, run.stderr
-    for word in words:
-        assert word in lines[0], lines[0]
-
-
-def test_a_missing_file_fails(tmp_path):
-    _fails(_run(tmp_path / "none.gds"), "none.gds", "no such file")
-
-
-def test_a_garbled_file_fails(tmp_path):
-    (tmp_path / "text.gds").write_text("no stream at all\n")
-    _fails(_run(tmp_path / "text.gds"), "text.gds", "no readable layout")
-
-    whole = _write(tmp_path / "whole.gds", _pair(pdk.METAL2, 0.5, 0.22, 5, 0.2)).read_bytes()
-    (tmp_path / "cut.gds").write_bytes(whole[:len(whole) // 2])
-    _fails(_run(tmp_path / "cut.gds"), "cut.gds", "no readable layout")
-
-
-def test_a_layout_with_no_top_cell_fails(tmp_path):
-    layout = db.Layout()
-    layout.write(str(tmp_path / "empty.gds"))
-    _fails(_run(tmp_path / "empty.gds"), "no top cell")
-
-
-def test_a_missing_or_unnamed_top_cell_fails(tmp_path):
+def test_a_missing_or_unnamed_top_cellcannot_check(tmp_path, cannot_check):
     path = _write(tmp_path / "one.gds", _pair(pdk.METAL2, 0.5, 0.3, 5, 0.2))
-    _fails(_run(path, "--top", "OTHER"), "no cell OTHER")
+    cannot_check(_run(path, "--top", "OTHER"), "no cell OTHER")
 
     layout = db.Layout()
     layout.read(str(path))
     layout.create_cell("SECOND").shapes(layout.layer(*pdk.METAL1)).insert(db.DBox(0, 0, 1, 1))
     layout.write(str(tmp_path / "two.gds"))
-    _fails(_run(tmp_path / "two.gds"), "2 top cells", "SECOND, TOP", "--top")
+    cannot_check(_run(tmp_path / "two.gds"), "2 top cells", "SECOND, TOP", "--top")
     assert _run(tmp_path / "two.gds", "--top", "SECOND").returncode == 0
 
 
-def test_no_shape_on_any_checked_layer_fails(tmp_path):
+def test_no_shape_on_any_checked_layercannot_check(tmp_path, cannot_check):
     path = _write(tmp_path / "activ.gds", [(pdk.ACTIV, (0, 0, 1, 1)), (pdk.METAL1_LABEL, (0, 0, 1, 1))])
-    _fails(_run(path), "no shapes on any checked layer",
+    cannot_check(_run(path), "no shapes on any checked layer",
            "Metal1 (8/0), Metal2 (10/0), Metal3 (30/0), Metal4 (50/0), Metal5 (67/0), TopMetal2 (134/0)")
 
 
-def test_another_database_unit_fails(tmp_path):
+def test_another_database_unitcannot_check(tmp_path, cannot_check):
     path = _write(tmp_path / "dbu.gds", _pair(pdk.METAL2, 0.5, 0.3, 5, 0.2), dbu=0.0005)
-    _fails(_run(path), "database unit")
+    cannot_check(_run(path), "database unit")
 
 
 def test_a_clean_layout_passes_with_one_line(tmp_path):

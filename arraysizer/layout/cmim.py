@@ -5,7 +5,7 @@ import klayout.db as db
 
 from arraysizer.layout import pdk
 from arraysizer.layout.footprint import Footprint
-from arraysizer.layout.primitives import LayoutError, _count, _dbu, _down, _number, _on_grid, _si, _um
+from arraysizer.layout.primitives import LayoutError, kit_cell, _count, _dbu, _down, _number, _on_grid, _si, _um
 
 # LAYERS MISSING FROM PDK
 MIM = (36, 0)  # MIM drawing, the kit's layer properties (sg13g2.lyp); the map has no MIM
@@ -70,11 +70,7 @@ def cmim_capacitance_ff(units, w_um, l_um, corner="typ"):
 
 
 def _unit_cell(layout, w_um, l_um):
-    pdk.load_library()
-    unit = layout.create_cell("cmim", pdk.LIBRARY, {"w": _si(w_um), "l": _si(l_um)})
-    if unit is None:
-        raise LayoutError(f"the kit's library {pdk.LIBRARY} made no cmim")
-    return unit
+    return kit_cell(layout, "cmim", {"w": _si(w_um), "l": _si(l_um)})
 
 
 @lru_cache(maxsize=64)

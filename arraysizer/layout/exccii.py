@@ -236,11 +236,7 @@ class Builder:
         for b in row.blocks:
             inner += self._place(row, b, x, y0)
             x += b.box.width() + BLOCK_GAP_UM
-        row.box = db.DBox()
-        if ringed:
-            row.box = self._ring(row, inner, RING_OF[row.kind])
-        else:
-            row.box = inner
+        row.box = self._ring(row, inner, RING_OF[row.kind]) if ringed else inner
         x = row.box.right + LOOSE_GAP_UM + RING_RISE_UM
         for b in row.loose:
             placed = self._place(row, b, x, y0)

@@ -88,6 +88,15 @@ def _boxes(cell, layer_datatype):
     return [polygon.bbox() for polygon in region.merged().each()]
 
 
+def kit_cell(layout, pcell, params):
+    """A variant of the kit's PCell pcell in SG13_dev, parameters as the kit wants them (strings with units)."""
+    pdk.load_library()
+    cell = layout.create_cell(pcell, pdk.LIBRARY, params)
+    if cell is None:
+        raise LayoutError(f"the kit's library {pdk.LIBRARY} made no {pcell}")
+    return cell
+
+
 def label(cell, metal, text, x_um, y_um):
     """A net label: text on the metal's label purpose (Metal1 8/25 ... Metal4 50/25, the kit's NAME .../PIN)."""
     if metal not in pdk.LABELS:
@@ -126,10 +135,7 @@ def mos(layout, kind, w_um, l_um, ng):
                           f"({'Gat.a3' if kind == 'n' else 'Gat.a4'})")
     if not _on_grid(l_um):
         raise LayoutError(f"{pcell}: l = {l_um:g} um is not on the {pdk.GRID_UM:g} um grid")
-    pdk.load_library()
-    device = layout.create_cell(pcell, pdk.LIBRARY, {"w": _si(w_um), "l": _si(l_um), "ng": ng})
-    if device is None:
-        raise LayoutError(f"the kit's library {pdk.LIBRARY} made no {pcell}")
+    device = kit_cell(layout, pcell, {"w": _si(w_um), "l": _si(l_um), "ng": ng})
     cell = layout.create_cell(f"{pcell}_w{_si(w_um)}_l{_si(l_um)}_ng{ng}".replace(".", "p"))
     cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
 
@@ -179,10 +185,7 @@ def hbt(layout, nx):
     'e' the Metal2 over the emitters, each a list of one DBox. The cell's extent is the PCell's pSD.
     """
     nx = _count(nx, "nx", 1, NPN_NX_MAX)
-    pdk.load_library()
-    device = layout.create_cell("npn13G2", pdk.LIBRARY, {"Nx": nx})
-    if device is None:
-        raise LayoutError(f"the kit's library {pdk.LIBRARY} made no npn13G2")
+    device = kit_cell(layout, "npn13G2", {"Nx": nx})
     cell = layout.create_cell(f"npn13G2_nx{nx}")
     cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
     strips = sorted(_boxes(device, (8, 2)), key=lambda box: box.center().y)  # Metal1.pin: the B and C strips

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from arraysizer.layout import pdk
 from arraysizer.layout.footprint import Footprint
-from arraysizer.layout.primitives import LayoutError, _count, _dbu, _down, _number, _on_grid, _si, _um, _up, label
+from arraysizer.layout.primitives import LayoutError, kit_cell, _count, _dbu, _down, _number, _on_grid, _si, _um, _up, label
 
 POLYRES = (128, 0)  # PolyRes drawing, the rppd body; the kit's layer properties
 
@@ -68,11 +68,7 @@ class _Plan:
 # KIT DEVICE
 
 def _leg_cell(layout, w_um, l_um):
-    pdk.load_library()
-    leg = layout.create_cell("rppd", pdk.LIBRARY, {"w": _si(w_um), "l": _si(l_um)})
-    if leg is None:
-        raise LayoutError(f"the kit's library {pdk.LIBRARY} made no rppd")
-    return leg
+    return kit_cell(layout, "rppd", {"w": _si(w_um), "l": _si(l_um)})
 
 
 @lru_cache(maxsize=64)

@@ -69,15 +69,49 @@ def cascode_sources(devices: list[dict]) -> dict[str, set]:
     return out
 
 
-def wiring(ex: dict, returning: dict | None = None) -> dict:
+def mirror_inputs(devices: list[dict]) -> dict[str, dict]:
+    """For each Z port, the gate nets of the mirror outputs behind its cascodes, with each
+    output's width over its mirror's input width."""
+    by_drain: dict = {}
+    for d in devices:
+        by_drain.setdefault(d["nets"].get("d", ""), []).append(d)
+    out: dict = {}
+    for port, sources in cascode_sources(devices).items():
+        for source in sources:
+            for main in by_drain.get(source, []):
+                gate = main["nets"].get("g", "")
+                ratio = main["w_um"] / _input_width(devices, gate, main)
+                out.setdefault(port, {})[gate] = out.get(port, {}).get(gate, 0.0) + ratio
+    return out
+
+
+def _input_width(devices: list, gate: str, main: dict) -> float:
+    """The width of the mirror's input: the device on gate whose drain, or whose cascode's drain,
+    is gate; main's own width where there is none."""
+    by_source: dict = {}
+    for d in devices:
+        by_source.setdefault(d["nets"].get("s", ""), []).append(d)
+    for d in devices:
+        if d is main or d["nets"].get("g") != gate or d.get("model") != main.get("model"):
+            continue
+        drain = d["nets"].get("d", "")
+        if drain == gate or any(c["nets"].get("d") == gate for c in by_source.get(drain, [])):
+            return d["w_um"]
+    return main["w_um"]
+
+
+def wiring(ex: dict, returning: dict | None = None, repeating: dict | None = None) -> dict:
     """Per-net wiring capacitance (fF) and the X port's series resistance (ohm).
 
     returning: for each Z port, the nets whose coupling to it does not load it. A cascode
     passes the current coupled into its source back to its drain, so Z's wiring to its own
-    cascodes' sources is left out of Cz.
+    cascodes' sources is left out of Cz. repeating: for each Z port, the input nets of the
+    mirrors that feed it, with their ratios. A mirror repeats the current coupled into its
+    input at its output, so that coupling counts 1 + ratio times.
     """
     nets = ex["nets"]
     returning = returning or {}
+    repeating = repeating or {}
     c_ground: dict = {}
     y_caps: dict = {}
     z_caps: dict = {}
@@ -90,7 +124,7 @@ def wiring(ex: dict, returning: dict | None = None) -> dict:
             if x == "Y":
                 y_caps[other] = y_caps.get(other, 0.0) + ff
             if x in ("Z1P", "Z1N", "Z2P", "Z2N") and other not in returning.get(x, ()):
-                z_caps[x] = z_caps.get(x, 0.0) + ff
+                z_caps[x] = z_caps.get(x, 0.0) + ff * (1.0 + repeating.get(x, {}).get(other, 0.0))
             if not (x in MOVING and other in MOVING):
                 c_ground[x] = c_ground.get(x, 0.0) + ff
     return {"c_ff": c_ground, "y_caps_ff": y_caps, "cz_wire_ff": z_caps,

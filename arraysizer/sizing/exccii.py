@@ -260,8 +260,8 @@ def add_post_layout(record: dict, extracted: Path) -> dict:
     corner and bias of the record; the device-level ones stay in "predictions"."""
     from ..model import postlayout
     nets = {n for d in record["devices"] for n in d["nets"].values()} | set(record["ports"])
-    w = postlayout.wiring(postlayout.read(extracted, nets),
-                          postlayout.cascode_sources(record["devices"]))
+    w = postlayout.wiring(postlayout.read(extracted, nets), postlayout.cascode_sources(record["devices"]),
+                          postlayout.mirror_inputs(record["devices"]))
     outputs = record["variants"][record["cell"]]["outputs"]
     out = {}
     for corner, per_ib in record["tables_bare"].items():

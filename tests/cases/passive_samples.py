@@ -10,12 +10,14 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import klayout.db as db  # noqa: E402
 
 from arraysizer.layout import pdk, primitives as prim  # noqa: E402
 from arraysizer.layout.cmim import TOPMETAL1_LABEL, METAL5_LABEL, cmim_array  # noqa: E402
 from arraysizer.layout.rppd_array import rppd_array  # noqa: E402
+import primitive_samples  # noqa: E402
 
 
 def _top(layout, name, child=None):
@@ -105,23 +107,7 @@ SAMPLES = {f.__name__: f for f in (rppd_abba, rppd_abab, rppd_odd, rppd_odd_rows
 
 def write(out_dir, names=None):
     """Write the named samples (all by default) into out_dir; returns the GDS paths."""
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    unknown = set(names or ()) - set(SAMPLES)
-    if unknown:
-        raise SystemExit(f"no sample {', '.join(sorted(unknown))}; samples: {', '.join(SAMPLES)}")
-    written = []
-    for name in names or SAMPLES:
-        layout = pdk.new_layout()
-        top, schematic = SAMPLES[name](layout)
-        path = out_dir / f"{name}.gds"
-        options = db.SaveLayoutOptions()
-        options.add_cell(top.cell_index())
-        layout.write(str(path), options)
-        if schematic:
-            (out_dir / f"{name}.spice").write_text(schematic)
-        written.append(path)
-    return written
+    return primitive_samples.write(out_dir, names, SAMPLES)
 
 
 if __name__ == "__main__":

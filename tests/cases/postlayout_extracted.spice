@@ -15,4 +15,5 @@ Cw4 e1 VSS 3f
 Cw5 e1 b4 4f
 Cw6 n2__w0 VDD 6f
 Cw7 Z1P no1__s0 4f
+Cw8 Z1P d41__g0 3f
 .ends

@@ -173,17 +173,19 @@ SAMPLES = {f.__name__: f for f in (mos_n1, mos_n2, mos_n3, mos_p3, hbt_nx2, hbt_
                                    hbt_cascode_p)}
 
 
-def write(out_dir, names=None):
-    """Write the named samples (all by default) into out_dir; returns the GDS paths."""
+def write(out_dir, names=None, samples=None):
+    """Write the named samples (all by default) of samples (these by default) into out_dir; returns the
+    GDS paths."""
+    samples = SAMPLES if samples is None else samples
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    unknown = set(names or ()) - set(SAMPLES)
+    unknown = set(names or ()) - set(samples)
     if unknown:
-        raise SystemExit(f"no sample {', '.join(sorted(unknown))}; samples: {', '.join(SAMPLES)}")
+        raise SystemExit(f"no sample {', '.join(sorted(unknown))}; samples: {', '.join(samples)}")
     written = []
-    for name in names or SAMPLES:
+    for name in names or samples:
         layout = pdk.new_layout()
-        top, schematic = SAMPLES[name](layout)
+        top, schematic = samples[name](layout)
         path = out_dir / f"{name}.gds"
         options = db.SaveLayoutOptions()
         options.add_cell(top.cell_index())

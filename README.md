@@ -28,7 +28,7 @@ The kit must lie under $PDK_ROOT/ihp-sg13g2.
 ## Use
 
     make                # builds every view from source: build/exccii/sizing.json, the
-                        # netlists build/exccii/exccii*.spice, build/gds/exccii.gds,
+                        # netlists build/exccii/exccii*.spice, the layouts build/gds/exccii*.gds,
                         # build/cmia/sizing.json and build/cmia/cmia.spice
     make test           # the unit tests, the tool's cross-check, then `signoff run` for
                         # every block
@@ -38,6 +38,7 @@ The tool itself:
     python -m arraysizer build targets/chip1.toml [--no-layout]
     python -m arraysizer postlayout [--extracted build/extracted/exccii.spice]
     python -m arraysizer netlist
+    python -m arraysizer layout
 
 `build` sizes the cells and writes build/exccii/, build/cmia/ and build/gds/. The amplifier
 is sized only when the targets file has a [cmia] table. It writes into a scratch
@@ -45,7 +46,8 @@ folder and moves the files into build/ only when every step has passed. `postlay
 the post-layout predictions from `signoff extract` to build/exccii/sizing.json. A bad input
 ends with one line on stderr and exit 2. The ngspice runs take 2 cores, or
 ARRAYSIZER_WORKERS of them. `netlist` writes build/cmia/cmia.spice again from the two sizing
-records, with no simulation.
+records, with no simulation. `layout` draws build/gds/ again from the conveyor netlists in
+build/exccii/, also with no simulation.
 
 Other targets:
 
@@ -56,6 +58,7 @@ Other targets:
   writes its own copy to build/datasheet/.
 - `make cmia-views` runs `netlist` and copies the amplifier's netlist into cells/ (the build
   of the cascode_removed and rppd_leg_long faults).
+- `make layouts` runs `layout` (the build of the guard_ring_deleted fault).
 - `make check-tool` runs the equations' cross-check.
 - `make rules` runs the project's own layout rules (rules/) on every layout in build/gds.
   `make test` runs it before signoff. doc/rules.md describes them.

@@ -82,7 +82,8 @@ when any MOS is under 50 mV or any npn13G2 over +0.2 V. The sizes are in build/e
 ## Results
 
 `signoff run signoff/exccii.toml` on the extracted cell, seven corners: SIGNOFF PASS, run on
-the tree of commit c840c36 (8 units of folded cascode).
+the tree of commit e22c7f7 (the compact layout). The datasheet, doc/exccii.md, comes from the
+same run.
 
 | row | limit | worst | corner |
 |---|---|---|---|
@@ -90,14 +91,20 @@ the tree of commit c840c36 (8 units of folded cascode).
 | alpha_err | at most 1 % | 0.0021 % | cold_low |
 | rx_err | at most 10 % | 0.62 % | cold_low |
 | ry_err | at most 20 % | 1.47 % | slow_hot |
-| cy_err | at most 20 % | 6.91 % | slow_hot |
+| cy_err | at most 20 % | 7.51 % | slow_hot |
 | rz_err | at most 20 % | 0.077 % | hot_low |
-| cz_err | at most 20 % | 1.34 % | hot_low |
+| cz_err | at most 20 % | 8.27 % | hot_low |
 | vrange (stretch) | at least 1.5 V | 0.33 V, missed | slow_hot |
 | irange (stretch) | at least 80 uA | 146 uA | slow_hot |
 | vds_margin (project) | at least 50 mV | 61.2 mV, MB0C at 80 uA | hot_low |
 | vbc (project) | at most +0.2 V | +0.172 V, Q1 at 80 uA | slow_hot |
 | zspan (project) | at least 1.5 V | 2.3 V | slow_hot |
+
+Both faults are caught in the same run: alpha_sign by the tool's cross-check, and
+guard_ring_deleted by the guard-ring rule ("no ring" on Q1, Q2 and Q3).
+
+The margins bench leaves out the 14 shorted dummy fingers, whose Vds is zero by
+construction.
 
 At the two crossings that joined the lock, the extracted cell with 2 units of folded cascode
 (the run of commit 8137622) gave these figures.
@@ -113,14 +120,23 @@ The Z compliance spans at 40 uA are 2.3 V to 2.9 V over the four outputs and sev
 
 Outside CI we ran the margins bench and the vyvx deck on the extracted cell at the 128
 crossings of the specification's ranges. These are ss, ff, sf and fs, with res, cap and hbt
-each at bcs and wcs, 2.97 and 3.63 V, and -40 and 125 C. We ran them with 2 units of folded
-cascode and again with 8 (the cell of commit c840c36). Every run converged, and none fails.
+each at bcs and wcs, 2.97 and 3.63 V, and -40 and 125 C. We ran them on the release 1 style
+layout with 2 units of folded cascode, again with 8 (commit c840c36), and on the compact layout
+of commit e22c7f7 (`signoff sim` with a scratch configuration of the 128 corners, 256 runs in
+577 s, four at a time). Every run converged, and none fails.
 
-| worst | 2 units | 8 units | crossing |
-|---|---|---|---|
-| least Vds - Vdsat | 55.5 mV, MB0C at 80 uA | 55.5 mV, MB0C at 80 uA | ff, 3.63 V, 125 C |
-| largest VBC | +0.185 V, Q1 at 80 uA | +0.185 V, Q1 at 80 uA | ss, hbt bcs, 2.97 V, 125 C |
-| beta | 0.99387 to 0.99471 | 0.99403 to 0.99470 | |
+| worst | 2 units | 8 units | compact layout | crossing |
+|---|---|---|---|---|
+| least Vds - Vdsat | 55.5 mV, MB0C at 80 uA | 55.5 mV, MB0C at 80 uA | 55.5 mV, MB0C at 80 uA | ff, 3.63 V, 125 C |
+| largest VBC | +0.185 V, Q1 at 80 uA | +0.185 V, Q1 at 80 uA | +0.185 V, Q1 at 80 uA | ss, hbt bcs, 2.97 V, 125 C |
+| beta | 0.99387 to 0.99471 | 0.99403 to 0.99470 | 0.99387 to 0.99479 | |
+
+- The vyvx post script has no prediction for a crossing, so it failed at each of them. We read
+  beta from the deck's own output and leave beta_err out at the crossings.
+- vrange, from the deck's sweep with the post script's own span function, is 0.32 V at the
+  least (ss, sf and fs with hbt wcs, 3.63 V, 125 C), against the stretch row's 1.5 V.
+- Every operating point needed dynamic gmin stepping, and each completed, as in the sign-off's
+  own logs.
 
 ## Layout
 
@@ -161,27 +177,37 @@ The release 1 style layout of the same netlist was 48,996 um2 (8.7 %).
 
 ### Wiring at Y and Z
 
-From the extracted full cell (capacitance only), at tt and 40 uA. The device part is the
-tool's post-layout model without the wiring. Coupling from a Z node to its own cascodes'
-sources is left out, as the tool does, because the cascode returns that current to Z.
+From the extracted full cell (capacitance only), at tt and 40 uA, as the tool's post-layout
+model counts it. The device part is that model without the wiring.
 
 | node | devices (fF) | wiring (fF) | wiring share | wiring in the release 1 style layout (fF) |
 |---|---|---|---|---|
 | Y | 0.51 | 0.42 | 45 % | 1.8 |
-| Z1+ | 135.2 | 27.0 | 17 % | 57.8 |
-| Z1- | 125.8 | 31.3 | 20 % | 61.7 |
-| Z2+ | 135.2 | 32.4 | 19 % | 45.2 |
-| Z2- | 125.8 | 31.2 | 20 % | 52.5 |
+| Z1+ | 135.2 | 35.7 | 21 % | 58.7 |
+| Z1- | 125.8 | 39.4 | 24 % | 62.1 |
+| Z2+ | 135.2 | 33.3 | 20 % | 45.9 |
+| Z2- | 125.8 | 42.0 | 25 % | 52.8 |
 
-The largest part of the Z wiring is coupling to the cascodes' gate net VBN, 10 to 20 fF. We
-did not trace which shapes carry it. The 16.5 fF from each Z to its nmos cascode's
-source (NK1, NO1 and the others) is left out as above. Z1- also couples 7.2 fF to PM1 and Z1+
-7.9 fF to D41, mirror gate lines that the tool counts as quiet.
+- Coupling from a Z node to its own cascodes' sources is left out, because the cascode
+  returns that current to Z (16.5 fF from each Z to NK1, NO1 and the others).
+- Coupling from a Z node to the input of a mirror that feeds it counts 1 + ratio times,
+  because the mirror repeats the coupled current at its output. These are Z1- to PM1 (7.2 fF)
+  and IB, Z1+ to D41 (7.9 fF) and PBC, and the same for Z2. The compact layout brings these
+  lines close to the outputs, where the release 1 style layout kept them apart.
+- The largest part of the Z wiring is coupling to the cascodes' gate net VBN, 10 to 20 fF. We
+  did not trace which shapes carry it.
+
+The second rule came from the signoff run of commit e22c7f7, where the Z- outputs read 5 to
+8 % over the tool's Cz (Z1- at hot_low 169.1 against 156.2 fF, cz_err 8.27 %). Moving every Y
+and Z track 1 um from its neighbours took only 3 fF off Z1- (`signoff sim ... yz` on a copy
+with that change, not kept). With the mirror inputs counted, the yz bench on the same layout
+gives cz_err 2.30 to 2.93 % over the seven corners (Z1- at hot_low 169.1 against 164.3 fF).
 
 ## Extraction
 
 exccii is signed off on capacitance-only extraction. We ran the four benches at tt on both
-extractions of the same layout (4 runs at a time on this machine).
+extractions of the release 1 style layout of commit c840c36 (4 runs at a time on this
+machine). We have not repeated this on the compact layout.
 
 | figure | RC against C |
 |---|---|
