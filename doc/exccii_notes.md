@@ -82,7 +82,7 @@ when any MOS is under 50 mV or any npn13G2 over +0.2 V. The sizes are in build/e
 ## Results
 
 `signoff run signoff/exccii.toml` on the extracted cell, seven corners: SIGNOFF PASS, run on
-the tree of commit e22c7f7 (the compact layout). The datasheet, doc/exccii.md, comes from the
+the tree of commit 0d28ed2 (the compact layout). The datasheet, doc/exccii.md, comes from the
 same run.
 
 | row | limit | worst | corner |
@@ -93,7 +93,7 @@ same run.
 | ry_err | at most 20 % | 1.47 % | slow_hot |
 | cy_err | at most 20 % | 7.51 % | slow_hot |
 | rz_err | at most 20 % | 0.077 % | hot_low |
-| cz_err | at most 20 % | 8.27 % | hot_low |
+| cz_err | at most 20 % | 2.93 % | hot_low |
 | vrange (stretch) | at least 1.5 V | 0.33 V, missed | slow_hot |
 | irange (stretch) | at least 80 uA | 146 uA | slow_hot |
 | vds_margin (project) | at least 50 mV | 61.2 mV, MB0C at 80 uA | hot_low |
@@ -164,8 +164,8 @@ the same netlists, in four rows from the bottom (architecture section 4.1).
   mirror joins a row of its kind or stands in a ring of its own beside any row.
 
 `signoff run signoff/exccii.toml` checks all three cells in DRC, LVS and extraction, and the
-own rules (doc/rules.md) run on each. The areas are those of that run; the gate area counts MOS
-only.
+own rules (doc/rules.md) run on each. The areas are those of its run on commit 0d28ed2. The
+gate area counts MOS only.
 
 | cell | size (um) | area (um2) | MOS gate area (um2) | gate density |
 |---|---|---|---|---|
@@ -200,8 +200,8 @@ model counts it. The device part is that model without the wiring.
 The second rule came from the signoff run of commit e22c7f7, where the Z- outputs read 5 to
 8 % over the tool's Cz (Z1- at hot_low 169.1 against 156.2 fF, cz_err 8.27 %). Moving every Y
 and Z track 1 um from its neighbours took only 3 fF off Z1- (`signoff sim ... yz` on a copy
-with that change, not kept). With the mirror inputs counted, the yz bench on the same layout
-gives cz_err 2.30 to 2.93 % over the seven corners (Z1- at hot_low 169.1 against 164.3 fF).
+with that change, not kept). With the mirror inputs counted, the run of commit 0d28ed2 gives
+cz_err 2.30 to 2.93 % over the seven corners (Z1- at hot_low 169.1 against 164.3 fF).
 
 ## Extraction
 

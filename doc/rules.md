@@ -126,7 +126,7 @@ cases that our script flags.
 The guard_ring_deleted fault (signoff/exccii.toml) patches the layout generator so that the
 conveyor's input stack, Q1, Q2 and Q3 with MC1, loses its substrate ring. `make layouts` draws
 the patched cells, and rules/guard_rings.py must fail on exccii.gds with "no ring". It does, on
-each of the three npn13G2, in the signoff run that the notes name.
+each of the three npn13G2, in the signoff run of commit 0d28ed2 (doc/exccii_notes.md).
 
 A layout with no HBT at all makes rules/guard_rings.py exit 2 (nothing to check). Every layout
 that the build draws today holds HBTs.
