@@ -206,21 +206,27 @@ cz_err 2.30 to 2.93 % over the seven corners (Z1- at hot_low 169.1 against 164.3
 ## Extraction
 
 exccii is signed off on capacitance-only extraction. We ran the four benches at tt on both
-extractions of the release 1 style layout of commit c840c36 (4 runs at a time on this
-machine). We have not repeated this on the compact layout.
+extractions: of the release 1 style layout of commit c840c36 (4 runs at a time), and of the
+compact layout of commit 57cb215 (`signoff sim` of each bench at tt with a scratch copy of
+signoff/exccii.toml set to "rc", 4 runs at a time, against the sign-off run of 0d28ed2).
 
-| figure | RC against C |
-|---|---|
-| Rx, 40 uA | +0.07 % |
-| beta | -0.02 % |
-| alpha Z1+ / Z1- | +0.05 % / +0.07 % |
-| Cy / Cz | +0.15 % / +0.09 % |
-| Ry | -3.2 % |
-| Rz Z1+ / Z1- | -4.9 % / -4.3 % |
-| bench time | 198 s against 53 s |
+| figure | RC against C, release 1 style | RC against C, compact |
+|---|---|---|
+| Rx, 40 uA | +0.07 % | +0.50 % |
+| beta | -0.02 % | -0.03 % |
+| alpha Z1+ / Z1- | +0.05 % / +0.07 % | -0.03 % / -0.02 % |
+| Cy / Cz1+ / Cz1- | +0.15 % / +0.09 % | +0.35 % / +0.02 % / +0.20 % |
+| Ry | -3.2 % | -4.9 % |
+| Rz Z1+ / Z1- | -4.9 % / -4.3 % | -3.0 % / -2.8 % |
+| bench time with RC | 198 s against 53 s | vyvx 39 s, yz 55 s, rx 95 s, ixiz 159 s |
 
-At cold_low with wire resistance, the ixiz Z sweeps fell back to a transient operating point
-and had not finished after 25 minutes.
+- Every RC figure stays inside its row with the tool's C-based predictions (rx_err 0.41 %,
+  ry_err 5.7 %, rz_err 3.1 %, cz_err 2.6 %).
+- Rx rises by 0.5 %, the wiring between X and Q4's emitter, which the tool reads from an RC
+  extraction only.
+- At cold_low with wire resistance, the ixiz Z sweeps of the release 1 style layout fell back
+  to a transient operating point and had not finished after 25 minutes. We have not run the
+  compact layout with RC at any corner but tt.
 
 ## Misses and limits
 
@@ -235,6 +241,8 @@ and had not finished after 25 minutes.
   lever.
 - The variants' rows are as tall as the full cell's (the 20 um cascode fingers), so they pack
   worse than it does (43 % and 47 % of their area is device cells).
-- Wire resistance is not in the sign-off (see "Extraction").
+- Wire resistance is not in the sign-off (see "Extraction"). The source rails of the mirror
+  rows are 1 um of Metal1 and Metal2 with a pad to the supply every 10 um, and we have not
+  measured what their drop does to the mirror ratios.
 - The nmos wide-swing window leaves 61 to 74 mV at the corners and 55.5 mV at one crossing.
   An 8:1 IB range is what limits it.
