@@ -1,16 +1,12 @@
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from arraysizer.layout import pdk, primitives as prim
+from rule_cases import check_rule, run_rule
 from rules import guard_rings as rule
 
-ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "rules" / "guard_rings.py"
 MARKER = "(-2.45,-2.43;2.45,2.88)"  # TRANS of npn13G2 Nx=1 at the origin
 FRAME = "(-3.35,-3.33;3.35,3.78)"  # its pSD frame
 RING_LAYERS = (pdk.ACTIV, pdk.PSD, pdk.CONT, pdk.METAL1)
@@ -49,14 +45,11 @@ def _write(layout, path):
 
 
 def _run(path, *args):
-    return subprocess.run([sys.executable, str(SCRIPT), str(path), *args], capture_output=True, text=True,
-                          timeout=60)
+    return run_rule("guard_rings", path, *args)
 
 
 def _check(path, capsys, *args):
-    code = rule.main([str(path), *args])
-    output = capsys.readouterr()
-    return code, output.out.splitlines(), output.err
+    return check_rule(rule, path, capsys, *args)
 
 
 def _flagged(path, capsys, reason):

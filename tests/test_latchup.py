@@ -3,18 +3,15 @@ import math
 import re
 import shutil
 import subprocess
-import sys
 import xml.etree.ElementTree as ElementTree
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from arraysizer.layout import pdk, primitives as prim
+from rule_cases import check_rule, run_rule, write_boxes
 from rules import latchup as rule
 
-ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "rules" / "latchup.py"
 STEP_UM = pdk.GRID_UM
 REACH_UM = pdk.LATCHUP_TIE_REACH_UM
 TIE = (0.0, 0.0, 1.0, 1.0)  # the tie's Activ
@@ -33,24 +30,15 @@ def _tie(box=TIE, cont=True):
 
 
 def _write(path, shapes, top="TOP", dbu=pdk.DBU_UM):
-    layout = db.Layout()
-    layout.dbu = dbu
-    cell = layout.create_cell(top)
-    for layer, box in shapes:
-        cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
-    layout.write(str(path))
-    return path
+    return write_boxes(path, shapes, top, dbu)
 
 
 def _run(path, *args):
-    return subprocess.run([sys.executable, str(SCRIPT), str(path), *args], capture_output=True, text=True,
-                          timeout=60)
+    return run_rule("latchup", path, *args)
 
 
 def _check(path, capsys, *args):
-    code = rule.main([str(path), *args])
-    output = capsys.readouterr()
-    return code, output.out.splitlines(), output.err
+    return check_rule(rule, path, capsys, *args)
 
 
 def _reach(line):

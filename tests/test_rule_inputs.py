@@ -1,19 +1,14 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
 from arraysizer.layout import pdk
+from rule_cases import run_rule
 
-ROOT = Path(__file__).resolve().parent.parent
 RULES = ["wide_spacing", "guard_rings", "latchup"]
 
 
 def _run(rule, path):
-    return subprocess.run([sys.executable, str(ROOT / "rules" / f"{rule}.py"), str(path)], capture_output=True,
-                          text=True, timeout=60)
+    return run_rule(rule, path)
 
 
 @pytest.mark.parametrize("rule", RULES)

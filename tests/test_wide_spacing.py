@@ -3,18 +3,15 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 import xml.etree.ElementTree as ElementTree
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from arraysizer.layout import pdk
+from rule_cases import check_rule, run_rule, write_boxes
 from rules import wide_spacing as rule
 
-ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "rules" / "wide_spacing.py"
 STEP_UM = pdk.GRID_UM
 TOPMETAL2_W_UM = 2.0  # TM2.a: min. TopMetal2 width
 
@@ -44,13 +41,7 @@ EDGES = [
 
 # LAYOUTS
 def _write(path, shapes, top="TOP", dbu=pdk.DBU_UM):
-    layout = db.Layout()
-    layout.dbu = dbu
-    cell = layout.create_cell(top)
-    for layer, box in shapes:
-        cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
-    layout.write(str(path))
-    return path
+    return write_boxes(path, shapes, top, dbu)
 
 
 def _pair(layer, wide_um, space_um, run_um, neighbour_um):
@@ -61,8 +52,7 @@ def _pair(layer, wide_um, space_um, run_um, neighbour_um):
 
 
 def _run(path, *args):
-    return subprocess.run([sys.executable, str(SCRIPT), str(path), *args], capture_output=True, text=True,
-                          timeout=60)
+    return run_rule("wide_spacing", path, *args)
 
 
 def _edges(line):
@@ -71,9 +61,7 @@ def _edges(line):
 
 
 def _check(path, capsys, *args):
-    code = rule.main([str(path), *args])
-    output = capsys.readouterr()
-    return code, output.out.splitlines(), output.err
+    return check_rule(rule, path, capsys, *args)
 
 
 # KIT'S NUMBERS
