@@ -35,6 +35,7 @@ TOOL_ERRORS = (exccii.TargetError, KitError, SimError, TableError, KitMissing, L
                ExtractError, XschemError)
 SIZING = Path("build") / "exccii" / "sizing.json"
 CMIA_SIZING = Path("build") / "cmia" / "sizing.json"
+FAILED = "failed"  # under build/: the last failed build's scratch folder
 
 
 class BuildError(RuntimeError):
@@ -43,17 +44,23 @@ class BuildError(RuntimeError):
 
 def build(targets: Path, root: Path, layout: bool) -> list[Path]:
     """Every output into a scratch folder under build/, then moved into build/ once every
-    step has passed. A failure leaves build/ as it was; the failed run's folder moves to the
-    system's temporary folder, which the error then names, so that its logs can be read."""
+    step has passed. A failure leaves build/ as it was. The failed run's folder, when it holds
+    anything, becomes build/failed (the last failure only), which the error then names."""
     out = root / "build"
     out.mkdir(parents=True, exist_ok=True)
     scratch = Path(tempfile.mkdtemp(prefix=".scratch-", dir=out))
     try:
         made = _build_into(targets, root, layout, scratch)
+    except KeyboardInterrupt:
+        shutil.rmtree(scratch, ignore_errors=True)
+        raise
     except Exception as exc:
-        kept = Path(tempfile.mkdtemp(prefix="arraysizer-failed-"))
-        shutil.rmtree(kept)
-        shutil.move(str(scratch), kept)
+        if not any(scratch.iterdir()):
+            shutil.rmtree(scratch, ignore_errors=True)
+            raise
+        kept = out / FAILED
+        shutil.rmtree(kept, ignore_errors=True)
+        os.replace(scratch, kept)
         exc.args = tuple(a.replace(str(scratch), str(kept)) if isinstance(a, str) else a
                          for a in exc.args)
         raise
@@ -71,9 +78,11 @@ def build(targets: Path, root: Path, layout: bool) -> list[Path]:
 
 def _build_into(targets: Path, root: Path, layout: bool, scratch: Path) -> list[Path]:
     from .views import xschem
-    amplifier = "cmia" in exccii.load_targets(targets)
+    # every check that needs no simulation, before the first ngspice run
+    data, *_ = exccii.check_targets(targets, root)
+    amplifier = "cmia" in data
     if amplifier:
-        cmia.load(targets)
+        cmia.check_targets(targets, root)
     record, cells = exccii.size(targets, root, scratch / "exccii" / "tables")
     made = exccii.write(record, cells, scratch / "exccii")
     made += xschem.write(cells[record["cell"]], scratch / "exccii", exccii.GENERATOR)
@@ -110,7 +119,7 @@ def postlayout(extracted: Path, root: Path) -> Path:
 def netlist(root: Path) -> Path:
     """build/cmia/cmia.spice again from build/exccii/ and build/cmia/sizing.json."""
     from .sizing.amplifier import build as amplifier
-    from .sizing.netlist import read_subckt
+    from .netlist import read_subckt
     try:
         conveyor_record = json.loads((root / SIZING).read_text())
         record = json.loads((root / CMIA_SIZING).read_text())
@@ -134,7 +143,7 @@ def netlist(root: Path) -> Path:
 def layout(root: Path) -> list[Path]:
     """build/gds/ again from build/exccii/: the conveyor and its variants, with no simulation."""
     from .layout import exccii as drawing
-    from .sizing.netlist import read_subckt
+    from .netlist import read_subckt
     try:
         record = json.loads((root / SIZING).read_text())
         cells = {name: read_subckt((root / SIZING.parent / f"{name}.spice").read_text(), name)
@@ -176,4 +185,7 @@ def main(argv: list[str] | None = None) -> int:
     except TOOL_ERRORS + (BuildError,) as exc:
         print("arraysizer: " + " ".join(str(exc).split()), file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        print("arraysizer: interrupted; build/ is as it was", file=sys.stderr)
+        return 130
     return 0

@@ -105,7 +105,7 @@ def test_a_missing_kit_or_simulator_gives_its_message_alone(tmp_path, env, says)
 
 def test_a_kit_without_its_klayout_folder_leaves_build_as_it_was(tmp_path):
     # A kit folder with the ngspice models and xschem symbols but no libs.tech/klayout: the
-    # sizing runs, the layout can't, and nothing of the build reaches build/.
+    # sizing runs, the layout can't, and nothing of the build reaches build/ but build/failed.
     kit = tmp_path / "pdk" / "ihp-sg13g2"
     real = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     (kit / "libs.tech").mkdir(parents=True)
@@ -122,7 +122,9 @@ def test_a_kit_without_its_klayout_folder_leaves_build_as_it_was(tmp_path):
     _one_line(_cli(project, "build", "targets.toml", env={"PDK_ROOT": str(tmp_path / "pdk")}),
               "klayout")
     after = {p.relative_to(project): p.read_bytes() for p in project.rglob("*") if p.is_file()}
-    assert after == before
+    failed = Path("build") / "failed"
+    assert {p: b for p, b in after.items() if failed not in p.parents} == before
+    assert any(failed in p.parents for p in after), "the failed run was not kept in build/failed"
 
 
 def test_postlayout_with_a_garbled_sizing_record(tmp_path):
@@ -151,3 +153,46 @@ def test_the_help_names_every_subcommand(tmp_path):
     assert p.returncode == 0
     for word in ("build", "postlayout", "netlist"):
         assert f"python -m arraysizer {word}" in p.stdout
+
+
+def test_an_interrupted_build_prints_one_line_and_leaves_build_as_it_was(tmp_path):
+    # Ctrl-C reaches the whole process group, ngspice runs included: killpg does the same.
+    import signal
+    import time
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "exccii.limits.toml", tmp_path / "signoff")
+    shutil.copy(ROOT / "tests" / "cases" / "targets_small.toml", tmp_path / "targets.toml")
+    (tmp_path / "build" / "kept").mkdir(parents=True)
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    run = subprocess.Popen([sys.executable, "-m", "arraysizer", "build", "targets.toml", "--no-layout"],
+                           cwd=tmp_path, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                           start_new_session=True)
+    deadline = time.monotonic() + 60
+    while not list(tmp_path.glob("build/.scratch-*/exccii/tables/*")) and time.monotonic() < deadline:
+        assert run.poll() is None, run.communicate()
+        time.sleep(0.2)
+    assert list(tmp_path.glob("build/.scratch-*/exccii/tables/*")), "no simulation started within 60 s"
+    os.killpg(run.pid, signal.SIGINT)
+    _, err = run.communicate(timeout=120)
+    assert run.returncode == 130, err
+    assert err.strip() == "arraysizer: interrupted; build/ is as it was", err
+    assert sorted(p.name for p in (tmp_path / "build").iterdir()) == ["kept"]
+
+
+def test_a_failed_build_keeps_its_folder_as_build_failed_the_last_only(tmp_path, monkeypatch):
+    from arraysizer import cli
+    from arraysizer.sizing.exccii import TargetError
+
+    def failing(mark):
+        def _build_into(targets, root, layout, scratch):
+            (scratch / mark).write_text("a log\n")
+            raise TargetError(f"a margin fails; see {scratch / mark}")
+        return _build_into
+
+    for mark in ("first.log", "second.log"):
+        monkeypatch.setattr(cli, "_build_into", failing(mark))
+        with pytest.raises(TargetError) as raised:
+            cli.build(Path("targets.toml"), tmp_path, False)
+        assert str(tmp_path / "build" / "failed" / mark) in str(raised.value)
+    assert sorted(p.name for p in (tmp_path / "build").iterdir()) == ["failed"]
+    assert sorted(p.name for p in (tmp_path / "build" / "failed").iterdir()) == ["second.log"]

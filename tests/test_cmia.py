@@ -9,7 +9,7 @@ from arraysizer.model import conveyor
 from arraysizer.sizing import cmia
 from arraysizer.sizing.amplifier import build
 from arraysizer.sizing.exccii import TargetError
-from arraysizer.sizing.netlist import Cell, Device, Instance
+from arraysizer.netlist import Cell, Device, Instance
 
 CASE = Path("tests/cases/targets_cmia.toml")
 RECORD = Path("tests/cases/cmia_sizing.json")

@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from arraysizer.layout import checks, exccii as layout, pdk
-from arraysizer.sizing.netlist import read_subckt
+from arraysizer.netlist import read_subckt
 
 
 CELLS = ["exccii", "exccii_zplus", "exccii_zminus"]
@@ -86,3 +86,24 @@ def test_a_port_with_no_device_fails():
               "devices": [d.as_dict() for d in cell.devices]}
     with pytest.raises(layout.LayoutError, match="ports with no device terminal"):
         layout.Builder(record).build()
+
+
+def test_two_drawings_of_one_netlist_give_one_file(tmp_path):
+    # Separate processes with other hash seeds, so that no set or dict order can slip in.
+    import hashlib
+    import os
+    import subprocess
+    import sys
+    script = ("import sys\nfrom pathlib import Path\nfrom arraysizer.netlist import read_subckt\n"
+              "from arraysizer.layout import exccii\n"
+              "cells = {n: read_subckt(Path(f'cells/{n}.spice').read_text(), n) "
+              "for n in ('exccii', 'exccii_zplus', 'exccii_zminus')}\n"
+              "exccii.write(cells, Path(sys.argv[1]))\n")
+    digests = []
+    for seed in ("1", "2"):
+        out = tmp_path / seed
+        env = dict(os.environ, PYTHONHASHSEED=seed)
+        run = subprocess.run([sys.executable, "-c", script, str(out)], env=env, capture_output=True, text=True)
+        assert run.returncode == 0, run.stderr
+        digests.append({p.name: hashlib.sha256(p.read_bytes()).hexdigest() for p in sorted(out.glob("*.gds"))})
+    assert len(digests[0]) == 3 and digests[0] == digests[1]

@@ -11,7 +11,7 @@ from arraysizer.kit import runner
 from arraysizer.kit.tables import operating_tables
 from arraysizer.model import conveyor
 from arraysizer.sizing import exccii, topology
-from arraysizer.sizing.netlist import read_subckt
+from arraysizer.netlist import read_subckt
 
 LIMITS = Path("signoff/exccii.limits.toml")
 FULL = "exccii"
@@ -166,9 +166,23 @@ def test_missing_or_garbled_extracted_netlist_fails(tmp_path):
     with pytest.raises(postlayout.ExtractError, match="no extracted netlist"):
         postlayout.read(tmp_path / "none.spice", {"Y"})
     bad = tmp_path / "bad.spice"
-    bad.write_text("Cw0 Y VSS onefF\n")
+    bad.write_text("Cw0 Y VSS onefF\n.ends\n")
     with pytest.raises(postlayout.ExtractError, match="not a value"):
         postlayout.read(bad, {"Y"})
-    bad.write_text("* nothing here\n")
+    bad.write_text("* nothing here\n.ends\n")
     with pytest.raises(postlayout.ExtractError, match="no capacitor"):
         postlayout.read(bad, {"Y"})
+
+
+@pytest.mark.parametrize("cut, says", [
+    (lambda text: text[:text.index("Cw3 Z1P") + len("Cw3 Z1P Z1N__t0")], r"postlayout_cut.spice:13: .* has no value"),
+    (lambda text: text.replace(".ends\n", ""), r"postlayout_cut.spice:\d+: the netlist stops without .ends"),
+    (lambda text: text[:text.index("Cw7")] + "Cw7 Z1P no1__s0 4", r"postlayout_cut.spice:\d+: the netlist stops without .ends"),
+])
+def test_a_cut_extracted_netlist_fails_naming_its_line(tmp_path, cut, says):
+    from arraysizer.model import postlayout
+    text = Path("tests/cases/postlayout_extracted.spice").read_text()
+    path = tmp_path / "postlayout_cut.spice"
+    path.write_text(cut(text) + ("\n.ends\n" if "has no value" in says else "\n"))
+    with pytest.raises(postlayout.ExtractError, match=says):
+        postlayout.read(path, {"Y"})

@@ -73,7 +73,7 @@ def test_garbled_targets_file_fails(tmp_path):
         exccii.load_targets(bad)
     text = CASE.read_text().replace("rx_target_ohm = 646.6", 'rx_target_ohm = "big"')
     bad.write_text(text)
-    with pytest.raises(exccii.TargetError, match="rx_target_ohm is not a number"):
+    with pytest.raises(exccii.TargetError, match="rx_target_ohm = .big. is not a number"):
         exccii.load_targets(bad)
     text = CASE.read_text().replace("ib_max_ua = 40\n", "")
     bad.write_text(text)

@@ -4,7 +4,7 @@ outputs."""
 import pytest
 
 from arraysizer.sizing import topology
-from arraysizer.sizing.netlist import Device
+from arraysizer.netlist import Device
 
 SIZES = {
     "nmos": {"w_um": 30.0, "l_um": 2.0, "ng": 3},
@@ -121,7 +121,7 @@ def test_bad_device_fails():
 
 
 def test_a_written_cell_reads_back_the_same():
-    from arraysizer.sizing.netlist import read_subckt
+    from arraysizer.netlist import read_subckt
     cell = _cell("exccii_zminus")
     again = read_subckt(cell.subckt("* made here"), "exccii_zminus")
     assert again.ports == cell.ports
@@ -135,6 +135,6 @@ def test_a_written_cell_reads_back_the_same():
     (".subckt c A VSS\nXM1 A A VSS VSS sg13_hv_nmos w=1u l=1u\n", "has no .ends"),
     (".subckt d A VSS\n.ends\n", "no subcircuit c")])
 def test_a_garbled_netlist_fails_to_read(text, says):
-    from arraysizer.sizing.netlist import read_subckt
+    from arraysizer.netlist import read_subckt
     with pytest.raises(ValueError, match=says):
         read_subckt(text, "c")

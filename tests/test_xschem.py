@@ -7,7 +7,7 @@ import pytest
 
 from arraysizer.sizing import exccii
 from arraysizer.sizing.amplifier import build
-from arraysizer.sizing.netlist import Instance, read_subckt
+from arraysizer.netlist import Instance, read_subckt
 from arraysizer.views import xschem
 
 REFERENCE = Path("cells/exccii.spice")

@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from ..sizing.netlist import TERMINALS, read_subckt
+from ..netlist import TERMINALS, read_subckt
 from .post import PostError, command_environment
 
 IB_UA = (10, 40, 80)

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..sizing.netlist import TERMINALS
+from ..netlist import TERMINALS
 from ..sizing.trim import TAPS
 from .post import PostError, command_environment, load_sizing
 

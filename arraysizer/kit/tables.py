@@ -3,7 +3,7 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from ..sizing.netlist import Cell, Device
+from ..netlist import Cell, Device
 from .runner import Corner, corner_lines, run_many
 
 # The conveyor's operating point is read off replicas: each device of the cell, with its own

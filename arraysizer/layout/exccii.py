@@ -419,6 +419,7 @@ def write(cells: dict, out_dir: Path) -> list[Path]:
         out.parent.mkdir(parents=True, exist_ok=True)
         options = db.SaveLayoutOptions()
         options.add_cell(top.cell_index())
+        options.gds2_write_timestamps = False  # two builds of one commit give one file
         b.layout.write(str(out), options)
         box = top.dbbox()
         area = box.width() * box.height()

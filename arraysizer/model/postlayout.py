@@ -41,12 +41,20 @@ def read(path: Path, schematic_nets: set) -> dict:
         raise ExtractError(f"no extracted netlist {path}: run signoff extract first")
     nets = {n.lower(): n for n in schematic_nets}
     caps, res, npn = [], [], []
-    for n, line in enumerate(path.read_text().splitlines(), 1):
+    lines = path.read_text().splitlines()
+    ends = [n for n, line in enumerate(lines, 1) if line.strip().lower().startswith(".ends")]
+    if not ends:
+        raise ExtractError(f"{path}:{len(lines)}: the netlist stops without .ends: cut off?")
+    for n, line in enumerate(lines, 1):
         p = line.split()
         if not p or p[0].startswith("*") or p[0].startswith("."):
             continue
+        if n > ends[-1]:
+            raise ExtractError(f"{path}:{n}: a line after the last .ends")
         head = p[0][0].upper()
-        if head in "CR" and len(p) >= 4:
+        if head in "CR" and len(p) < 4:
+            raise ExtractError(f"{path}:{n}: {line.strip()!r} has no value: cut off?")
+        if head in "CR":
             try:
                 val = _value(p[3])
             except ExtractError as exc:

@@ -1,6 +1,6 @@
 from __future__ import annotations
 
-from .netlist import Cell, Device, Instance
+from ..netlist import Cell, Device, Instance
 from .topology import nmos, npn, pmos
 from .trim import TAPS
 

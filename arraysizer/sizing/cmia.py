@@ -12,8 +12,8 @@ from ..model import amplifier, conveyor, mismatch, statistics
 from ..model.ports import Conveyor
 from . import exccii, trim
 from .amplifier import CONVEYORS, RESET_CODE, RESISTORS, TRIM_DEVICES, build
-from .exccii import TargetError, check_corners, corners_of, load_targets, supply_ua
-from .netlist import Cell, Instance
+from .exccii import TargetError, check_corners, check_table, corners_of, load_targets, supply_ua
+from ..netlist import Cell, Instance
 
 GENERATOR = "arraysizer.sizing.cmia (python -m arraysizer build targets/chip1.toml)"
 TEMP_NOMINAL_C = 27.0
@@ -63,17 +63,7 @@ def load(path: Path) -> dict:
     if "cmia" not in data:
         raise TargetError(f"{path}: no [cmia] table")
     t = data["cmia"]
-    for key, kind in NEED.items():
-        if key not in t:
-            raise TargetError(f"{path}: [cmia] has no {key}")
-        v = t[key]
-        if kind is str and not isinstance(v, str):
-            raise TargetError(f"{path}: [cmia] {key} is not a file name")
-        if kind is int and (isinstance(v, bool) or not isinstance(v, int)):
-            raise TargetError(f"{path}: [cmia] {key} is not a whole number")
-        if kind is float and (isinstance(v, bool) or not isinstance(v, (int, float))
-                              or not math.isfinite(v)):
-            raise TargetError(f"{path}: [cmia] {key} is not a number")
+    check_table(path, "cmia", t, NEED)
     for key in POSITIVE:
         if not t[key] > 0:
             raise TargetError(f"{path}: [cmia] {key} = {t[key]!r} must be above zero")
@@ -386,10 +376,9 @@ def at_corner(base: dict, scale: float) -> dict:
 
 # SIZING
 
-def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
-         conveyor_record: dict) -> tuple[dict, Cell]:
-    """Resistors, PTAT ratio and IB of the amplifier, checked at every corner; returns the
-    sizing record and the cell. conveyor_cells: the exccii variants by name."""
+def check_targets(targets_path: Path, root: Path) -> tuple:
+    """Every check of the amplifier's targets that needs no simulation. Returns the [cmia]
+    table, its limits file, the corners, the supply row's vdd and the PTAT ratio."""
     data = load(targets_path)
     t = data["cmia"]
     limits = root / t["limits"]
@@ -402,6 +391,14 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
     n_ratio = ptat_ratio(t["ptat_dvbe_min_mv"])
     if not any(c.name == "tt" for c in corners):
         raise TargetError(f"{limits}: no tt corner, where the tool sets IB and VREF")
+    return t, limits, corners, row_vdd, n_ratio
+
+
+def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
+         conveyor_record: dict) -> tuple[dict, Cell]:
+    """Resistors, PTAT ratio and IB of the amplifier, checked at every corner; returns the
+    sizing record and the cell. conveyor_cells: the exccii variants by name."""
+    t, limits, corners, row_vdd, n_ratio = check_targets(targets_path, root)
     work = Path(work)
 
     # IB, RP AND RR

@@ -30,29 +30,57 @@ class MarginError(TargetError):
     """A device leaves its operating margin at some corner and bias."""
 
 
+# The keys of each table a targets file may hold; [cmia]'s are the amplifier's (sizing/cmia.py).
+CHIP_KEYS = {"name": str, "limits": str, "kit": str}
+EXCCII_KEYS = {"rx_target_ohm": float, "ib_min_ua": float, "ib_max_ua": float, "vy_bias_v": float,
+               "rx_points_ua": list}
+TABLES = ("chip", "exccii", "cmia")
+
+
+def check_table(path: Path, name: str, table, keys: dict, needed=None) -> None:
+    """Every key of the table known and of its type, every needed key there; a bool is no number."""
+    if not isinstance(table, dict):
+        raise TargetError(f"{path}: {name} is not a table")
+    for key, value in table.items():
+        if key not in keys:
+            raise TargetError(f"{path}: [{name}] {key} is no key the tool reads; it reads "
+                              f"{', '.join(keys)}")
+        _check_value(path, name, key, value, keys[key])
+    for key in keys if needed is None else needed:
+        if key not in table:
+            raise TargetError(f"{path}: [{name}] has no {key}")
+
+
+def _check_value(path, name, key, value, kind) -> None:
+    number = not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+    if kind is float and not number:
+        raise TargetError(f"{path}: [{name}] {key} = {value!r} is not a number")
+    if kind is int and (isinstance(value, bool) or not isinstance(value, int)):
+        raise TargetError(f"{path}: [{name}] {key} = {value!r} is not a whole number")
+    if kind is str and not isinstance(value, str):
+        raise TargetError(f"{path}: [{name}] {key} = {value!r} is not a text")
+    if kind is list and not (isinstance(value, list) and value and all(
+            not isinstance(v, bool) and isinstance(v, (int, float)) and math.isfinite(v) for v in value)):
+        raise TargetError(f"{path}: [{name}] {key} = {value!r} is not a list of numbers")
+
+
 def load_targets(path: Path) -> dict:
     path = Path(path)
     if not path.is_file():
         raise TargetError(f"no targets file: {path}")
     try:
         data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as exc:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as exc:
         raise TargetError(f"{path}: not valid TOML: {exc}") from exc
-    if "exccii" not in data:
-        raise TargetError(f"{path}: no [exccii] table")
-    t = data["exccii"]
-    need = {"rx_target_ohm": float, "ib_min_ua": float, "ib_max_ua": float,
-            "vy_bias_v": float, "rx_points_ua": list}
-    for key, kind in need.items():
-        if key not in t:
-            raise TargetError(f"{path}: [exccii] has no {key}")
-        if kind is float and not isinstance(t[key], (int, float)):
-            raise TargetError(f"{path}: [exccii] {key} is not a number")
-        if kind is list and not (isinstance(t[key], list) and t[key]
-                                 and all(isinstance(v, (int, float)) for v in t[key])):
-            raise TargetError(f"{path}: [exccii] {key} is not a list of numbers")
-    if "limits" not in data.get("chip", {}):
-        raise TargetError(f"{path}: [chip] names no limits file")
+    for name in data:
+        if name not in TABLES:
+            raise TargetError(f"{path}: [{name}] is no table the tool reads; it reads "
+                              f"{', '.join(f'[{t}]' for t in TABLES)}")
+    for name in ("chip", "exccii"):
+        if name not in data:
+            raise TargetError(f"{path}: no [{name}] table")
+    check_table(path, "chip", data["chip"], CHIP_KEYS, ("limits",))
+    check_table(path, "exccii", data["exccii"], EXCCII_KEYS)
     check_kit(data["chip"].get("kit", KIT), path)
     return data
 
@@ -190,16 +218,24 @@ def supply_ua(t: dict, cell, outputs: dict) -> float:
 
 # SIZING
 
-def size(targets_path: Path, root: Path = Path("."),
-         work: Path | None = None) -> tuple[dict, dict]:
-    """Sizes, checks and predictions for the conveyor; returns the sizing record and the
-    cells (the full cell and its variants) by name. work: the replica runs' folder."""
+def check_targets(targets_path: Path, root: Path = Path(".")) -> tuple:
+    """Every check of the conveyor's targets that needs no simulation: the file, IB, Y's bias
+    and the corners. Returns the file's data, IB, Y's bias and the corners."""
     data = load_targets(targets_path)
     t = data["exccii"]
     ib_ua = choose_ib_ua(t)
     vy = check_vy(t)
     corners = corners_of(root / data["chip"]["limits"])
     check_corners(corners)
+    return data, ib_ua, vy, corners
+
+
+def size(targets_path: Path, root: Path = Path("."),
+         work: Path | None = None) -> tuple[dict, dict]:
+    """Sizes, checks and predictions for the conveyor; returns the sizing record and the
+    cells (the full cell and its variants) by name. work: the replica runs' folder."""
+    data, ib_ua, vy, corners = check_targets(targets_path, root)
+    t = data["exccii"]
     lo, hi = float(t["ib_min_ua"]), float(t["ib_max_ua"])
     work = Path(work) if work is not None else root / "build" / "exccii" / "tables"
     try:

@@ -6,7 +6,7 @@ from pathlib import Path
 from ..kit import tables
 from ..kit.runner import Corner, run_many
 from ..model.conveyor import vt_v
-from .netlist import Device
+from ..netlist import Device
 from .topology import FOLD_CASCODE_UNITS
 
 FINGER_W_UM = 10.0          # MOS finger width

@@ -1,6 +1,6 @@
 from __future__ import annotations
 
-from .netlist import Cell, Device
+from ..netlist import Cell, Device
 
 # Port names as the specification spells them (Z1+ ...) against SPICE-safe net names.
 PORT_TITLES = {"Z1P": "Z1+", "Z1N": "Z1-", "Z2P": "Z2+", "Z2N": "Z2-"}

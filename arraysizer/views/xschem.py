@@ -25,7 +25,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from ..sizing.netlist import TERMINALS, Cell, Instance
+from ..netlist import TERMINALS, Cell, Instance
 
 KIT = "ihp-sg13g2"
 XSCHEM_VERSION_LINE = "xschem version=3.4.7 file_version=1.2"

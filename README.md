@@ -41,8 +41,12 @@ The tool itself:
     python -m arraysizer layout
 
 `build` sizes the cells and writes build/exccii/, build/cmia/ and build/gds/. The amplifier
-is sized only when the targets file has a [cmia] table. It writes into a scratch
-folder and moves the files into build/ only when every step has passed. `postlayout` adds
+is sized only when the targets file has a [cmia] table. Every check that the targets file
+alone decides (unknown tables and keys, types, ranges, the corners and the supply row) runs
+before the first simulation. It writes into a scratch folder and moves the files into build/
+only when every step has passed. A failed build keeps its folder as build/failed (the last
+failure only), which the error names; Ctrl-C removes the scratch folder and leaves build/ as
+it was. `postlayout` adds
 the post-layout predictions from `signoff extract` to build/exccii/sizing.json. A bad input
 ends with one line on stderr and exit 2. The ngspice runs take 2 cores, or
 ARRAYSIZER_WORKERS of them. `netlist` writes build/cmia/cmia.spice again from the two sizing
