@@ -21,7 +21,7 @@ By hand, make a Python 3.11 venv in .venv with the packages of pyproject.toml (n
 scipy, klayout, matplotlib, psutil, and pytest for the tests):
 
     python3.11 -m venv .venv
-    .venv/bin/pip install ".[test]"
+    .venv/bin/pip install ".[test]"   # builds in .install/, never in build/
 
 The kit must lie under $PDK_ROOT/ihp-sg13g2.
 
