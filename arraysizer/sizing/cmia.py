@@ -2,24 +2,22 @@ from __future__ import annotations
 
 import json
 import math
-import tomllib
-from dataclasses import replace
 from pathlib import Path
 
-from ..kit.runner import Corner, models_dir, run_many, run_seeds
-from ..kit.tables import Deck, TableError, operating_points
-from ..model import amplifier, conveyor, mismatch, statistics
+from ..kit.runner import run_many
+from ..kit.tables import TableError, operating_points
+from ..model import amplifier, conveyor, mismatch
 from ..model.ports import Conveyor
-from . import exccii, trim
-from .amplifier import CONVEYORS, RESET_CODE, RESISTORS, TRIM_DEVICES, build
-from .exccii import TargetError, check_corners, check_table, corners_of, load_targets, supply_ua
 from ..netlist import Cell, Instance
+from . import exccii, trim
+from .amplifier import CONVEYORS, RESET_CODE, RESISTORS, build
+from .amplifier_targets import TEMP_NOMINAL_C, check_targets, load, ptat_ratio, row_min, supply_row  # noqa: F401
+from .exccii import TargetError, check_corners, corners_of, supply_ua
+from .replicas import (F_GAIN_HZ, SIGNAL_RESISTORS, alpha_poles, bias_deck, bias_runs, crossings, mismatch_record,
+                       row_runs)
+from .rppd import LEG_MAX_UM, body_ff, body_fraction, leg_ohm, resistor, wide_resistor  # noqa: F401
 
 GENERATOR = "arraysizer.sizing.cmia (python -m arraysizer build targets/chip1.toml)"
-TEMP_NOMINAL_C = 27.0
-F_GAIN_HZ = 10e3              # the ac row's gain frequency
-IB_PIN_V = 0.8                # a conveyor's IB port, about one Vgs: the bias replica's load
-SIGNAL_RESISTORS = ("R1", "R3", "RT", "RC", "R5", "R6")
 TRIM_W_UM = 5.0               # the trim element: wide, so that its one leg is over 1 um long
 # A divider unit. Y2 meets the tap's source resistance, up to 7.75 units at mid-range, and
 # with 2 kohm units that bent the trim by half a step there; 500 ohm units bend it by about
@@ -27,301 +25,7 @@ TRIM_W_UM = 5.0               # the trim element: wide, so that its one leg is o
 DIVIDER_UNIT_OHM = 500.0
 DIVIDER_W_UM = 2.0
 
-# rppd (the kit's resistors_mod.lib): sheet resistance at res_typ, the head resistance
-# rzspec / w, the width offset and the head length that carry body capacitance.
-RPPD_SHEET_OHM = 260.0
-RPPD_HEAD_OHM_UM = 35.0
-RPPD_DW_UM = 0.006
-RPPD_HEAD_UM = 0.86
-RPPD_AREA_FF_UM2 = 0.090      # body capacitance, about 90 aF/um2 (design review DR12)
-RPPD_EDGE_FF_UM = 0.025       # and 25 aF/um of edge
-LEG_MAX_UM = 40.0             # longest leg of the plain 2 um resistors
-PLAIN_W_UM = 2.0
-SNAP_UM = 0.01
-# Square arrays of Q_B units around one Q_A: N = k^2 - 1.
-PTAT_RATIOS = (8, 24, 48)
 BIAS_PASSES = 4
-
-NEED = {"limits": str, "gain_db": float, "gain_band_db": float, "bandwidth_mhz": float,
-        "supply_ma": float, "ib_max_ua": float, "vref_v": float, "e1_headroom_v": float,
-        "iout_full_scale_ua": float, "iin_cm_full_scale_ua": float, "load_bias_v": float,
-        "r1_legs": int, "r1_body_um2": float, "rc_over_2rx": float, "r6_over_rx": float,
-        "ptat_dvbe_min_mv": float}
-POSITIVE = ("gain_band_db", "bandwidth_mhz", "supply_ma", "ib_max_ua", "e1_headroom_v",
-            "iout_full_scale_ua", "r1_body_um2", "rc_over_2rx", "r6_over_rx",
-            "ptat_dvbe_min_mv")
-R1_LEGS = (6, 8)              # architecture section 3.3
-VREF_RANGE_V = exccii.VY_RANGE_V
-GAIN_RANGE_DB = (6.0, 46.0)
-
-
-# TARGETS
-
-def load(path: Path) -> dict:
-    """The [cmia] table of the targets file, checked before any simulation."""
-    data = load_targets(path)
-    if "cmia" not in data:
-        raise TargetError(f"{path}: no [cmia] table")
-    t = data["cmia"]
-    check_table(path, "cmia", t, NEED)
-    for key in POSITIVE:
-        if not t[key] > 0:
-            raise TargetError(f"{path}: [cmia] {key} = {t[key]!r} must be above zero")
-    if t["iin_cm_full_scale_ua"] < 0:
-        raise TargetError(f"{path}: [cmia] iin_cm_full_scale_ua can't be negative")
-    if not GAIN_RANGE_DB[0] <= t["gain_db"] <= GAIN_RANGE_DB[1]:
-        raise TargetError(f"{path}: [cmia] gain_db = {t['gain_db']:g} is outside "
-                          f"{GAIN_RANGE_DB[0]:g}..{GAIN_RANGE_DB[1]:g} dB, which three "
-                          f"conveyors and rppd resistors can give")
-    if not R1_LEGS[0] <= t["r1_legs"] <= R1_LEGS[1]:
-        raise TargetError(f"{path}: [cmia] r1_legs = {t['r1_legs']} is outside "
-                          f"{R1_LEGS[0]}..{R1_LEGS[1]} (architecture section 3.3)")
-    for key in ("vref_v", "load_bias_v"):
-        if not VREF_RANGE_V[0] <= t[key] <= VREF_RANGE_V[1]:
-            raise TargetError(f"{path}: [cmia] {key} = {t[key]:g} V is outside "
-                              f"{VREF_RANGE_V[0]:g}..{VREF_RANGE_V[1]:g} V, where the "
-                              f"conveyors' Y and Z can sit")
-    return data
-
-
-def spec_row(limits: Path, name: str) -> dict:
-    """The specification's row name."""
-    data = tomllib.loads(Path(limits).read_text())
-    for row in data.get("spec", []):
-        if row.get("name") == name:
-            return row
-    raise TargetError(f"{limits}: no {name} row")
-
-
-def supply_row(limits: Path) -> tuple[float, float]:
-    """(limit in mA, vdd in V) of the specification's supply row."""
-    row = spec_row(limits, "supply")
-    vdd = row.get("at", {}).get("vdd")
-    if not isinstance(vdd, (int, float)) or not isinstance(row.get("max"), (int, float)):
-        raise TargetError(f"{limits}: the supply row has no max or no vdd")
-    return float(row["max"]), float(vdd)
-
-
-def row_min(limits: Path, name: str) -> float:
-    """The min of the specification's row name."""
-    low = spec_row(limits, name).get("min")
-    if not isinstance(low, (int, float)):
-        raise TargetError(f"{limits}: the {name} row has no min")
-    return float(low)
-
-
-def ptat_ratio(dvbe_min_mv: float) -> int:
-    """The smallest centred array whose VT ln N at 27 C reaches dvbe_min_mv."""
-    vt_mv = conveyor.vt_v(TEMP_NOMINAL_C) * 1e3
-    for n in PTAT_RATIOS:
-        if vt_mv * math.log(n) >= dvbe_min_mv:
-            return n
-    raise TargetError(f"ptat_dvbe_min_mv = {dvbe_min_mv:g} mV needs N above {PTAT_RATIOS[-1]}")
-
-
-# RPPD
-
-def snap(x: float) -> float:
-    return round(round(x / SNAP_UM) * SNAP_UM, 3)
-
-
-def leg_ohm(w_um: float, l_um: float) -> float:
-    """One rppd leg at res_typ and 27 C: body plus two heads."""
-    return RPPD_SHEET_OHM * l_um / (w_um + RPPD_DW_UM) + 2 * RPPD_HEAD_OHM_UM / w_um
-
-
-def body_ff(w_um: float, l_um: float) -> float:
-    """One leg's body capacitance to the substrate, both halves."""
-    length = l_um + RPPD_HEAD_UM
-    return RPPD_AREA_FF_UM2 * length * w_um + 2 * RPPD_EDGE_FF_UM * (length + w_um)
-
-
-def resistor(r_ohm: float, legs: int | None = None, w_um: float = PLAIN_W_UM) -> dict:
-    """Equal series legs of width w_um for r_ohm; legs enough for LEG_MAX_UM if not given."""
-    if not r_ohm > 0:
-        raise TargetError(f"a resistor of {r_ohm:.1f} ohm can't be drawn")
-    body_sq = lambda n: (r_ohm / n - 2 * RPPD_HEAD_OHM_UM / w_um) / RPPD_SHEET_OHM
-    if legs is None:
-        legs = max(1, math.ceil(body_sq(1) * (w_um + RPPD_DW_UM) / LEG_MAX_UM))
-    sq = body_sq(legs)
-    if sq * (w_um + RPPD_DW_UM) < 1.0:
-        raise TargetError(f"{r_ohm:.1f} ohm in {legs} legs of {w_um:g} um leaves a leg under "
-                          f"1 um long")
-    l_um = snap(sq * (w_um + RPPD_DW_UM))
-    return {"legs": legs, "w_um": w_um, "l_um": l_um,
-            "r_ohm": round(legs * leg_ohm(w_um, l_um), 2),
-            "body_um2": round(legs * w_um * l_um, 1),
-            "body_ff": round(legs * body_ff(w_um, l_um), 2)}
-
-
-def body_fraction(r: dict) -> float:
-    """The share of a leg's resistance in its body; the heads take the rest."""
-    return 1.0 - 2 * RPPD_HEAD_OHM_UM / r["w_um"] / leg_ohm(r["w_um"], r["l_um"])
-
-
-def wide_resistor(r_ohm: float, legs: int, body_um2: float) -> dict:
-    """r_ohm in legs whose bodies add up to about body_um2 (R1 and R3: matching by area)."""
-    w = snap(math.sqrt(body_um2 * RPPD_SHEET_OHM / r_ohm))
-    return resistor(r_ohm, legs, max(w, PLAIN_W_UM))
-
-
-# BIAS REPLICA
-
-def bias_deck(cell: Cell, corner, probes: dict) -> str:
-    """The amplifier without its conveyors and signal resistors: PTAT loop, start-up, VREF
-    buffer and the IB outputs into IB_PIN_V; every signal resistor string apart across
-    0.1 V. Prints IB, VREF, Vbe of Q_A and the supply current at the corner's vdd."""
-    node = lambda n: {"VSS": "0", "VDD": "vdd"}.get(n, n.lower())
-    d = Deck("* arraysizer cmia bias replica", corner)
-    for x in cell.devices:
-        if isinstance(x, Instance) or x.name.split("_")[0] in SIGNAL_RESISTORS + ("RD",) \
-                or x.name.startswith(TRIM_DEVICES):
-            continue
-        d.add(x.instance(f"X{x.name}", {t: node(n) for t, n in x.nets.items()}))
-    for k in range(1, len(CONVEYORS) + 1):
-        d.add(f"Vib{k} ib{k} 0 {IB_PIN_V}")
-    for name, devices in probes.items():
-        a, b = RESISTORS[name]
-        for x in devices:
-            nets = {t: "0" if (n == "VSS" and t == "bn") or n == b else f"t{name}_{n}".lower()
-                    for t, n in x.nets.items()}
-            d.add(x.instance(f"Xt{x.name}", nets))
-        d.add(f"Vt{name} t{name}_{a}".lower() + " 0 0.1")
-    for k in range(1, len(CONVEYORS) + 1):
-        d.let(f"ib{k}_ua", f"i(vib{k}) * 1e6")
-    d.let("vref_v", "v(vref)")
-    d.let("vbe_a_v", "v(ba)")
-    d.let("vce_b_v", "v(cb) - v(eb)")
-    d.let("idd_ua", "-i(vdd) * 1e6")
-    for name in probes:
-        d.let(f"r_{name.lower()}_ohm", f"0.1 / (-i(vt{name}))")
-    return d.text()
-
-
-def bias_runs(cell: Cell, corners: list, probes: dict, supply_vdd: float, root: Path) -> dict:
-    """{corner: figures} at the corner's vdd, with idd_ua_row at the supply row's vdd."""
-    jobs = {}
-    for c in corners:
-        jobs[c.name] = bias_deck(cell, c, probes)
-        jobs[f"{c.name}_row"] = bias_deck(cell, replace(c, vdd=supply_vdd), {})
-    out = run_many(jobs, root)
-    result = {}
-    for c in corners:
-        f, row = out[c.name], out[f"{c.name}_row"]
-        need = ["ib1_ua", "ib2_ua", "ib3_ua", "vref_v", "vbe_a_v", "idd_ua"] + \
-            [f"r_{n.lower()}_ohm" for n in probes]
-        missing = [n for n in need if n not in f] + [n for n in ("idd_ua", "ib1_ua") if n not in row]
-        if missing:
-            raise TableError(f"bias replica at {c.name}: printed no {', '.join(missing)}")
-        result[c.name] = dict(f, idd_row_ua=row["idd_ua"], ib_row_ua=row["ib1_ua"])
-    return result
-
-
-def crossings(corners: list, temp: float, vdds) -> list[Corner]:
-    """Each process, res and hbt library of the corners, past the typical ones, at temp and
-    each of vdds. The ranges allow these though the corners do not list them all: the
-    supply is largest with res bcs at 125 C, and E1's headroom least with res wcs at -40 C."""
-    pick = lambda what, typical: sorted({getattr(c, what) for c in corners} - {typical})
-    return [Corner(name=f"{p}_res{r}_hbt{h}_{v:g}V_{temp:g}C", process=p, res=r,
-                   cap=corners[0].cap, hbt=h, vdd=v, temp=temp)
-            for p in pick("process", "tt") for r in pick("res", "typ")
-            for h in pick("hbt", "typ") for v in vdds]
-
-
-def row_runs(cell: Cell, corners: list, root: Path) -> dict:
-    """{corner: figures} of the bias replica alone, at each corner as given."""
-    out = run_many({c.name: bias_deck(cell, c, {}) for c in corners}, root)
-    for c in corners:
-        missing = [n for n in ("ib1_ua", "idd_ua", "vref_v", "vbe_a_v") if n not in out[c.name]]
-        if missing:
-            raise TableError(f"bias replica at {c.name}: printed no {', '.join(missing)}")
-    return out
-
-
-# CONVEYOR CURRENT GAIN AT 10 MHZ
-
-F_POLE_HZ = 10e6
-X_LOAD_OHM = 2e3              # X to VREF, about RC / 2 + Rx
-
-
-def alpha_deck(cell: Cell, corner, ib_ua: float, vref_v: float) -> str:
-    """The conveyor at the amplifier's IB with Y and Z at VREF and X loaded to VREF: the
-    phase of Iz / Ix at 10 MHz gives the pole of its current gain."""
-    d = Deck("* arraysizer conveyor current gain", corner)
-    d.add(f"Iib vdd ib {ib_ua:.4f}u", f"Vy y 0 {vref_v:.5f}", f"Rx x1 xr {X_LOAD_OHM:g}",
-          f"Vx xr 0 dc {vref_v:.5f} ac 1", f"Vz z 0 {vref_v:.5f}",
-          f"X1 y x1 z ib vdd 0 {cell.name}", cell.subckt())
-    d.control.append(f"ac lin 1 {F_POLE_HZ:g} {F_POLE_HZ:g}")
-    d.let("a_phase", "cph(i(vz) / i(vx)) * 180 / pi")
-    return d.text()
-
-
-def alpha_poles(cells: dict, corners: list, bias: dict, root: Path) -> dict:
-    """{corner: {cell: pole in Hz}} from the excess phase of Iz / Ix at 10 MHz, whose sign
-    at low frequency is the output's (0 for Z+, 180 degrees for Z-)."""
-    jobs = {f"{name}_{c.name}": alpha_deck(cell, c, bias[c.name]["ib1_ua"], bias[c.name]["vref_v"])
-            for name, cell in cells.items() for c in corners}
-    out = run_many(jobs, root)
-    poles: dict = {c.name: {} for c in corners}
-    for name in cells:
-        for c in corners:
-            f = out[f"{name}_{c.name}"]
-            if "a_phase" not in f:
-                raise TableError(f"current gain of {name} at {c.name}: printed no a_phase")
-            lag = abs(f["a_phase"]) if abs(f["a_phase"]) < 90 else 180 - abs(f["a_phase"])
-            if not 0 < lag < 80:
-                raise TableError(f"current gain of {name} at {c.name}: phase lag {lag:.1f} "
-                                 f"degrees at 10 MHz is outside one pole's reach")
-            poles[c.name][name] = F_POLE_HZ / math.tan(math.radians(lag))
-    return poles
-
-
-# MISMATCH
-
-BETA_SAMPLES = 20
-MISMATCH_LIBRARY = "resistors_mod_mismatch.lib"
-
-
-def beta_deck(cell: Cell, corner, ib_ua: float, vref_v: float) -> str:
-    """Vx / Vy of one conveyor at 1 kHz, X unloaded, with the kit's mismatch libraries."""
-    d = Deck("* arraysizer conveyor beta with mismatch", corner)
-    d.add(f"Iib vdd ib {ib_ua:.4f}u", f"Vy y 0 dc {vref_v:.5f} ac 1", f"Vz z 0 {vref_v:.5f}",
-          f"X1 y x1 z ib vdd 0 {cell.name}", cell.subckt())
-    d.control.append(f"ac lin 1 {F_GAIN_HZ:g} {F_GAIN_HZ:g}")
-    d.let("beta_vv", "real(v(x1) / v(y))")
-    return d.text()
-
-
-def beta_pair_sigma(cell: Cell, corner, ib_ua: float, vref_v: float, root: Path) -> float:
-    """sqrt(2) times the sigma of beta over BETA_SAMPLES seeded mismatch draws of one
-    conveyor: two conveyors draw apart."""
-    drawn = replace(corner, name=f"{corner.name}_mismatch", process=f"{corner.process}_mismatch",
-                    res=f"{corner.res}_mismatch", hbt=f"{corner.hbt}_mismatch")
-    deck = beta_deck(cell, drawn, ib_ua, vref_v)
-    out = run_seeds(deck, range(1, BETA_SAMPLES + 1), root)
-    values = []
-    for seed, f in out.items():
-        if "beta_vv" not in f:
-            raise TableError(f"conveyor beta, mismatch seed {seed}: printed no beta_vv")
-        values.append(f["beta_vv"])
-    return math.sqrt(2.0) * mismatch.sample_sigma(values)
-
-
-def mismatch_record(r1: dict, conveyor_cell: Cell, corner, ib_ua: float, vref_v: float,
-                    limit_db: float, root: Path) -> dict:
-    """The tool's sigma of cm_ratio and what it predicts for the 40-sample statistic."""
-    smm = mismatch.read_smm(models_dir() / MISMATCH_LIBRARY)
-    r_pair = mismatch.pair_sigma(r1["legs"], r1["w_um"] + RPPD_DW_UM, r1["l_um"], smm,
-                                 body_fraction(r1))
-    b_pair = beta_pair_sigma(conveyor_cell, corner, ib_ua, vref_v, root)
-    sigma = mismatch.cm_sigma(r_pair, b_pair)
-    q = statistics.statistic_quantiles_db(sigma)
-    return {"rppd_pair_sigma": round(r_pair, 8), "beta_pair_sigma": round(b_pair, 8),
-            "beta_samples": BETA_SAMPLES, "cm_ratio_sigma": round(sigma, 8),
-            "statistic_db": {"p05": round(q[0], 2), "median": round(q[1], 2),
-                             "p95": round(q[2], 2)},
-            "limit_db": limit_db,
-            "pass_probability": round(statistics.pass_probability(sigma, limit_db), 4)}
 
 
 # AMPLIFIER MODEL
@@ -375,24 +79,6 @@ def at_corner(base: dict, scale: float) -> dict:
 
 
 # SIZING
-
-def check_targets(targets_path: Path, root: Path) -> tuple:
-    """Every check of the amplifier's targets that needs no simulation. Returns the [cmia]
-    table, its limits file, the corners, the supply row's vdd and the PTAT ratio."""
-    data = load(targets_path)
-    t = data["cmia"]
-    limits = root / t["limits"]
-    corners = corners_of(limits)
-    check_corners(corners)
-    row_ma, row_vdd = supply_row(limits)
-    if t["supply_ma"] > row_ma:
-        raise TargetError(f"supply_ma = {t['supply_ma']:g} mA is above the supply row's "
-                          f"{row_ma:g} mA")
-    n_ratio = ptat_ratio(t["ptat_dvbe_min_mv"])
-    if not any(c.name == "tt" for c in corners):
-        raise TargetError(f"{limits}: no tt corner, where the tool sets IB and VREF")
-    return t, limits, corners, row_vdd, n_ratio
-
 
 def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
          conveyor_record: dict) -> tuple[dict, Cell]:
