@@ -3,7 +3,7 @@ import re
 import klayout.db as db
 import pytest
 
-from arraysizer.layout import pdk, primitives as prim
+from arraysizer.layout import hbt as hbt_layout, pdk, primitives as prim
 from rule_cases import check_rule, run_rule
 from rules import guard_rings as rule
 
@@ -166,7 +166,7 @@ def test_a_device_just_outside_a_ring_has_no_ring(tmp_path, capsys):
 
 def test_one_ring_around_two_devices_passes(tmp_path, capsys):
     layout, top = _layout()
-    _place(top, prim.hbt_pair(layout, 1, 2)[0])
+    _place(top, hbt_layout.hbt_pair(layout, 1, 2)[0])
     _clean(_write(layout, tmp_path / "pair.gds"), capsys, 2, 1)
 
 

@@ -54,14 +54,9 @@ def test_an_import_up_the_layers_is_found(tmp_path):
 
 
 LINES_MAX = 400
-# Modules over the bound that are not split yet, each a listed miss with its length when listed.
-LONG = {"arraysizer/layout/exccii.py": 429, "arraysizer/layout/primitives.py": 408,
-        "arraysizer/layout/rppd_array.py": 495, "arraysizer/views/xschem.py": 499}
 
 
 @pytest.mark.parametrize("path", MODULES, ids=[str(p) for p in MODULES])
 def test_no_module_passes_400_lines(path):
     lines = len(path.read_text().splitlines())
-    if str(path) in LONG:
-        pytest.xfail(f"{path}: {lines} lines, not split yet")
     assert lines <= LINES_MAX, f"{path}: {lines} lines"

@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from arraysizer.layout import checks, pdk, primitives as prim
+from arraysizer.layout import checks, hbt as hbt_layout, pdk, primitives as prim
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -138,7 +138,7 @@ def test_hbt_pins(layout):
 
 
 def test_hbt_pair_sits_in_one_closed_ring(layout):
-    cell, pins = prim.hbt_pair(layout, 1, 2)
+    cell, pins = hbt_layout.hbt_pair(layout, 1, 2)
     devices = [inst for inst in cell.each_inst()]
     npn = [layout.cell(next(layout.cell(inst.cell_index).each_child_cell())) for inst in devices]
     assert [device.basic_name() for device in npn] == ["npn13G2", "npn13G2"]
@@ -156,7 +156,7 @@ def test_hbt_pair_sits_in_one_closed_ring(layout):
 @pytest.mark.parametrize("kind", ["n", "p"])
 def test_hbt_pair_has_its_collector_cascode_beside_it(layout, kind):
     cascode, _ = prim.mos(layout, kind, 40, 0.5, 4)
-    cell, pins = prim.hbt_pair(layout, 1, None, cascode=(cascode, kind))
+    cell, pins = hbt_layout.hbt_pair(layout, 1, None, cascode=(cascode, kind))
     npn = [inst.dbbox() for inst in cell.each_inst() if inst.cell_index != cascode.cell_index()]
     placed = cascode.dbbox().transformed(pins["cascode"])
     assert len(npn) == 1 and placed.left > npn[0].right
@@ -174,7 +174,7 @@ def test_hbt_pair_has_its_collector_cascode_beside_it(layout, kind):
 def test_hbt_pair_refuses_a_bad_cascode(layout, cascode):
     cascode = tuple(prim.mos(layout, "n", 4, 0.5, 2)[0] if part == "cell" else part for part in cascode)
     with pytest.raises(prim.LayoutError, match="cascode must be"):
-        prim.hbt_pair(layout, 1, 1, cascode=cascode)
+        hbt_layout.hbt_pair(layout, 1, 1, cascode=cascode)
 
 
 def test_via_stack(layout):

@@ -8,7 +8,7 @@ import pytest
 from arraysizer.sizing import exccii
 from arraysizer.sizing.amplifier import build
 from arraysizer.netlist import Instance, read_subckt
-from arraysizer.views import xschem
+from arraysizer.views import xschem, xschem_netlist
 
 REFERENCE = Path("cells/exccii.spice")
 SUBCELLS = ("exccii_zminus", "exccii_zplus")
@@ -55,7 +55,7 @@ def _env(tmp_path: Path) -> dict:
 
 # A run that writes no netlist raises XschemError and fails the test; it is never skipped.
 def _netlist(tmp_path: Path, sch: Path, name: str) -> str:
-    return xschem.spice_netlist(sch, tmp_path / name, _env(tmp_path)).read_text()
+    return xschem_netlist.spice_netlist(sch, tmp_path / name, _env(tmp_path)).read_text()
 
 
 def _label_block(text: str, name: str, count: int) -> re.Match:
@@ -73,7 +73,7 @@ def test_schematic_netlists_to_the_lvs_reference(tmp_path):
     assert (sch.name, sym.name) == ("exccii.sch", "exccii.sym")
     assert REFERENCE.is_file(), f"no LVS reference {REFERENCE}"
     got = _netlist(tmp_path, sch, "netlist")
-    assert xschem.difference(REFERENCE.read_text(), got) == []
+    assert xschem_netlist.difference(REFERENCE.read_text(), got) == []
     # The reference names the same generator as the views.
     assert exccii.GENERATOR in REFERENCE.read_text()
 
@@ -119,7 +119,7 @@ def test_amplifier_schematic_netlists_to_its_reference(tmp_path):
     assert {d.model for d in cell.devices} >= {"rppd", "cap_cmim"}
     assert any(isinstance(d, Instance) for d in cell.devices)
     got = _netlist(tmp_path, sch, "netlist")
-    assert xschem.difference(reference, got, name) == []
+    assert xschem_netlist.difference(reference, got, name) == []
     # xschem's own reading of the port pins.
     assert ("*.PININFO IN1:I IN2:I OUT:O VREF:B TRIM0:I TRIM1:I TRIM2:I TRIM3:I TRIM4:I "
             "VDD:B VSS:B") in got.splitlines()
@@ -170,7 +170,7 @@ def test_subcircuit_symbols_would_add_empty_subcircuits(tmp_path):
         sym = sch.parent / f"{cell}.sym"
         sym.write_text(sym.read_text().replace("K {type=primitive\n", "K {type=subcircuit\n"))
     got = _netlist(tmp_path, sch, "netlist")
-    assert xschem.difference(reference, got, name) == ["netlist: 3 .subckt lines, expected one"]
+    assert xschem_netlist.difference(reference, got, name) == ["netlist: 3 .subckt lines, expected one"]
 
 
 def test_a_missing_subcell_is_an_error(tmp_path):
@@ -202,42 +202,42 @@ def test_a_swapped_net_is_found(tmp_path, which, name, count, first, second, fou
     lines[first] = lines[first].replace(f"lab={nets[first]}}}", f"lab={nets[second]}}}")
     lines[second] = lines[second].replace(f"lab={nets[second]}}}", f"lab={nets[first]}}}")
     sch.write_text(text.replace(block.group(1), "\n".join(lines) + "\n"))
-    assert xschem.difference(reference, _netlist(tmp_path, sch, "netlist"), cell) == [found]
+    assert xschem_netlist.difference(reference, _netlist(tmp_path, sch, "netlist"), cell) == [found]
 
 
 def test_difference_reads_numbers_and_port_order():
     ref = ".subckt c A B\nXM1 A B B B sg13_hv_nmos w=20u l=0.5u ng=2 m=1\n.ends\n"
     same = "** x\n.subckt c A B\nxm1 a b b\n+ b SG13_HV_NMOS w=2e-05 l=5e-7 ng=2 m=1\n.ends\n.end\n"
-    assert xschem.difference(ref, same) == []
+    assert xschem_netlist.difference(ref, same) == []
     wider = same.replace("w=2e-05", "w=2.1e-05")
-    assert xschem.difference(ref, wider)[0].startswith("M1: parameters")
+    assert xschem_netlist.difference(ref, wider)[0].startswith("M1: parameters")
     turned = same.replace(".subckt c A B", ".subckt c B A")
-    assert xschem.difference(ref, turned) == ["ports: reference A B; netlist B A"]
-    none = xschem.difference(ref, "** no subcircuit\n")
+    assert xschem_netlist.difference(ref, turned) == ["ports: reference A B; netlist B A"]
+    none = xschem_netlist.difference(ref, "** no subcircuit\n")
     assert none == ["netlist: 0 .subckt lines, expected one"]
-    assert xschem.difference(ref, ".subckt c A B\n.ends\n") == ["M1: in the reference only"]
+    assert xschem_netlist.difference(ref, ".subckt c A B\n.ends\n") == ["M1: in the reference only"]
 
 
 def test_difference_picks_the_named_cell_and_reads_calls():
     sub = ".subckt s P Q\nXR1 P Q VSS rppd w=2u l=10u b=0 m=1\n.ends\n"
     ref = sub + ".subckt top A B\nXU1 A B s\nXC1 A B cap_cmim w=26u l=26u m=1\n.ends\n"
     got = ".subckt top A B\nxc1 a b cap_cmim w=2.6e-05 l=2.6e-05 m=1\nXU1 A B S\n.ends\n"
-    assert xschem.difference(ref, got, "top") == []
-    assert xschem.difference(ref, got.replace("XU1 A B S", "XU1 B A S"), "top") == \
+    assert xschem_netlist.difference(ref, got, "top") == []
+    assert xschem_netlist.difference(ref, got.replace("XU1 A B S", "XU1 B A S"), "top") == \
         ["U1: nets A B in the reference, B A in the netlist"]
-    assert xschem.difference(ref, got.replace(" S\n", " T\n"), "top") == \
+    assert xschem_netlist.difference(ref, got.replace(" S\n", " T\n"), "top") == \
         ["U1: model S in the reference, T in the netlist"]
-    assert xschem.difference(ref, got) == ["reference: 2 .subckt lines, expected one"]
-    assert xschem.difference(ref, got, "absent") == \
+    assert xschem_netlist.difference(ref, got) == ["reference: 2 .subckt lines, expected one"]
+    assert xschem_netlist.difference(ref, got, "absent") == \
         ["reference: 0 .subckt absent lines, expected one"]
-    assert xschem.difference(ref, sub + got, "top") == ["netlist: 2 .subckt lines, expected one"]
+    assert xschem_netlist.difference(ref, sub + got, "top") == ["netlist: 2 .subckt lines, expected one"]
 
 
 def test_a_run_with_no_netlist_fails(tmp_path):
     with pytest.raises(xschem.XschemError, match="wrote no netlist"):
-        xschem.spice_netlist(tmp_path / "absent.sch", tmp_path / "out", _env(tmp_path))
+        xschem_netlist.spice_netlist(tmp_path / "absent.sch", tmp_path / "out", _env(tmp_path))
     with pytest.raises(xschem.XschemError, match="xschem is not on PATH"):
-        xschem.spice_netlist(tmp_path / "absent.sch", tmp_path / "out",
+        xschem_netlist.spice_netlist(tmp_path / "absent.sch", tmp_path / "out",
                              _env(tmp_path) | {"PATH": str(tmp_path)})
 
 
@@ -269,9 +269,9 @@ def test_nothing_overlaps(tmp_path, which):
     boxes_file, script = tmp_path / "boxes.txt", tmp_path / "boxes.tcl"
     script.write_text(BBOX_TCL % boxes_file)
     cmd = ["xschem", "-q", "-x", "--rcfile", str(xschem.xschemrc()), "--tcl",
-           xschem.XSCHEM_TCL, "--script", str(script), str(sch)]
-    run = subprocess.run(cmd, cwd=tmp_path, env=xschem.run_env(_env(tmp_path), sch.parent),
-                         capture_output=True, text=True, timeout=xschem.NETLIST_TIMEOUT_S)
+           xschem_netlist.XSCHEM_TCL, "--script", str(script), str(sch)]
+    run = subprocess.run(cmd, cwd=tmp_path, env=xschem_netlist.run_env(_env(tmp_path), sch.parent),
+                         capture_output=True, text=True, timeout=xschem_netlist.NETLIST_TIMEOUT_S)
     assert run.returncode == 0 and boxes_file.is_file(), \
         f"xschem wrote no boxes (exit {run.returncode}): {' '.join(cmd)}\n{run.stderr[-2000:]}"
     boxes = {}

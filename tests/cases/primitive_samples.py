@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import klayout.db as db  # noqa: E402
 
-from arraysizer.layout import mirror, pdk, primitives as prim  # noqa: E402
+from arraysizer.layout import hbt as hbt_layout, mirror, pdk, primitives as prim  # noqa: E402
 
 
 def _top(layout, name, child=None):
@@ -53,7 +53,7 @@ def hbt_nx2(layout):
 
 
 def hbt_pair(layout):
-    cell, _ = prim.hbt_pair(layout, 1, 2)
+    cell, _ = hbt_layout.hbt_pair(layout, 1, 2)
     return _top(layout, "hbt_pair", cell), None
 
 
@@ -123,7 +123,7 @@ def lvs_npn(layout):
 
 def lvs_pair(layout):
     top = _top(layout, "lvs_pair")
-    cell, pins = prim.hbt_pair(layout, 1, 2)
+    cell, pins = hbt_layout.hbt_pair(layout, 1, 2)
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
     for device in ("a", "b"):
         for terminal, metal in (("c", "Metal1"), ("b", "Metal1"), ("e", "Metal2")):
@@ -158,13 +158,13 @@ def mirror_p(layout):
 
 def hbt_cascode_n(layout):
     cascode = mirror.mos_block(layout, "MC1", "n", 160, 0.5, 8, {"d": "VDD", "g": "B4", "s": "C1"})
-    cell, _ = prim.hbt_pair(layout, 1, 1, cascode=(cascode.cell, "n"))
+    cell, _ = hbt_layout.hbt_pair(layout, 1, 1, cascode=(cascode.cell, "n"))
     return _top(layout, "hbt_cascode_n", cell), None
 
 
 def hbt_cascode_p(layout):
     cascode = mirror.mos_block(layout, "MFC1", "p", 240, 0.5, 24, {"d": "D41", "g": "X1", "s": "C41"})
-    cell, _ = prim.hbt_pair(layout, 2, None, cascode=(cascode.cell, "p"))
+    cell, _ = hbt_layout.hbt_pair(layout, 2, None, cascode=(cascode.cell, "p"))
     return _top(layout, "hbt_cascode_p", cell), None
 
 
@@ -189,6 +189,7 @@ def write(out_dir, names=None, samples=None):
         path = out_dir / f"{name}.gds"
         options = db.SaveLayoutOptions()
         options.add_cell(top.cell_index())
+        options.gds2_write_timestamps = False
         layout.write(str(path), options)
         if schematic:
             (out_dir / f"{name}.spice").write_text(schematic)

@@ -35,7 +35,7 @@ that belong to no mirror.
 
 ## HBT group
 
-`hbt_group(layout, nxs, cascodes)` in arraysizer/layout/primitives.py places npn13G2 side by side
+`hbt_group(layout, nxs, cascodes)` in arraysizer/layout/hbt.py places npn13G2 side by side
 in one substrate ring tied to VSS, with their collector cascodes beside them. An nmos cascode
 shares the ring, 0.9 um beyond the npn13G2's pSD frame (npnG2.d keeps 1.21 um from TRANS to
 unrelated Activ). The pmos cascodes stand in one NWell ring of their own, 1 um beyond it.
