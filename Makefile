@@ -7,20 +7,29 @@ export PATH := $(if $(wildcard $(VENV)/bin/python),$(abspath $(VENV))/bin:,)$(PA
 BLOCKS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
 .PHONY: all build views cmia-views layouts datasheet unit check-tool rules signoff test clean
+MADE := build/.made
+SOURCES := targets/chip1.toml $(wildcard signoff/*.toml) $(wildcard cells/*.spice) \
+  $(shell find arraysizer -name '*.py') \
+  $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/*)
 
 all: build
 
 # The tool's sizing, views and layout; then signoff's extraction, from which the tool
-# adds its post-layout predictions (design review DR6) to build/exccii/sizing.json.
-build:
+# adds its post-layout predictions (design review DR6) to build/exccii/sizing.json. Only a
+# changed targets file, limits file, committed netlist, generator or kit model runs it again.
+build: $(MADE)
+
+$(MADE): $(SOURCES)
 	$(PYTHON) -m arraysizer build targets/chip1.toml
 	signoff extract signoff/exccii.toml
 	$(PYTHON) -m arraysizer postlayout
+	touch $@
 
 # Copies the built schematic views over the committed ones (signoff's rebuilt check
 # holds them equal). Extraction checks the layout against the committed netlist, so a
 # changed design takes this step before `make build`.
 views:
+	rm -f $(MADE)
 	$(PYTHON) -m arraysizer build targets/chip1.toml --no-layout
 	cp build/exccii/exccii.spice build/exccii/exccii_zplus.spice \
 	  build/exccii/exccii_zminus.spice build/exccii/exccii.sch build/exccii/exccii.sym cells/
@@ -30,12 +39,14 @@ views:
 # The amplifier's netlist again from the last build's sizing records, with no simulation
 # (the cascode_removed fault's build).
 cmia-views:
+	rm -f $(MADE)
 	$(PYTHON) -m arraysizer netlist
 	cp build/cmia/cmia.spice cells/
 
 # The conveyor layouts again from the last build's netlists, with no simulation (the
 # guard_ring_deleted fault's build).
 layouts:
+	rm -f $(MADE)
 	$(PYTHON) -m arraysizer layout
 
 # The conveyor datasheet, doc/exccii.md, from the last signoff run.
