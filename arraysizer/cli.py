@@ -27,15 +27,17 @@ from .layout.pdk import KitMissing
 from .layout.primitives import LayoutError
 from .model.postlayout import ExtractError
 from .sizing import cmia, exccii
+from .stamps import STAMP, StampError, build_stamp, check_stamps, write_stamp
 from .views.xschem import XschemError
 
 # The tool's own errors: each is a message for the user. Anything else is a bug and keeps its
 # traceback.
 TOOL_ERRORS = (exccii.TargetError, KitError, SimError, TableError, KitMissing, LayoutError,
-               ExtractError, XschemError)
+               ExtractError, XschemError, StampError)
 SIZING = Path("build") / "exccii" / "sizing.json"
 CMIA_SIZING = Path("build") / "cmia" / "sizing.json"
 FAILED = "failed"  # under build/: the last failed build's scratch folder
+OUTPUTS = ("exccii", "cmia", "gds")  # the folders a build writes; an older build's are removed
 
 
 class BuildError(RuntimeError):
@@ -65,6 +67,10 @@ def build(targets: Path, root: Path, layout: bool) -> list[Path]:
                          for a in exc.args)
         raise
     moved = []
+    written = {p.relative_to(scratch).parts[0] for p in made}
+    for folder in OUTPUTS:
+        if folder not in written:
+            shutil.rmtree(out / folder, ignore_errors=True)  # an older build's: no mixed tree
     for path in made:
         target = out / path.relative_to(scratch)
         target.parent.mkdir(parents=True, exist_ok=True)
@@ -96,6 +102,9 @@ def _build_into(targets: Path, root: Path, layout: bool, scratch: Path) -> list[
     if layout:
         from .layout import exccii as drawing
         made += drawing.write(cells, scratch / "gds")
+    stamp = build_stamp(targets, root, layout)
+    made += [write_stamp(scratch / folder, stamp) for folder in sorted({p.relative_to(scratch).parts[0]
+                                                                       for p in made})]
     return made
 
 
@@ -103,6 +112,10 @@ def postlayout(extracted: Path, root: Path) -> Path:
     path = root / SIZING
     if not path.is_file():
         raise BuildError(f"no {SIZING}: run the build first")
+    check_stamps(root, ("exccii", "gds"))
+    gds_stamp = root / "build" / "gds" / STAMP
+    if (root / extracted).is_file() and (root / extracted).stat().st_mtime < gds_stamp.stat().st_mtime:
+        raise BuildError(f"{extracted} is older than build/gds: run signoff extract again")
     try:
         record = json.loads(path.read_text())
         exccii.add_post_layout(record, extracted)
@@ -120,6 +133,7 @@ def netlist(root: Path) -> Path:
     """build/cmia/cmia.spice again from build/exccii/ and build/cmia/sizing.json."""
     from .sizing.amplifier import build as amplifier
     from .netlist import read_subckt
+    check_stamps(root, ("exccii", "cmia"))
     try:
         conveyor_record = json.loads((root / SIZING).read_text())
         record = json.loads((root / CMIA_SIZING).read_text())
@@ -154,7 +168,9 @@ def layout(root: Path) -> list[Path]:
         raise BuildError(f"{SIZING}: not valid JSON ({exc}): run the build again") from exc
     except (KeyError, ValueError) as exc:
         raise BuildError(f"the conveyor's records don't make its cells ({exc}): run the build again") from exc
-    return drawing.write(cells, root / "build" / "gds")
+    stamp = check_stamps(root, ("exccii",))
+    written = drawing.write(cells, root / "build" / "gds")
+    return written + [write_stamp(root / "build" / "gds", stamp)]
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -127,8 +127,17 @@ def test_a_kit_without_its_klayout_folder_leaves_build_as_it_was(tmp_path):
     assert any(failed in p.parents for p in after), "the failed run was not kept in build/failed"
 
 
+STAMP = '{"targets": "targets.toml", "targets_sha256": "0", "commit": "c", "layout": true}\n'
+
+
+def _stamped(tmp_path, *folders, stamp=STAMP):
+    for folder in folders:
+        (tmp_path / "build" / folder).mkdir(parents=True, exist_ok=True)
+        (tmp_path / "build" / folder / "stamp.json").write_text(stamp)
+
+
 def test_postlayout_with_a_garbled_sizing_record(tmp_path):
-    (tmp_path / "build" / "exccii").mkdir(parents=True)
+    _stamped(tmp_path, "exccii", "gds")
     (tmp_path / "build" / "exccii" / "sizing.json").write_text('{"cell": "exccii", ')
     _one_line(_cli(tmp_path, "postlayout"), "sizing.json", "not valid JSON")
 
@@ -138,12 +147,40 @@ def test_postlayout_without_a_sizing_record(tmp_path):
 
 
 def test_netlist_without_the_sizing_records(tmp_path):
+    _one_line(_cli(tmp_path, "netlist"), "no build/exccii/stamp.json", "run the build again")
+    _stamped(tmp_path, "exccii", "cmia")
     _one_line(_cli(tmp_path, "netlist"), "run the build first")
 
 
+@pytest.mark.parametrize("command, folders", [("netlist", ("exccii", "cmia")), ("postlayout", ("exccii", "gds"))])
+def test_records_of_two_builds_are_refused_naming_both(tmp_path, command, folders):
+    (tmp_path / "build" / "exccii").mkdir(parents=True)
+    (tmp_path / "build" / "exccii" / "sizing.json").write_text("{}")
+    _stamped(tmp_path, folders[0])
+    _stamped(tmp_path, folders[1], stamp=STAMP.replace('"layout": true', '"layout": false'))
+    _one_line(_cli(tmp_path, command), f"build/{folders[0]} and build/{folders[1]} come from two builds",
+              "layout True against", "layout False")
+
+
+def test_a_build_removes_the_folders_of_an_older_build_that_it_does_not_write(tmp_path, monkeypatch):
+    from arraysizer import cli
+
+    def conveyor_only(targets, root, layout, scratch):
+        (scratch / "exccii").mkdir()
+        (scratch / "exccii" / "sizing.json").write_text("{}")
+        return [scratch / "exccii" / "sizing.json"]
+
+    monkeypatch.setattr(cli, "_build_into", conveyor_only)
+    for folder in ("cmia", "gds", "signoff"):
+        (tmp_path / "build" / folder).mkdir(parents=True)
+    cli.build(Path("targets.toml"), tmp_path, False)
+    assert sorted(p.name for p in (tmp_path / "build").iterdir()) == ["exccii", "signoff"]
+
+
 def test_netlist_with_a_garbled_amplifier_record(tmp_path):
+    _stamped(tmp_path, "exccii", "cmia")
     for block, text in (("exccii", "{}"), ("cmia", '{"resistors": ')):
-        (tmp_path / "build" / block).mkdir(parents=True)
+        (tmp_path / "build" / block).mkdir(parents=True, exist_ok=True)
         (tmp_path / "build" / block / "sizing.json").write_text(text)
     _one_line(_cli(tmp_path, "netlist"), "not valid JSON")
 

@@ -6,7 +6,7 @@ import pytest
 PACKAGE = Path("arraysizer")
 # The tool's layers from the bottom. The benches' scripts read sizing records and the datasheet
 # reads their figures, so bench lies between sizing and views; the command line is on top.
-LAYERS = {"netlist": 0, "kit": 1, "model": 2, "sizing": 3, "bench": 4, "views": 5, "layout": 6, "cli": 7,
+LAYERS = {"netlist": 0, "stamps": 0, "kit": 1, "model": 2, "sizing": 3, "bench": 4, "views": 5, "layout": 6, "cli": 7,
           "__main__": 8}
 
 

@@ -27,8 +27,7 @@ The kit must lie under $PDK_ROOT/ihp-sg13g2.
 
 ## Use
 
-    make                # builds what a changed source needs (nothing, in 0.03 s, when
-                        # nothing changed; 135 s from nothing, 8 cores): build/exccii/sizing.json, the
+    make                # builds every view from source: build/exccii/sizing.json, the
                         # netlists build/exccii/exccii*.spice, the layouts build/gds/exccii*.gds,
                         # build/cmia/sizing.json and build/cmia/cmia.spice
     make test           # the unit tests, the tool's cross-check, then `signoff run` for
@@ -46,9 +45,16 @@ is sized only when the targets file has a [cmia] table. Every check that the tar
 alone decides (unknown tables and keys, types, ranges, the corners and the supply row) runs
 before the first simulation. It writes into a scratch folder and moves the files into build/
 only when every step has passed. A failed build keeps its folder as build/failed (the last
-failure only), which the error names; Ctrl-C removes the scratch folder and leaves build/ as
-it was. `postlayout` adds
-the post-layout predictions from `signoff extract` to build/exccii/sizing.json. A bad input
+failure only), which the error names. Ctrl-C removes the scratch folder and leaves build/ as
+it was. Each output folder gets a stamp.json (the targets file and its hash, the commit,
+the options), and `postlayout`, `netlist` and `layout` refuse records of two builds.
+A build removes the output folders of an older build that it does not write.
+
+`make` runs the build again only when a targets file, a limits file, a committed netlist, a
+generator or a kit model changed. With nothing changed it took 0.03 s, against 135 s for the
+build (both measured on this machine with `taskset -c 2-7 make`, one run each).
+
+`postlayout` adds the post-layout predictions from `signoff extract` to build/exccii/sizing.json. A bad input
 ends with one line on stderr and exit 2. The ngspice runs take 2 cores, or
 ARRAYSIZER_WORKERS of them. `netlist` writes build/cmia/cmia.spice again from the two sizing
 records, with no simulation. `layout` draws build/gds/ again from the conveyor netlists in
