@@ -158,6 +158,7 @@ def layout(root: Path) -> list[Path]:
     """build/gds/ again from build/exccii/: the conveyor and its variants, with no simulation."""
     from .layout import exccii as drawing
     from .netlist import read_subckt
+    stamp = check_stamps(root, ("exccii",))
     try:
         record = json.loads((root / SIZING).read_text())
         cells = {name: read_subckt((root / SIZING.parent / f"{name}.spice").read_text(), name)
@@ -168,7 +169,6 @@ def layout(root: Path) -> list[Path]:
         raise BuildError(f"{SIZING}: not valid JSON ({exc}): run the build again") from exc
     except (KeyError, ValueError) as exc:
         raise BuildError(f"the conveyor's records don't make its cells ({exc}): run the build again") from exc
-    stamp = check_stamps(root, ("exccii",))
     written = drawing.write(cells, root / "build" / "gds")
     return written + [write_stamp(root / "build" / "gds", stamp)]
 

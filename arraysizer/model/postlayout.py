@@ -81,24 +81,23 @@ def mirror_inputs(devices: list[dict]) -> dict[str, dict]:
     """For each Z port, the gate nets of the mirror outputs behind its cascodes, with each
     output's width over its mirror's input width."""
     by_drain: dict = {}
+    by_source: dict = {}
     for d in devices:
         by_drain.setdefault(d["nets"].get("d", ""), []).append(d)
+        by_source.setdefault(d["nets"].get("s", ""), []).append(d)
     out: dict = {}
     for port, sources in cascode_sources(devices).items():
         for source in sources:
             for main in by_drain.get(source, []):
                 gate = main["nets"].get("g", "")
-                ratio = main["w_um"] / _input_width(devices, gate, main)
+                ratio = main["w_um"] / _input_width(devices, by_source, gate, main)
                 out.setdefault(port, {})[gate] = out.get(port, {}).get(gate, 0.0) + ratio
     return out
 
 
-def _input_width(devices: list, gate: str, main: dict) -> float:
+def _input_width(devices: list, by_source: dict, gate: str, main: dict) -> float:
     """The width of the mirror's input: the device on gate whose drain, or whose cascode's drain,
     is gate; main's own width where there is none."""
-    by_source: dict = {}
-    for d in devices:
-        by_source.setdefault(d["nets"].get("s", ""), []).append(d)
     for d in devices:
         if d is main or d["nets"].get("g") != gate or d.get("model") != main.get("model"):
             continue
