@@ -14,6 +14,7 @@ A bad input or a missing tool ends with one line on stderr and exit 2.
 from __future__ import annotations
 
 import argparse
+import ctypes
 import json
 import os
 import shutil
@@ -36,8 +37,10 @@ TOOL_ERRORS = (exccii.TargetError, KitError, SimError, TableError, KitMissing, L
                ExtractError, XschemError, StampError)
 SIZING = Path("build") / "exccii" / "sizing.json"
 CMIA_SIZING = Path("build") / "cmia" / "sizing.json"
-FAILED = "failed"  # under build/: the last failed build's scratch folder
-OUTPUTS = ("exccii", "cmia", "gds")  # the folders a build writes; an older build's are removed
+FAILED = "failed"  # under build/: the last failed build's tree
+TREE_PREFIX = ".build-"  # a build's new tree, beside build/
+AT_FDCWD = -100
+RENAME_EXCHANGE = 2
 
 
 class BuildError(RuntimeError):
@@ -45,66 +48,82 @@ class BuildError(RuntimeError):
 
 
 def build(targets: Path, root: Path, layout: bool) -> list[Path]:
-    """Every output into a scratch folder under build/, then moved into build/ once every
-    step has passed. A failure leaves build/ as it was. The failed run's folder, when it holds
-    anything, becomes build/failed (the last failure only), which the error then names."""
+    """Every output into a new tree beside build/, which then takes build/'s place in one
+    rename once every step has passed. A failure leaves build/ as it was. The failed run's
+    tree, when it holds anything, becomes build/failed (the last failure only), which the
+    error then names."""
     out = root / "build"
-    out.mkdir(parents=True, exist_ok=True)
-    scratch = Path(tempfile.mkdtemp(prefix=".scratch-", dir=out))
+    _remove_dead_trees(root)
+    tree = Path(tempfile.mkdtemp(prefix=f"{TREE_PREFIX}{os.getpid()}-", dir=root))
     try:
-        made = _build_into(targets, root, layout, scratch)
+        made = _build_into(targets, root, layout, tree)
     except KeyboardInterrupt:
-        shutil.rmtree(scratch, ignore_errors=True)
+        shutil.rmtree(tree, ignore_errors=True)
         raise
     except Exception as exc:
-        if not any(scratch.iterdir()):
-            shutil.rmtree(scratch, ignore_errors=True)
+        if not any(tree.iterdir()):
+            shutil.rmtree(tree, ignore_errors=True)
             raise
+        out.mkdir(parents=True, exist_ok=True)
         kept = out / FAILED
         shutil.rmtree(kept, ignore_errors=True)
-        os.replace(scratch, kept)
-        exc.args = tuple(a.replace(str(scratch), str(kept)) if isinstance(a, str) else a
+        os.replace(tree, kept)
+        exc.args = tuple(a.replace(str(tree), str(kept)) if isinstance(a, str) else a
                          for a in exc.args)
         raise
-    moved = []
-    written = {p.relative_to(scratch).parts[0] for p in made}
-    for folder in OUTPUTS:
-        if folder not in written:
-            shutil.rmtree(out / folder, ignore_errors=True)  # an older build's: no mixed tree
-    for path in made:
-        target = out / path.relative_to(scratch)
-        target.parent.mkdir(parents=True, exist_ok=True)
-        if path.is_dir() and target.exists():
-            shutil.rmtree(target)
-        os.replace(path, target)
-        moved.append(target)
-    shutil.rmtree(scratch, ignore_errors=True)
-    return moved
+    _replace_tree(tree, out)
+    shutil.rmtree(tree, ignore_errors=True)  # now the older build
+    return [out / path.relative_to(tree) for path in made]
 
 
-def _build_into(targets: Path, root: Path, layout: bool, scratch: Path) -> list[Path]:
+def _replace_tree(tree: Path, out: Path) -> None:
+    """tree becomes out and out becomes tree, in one step where the file system can swap two
+    folders (renameat2 with RENAME_EXCHANGE), else in two renames that leave no mixed tree."""
+    if not out.exists():
+        os.rename(tree, out)
+        return
+    libc = ctypes.CDLL(None, use_errno=True)
+    swap = getattr(libc, "renameat2", None)
+    if swap is not None and swap(AT_FDCWD, os.fsencode(tree), AT_FDCWD, os.fsencode(out),
+                                 RENAME_EXCHANGE) == 0:
+        return
+    older = tree.with_name(tree.name + "-older")
+    os.rename(out, older)
+    os.rename(tree, out)
+    os.rename(older, tree)
+
+
+def _remove_dead_trees(root: Path) -> None:
+    """Trees of builds whose process is gone: a build killed outright leaves its tree."""
+    for tree in root.glob(f"{TREE_PREFIX}*"):
+        pid = tree.name[len(TREE_PREFIX):].split("-")[0]
+        if pid.isdigit() and not Path(f"/proc/{pid}").exists():
+            shutil.rmtree(tree, ignore_errors=True)
+
+
+def _build_into(targets: Path, root: Path, layout: bool, tree: Path) -> list[Path]:
     from .views import xschem
     # every check that needs no simulation, before the first ngspice run
     data, *_ = exccii.check_targets(targets, root)
     amplifier = "cmia" in data
     if amplifier:
         cmia.check_targets(targets, root)
-    record, cells = exccii.size(targets, root, scratch / "exccii" / "tables")
-    made = exccii.write(record, cells, scratch / "exccii")
-    made += xschem.write(cells[record["cell"]], scratch / "exccii", exccii.GENERATOR)
-    made.append(scratch / "exccii" / "tables")
+    record, cells = exccii.size(targets, root, tree / "exccii" / "tables")
+    made = exccii.write(record, cells, tree / "exccii")
+    made += xschem.write(cells[record["cell"]], tree / "exccii", exccii.GENERATOR)
+    made.append(tree / "exccii" / "tables")
     if amplifier:
-        amp_record, amp = cmia.size(targets, root, scratch / "cmia" / "tables", cells, record)
-        made += cmia.write(amp_record, amp, cells, record, scratch / "cmia")
-        made += xschem.write(amp, scratch / "cmia", cmia.GENERATOR,
+        amp_record, amp = cmia.size(targets, root, tree / "cmia" / "tables", cells, record)
+        made += cmia.write(amp_record, amp, cells, record, tree / "cmia")
+        made += xschem.write(amp, tree / "cmia", cmia.GENERATOR,
                              subcells={name: cells[name] for name in cmia.subcells(amp)})
-        made.append(scratch / "cmia" / "tables")
+        made.append(tree / "cmia" / "tables")
     if layout:
         from .layout import exccii as drawing
-        made += drawing.write(cells, scratch / "gds")
+        made += drawing.write(cells, tree / "gds")
     stamp = build_stamp(targets, root, layout)
-    made += [write_stamp(scratch / folder, stamp) for folder in sorted({p.relative_to(scratch).parts[0]
-                                                                       for p in made})]
+    made += [write_stamp(tree / folder, stamp) for folder in sorted({p.relative_to(tree).parts[0]
+                                                                    for p in made})]
     return made
 
 

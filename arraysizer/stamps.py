@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 STAMP = "stamp.json"  # in each output folder of a build
+OUTPUTS = ("exccii", "cmia", "gds")  # the folders a build writes
 
 
 class StampError(RuntimeError):
@@ -28,6 +29,7 @@ def build_stamp(targets: Path, root: Path, layout: bool) -> dict:
 
 def write_stamp(folder: Path, stamp: dict) -> Path:
     path = Path(folder) / STAMP
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(stamp, indent=1) + "\n")
     return path
 
@@ -35,24 +37,43 @@ def write_stamp(folder: Path, stamp: dict) -> Path:
 def check_stamps(root: Path, folders) -> dict:
     """The stamp that the named folders under build/ share; a missing or differing one is an error
     that names both."""
+    return _shared(Path(root) / "build", list(folders))
+
+
+def check_record(record: Path) -> dict:
+    """The stamp of the build that wrote record, which every other output folder beside its own
+    must share: a bench or the datasheet reads one record and trusts the rest of that build."""
+    folder = Path(record).parent
+    others = [name for name in OUTPUTS if name != folder.name and (folder.parent / name).is_dir()]
+    return _shared(folder.parent, [folder.name, *others])
+
+
+def _shared(build: Path, folders: list[str]) -> dict:
     stamps = {}
     for folder in folders:
-        path = Path("build") / folder / STAMP
+        path = build / folder / STAMP
         try:
-            stamps[folder] = json.loads((root / path).read_text())
+            stamps[folder] = json.loads(path.read_text())
         except FileNotFoundError as exc:
-            raise StampError(f"no {path}: build/{folder} is from no build of this tool; run the build again") \
-                from exc
-        except json.JSONDecodeError as exc:
-            raise StampError(f"{path}: not valid JSON ({exc}); run the build again") from exc
+            raise StampError(f"no {_shown(path)}: {_shown(build / folder)} is from no build of this tool; "
+                             f"run the build again") from exc
+        except (json.JSONDecodeError, UnicodeDecodeError) as exc:
+            raise StampError(f"{_shown(path)}: not valid JSON ({exc}); run the build again") from exc
     first, *rest = folders
     for folder in rest:
         if stamps[folder] != stamps[first]:
-            raise StampError(f"build/{first} and build/{folder} come from two builds ({_text(stamps[first])} "
-                             f"against {_text(stamps[folder])}); run the build again")
+            raise StampError(f"{_shown(build / first)} and {_shown(build / folder)} come from two builds "
+                             f"({stamp_text(stamps[first])} against {stamp_text(stamps[folder])}); run the build again")
     return stamps[first]
 
 
-def _text(stamp: dict) -> str:
+def _shown(path: Path) -> str:
+    parts = path.parts
+    if "build" not in parts:
+        return path.as_posix()
+    return Path(*parts[len(parts) - 1 - parts[::-1].index("build"):]).as_posix()
+
+
+def stamp_text(stamp: dict) -> str:
     return (f"{stamp.get('targets')} {str(stamp.get('targets_sha256'))[:12]}, commit {stamp.get('commit')}, "
             f"layout {stamp.get('layout')}")

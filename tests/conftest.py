@@ -22,3 +22,16 @@ def _cannot_check(run, *words):
 @pytest.fixture
 def cannot_check():
     return _cannot_check
+
+
+STAMP = {"targets": "targets.toml", "targets_sha256": "0", "commit": "c", "layout": True}
+
+
+def _stamp(folder, **change):
+    from arraysizer.stamps import write_stamp
+    return write_stamp(Path(folder), {**STAMP, **change})
+
+
+@pytest.fixture
+def stamp():
+    return _stamp

@@ -162,19 +162,48 @@ def test_records_of_two_builds_are_refused_naming_both(tmp_path, command, folder
               "layout True against", "layout False")
 
 
-def test_a_build_removes_the_folders_of_an_older_build_that_it_does_not_write(tmp_path, monkeypatch):
+def _conveyor_only(targets, root, layout, tree):
+    (tree / "exccii").mkdir()
+    (tree / "exccii" / "sizing.json").write_text("{}")
+    return [tree / "exccii" / "sizing.json"]
+
+
+@pytest.mark.parametrize("swap", ["exchange", "two renames"])
+def test_a_build_replaces_build_whole_and_leaves_no_tree_beside_it(tmp_path, monkeypatch, swap):
     from arraysizer import cli
 
-    def conveyor_only(targets, root, layout, scratch):
-        (scratch / "exccii").mkdir()
-        (scratch / "exccii" / "sizing.json").write_text("{}")
-        return [scratch / "exccii" / "sizing.json"]
-
-    monkeypatch.setattr(cli, "_build_into", conveyor_only)
-    for folder in ("cmia", "gds", "signoff"):
+    monkeypatch.setattr(cli, "_build_into", _conveyor_only)
+    if swap == "two renames":
+        monkeypatch.setattr(cli, "RENAME_EXCHANGE", 1 << 30)  # an unknown flag: renameat2 refuses it
+    for folder in ("cmia", "gds", "signoff", "extracted"):
         (tmp_path / "build" / folder).mkdir(parents=True)
+    (tmp_path / "build" / "exccii").mkdir()
+    (tmp_path / "build" / "exccii" / "exccii.spice").write_text("an older build's netlist\n")
+    made = cli.build(Path("targets.toml"), tmp_path, False)
+    assert made == [tmp_path / "build" / "exccii" / "sizing.json"]
+    assert sorted(str(p.relative_to(tmp_path)) for p in tmp_path.rglob("*")) == \
+        ["build", "build/exccii", "build/exccii/sizing.json"]
+
+
+def test_a_first_build_makes_build(tmp_path, monkeypatch):
+    from arraysizer import cli
+
+    monkeypatch.setattr(cli, "_build_into", _conveyor_only)
     cli.build(Path("targets.toml"), tmp_path, False)
-    assert sorted(p.name for p in (tmp_path / "build").iterdir()) == ["exccii", "signoff"]
+    assert sorted(str(p.relative_to(tmp_path)) for p in tmp_path.rglob("*")) == \
+        ["build", "build/exccii", "build/exccii/sizing.json"]
+
+
+def test_a_build_removes_the_tree_of_a_killed_build_only(tmp_path, monkeypatch):
+    from arraysizer import cli
+
+    monkeypatch.setattr(cli, "_build_into", _conveyor_only)
+    dead = subprocess.Popen(["true"])
+    dead.wait()
+    (tmp_path / f".build-{dead.pid}-abc").mkdir()
+    (tmp_path / f".build-{os.getppid()}-abc").mkdir()  # a running build's
+    cli.build(Path("targets.toml"), tmp_path, False)
+    assert sorted(p.name for p in tmp_path.glob(".build-*")) == [f".build-{os.getppid()}-abc"]
 
 
 def test_netlist_with_a_garbled_amplifier_record(tmp_path):
@@ -201,19 +230,22 @@ def test_an_interrupted_build_prints_one_line_and_leaves_build_as_it_was(tmp_pat
     shutil.copy(ROOT / "tests" / "cases" / "targets_small.toml", tmp_path / "targets.toml")
     (tmp_path / "build" / "kept").mkdir(parents=True)
     env = dict(os.environ, PYTHONPATH=str(ROOT))
+    # A shell's background job ignores SIGINT and its children inherit that: give the build
+    # the default handling a terminal's Ctrl-C meets.
     run = subprocess.Popen([sys.executable, "-m", "arraysizer", "build", "targets.toml", "--no-layout"],
                            cwd=tmp_path, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                           start_new_session=True)
+                           start_new_session=True, preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     deadline = time.monotonic() + 60
-    while not list(tmp_path.glob("build/.scratch-*/exccii/tables/*")) and time.monotonic() < deadline:
+    while not list(tmp_path.glob(".build-*/exccii/tables/*")) and time.monotonic() < deadline:
         assert run.poll() is None, run.communicate()
         time.sleep(0.2)
-    assert list(tmp_path.glob("build/.scratch-*/exccii/tables/*")), "no simulation started within 60 s"
+    assert list(tmp_path.glob(".build-*/exccii/tables/*")), "no simulation started within 60 s"
     os.killpg(run.pid, signal.SIGINT)
     _, err = run.communicate(timeout=120)
     assert run.returncode == 130, err
     assert err.strip() == "arraysizer: interrupted; build/ is as it was", err
     assert sorted(p.name for p in (tmp_path / "build").iterdir()) == ["kept"]
+    assert not list(tmp_path.glob(".build-*")), "the new tree was left beside build/"
 
 
 def test_a_failed_build_keeps_its_folder_as_build_failed_the_last_only(tmp_path, monkeypatch):
@@ -221,9 +253,9 @@ def test_a_failed_build_keeps_its_folder_as_build_failed_the_last_only(tmp_path,
     from arraysizer.sizing.exccii import TargetError
 
     def failing(mark):
-        def _build_into(targets, root, layout, scratch):
-            (scratch / mark).write_text("a log\n")
-            raise TargetError(f"a margin fails; see {scratch / mark}")
+        def _build_into(targets, root, layout, tree):
+            (tree / mark).write_text("a log\n")
+            raise TargetError(f"a margin fails; see {tree / mark}")
         return _build_into
 
     for mark in ("first.log", "second.log"):

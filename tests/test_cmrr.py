@@ -30,6 +30,12 @@ BO OUT VSS I = 1m * V(IN1, VREF) - (1m + 1e-7 * (V(CODE) - 12.3) - 3e-9 * (TEMPE
 """
 
 
+
+@pytest.fixture(autouse=True)
+def _built(tmp_path, stamp):
+    # The benches read sizing.json only beside the stamp of the build that wrote it.
+    stamp(tmp_path)
+
 def _write(path: Path, text: str) -> Path:
     path.write_text(text)
     return path

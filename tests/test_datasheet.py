@@ -13,6 +13,8 @@ from pathlib import Path
 import pytest
 
 from arraysizer.views import datasheet
+from arraysizer.stamps import write_stamp
+from conftest import STAMP
 
 CASES = Path(__file__).resolve().parent / "cases"
 SPEC = Path("build/signoff/exccii/spec")
@@ -31,6 +33,7 @@ def make_project(root, beta_err, vrange_v, values_extra=""):
     (root / "signoff/exccii.toml").write_text('include = "signoff/exccii.limits.toml"\n')
     (root / "build/exccii").mkdir(parents=True)
     shutil.copy(CASES / "datasheet_sizing.json", root / "build/exccii/sizing.json")
+    write_stamp(root / "build/exccii", STAMP)
     lines = ["row,where,value,unit,netlist"]
     lines += [f"beta_err,{c},{v},%,layout" for c, v in beta_err.items()]
     lines += [f"vrange,{c},{v},V,layout" for c, v in vrange_v.items()]
@@ -107,6 +110,30 @@ def test_a_missing_garbled_or_late_commit_note_fails(tmp_path, capsys):
     assert run(tmp_path) == 1 and "noted after" in capsys.readouterr().err
     note.unlink()
     assert run(tmp_path) == 1 and "run `make signoff`" in capsys.readouterr().err
+
+
+def test_a_rebuild_after_the_run_fails_naming_both_builds(tmp_path, capsys):
+    make_project(tmp_path, {"tt": 0.1, "slow_hot": 0.2}, {"tt": 0.5, "slow_hot": 0.6})
+    write_stamp(tmp_path / "build/exccii", {**STAMP, "commit": "rebuilt"})
+    assert run(tmp_path) == 1
+    said = capsys.readouterr().err
+    assert "another build than the run's" in said and "commit rebuilt" in said and "commit c," in said, said
+
+
+def test_a_missing_or_garbled_build_note_fails(tmp_path, capsys):
+    make_project(tmp_path, {"tt": 0.1, "slow_hot": 0.2}, {"tt": 0.5, "slow_hot": 0.6})
+    noted = tmp_path / datasheet.RUN_STAMP
+    noted.write_text('{"commit": ')
+    assert run(tmp_path) == 1 and "not valid JSON" in capsys.readouterr().err
+    noted.unlink()
+    assert run(tmp_path) == 1 and f"no {datasheet.RUN_STAMP}" in capsys.readouterr().err
+
+
+def test_records_of_two_builds_fail_the_datasheet(tmp_path, capsys):
+    make_project(tmp_path, {"tt": 0.1, "slow_hot": 0.2}, {"tt": 0.5, "slow_hot": 0.6})
+    write_stamp(tmp_path / "build/gds", {**STAMP, "layout": False})
+    assert run(tmp_path) == 1
+    assert "build/exccii and build/gds come from two builds" in capsys.readouterr().err
 
 
 def test_out_writes_elsewhere_and_leaves_doc_alone(tmp_path):

@@ -9,6 +9,8 @@ from pathlib import Path
 import pytest
 
 from arraysizer.bench import post
+from arraysizer.stamps import write_stamp
+from conftest import STAMP
 
 ROOT = Path(__file__).resolve().parent.parent
 VYVX_POST = ROOT / "benches" / "vyvx_post.py"
@@ -31,7 +33,7 @@ def _run(tmp_path, log, sizing=None, dc=None, env_extra=None):
     if dc is not None:
         (run / "vyvx_dc.txt").write_text(dc)
     if sizing is not None:
-        (tmp_path / "build" / "exccii").mkdir(parents=True, exist_ok=True)
+        write_stamp(tmp_path / "build" / "exccii", STAMP)
         (tmp_path / "build" / "exccii" / "sizing.json").write_text(json.dumps(sizing))
     env = dict(os.environ, SIGNOFF_DIR=str(run), SIGNOFF_CORNER="tt", SIGNOFF_TEMP="27",
                SIGNOFF_VDD="3.3")
@@ -72,6 +74,22 @@ def test_worst_picks_the_larger_in_both_orders():
 def test_missing_sizing_fails(tmp_path):
     p = _run(tmp_path, "ib_ua = 40\nbeta_x1 = 0.99\nbeta_x2 = 0.99\n", None, _dc_rows())
     assert p.returncode == 1 and "no build/exccii/sizing.json" in p.stderr
+
+
+def test_a_sizing_record_without_its_stamp_fails(tmp_path):
+    _run(tmp_path, "", _sizing())
+    (tmp_path / "build" / "exccii" / "stamp.json").unlink()
+    p = _run(tmp_path, "ib_ua = 40\nbeta_x1 = 0.99\nbeta_x2 = 0.99\n", None, _dc_rows())
+    assert p.returncode == 1 and "no build/exccii/stamp.json" in p.stderr, p.stderr
+
+
+@pytest.mark.parametrize("other", ["gds", "cmia"])
+def test_a_sizing_record_beside_another_builds_folder_fails_naming_both(tmp_path, other):
+    write_stamp(tmp_path / "build" / other, {**STAMP, "commit": "older"})
+    p = _run(tmp_path, "ib_ua = 40\nbeta_x1 = 0.99\nbeta_x2 = 0.99\n", _sizing(), _dc_rows())
+    assert p.returncode == 1, p.stderr
+    assert f"build/exccii and build/{other} come from two builds" in p.stderr, p.stderr
+    assert "commit c" in p.stderr and "commit older" in p.stderr, p.stderr
 
 
 def test_missing_figure_fails(tmp_path):

@@ -7,6 +7,8 @@ import sys
 from pathlib import Path
 
 import pytest
+from arraysizer.stamps import write_stamp
+from conftest import STAMP
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUTS = ("z1p", "z1n", "z2p", "z2n")
@@ -28,7 +30,7 @@ def _run(tmp_path, script, log, files=None, sizing=True):
     for name, text in (files or {}).items():
         (run / name).write_text(text)
     if sizing:
-        (tmp_path / "build" / "exccii").mkdir(parents=True, exist_ok=True)
+        write_stamp(tmp_path / "build" / "exccii", STAMP)
         (tmp_path / "build" / "exccii" / "sizing.json").write_text(json.dumps(_sizing()))
     env = dict(os.environ, SIGNOFF_DIR=str(run), SIGNOFF_CORNER="tt", SIGNOFF_TEMP="27",
                SIGNOFF_VDD="3.3")

@@ -38,6 +38,12 @@ C1 OUT VSS 1f
 SIZING = {"hbt_count": 5, "full_scale": {"iin_diff_ua": 4, "iin_cm_ua": 10}, "vout_bias_v": 1.2}
 
 
+
+@pytest.fixture(autouse=True)
+def _built(tmp_path, stamp):
+    # The benches read sizing.json only beside the stamp of the build that wrote it.
+    stamp(tmp_path)
+
 def _write(tmp_path, name, text):
     path = tmp_path / name
     path.write_text(text)

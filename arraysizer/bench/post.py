@@ -17,6 +17,8 @@ import re
 import sys
 from pathlib import Path
 
+from ..stamps import StampError, check_record
+
 SIZING = Path("build/exccii/sizing.json")
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
@@ -87,7 +89,10 @@ def load_sizing(path: Path = SIZING) -> dict:
     if not Path(path).is_file():
         raise PostError(f"no {path}: run the tool's build first")
     try:
+        check_record(Path(path))
         return json.loads(Path(path).read_text())
+    except StampError as exc:
+        raise PostError(str(exc)) from exc
     except json.JSONDecodeError as exc:
         raise PostError(f"{path}: not valid JSON: {exc}") from exc
 

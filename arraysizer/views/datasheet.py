@@ -30,7 +30,7 @@ from ..bench import post
 from .datasheet_runs import (
     _ib_text, _rel, CELL, Column, COMMAND, CONFIG, DATASHEET, DatasheetError, LIMITS, MODULE, note_commit,
     predicted_rx_ohm, read_limits, read_log, read_printed, read_report, read_sizing, read_values, REPORT,
-    Row, row_columns, run_commit, RUN_COMMIT, run_date, RUN_DIR, run_folder, RX_PLOT, RX_PLOT_DPI,
+    Row, row_columns, run_commit, RUN_COMMIT, RUN_STAMP, run_date, RUN_DIR, run_folder, RX_PLOT, RX_PLOT_DPI,
     RX_PLOT_INCHES, SAME_FIGURE_REL, SIZING, Value, VALUES)
 
 

@@ -11,6 +11,7 @@ import tomllib
 from pathlib import Path
 
 from ..bench import post
+from ..stamps import StampError, check_record, stamp_text
 
 CELL = "exccii"
 MODULE = "arraysizer.views.datasheet"
@@ -18,6 +19,7 @@ COMMAND = f"signoff run signoff/{CELL}.toml"
 RUN_DIR = Path("build/signoff") / CELL
 REPORT = RUN_DIR / "report.json"
 RUN_COMMIT = Path("build/signoff") / f"{CELL}.commit"   # noted just before the run
+RUN_STAMP = Path("build/signoff") / f"{CELL}.stamp.json"  # the build's stamp, noted with it
 VALUES = RUN_DIR / "spec" / "values.csv"
 LIMITS = Path("signoff") / f"{CELL}.limits.toml"
 CONFIG = Path("signoff") / f"{CELL}.toml"          # the project's own rows
@@ -252,9 +254,22 @@ def read_sizing(root: Path) -> dict:
     if not path.is_file():
         raise DatasheetError(f"no {SIZING}: run `python -m arraysizer build targets/chip1.toml`")
     try:
+        stamp = check_record(path)
         sizing = json.loads(path.read_text())
+    except StampError as exc:
+        raise DatasheetError(str(exc)) from exc
     except (json.JSONDecodeError, UnicodeDecodeError) as exc:
         raise DatasheetError(f"{SIZING}: not valid JSON: {exc}") from exc
+    noted = root / RUN_STAMP
+    try:
+        then = json.loads(noted.read_text())
+    except FileNotFoundError as exc:
+        raise DatasheetError(f"no {RUN_STAMP}: the run's build was not noted; run `make signoff`") from exc
+    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
+        raise DatasheetError(f"{RUN_STAMP}: not valid JSON: {exc}") from exc
+    if then != stamp:
+        raise DatasheetError(f"{SIZING} comes from another build than the run's ({stamp_text(stamp)} against "
+                             f"{stamp_text(then)} in {RUN_STAMP}); run `make signoff` again")
     if not isinstance(sizing, dict) or not isinstance(sizing.get("post_layout"), dict):
         raise DatasheetError(f"{SIZING}: no post_layout predictions")
     points = sizing.get("rx_points_ua")
@@ -339,10 +354,16 @@ def git_commit(root: Path) -> str:
 
 
 def note_commit(root: Path) -> Path:
-    """The checkout's commit, noted before `signoff run`: the run is made from it."""
+    """The checkout's commit and the build's stamp, noted before `signoff run`: the run is made
+    from them."""
+    try:
+        stamp = check_record(root / SIZING)
+    except StampError as exc:
+        raise DatasheetError(str(exc)) from exc
     path = root / RUN_COMMIT
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(git_commit(root) + "\n")
+    (root / RUN_STAMP).write_text(json.dumps(stamp, indent=1) + "\n")
     return path
 
 

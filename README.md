@@ -43,12 +43,14 @@ The tool itself:
 `build` sizes the cells and writes build/exccii/, build/cmia/ and build/gds/. The amplifier
 is sized only when the targets file has a [cmia] table. Every check that the targets file
 alone decides (unknown tables and keys, types, ranges, the corners and the supply row) runs
-before the first simulation. It writes into a scratch folder and moves the files into build/
-only when every step has passed. A failed build keeps its folder as build/failed (the last
-failure only), which the error names. Ctrl-C removes the scratch folder and leaves build/ as
-it was. Each output folder gets a stamp.json (the targets file and its hash, the commit,
-the options), and `postlayout`, `netlist` and `layout` refuse records of two builds.
-A build removes the output folders of an older build that it does not write.
+before the first simulation. It writes a new tree beside build/ (.build-PID-*), which takes
+build/'s place in one rename once every step has passed. The older build goes whole, with
+signoff's folders in it, since they judged the older build. A failed build keeps its tree as
+build/failed (the last failure only), which the error names. Ctrl-C removes the new tree and
+leaves build/ as it was. Each output folder gets a stamp.json (the targets file and its hash,
+the commit, the options). `postlayout`, `netlist`, `layout`, the benches' post scripts and the
+datasheet writer refuse records of two builds, naming both, and the datasheet writer also
+refuses a build other than the one noted before the signoff run.
 
 `make` runs the build again only when a targets file, a limits file, a committed netlist, a
 generator or a kit model changed. With nothing changed it took 0.03 s, against 135 s for the
