@@ -91,8 +91,8 @@ def test_ptat_ratio_is_the_smallest_array_that_reaches_the_voltage():
 
 
 def test_a_leg_is_its_body_and_two_heads():
-    # 260 ohm/sq x 20 um / 2.006 um + 2 x 35 ohm um / 2 um = 2592.2 + 35.0 ohm.
-    assert cmia.leg_ohm(2.0, 20.0) == pytest.approx(2627.2, abs=0.1)
+    # 260 ohm/sq x 20 um / 2.012 um + 2 x 35 ohm um / 2 um = 2584.5 + 35.0 ohm.
+    assert cmia.leg_ohm(2.0, 20.0) == pytest.approx(2619.5, abs=0.1)
     r = cmia.resistor(10e3)
     assert r["legs"] == 2 and r["l_um"] <= cmia.LEG_MAX_UM
     assert r["r_ohm"] == pytest.approx(10e3, rel=2e-3)

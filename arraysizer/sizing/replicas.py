@@ -9,7 +9,7 @@ from ..kit.tables import Deck, TableError
 from ..model import amplifier, conveyor, mismatch, statistics
 from ..netlist import Cell, Instance
 from .amplifier import CONVEYORS, RESISTORS, TRIM_DEVICES
-from .rppd import RPPD_DW_UM, body_fraction, resistor
+from .rppd import body_fraction, resistor, width_um
 
 F_GAIN_HZ = 10e3              # the ac row's gain frequency
 IB_PIN_V = 0.8                # a conveyor's IB port, about one Vgs: the bias replica's load
@@ -162,7 +162,7 @@ def mismatch_record(r1: dict, conveyor_cell: Cell, corner, ib_ua: float, vref_v:
                     limit_db: float, root: Path) -> dict:
     """The tool's sigma of cm_ratio and what it predicts for the 40-sample statistic."""
     smm = mismatch.read_smm(models_dir() / MISMATCH_LIBRARY)
-    r_pair = mismatch.pair_sigma(r1["legs"], r1["w_um"] + RPPD_DW_UM, r1["l_um"], smm,
+    r_pair = mismatch.pair_sigma(r1["legs"], width_um(r1["w_um"]), r1["l_um"], smm,
                                  body_fraction(r1))
     b_pair = beta_pair_sigma(conveyor_cell, corner, ib_ua, vref_v, root)
     sigma = mismatch.cm_sigma(r_pair, b_pair)

@@ -29,17 +29,18 @@ in series legs, with its body on VSS.
 
 | resistor | legs | leg w x l (um) | R at tt (ohm) | body (um2) |
 |---|---|---|---|---|
-| R1 | 8 | 6.05 x 51.47 | 17,771 | 2,491 |
-| R3 | 8 | 6.05 x 51.35 | 17,729 | 2,485 |
+| R1 | 8 | 6.05 x 51.52 | 17,770 | 2,494 |
+| R3 | 8 | 6.05 x 51.40 | 17,729 | 2,488 |
 | RT, trim element | 1 | 5.00 x 1.35 | 84 | 7 |
-| RD, trim divider | 31 | 2.00 x 3.59 | 15,509 | 223 |
-| RC | 1 | 2.00 x 33.31 | 4,352 | 67 |
-| R5 | 2 | 2.00 x 28.22 | 7,385 | 113 |
-| R6 | 1 | 2.00 x 11.34 | 1,505 | 23 |
-| RP | 1 | 2.00 x 22.29 | 2,924 | 45 |
-| RR | 5 | 2.00 x 36.81 | 24,030 | 368 |
+| RD, trim divider | 31 | 2.00 x 3.60 | 15,506 | 223 |
+| RC | 1 | 2.00 x 33.41 | 4,352 | 67 |
+| R5 | 2 | 2.00 x 28.30 | 7,384 | 113 |
+| R6 | 1 | 2.00 x 11.37 | 1,504 | 23 |
+| RP | 1 | 2.00 x 22.29 | 2,915 | 45 |
+| RR | 5 | 2.00 x 36.81 | 23,959 | 368 |
 
-R values are the tool's nominal ones (sheet and heads at res_typ, 27 C).
+R values are the tool's nominal ones (sheet and heads at res_typ, 27 C, and the width offsets
+of the kit's subcircuit and model, read from the kit).
 
 ### Bias
 
