@@ -17,9 +17,9 @@ import argparse
 import ctypes
 import json
 import os
+import secrets
 import shutil
 import sys
-import tempfile
 from pathlib import Path
 
 from .kit.runner import KitError, SimError
@@ -54,7 +54,9 @@ def build(targets: Path, root: Path, layout: bool) -> list[Path]:
     error then names."""
     out = root / "build"
     _remove_dead_trees(root)
-    tree = Path(tempfile.mkdtemp(prefix=f"{TREE_PREFIX}{os.getpid()}-", dir=root))
+    # mkdir rather than mkdtemp: build/ keeps the umask's modes, not 0700
+    tree = root / f"{TREE_PREFIX}{os.getpid()}-{secrets.token_hex(4)}"
+    tree.mkdir()
     try:
         made = _build_into(targets, root, layout, tree)
     except KeyboardInterrupt:

@@ -185,13 +185,18 @@ def test_a_build_replaces_build_whole_and_leaves_no_tree_beside_it(tmp_path, mon
         ["build", "build/exccii", "build/exccii/sizing.json"]
 
 
-def test_a_first_build_makes_build(tmp_path, monkeypatch):
+def test_a_first_build_makes_build_with_the_umasks_modes(tmp_path, monkeypatch):
     from arraysizer import cli
 
     monkeypatch.setattr(cli, "_build_into", _conveyor_only)
-    cli.build(Path("targets.toml"), tmp_path, False)
+    umask = os.umask(0o022)
+    try:
+        cli.build(Path("targets.toml"), tmp_path, False)
+    finally:
+        os.umask(umask)
     assert sorted(str(p.relative_to(tmp_path)) for p in tmp_path.rglob("*")) == \
         ["build", "build/exccii", "build/exccii/sizing.json"]
+    assert (tmp_path / "build").stat().st_mode & 0o777 == 0o755
 
 
 def test_a_build_removes_the_tree_of_a_killed_build_only(tmp_path, monkeypatch):

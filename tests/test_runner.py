@@ -1,5 +1,7 @@
 """The ngspice runner (design review DR9): the kit's models load with HOME empty and PDK
 unset; a missing model file fails with a clear message."""
+from pathlib import Path
+
 import pytest
 
 from arraysizer.kit import runner
@@ -66,6 +68,37 @@ def test_model_file_gone_from_the_kit_fails_clearly(tmp_path, monkeypatch):
 def test_failed_simulation_is_an_error(tmp_path):
     with pytest.raises(runner.SimError, match="ngspice failed"):
         runner.run(_deck("XBAD a b c nosuchmodel"), tmp_path / "bad")
+
+
+# AN OPERATING POINT THAT FAILS AT THE DEFAULT GMIN
+
+def _replicas():
+    slow_hot = Corner("slow_hot", process="ss", res="wcs", cap="wcs", hbt="wcs", vdd=2.97, temp=125)
+    lines = ["* replicas"] + runner.corner_lines(slow_hot)
+    lines += [line for line in Path("tests/cases/replicas_no_operating_point.sp").read_text().splitlines()
+              if not line.startswith("*")]
+    return "\n".join(lines + [".control", "op", "let v_c1 = v(c1)", "print v_c1", ".endc", ".end"])
+
+
+def test_a_failed_operating_point_is_run_again_at_a_smaller_gmin(tmp_path):
+    f = runner.run(_replicas(), tmp_path / "replicas")
+    assert runner.NO_OPERATING_POINT in (tmp_path / "replicas" / "run_first.log").read_text()
+    assert f"gmin={runner.RETRY_GMIN:g}" in (tmp_path / "replicas" / "deck.sp").read_text()
+    # The MOS part of this deck settles alone at the default gmin with C1 at 1.1025 V.
+    assert f["v_c1"] == pytest.approx(1.1025, abs=1e-3)
+
+
+def test_a_deck_that_settles_is_run_once(tmp_path):
+    runner.run(_deck(), tmp_path / "once")
+    assert not (tmp_path / "once" / "run_first.log").exists()
+    assert "gmin" not in (tmp_path / "once" / "deck.sp").read_text()
+
+
+def test_an_operating_point_that_fails_twice_is_an_error(tmp_path):
+    deck = "* two sources on one node\nV1 a 0 1\nV2 a 0 2\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    with pytest.raises(runner.SimError, match="ngspice failed"):
+        runner.run(deck, tmp_path / "twice")
+    assert (tmp_path / "twice" / "run_first.log").is_file()
 
 
 def test_figure_parser_takes_numbers_only():

@@ -20,6 +20,8 @@ WORKERS = 2                 # parallel ngspice runs; ARRAYSIZER_WORKERS raises i
 WORKERS_VARIABLE = "ARRAYSIZER_WORKERS"
 # A run that ends here has hung; it fails, it is never a pass.
 HUNG_RUN_S = 1800
+NO_OPERATING_POINT = "The operating point could not be simulated"
+RETRY_GMIN = 1e-15          # S, against ngspice's 1e-12, for a run whose operating point failed
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 _ERROR = re.compile(r"^\s*(Error|ERROR)\b|could not find a valid modelname|"
@@ -143,7 +145,20 @@ def run(deck: str, folder: Path, seed: int = SEED) -> dict[str, float]:
     init = spiceinit().read_text()
     (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
     title, _, body = deck.partition("\n")
-    text = f"{title}\n.options seed={seed}\n{body}"
+    proc, log = _attempt(exe, folder, f"{title}\n.options seed={seed}\n{body}")
+    if NO_OPERATING_POINT in log:
+        # ngspice's gmin and source stepping can fail on a deck of separate replicas that each
+        # settle alone; a smaller gmin lets them settle together. The first log is kept.
+        (folder / "run_first.log").write_text(log)
+        proc, log = _attempt(exe, folder, f"{title}\n.options seed={seed} gmin={RETRY_GMIN:g}\n{body}")
+    bad = _ERROR.search(log)
+    if proc.returncode != 0 or bad:
+        first = bad.group(0) if bad else f"exit {proc.returncode}"
+        raise SimError(f"{folder}: ngspice failed ({first}); see {folder / 'run.log'}")
+    return parse_figures(proc.stdout)
+
+
+def _attempt(exe: str, folder: Path, text: str) -> tuple[subprocess.CompletedProcess, str]:
     (folder / "deck.sp").write_text(text)
     try:
         proc = subprocess.run([exe, "-b", "deck.sp"], cwd=folder, env=environment(),
@@ -152,11 +167,7 @@ def run(deck: str, folder: Path, seed: int = SEED) -> dict[str, float]:
         raise SimError(f"{folder}: ngspice hung past {HUNG_RUN_S} s") from exc
     log = proc.stdout + "\n" + proc.stderr
     (folder / "run.log").write_text(log)
-    bad = _ERROR.search(log)
-    if proc.returncode != 0 or bad:
-        first = bad.group(0) if bad else f"exit {proc.returncode}"
-        raise SimError(f"{folder}: ngspice failed ({first}); see {folder / 'run.log'}")
-    return parse_figures(proc.stdout)
+    return proc, log
 
 
 def default_workers() -> int:

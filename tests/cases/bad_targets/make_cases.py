@@ -67,6 +67,7 @@ def cases(base):
     found["ib_too_high"] = (set_key(base, "exccii", "ib_max_ua", "200"), "the range the tool sizes for")
     found["rx_negative"] = (set_key(base, "exccii", "rx_target_ohm", "-5"), "Rx must be a positive number")
     found["rx_out_of_range"] = (set_key(base, "exccii", "rx_target_ohm", "20"), "needs IB =")
+    found["ib_max_60"] = (set_key(base, "exccii", "ib_max_ua", "60"), "Rx point 80 uA is outside 10.0..60.0 uA")
     found["point_outside"] = (set_key(base, "exccii", "rx_points_ua", "[5, 10]"), "Rx point 5 uA is outside")
     found["vy_high"] = (set_key(base, "exccii", "vy_bias_v", "3.0"), "vy_bias_v = 3 V is outside")
     found["gain_high"] = (set_key(base, "cmia", "gain_db", "60"), "gain_db = 60 is outside")

@@ -58,7 +58,9 @@ build (both measured on this machine with `taskset -c 2-7 make`, one run each).
 
 `postlayout` adds the post-layout predictions from `signoff extract` to build/exccii/sizing.json. A bad input
 ends with one line on stderr and exit 2. The ngspice runs take 2 cores, or
-ARRAYSIZER_WORKERS of them. `netlist` writes build/cmia/cmia.spice again from the two sizing
+ARRAYSIZER_WORKERS of them. A run whose operating point fails is run once more with gmin at
+1e-15 S. Its first log stays as run_first.log. A replica deck of the conveyor needed this at
+slow_hot with ib_max_ua = 60. `netlist` writes build/cmia/cmia.spice again from the two sizing
 records, with no simulation. `layout` draws build/gds/ again from the conveyor netlists in
 build/exccii/, also with no simulation.
 
