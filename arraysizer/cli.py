@@ -162,7 +162,8 @@ def netlist(root: Path) -> Path:
         for name in sorted({d["cell"] for d in record["devices"] if "cell" in d}):
             text = (root / SIZING.parent / f"{name}.spice").read_text()
             cells[name] = read_subckt(text, name)
-        cell = amplifier(record["resistors"], record["ptat_ratio"], record["cell"])
+        cell = amplifier(record["resistors"], record["ptat_ratio"], record["cell"],
+                         record["vref_buffer"]["source_units"])
     except FileNotFoundError as exc:
         raise BuildError(f"no {exc.filename}: run the build first") from exc
     except json.JSONDecodeError as exc:

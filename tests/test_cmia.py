@@ -284,9 +284,10 @@ def _sizing():
     return {"corners": {"tt": {"temp_c": 27.0, "vdd_v": 3.3},
                         "slow_hot": {"temp_c": 125.0, "vdd_v": 2.97}},
             "predictions": {"tt": {"gain_db": 26.0, "f3db_mhz": 28.0, "idd_ma": 1.0,
-                                   "idd_at_corner_ma": 1.0, "e1_headroom_v": 0.4},
+                                   "idd_at_corner_ma": 1.0, "e1_headroom_v": 0.4, "offset_ua": -0.4},
                             "slow_hot": {"gain_db": 25.9, "f3db_mhz": 25.0, "idd_ma": 1.3,
-                                         "idd_at_corner_ma": 1.2, "e1_headroom_v": 0.5}}}
+                                         "idd_at_corner_ma": 1.2, "e1_headroom_v": 0.5,
+                                         "offset_ua": -1.1}}}
 
 
 def test_ac_figures_stand_beside_the_prediction():
@@ -299,11 +300,12 @@ def test_ac_figures_stand_beside_the_prediction():
 def test_op_takes_the_least_e1_in_any_order_and_the_supply_at_the_run_vdd():
     from arraysizer.bench import cmia as bench
     for order in ((0.31, 0.35, 0.33), (0.35, 0.33, 0.31), (0.33, 0.31, 0.35)):
-        log = "idd_ma = 1.26\n" + "".join(f"{k} = {v}\n" for k, v in
-                                          zip(("e1_zero_v", "e1_plus_v", "e1_minus_v"), order))
+        log = "idd_ma = 1.26\noffset_ua = -1.2\n" + "".join(
+            f"{k} = {v}\n" for k, v in zip(("e1_zero_v", "e1_plus_v", "e1_minus_v"), order))
         at_row = bench.judge("op", log, _sizing(), _env("slow_hot", "125", "3.3"))
         assert at_row["e1_headroom_v"] == 0.31
         assert at_row["idd_ma_predicted"] == 1.3
+        assert at_row["offset_ua_predicted"] == -1.1
     at_corner = bench.judge("op", log, _sizing(), _env("slow_hot", "125", "2.97"))
     assert at_corner["idd_ma_predicted"] == 1.2
 

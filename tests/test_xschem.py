@@ -14,7 +14,7 @@ REFERENCE = Path("cells/exccii.spice")
 SUBCELLS = ("exccii_zminus", "exccii_zplus")
 AMPLIFIER_GENERATOR = "tests/test_xschem.py"
 RESISTORS = {r: {"legs": 31 if r == "RD" else 2, "w_um": 2.0, "l_um": 10.0}
-             for r in ("R1", "R3", "RT", "RD", "RC", "R5", "R6", "RP", "RR")}
+             for r in ("R1", "R3", "RT", "RD", "RC", "R5", "R6", "RP", "RR", "RS")}
 
 
 def _cell():
@@ -159,7 +159,7 @@ def test_resistor_body_and_capacitor_plus():
             xschem.pin_points(xschem.symbol_folder() / "cap_cmim.sym")}
     x, y = float(cc.group(1)) + pins["c0"][0], float(cc.group(2)) + pins["c0"][1]
     assert re.search(rf"^C \{{devices/lab_pin\.sym\}} {x:g} {y:g} 0 0 \{{name=l\d+ "
-                     rf"sig_type=std_logic lab=VREF\}}$", text, re.M)
+                     rf"sig_type=std_logic lab=VBUF\}}$", text, re.M)
 
 
 def test_subcircuit_symbols_would_add_empty_subcircuits(tmp_path):
@@ -190,7 +190,7 @@ def test_a_missing_subcell_is_an_error(tmp_path):
      "MC1: nets VDD B4 C1 VSS in the reference, C1 B4 VDD VSS in the netlist"),
     ("cmia", "XC1", 6, 0, 1,
      "C1: nets Y1 X1 Y3 IB1 VDD VSS in the reference, X1 Y1 Y3 IB1 VDD VSS in the netlist"),
-    ("cmia", "CC", 2, 0, 1, "CC: nets VREF O1 in the reference, O1 VREF in the netlist"),
+    ("cmia", "CC", 2, 0, 1, "CC: nets VBUF O1 in the reference, O1 VBUF in the netlist"),
 ])
 def test_a_swapped_net_is_found(tmp_path, which, name, count, first, second, found):
     """Two pin labels of one instance swapped in the .sch text: the netlist differs there."""

@@ -11,10 +11,11 @@ from ..model.physics import BOLTZMANN_J_K, KELVIN_0C
 SIZING = Path("build/cmia/sizing.json")
 BENCHES = {
     "ac": {"simulated": ["gain_db", "f3db_mhz"], "predicted": ["gain_db", "f3db_mhz"]},
-    "op": {"simulated": ["idd_ma", "e1_zero_v", "e1_plus_v", "e1_minus_v"],
-           "predicted": ["idd_ma", "e1_headroom_v"]},
+    "op": {"simulated": ["idd_ma", "e1_zero_v", "e1_plus_v", "e1_minus_v", "offset_ua"],
+           "predicted": ["idd_ma", "e1_headroom_v", "offset_ua"]},
     "noise": {"simulated": ["in_pa_rthz"], "predicted": ["resistors_ohm", "ib_ua"]},
     "swing": {"simulated": [], "predicted": ["ib_ua"]},
+    "overload": {"simulated": ["beyond_plus_ua", "beyond_minus_ua"], "predicted": []},
 }
 THD_LIMIT_PCT = 1.0
 _FOURIER = re.compile(r"THD:\s*(\S+)\s*%.*?^\s*1\s+\S+\s+(\S+).*?^swing_run = (\S+)",
@@ -48,6 +49,16 @@ def swing_ua(runs: list[tuple[float, float]]) -> float:
             f = math.log(THD_LIMIT_PCT / d0) / math.log(d1 / d0)
             return math.exp(math.log(a0) + f * math.log(a1 / a0)) * 1e6
     return runs[-1][0] * 1e6
+
+
+def overload(beyond_plus_ua: float, beyond_minus_ua: float, sizing: dict) -> float:
+    """The least of sign(Iin) x Iout over the inputs beyond full scale, in full-scale outputs:
+    1 or more when an overload never reads as an in-range output (design review DR27)."""
+    scale = sizing.get("full_scale", {}).get("iout_ua") if isinstance(sizing, dict) else None
+    if isinstance(scale, bool) or not isinstance(scale, (int, float)) or not scale > 0:
+        raise post.PostError(f"build/cmia/sizing.json: full_scale.iout_ua = {scale!r} is not a "
+                             f"positive number")
+    return min(beyond_plus_ua, beyond_minus_ua) / scale
 
 
 def predicted(sizing: dict, env: dict, names: list[str]) -> dict:
@@ -86,6 +97,8 @@ def judge(bench: str, log: str, sizing: dict, env: dict) -> dict:
         kt = BOLTZMANN_J_K * (float(env["SIGNOFF_TEMP"]) + KELVIN_0C)
         hand = math.sqrt(4 * kt * (1 / r["r1"] + 1 / r["r3"])) * 1e12
         out = {"in_r1_pa_rthz": hand, "in_over_r1": f["in_pa_rthz"] / hand}
+    elif bench == "overload":
+        out = {"overload": overload(f["beyond_plus_ua"], f["beyond_minus_ua"], sizing)}
     elif bench == "swing":
         out = {"iout_pk_ua": swing_ua(swing_runs(log)),
                "class_a_limit_ua": 2 * p["ib_ua"]}

@@ -16,15 +16,16 @@ CONVEYORS = {                     # instance: (cell, Y, X, Z, IB)
 # R3 is its main legs from TB to VREF and the trim element RT from IN2 to TB. The divider
 # RD, TAPS - 1 equal units from TB to IN2, spans RT, and Y2 reads one of its taps.
 RESISTORS = {                     # name: (from, to)
-    "R1": ("IN1", "VREF"),
-    "R3": ("TB", "VREF"),
+    "R1": ("IN1", "VBUF"),
+    "R3": ("TB", "VBUF"),
     "RT": ("IN2", "TB"),
     "RD": ("TB", "IN2"),
     "RC": ("X1", "X2"),
-    "R5": ("Y3", "VREF"),
-    "R6": ("X3", "VREF"),
+    "R5": ("Y3", "VBUF"),
+    "R6": ("X3", "VBUF"),
     "RP": ("EB", "VSS"),          # PTAT: IB = VT ln N / RP
     "RR": ("VR0", "BA"),          # lifts VREF one IB x RR above Vbe
+    "RS": ("VBUF", "VREF"),       # the VREF pin, outside the buffer's loop
 }
 
 # Bias and buffer devices: w, l in um and fingers. Every bias leg is one pmos unit at IB.
@@ -44,8 +45,15 @@ FIXED = {
     "pair": {"w_um": 20.0, "l_um": 1.0, "ng": 2},
     "load": {"w_um": 5.0, "l_um": 2.0, "ng": 1},
     "sink": {"w_um": 120.0, "l_um": 0.5, "ng": 12},         # output sink, weak inversion
+    "float_n": {"w_um": 4.0, "l_um": 1.0, "ng": 1},         # the class AB floating pair
+    "float_p": {"w_um": 8.0, "l_um": 1.0, "ng": 1},
 }
-OUTPUT_UNITS = 3                  # buffer output source, IB each
+SOURCE_UNIT = {"w_um": 10.0, "l_um": 0.5, "ng": 1}          # the buffer's output source
+SOURCE_UNITS = 5
+# The output devices carry 2 IB at rest against their gate stacks' replicas at IB: with one
+# IB the buffer's output impedance took the bandwidth at slow_hot from 15.6 to 12.8 MHz.
+SINK_REPLICA = {"w_um": 60.0, "l_um": 0.5, "ng": 6}         # half the sink
+SOURCE_REPLICA = {"w_um": 5.0, "l_um": 0.5, "ng": 1}        # half a source unit
 COMPENSATION_UM = 26.0            # cap_cmim side, about 1 pF
 DECOUPLING_UM = 36.0              # cap_cmim side, about 2 pF
 
@@ -116,14 +124,17 @@ def multiplexer() -> list:
     return out
 
 
-def build(resistors: dict, n_ratio: int, name: str = "cmia") -> Cell:
+def build(resistors: dict, n_ratio: int, name: str = "cmia", source_units: int = SOURCE_UNITS) -> Cell:
     """The amplifier: PTAT bias with start-up, the VREF buffer, three conveyors and the
-    rppd resistors. resistors: {name: {"legs", "w_um", "l_um"}} for every RESISTORS entry."""
+    rppd resistors. resistors: {name: {"legs", "w_um", "l_um"}} for every RESISTORS entry;
+    source_units: the buffer's output source in SOURCE_UNIT devices."""
     missing = sorted(set(RESISTORS) - set(resistors))
     if missing:
         raise ValueError(f"{name}: no size for resistor(s) {missing}")
     if n_ratio < 2:
         raise ValueError(f"{name}: the PTAT area ratio must be 2 or more, got {n_ratio}")
+    if source_units < 1:
+        raise ValueError(f"{name}: the buffer's output source needs a unit, got {source_units}")
     cell = Cell(name, list(PORTS))
     add = cell.add
     u = PMOS_UNIT
@@ -154,19 +165,36 @@ def build(resistors: dict, n_ratio: int, name: str = "cmia") -> Cell:
         add(pmos(f"MPI{k}", ib, "VBP", "VDD", u, 1, f"IB of conveyor {k}"))
 
     # VREF BUFFER
-    # A two-stage amplifier in unity gain: pmos pair, nmos mirror, nmos sink against a pmos
-    # source. The sink runs in weak inversion for the largest gm, which keeps VREF's
-    # impedance low above the loop's bandwidth.
+    # A two-stage amplifier in unity gain: pmos pair and nmos mirror, then a class AB output
+    # on VBUF. The floating pair MFN and MFP carries one IB from PG to O1. Their gates sit two
+    # diodes from each rail, replicas of the output devices and of the pair, so the sink MNO
+    # and the source MPO each carry 2 IB at rest and either can carry the resistors' current
+    # at 20 times full scale (design review DR27). The VREF pin sits behind RS, outside the
+    # loop, so that capacitance on it leaves the loop stable (design review DR28).
+    fn, fp = FIXED["float_n"], FIXED["float_p"]
     add(pmos("MPT", "TL", "VBP", "VDD", u, 1, "buffer tail, IB"),
-        pmos("MP1", "D1", "VREF", "TL", FIXED["pair"], 1, "buffer pair, feedback side"),
+        pmos("MP1", "D1", "VBUF", "TL", FIXED["pair"], 1, "buffer pair, feedback side"),
         pmos("MP2", "O1", "VR0", "TL", FIXED["pair"], 1, "buffer pair, reference side"),
         nmos("MN3", "D1", "D1", "VSS", FIXED["load"], 1, "buffer mirror diode"),
         nmos("MN4", "O1", "D1", "VSS", FIXED["load"], 1, "buffer mirror output"),
-        nmos("MNO", "VREF", "O1", "VSS", FIXED["sink"], 1, "buffer output sink"),
-        pmos("MPO", "VREF", "VBP", "VDD", u, OUTPUT_UNITS,
-             f"buffer output source, {OUTPUT_UNITS} IB"),
-        _cmim("CC", "VREF", "O1", COMPENSATION_UM, "buffer compensation"),
-        _cmim("CD", "VREF", "VSS", DECOUPLING_UM, "VREF decoupling"))
+        pmos("MPB", "NB", "VBP", "VDD", u, 1, "buffer nmos bias, IB"),
+        nmos("MNB", "NB", "NB", "VSS", FIXED["load"], 1, "buffer nmos bias diode"),
+        pmos("MPF", "PG", "VBP", "VDD", u, 1, "floating pair source, IB"),
+        nmos("MNF", "O1", "NB", "VSS", FIXED["load"], 1, "floating pair sink, IB"),
+        nmos("MFN", "PG", "GN", "O1", fn, 1, "floating pair, nmos"),
+        pmos("MFP", "O1", "GP", "PG", fp, 1, "floating pair, pmos"),
+        pmos("MPGN", "GN", "VBP", "VDD", u, 1, "nmos gate stack, IB"),
+        nmos("MGN2", "GN", "GN", "GN1", fn, 2, "nmos gate stack, floating pair replica"),
+        nmos("MGN1", "GN1", "GN1", "VSS", SINK_REPLICA, 1, "nmos gate stack, sink replica"),
+        pmos("MGP1", "GP1", "GP1", "VDD", SOURCE_REPLICA, source_units,
+             "pmos gate stack, source replica"),
+        pmos("MGP2", "GP", "GP", "GP1", fp, 2, "pmos gate stack, floating pair replica"),
+        nmos("MNGP", "GP", "NB", "VSS", FIXED["load"], 1, "pmos gate stack, IB"),
+        nmos("MNO", "VBUF", "O1", "VSS", FIXED["sink"], 1, "buffer output sink"),
+        pmos("MPO", "VBUF", "PG", "VDD", SOURCE_UNIT, source_units,
+             f"buffer output source, {source_units} units"),
+        _cmim("CC", "VBUF", "O1", COMPENSATION_UM, "buffer compensation"),
+        _cmim("CD", "VBUF", "VSS", DECOUPLING_UM, "VREF decoupling"))
 
     # INPUT SWITCHES AND TRIM MULTIPLEXER
     # Y2 meets two switches in series for every code, so Y1 reads IN1 through two always-on

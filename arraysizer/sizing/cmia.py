@@ -9,7 +9,7 @@ from ..kit.tables import TableError, operating_points
 from ..model import amplifier, conveyor, mismatch
 from ..model.ports import Conveyor
 from ..netlist import Cell, Instance
-from . import exccii, trim
+from . import buffer, exccii, trim
 from .amplifier import CONVEYORS, RESET_CODE, RESISTORS, build
 from .amplifier_targets import TEMP_NOMINAL_C, check_targets, load, ptat_ratio, row_min, supply_row  # noqa: F401
 from .exccii import TargetError, check_corners, corners_of, supply_ua
@@ -24,6 +24,9 @@ TRIM_W_UM = 5.0               # the trim element: wide, so that its one leg is o
 # an eighth and load RT by 0.54 %.
 DIVIDER_UNIT_OHM = 500.0
 DIVIDER_W_UM = 2.0
+# RS keeps capacitance on the VREF pin out of the buffer's loop: against the 2 pF inside, at
+# most 1 / (2 w RS) of capacitance, 1.6 pF at 5 MHz, reaches the loop (design review DR28).
+ISOLATION_OHM = 10e3
 
 BIAS_PASSES = 4
 
@@ -217,10 +220,19 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
         else:
             hi = mid
     r5 = resistor(math.sqrt(lo * hi))
-    sized = dict(sized, R1=r1, R3=r3, RT=rt, RD=rd, RC=rc, R5=r5, R6=r6)
+    sized = dict(sized, R1=r1, R3=r3, RT=rt, RD=rd, RC=rc, R5=r5, R6=r6, RS=resistor(ISOLATION_OHM))
+
+    # BUFFER OUTPUT SOURCE
+    ratio = buffer.terminal_ratio(conveyor_cells["exccii_zplus"])
+    current = buffer.current_max_ua(t["iin_cm_full_scale_ua"], i_diff * 1e6,
+                                    max(b["ib1_ua"] for b in bias.values()), ratio)
+    unit = buffer.unit_current_ua(corners, work / "source_unit")
+    units = buffer.source_units(current, unit)
+    vref_buffer = {"terminal_ratio": ratio, "current_max_ua": round(current, 2),
+                   "unit_ua": {k: round(v, 2) for k, v in unit.items()}, "source_units": units}
 
     # FINAL CELL AT EVERY CORNER
-    cell = build(sized, n_ratio)
+    cell = build(sized, n_ratio, source_units=units)
     probes = {name: [d for d in cell.devices if d.name.split("_")[0] == name]
               for name in SIGNAL_RESISTORS + ("RP",)}
     final = bias_runs(cell, corners, probes, row_vdd, work / "final")
@@ -237,6 +249,9 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
                       for sub, *_rest in CONVEYORS.values())
         ib_c = bias[c.name]["ib1_ua"]
         rx3_c = conv[c.name]["C3"]["rx_ohm"]
+        # Conveyor 3's Z+ sinks Q4's base current at 2 IB beyond its cancellation source;
+        # the residuals of conveyors 1 and 2 meet at Y3 with opposite signs.
+        alpha4 = tables["exccii_zplus"][c.name][round(ib_c, 3)]["alpha4_dc"]
         e1 = {inst: b["vref_v"] - vbe1[c.name][inst] - (i_y * r["r1"] if inst != "C3" else
                                                           full_out * (r["r6"] + rx3_c))
               for inst in CONVEYORS}
@@ -247,6 +262,7 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
             "ib_ua": round(b["ib1_ua"], 3), "vref_v": round(b["vref_v"], 4),
             "vce_b_v": round(b["vce_b_v"], 4),
             "e1_headroom_v": round(float(min(e1.values())), 4),
+            "offset_ua": round(-2 * ib_c * (1 - alpha4), 4),
             "rx_ohm": {k: round(float(v["rx_ohm"]), 2) for k, v in conv[c.name].items()},
             "resistors_ohm": {k: round(v, 2) for k, v in r.items()},
         }
@@ -282,6 +298,7 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
         "hbt_count": hbts,
         "crossings": {"supply_ma": budget, "e1_headroom_v": e1_cross},
         "mismatch": spread,
+        "vref_buffer": vref_buffer,
         "trim": {k: (round(v, 8) if isinstance(v, float) else v) for k, v in trimmed.items()},
         "devices": [d.as_dict() for d in cell.devices],
         "conveyors": {c: {k: {n: (round(v, 6) if isinstance(v, float) else v)
