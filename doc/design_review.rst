@@ -1,12 +1,12 @@
 Design review table
 ===================
 
-Every finding of the reviews of the architecture (DR1 to DR21), the three cases of the second
-review of the plan (issue 6), the probe cases of the release 1 cell (issue 8), the cases
-that the amplifier's crossings found (issue 10) and the two reviews of the trim's switches
-(issue 11), each with
-its failing case, its severity, the fix or the reason for none, and the test or run that
-covers it. A finding whose part is not built yet stands in signoff/pending under that part's
+Every finding of the reviews of the architecture (DR1 to DR21), the third review and the
+designer's probe of the amplifier (DR22 to DR30), the three cases of the second review of the
+plan (issue 6), the probe cases of the release 1 cell (issue 8), the cases that the
+amplifier's crossings found (issue 10) and the two reviews of the trim's switches (issue 11),
+each with its failing case, its severity, the fix or the reason for none, and the test or run
+that covers it. A finding whose part is not built yet stands in signoff/pending under that part's
 rows.
 
 Severity follows the second review's rule: high where a binding row fails, medium where a
@@ -20,13 +20,17 @@ Runs named below:
 - *crossings*: the margins bench and the vyvx deck on the extracted cell at the 128
   crossings of the specification's ranges (doc/exccii_notes.md, "Crossings").
 - *cmia signoff*: ``signoff run signoff/cmia.toml`` on the amplifier's schematic at seven
-  corners, SIGNOFF OPEN with the layout rows pending (doc/cmia.md, "Results").
+  corners, with the layout rows pending. Rows DR27 to DR29 quote the run on the tree of
+  commit ef0f960 (doc/cmia.md, "Results"); the older rows quote the run on commit dae73f3,
+  before the class AB buffer.
 - *cmia crossings*: the amplifier's ac and op decks at the 128 crossings (doc/cmia.md,
   "Crossings").
 - *trim samples*: ``signoff sim signoff/cmia.toml cmrr --schematic --samples 40`` at
   slow_hot, hot_low, cross_hot and cold_low, outside CI (doc/cmia.md, "CMRR").
 - *trim sweep*: the cmrr deck at all 32 codes at tt, 27 C and 3.3 V, outside CI
   (doc/cmia.md, "CMRR").
+- *trim levels*: ``signoff sim signoff/cmia.toml trim_levels --schematic`` at seven corners,
+  outside CI (doc/cmia.md, "TRIM inputs").
 
 .. list-table::
    :header-rows: 1
@@ -175,6 +179,67 @@ Runs named below:
      - tests/test_topology.py; *signoff*: vbc at most +0.172 V (slow_hot); *crossings*:
        at most +0.185 V; the vce bench in *cmia signoff*: at most 1.24 V, on Q41 after the
        10 ns ramp
+   * - DR22
+     - the amplifier's sign-off after R and C extraction would take about 94 minutes on 2
+       cores against its 35
+     - medium
+     - the layout starts with its cost (issue 19): three placed conveyors with R1 and R3
+       extracted, every bench and fault timed, the levers of architecture section 11
+     - pending cmia:spec:area and the layout rows; not built yet
+   * - DR23
+     - the Verilog-A check cannot pass as written: no TRIM pins, a leftover that wiring moves
+       by its own size
+     - medium
+     - the model carries TRIM[4:0]; the leftover is printed and gates nothing (issue 22)
+     - pending arraysizer:veriloga; not built yet
+   * - DR24
+     - tha-sef misses its settle row: 6.91 tau and the slew take the whole track phase
+     - high
+     - I_T from the sum at the worst corner (architecture section 3.4)
+     - pending tha:*; not built yet
+   * - DR25
+     - tha-boot's rail passes 1.2 V at 125 C, and its switch's gate to bulk reaches 1.7 V
+     - high
+     - a temperature-flat 1.1 V rail and an isolated p-well bulk (architecture section 3.4)
+     - pending tha:* and tha:spec:lv_terminal_v; not built yet
+   * - DR26
+     - chip 3 at 14 dB and 25 MHz sits at the conveyors' ceiling
+     - medium
+     - chip 3's row is 20 MHz; the tool runs on targets/chip3.toml first
+     - pending arraysizer:retarget; not built yet
+   * - DR27
+     - under differential overload one way R5 and R6 draw 57 uA from VREF, the buffer's class
+       A source runs out, VREF falls to 0.91 V and the output folds back, to the wrong sign at
+       a cold crossing
+     - high
+     - a class AB output: the floating pair and its gate stacks, 2 IB at rest in each output
+       device, the source sized by the tool for the resistors' current at 20 times full scale
+       (356 uA, 5 units)
+     - the overload row in *cmia signoff*: least 1.20 full scale (cold_low), against 1; tests/test_vref_buffer.py
+   * - DR28
+     - VREF's loop loses its phase margin with capacitance on the pin: 62 degrees with none,
+       8.6 with 1 nF
+     - high
+     - RS, 10 kohm, between VBUF, where the loop and the loads are, and the pin
+     - the vref_loop and vref_loaded_bandwidth rows in *cmia signoff*: least margin 62.2 degrees (cold_low),
+       least bandwidth 15.6 MHz with 10 pF or 1 nF on VREF (slow_hot);
+       tests/test_vref_buffer.py holds the margin at tt with 100 pF (66.1 degrees) to the
+       step's overshoot (4.7 %, 65.1 degrees for a second-order loop) within 10 degrees
+   * - DR29
+     - the output at zero input is -0.45 uA at tt and -1.58 uA at slow_hot
+     - medium
+     - none yet. The tool's term for Q4's base current at 2 IB is a tenth of it. An op run
+       at tt (outside CI) gives conveyor 3's C4 source less its Z cancellation source, both
+       pmos from the PBC leg, 36.87 uA against its nmos X sink's 35.62 uA, and X3 carries
+       about 1 uA into R6 at zero input. The replicas of the X bias belong in the conveyor
+       cells, which the layout issues redraw
+     - the offset row in *cmia signoff*: -1.49 uA at slow_hot; pending cmia:spec:offset
+   * - DR30
+     - the 125 C crossings reach 1.290 V of VCE; 1.2 V logic reads code 31 as 0 and a pin at
+       mid-supply draws up to 145 uA
+     - low
+     - doc/cmia.md states the TRIM input levels and currents; the inputs are unchanged
+     - the trim_levels bench (*trim levels*); the hot crossings' VCE is not run again yet
    * - issue 6, case 1
      - tha-boot's boost capacitor charged from VDD stresses a 1.2 V gate oxide
      - high

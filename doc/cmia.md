@@ -12,16 +12,17 @@ The layout comes later (signoff/pending).
 |---|---|---|
 | IN1, IN2 | in | input currents into Y of conveyors 1 and 2 |
 | OUT | out | output current, Z+ of conveyor 3, into a load held near 1.2 V |
-| VREF | inout | the buffered reference, brought out for a monitor or more decoupling |
+| VREF | inout | the buffered reference behind 10 kohm, for a monitor or more decoupling; 0 to 1 nF |
 | TRIM4 .. TRIM0 | in | trim code, 0 to 31; an open pin reads the reset code 16, and a driver against its holder sources or sinks about 7 uA |
 | VDD, VSS | inout | 3.3 V supply (2.97 to 3.63 V) and ground |
 
 ## Design
 
-The signal path follows architecture section 3.2. IN1 and IN2 sit on R1 and R3 to VREF. RC
-joins X of conveyors 1 and 2, so one current Ix = (Vy2 - Vy1) / (RC + 2 Rx) crosses it. Z- of
+The signal path follows architecture section 3.2. IN1 and IN2 sit on R1 and R3 to VBUF, the
+buffered reference inside the cell. RC joins X of conveyors 1 and 2, so one current
+Ix = (Vy2 - Vy1) / (RC + 2 Rx) crosses it. Z- of
 conveyor 1 (exccii_zminus) and Z+ of conveyor 2 (exccii_zplus) both give Ix to Y3, which sits
-on R5 to VREF. X3 returns through R6 to VREF, and OUT is Z+ of conveyor 3 (exccii_zplus).
+on R5 to VBUF. X3 returns through R6 to VBUF, and OUT is Z+ of conveyor 3 (exccii_zplus).
 The ideal gain is Ad = 2 R1 / (RC + 2 Rx) x R5 / (R6 + Rx).
 
 The conveyors are the release 1 variants, sized for IB = 10 to 80 uA. Every resistor is rppd
@@ -29,15 +30,16 @@ in series legs, with its body on VSS.
 
 | resistor | legs | leg w x l (um) | R at tt (ohm) | body (um2) |
 |---|---|---|---|---|
-| R1 | 8 | 6.05 x 51.52 | 17,770 | 2,494 |
-| R3 | 8 | 6.05 x 51.40 | 17,729 | 2,488 |
-| RT, trim element | 1 | 5.00 x 1.35 | 84 | 7 |
+| R1 | 8 | 5.96 x 52.21 | 18,278 | 2,489 |
+| R3 | 8 | 5.96 x 52.09 | 18,236 | 2,484 |
+| RT, trim element | 1 | 5.00 x 1.40 | 87 | 7 |
 | RD, trim divider | 31 | 2.00 x 3.60 | 15,506 | 223 |
-| RC | 1 | 2.00 x 33.41 | 4,352 | 67 |
-| R5 | 2 | 2.00 x 28.30 | 7,384 | 113 |
-| R6 | 1 | 2.00 x 11.37 | 1,504 | 23 |
-| RP | 1 | 2.00 x 22.29 | 2,915 | 45 |
-| RR | 5 | 2.00 x 36.81 | 23,959 | 368 |
+| RC | 1 | 2.00 x 35.82 | 4,664 | 72 |
+| R5 | 2 | 2.00 x 30.35 | 7,914 | 121 |
+| R6 | 1 | 2.00 x 11.47 | 1,517 | 23 |
+| RP | 1 | 2.00 x 23.96 | 3,131 | 48 |
+| RR | 6 | 2.00 x 33.19 | 25,944 | 398 |
+| RS, VREF pin | 2 | 2.00 x 38.42 | 10,000 | 154 |
 
 R values are the tool's nominal ones (sheet and heads at res_typ, 27 C, and the width offsets
 of the kit's subcircuit and model, read from the kit).
@@ -45,7 +47,7 @@ of the kit's subcircuit and model, read from the kit).
 ### Bias
 
 - IB is PTAT. Q_A (one npn13G2) and eight units of Q_B share a base. A pmos mirror (10/2 um
-  units) forces equal currents, so RP carries VT ln 8 and IB = VT ln 8 / RP, 19.1 uA at tt.
+  units) forces equal currents, so RP carries VT ln 8 and IB = VT ln 8 / RP, 17.8 uA at tt.
   Rx = VT / (2 IB) is then RP / (2 ln 8), which tracks the other rppd resistors, and the gain
   is a ratio of resistors.
 - Q_B's collector reaches the mirror diode through an hv nmos cascode MCB. Its gate CG sits
@@ -59,20 +61,45 @@ of the kit's subcircuit and model, read from the kit).
 ### VREF
 
 VREF is Vbe of Q_A plus IB RR, taken at the top of RR, and a two-stage amplifier buffers it
-at unity gain. It is decoupled by a 36 x 36 um cap_cmim (about 2 pF) and compensated by a
-26 x 26 um one (about 1 pF) from VREF to the first stage.
+at unity gain onto VBUF, to which R1, R3, R5 and R6 return. VBUF is decoupled by a 36 x 36 um
+cap_cmim (about 2 pF) and compensated by a 26 x 26 um one (about 1 pF) to the first stage.
+The VREF pin sits behind RS, 10 kohm of rppd, outside the loop.
 
 - We set VREF to 1.2 V at tt, not 1.15 V. E1 of each conveyor sits at VREF - Vbe of Q1,
   which is about IB RR, the PTAT part of VREF, and that part falls to 0.78 of its 27 C value
   at -40 C. With 1.2 V, E1 keeps 0.30 V at -40 C with the full-scale input applied. VREF
   rises to 1.26 V at 125 C.
-- The buffer's output sink (120/0.5 um, 12 fingers) runs in weak inversion. In the first
-  hand-sized prototype (R1 = 10 kohm, IB = 21 uA) with a 30/2 um sink, VREF's impedance
-  peaked at 3.2 kohm near 12 MHz, and the amplifier's bandwidth fell from 28.7 MHz, which an
-  ideal VREF gave, to 14.6 MHz at tt. More decoupling made it worse
-  (10.5 MHz with 5 pF more), because the peak moved down. The wide sink brought the peak to
-  0.9 kohm. The output currents of R5 and R6 return through VREF, and the capacitance of Y3
-  to ground turns VREF's movement into an error at Y3.
+- The output is class AB (design review DR27). A floating pair (an nmos and a pmos, 4/1 and
+  8/1 um) carries one IB from the gate of the source MPO to the gate of the sink MNO, the
+  first stage's output. Their gates sit two diodes from each rail, each stack a replica of
+  an output device at half its size and of the pair's device at twice its size, fed with IB.
+  So MNO and MPO each carry 2 IB at rest, and either side can carry far more.
+- The tool sizes MPO. It sums what R1, R3, R5 and R6 can carry with the inputs at 20 times
+  full scale: R1 and R3 their input currents, 2 x 20 x (2 + 0.5) uA, and R5 and R6 three
+  conveyor terminals, each at most its C4 source, 4 IB at the largest IB. That is 356 uA. It
+  runs one 10/0.5 um pmos unit at each corner at Vsg 1.2 V and Vsd 0.6 V (76 uA at cold_low,
+  the least) and takes 5 units. The sink, 120/0.5 um, sinks that current with O1 well under
+  the supply.
+- With 1 IB at rest in the output devices, the buffer's output impedance took the
+  bandwidth at slow_hot from 15.6 to 12.8 MHz (the ac deck on both netlists, outside CI).
+  With 2 IB it is back. More decoupling lowers it, as in the first prototype, where the
+  impedance peak moved down: with a 50 x 50 um cap_cmim the bandwidth at slow_hot was
+  11.7 MHz.
+- The class AB stage adds 3 IB of supply (the floating pair's IB, the two stacks and the
+  nmos bias, less the old 3 IB source, with 2 IB at rest in the output). The tool keeps the
+  supply at the worst crossing at 1.3 mA, so IB at tt fell from 19.1 to 17.8 uA.
+- VREF with capacitance on it (design review DR28): RS keeps that capacitance out of the
+  loop. Seen from VBUF, a capacitor C behind RS adds at most 1 / (2 w RS) of capacitance,
+  1.6 pF at 5 MHz, whatever C is. A 1 nF capacitor on the pin makes a 16 kHz low-pass with RS,
+  which suits a monitor or more decoupling. Before, the loop's phase margin was 62 degrees
+  with nothing on the pin, 43.7 with 10 pF, 17.4 with 100 pF and 8.6 with 1 nF (the
+  vref_loop bench's loop break on the committed netlist of commit 69156b8 at tt, outside CI),
+  as the probe of DR28 found.
+- The vref_loop bench opens the loop at the feedback gate of the pair with a 1 GH choke and
+  a 1 F capacitor, which keep the closed loop's operating point. At tt with 100 pF on the pin
+  it gives 66.1 degrees. A 2 mV step at the reference gate overshoots by 4.7 %, which is
+  65.1 degrees for a second-order loop (tests/test_vref_buffer.py holds the two within
+  10 degrees).
 
 ### Full scale
 
@@ -89,7 +116,7 @@ ratio whose sigma is about 4.7e-4, and the 40-sample statistic near 42 dB
 (doc/attempts/cmrr_attempt1.md). We trim R3 once, as precision amplifiers do (architecture
 section 3.3).
 
-- R3 is R1 less half the trim element RT, in legs as wide as R1's. RT (84 ohm, one 5 um wide
+- R3 is R1 less half the trim element RT, in legs as wide as R1's. RT (87 ohm, one 5 um wide
   leg) runs from IN2 to TB, the top of R3's legs.
 - A divider RD of 31 equal 500 ohm units spans RT, and tap k puts R3 plus k/31 of RT in
   front of Y2. A higher code lengthens R3 and lowers the ratio by 1.52e-4 a code. The range
@@ -147,7 +174,7 @@ the two ends give it, sign included.
    there is 22 % above the lock's hot corners, which all have res wcs.
 3. The conveyors are characterised at each corner's IB and VREF: two passes of replicas, and
    one AC run each for the pole of Iz / Ix (37 MHz for Z-, 59 MHz for Z+ at tt).
-4. RC = 6 Rx (Rx is 725 ohm at tt), R6 as above, R1 from E1's headroom in 8 legs of about
+4. RC = 6 Rx (Rx is 777 ohm at tt), R6 as above, R1 from E1's headroom in 8 legs of about
    2,500 um2 of body in all, and R5 so that the mean gain over the corners is 26 dB.
 5. Each corner is checked: gain within 26 +- 0.5 dB, bandwidth at least 20 MHz, supply, E1's
    headroom, and the full-scale output under 2 IB. A miss stops the build and names the
@@ -160,29 +187,106 @@ in the model.
 
 ## Results
 
-From `signoff run signoff/cmia.toml` on the schematic with the trim, SIGNOFF OPEN, run on the
-tree of commit dae73f3. The tool's prediction is in brackets.
+From `signoff run signoff/cmia.toml` on the schematic with the trim and the class AB buffer,
+run on the tree of commit ef0f960. It ended SIGNOFF FAIL only on the offset row's schematic
+item, which signoff/pending now lists, and every fault was caught. The tool's prediction is in
+brackets.
 
 | corner | gain (dB) | bandwidth (MHz) | supply at 3.3 V (mA) | E1 headroom (V) | VCE (V) | trimmed CMRR (dB) |
 |---|---|---|---|---|---|---|
-| tt | 26.13 (26.02) | 17.4 (25.2) | 0.884 (0.884) | 0.411 (0.411) | 1.16 | 82.8 |
-| slow_hot | 25.92 (25.89) | 15.2 (22.8) | 1.054 (1.049) | 0.558 (0.562) | 1.09 | 90.7 |
-| fast_cold | 26.26 (26.06) | 19.2 (26.7) | 0.765 (0.769) | 0.311 (0.311) | 1.19 | 95.5 |
-| cross_cold | 26.15 (25.98) | 18.1 (26.6) | 0.768 (0.771) | 0.312 (0.312) | 1.24 | 98.6 |
-| cross_hot | 26.15 (26.06) | 16.2 (22.9) | 1.056 (1.051) | 0.561 (0.563) | 1.04 | 95.9 |
-| cold_low | 26.04 (25.94) | 18.8 (26.2) | 0.766 (0.763) | 0.310 (0.311) | 1.23 | 98.7 |
-| hot_low | 26.16 (26.07) | 15.5 (23.1) | 1.058 (1.053) | 0.561 (0.563) | 0.94 | 96.0 |
+| tt | 26.14 (26.02) | 17.7 (24.0) | 0.885 (0.884) | 0.411 (0.412) | 1.14 | 88.0 |
+| slow_hot | 25.92 (25.88) | 15.4 (21.7) | 1.053 (1.048) | 0.558 (0.562) | 1.07 | 77.3 |
+| fast_cold | 26.27 (26.06) | 19.9 (25.5) | 0.768 (0.772) | 0.311 (0.311) | 1.18 | 86.9 |
+| cross_cold | 26.17 (25.98) | 18.7 (25.4) | 0.768 (0.772) | 0.313 (0.313) | 1.21 | 89.8 |
+| cross_hot | 26.15 (26.06) | 16.3 (21.9) | 1.056 (1.052) | 0.559 (0.562) | 1.02 | 79.4 |
+| cold_low | 26.04 (25.93) | 18.6 (25.0) | 0.765 (0.762) | 0.311 (0.311) | 1.22 | 89.0 |
+| hot_low | 26.16 (26.07) | 15.9 (22.0) | 1.059 (1.055) | 0.560 (0.562) | 0.93 | 79.3 |
 
-- The gain spans 25.92 to 26.26 dB over the seven corners, 0.34 dB. The model reads it
-  0.04 to 0.19 dB low.
-- The bandwidth is 15.2 to 19.2 MHz. It passes the 10 MHz row but not the tool's 20 MHz
-  target, and the model, which leaves out the trim's switches and the peak at IN2, reads it
-  31 to 34 % high (section "Input trim"). Before the trim it gave 24.7 to 30.0 MHz.
-- The largest VCE is on Q41, the X follower of conveyor 2 or 3, about 50 ns after the 10 ns
-  supply ramp (1.24 V at cross_cold). The input steps give less.
+| corner | overload (full scale) | VREF loop's least phase margin (degrees) | bandwidth with 10 pF and 1 nF on VREF (MHz) | offset (uA) |
+|---|---|---|---|---|
+| tt | 1.27 | 64.1 | 17.9 | -0.39 (-0.05) |
+| slow_hot | 1.34 | 64.3 | 15.6 | -1.49 (-0.16) |
+| fast_cold | 1.20 | 64.0 | 20.0 | +0.50 (-0.01) |
+| cross_cold | 1.20 | 64.8 | 19.0 | +0.27 (-0.04) |
+| cross_hot | 1.33 | 63.7 | 16.4 | -0.70 (-0.05) |
+| cold_low | 1.20 | 62.2 | 18.8 | -0.36 (-0.04) |
+| hot_low | 1.33 | 64.9 | 16.1 | -0.72 (-0.05) |
+
+- The gain spans 25.92 to 26.27 dB over the seven corners. The model reads it 0.04 to
+  0.21 dB low.
+- The bandwidth is 15.4 to 19.9 MHz. It passes the 10 MHz row but not the tool's 20 MHz
+  target, and the model, which leaves out the trim's switches, the peak at IN2 and VREF's
+  impedance, reads it 28 to 41 % high (section "Input trim").
+- The largest VCE is on Q41 about 50 ns after the 10 ns supply ramp (1.22 V at cold_low).
+- The trimmed CMRR without mismatch is 77.3 to 89.8 dB over the corners, and over the 40
+  samples at tt the statistic is 76.1 dB (untrimmed 49.5 dB).
+- The overload figure is the least output beyond full scale, over the differential input
+  from 1.5 to 20 uA each way, in units of the 20 uA full scale. Its least, 1.20 at cold_low,
+  falls at 1.5 uA in, where the output already compresses (24 uA against 30 uA linear).
+- The offset row misses at four corners (section "Offset").
 - The three faults are caught. With MC1 gone from conveyor 1, spec:vce fails at every
-  corner. With one R1 leg 5 % long the trim runs out at code 31 and leaves 47 to 50 dB, so
-  both cmrr_corners and the 40-sample cmrr fail.
+  corner. With one R1 leg 5 % long the trim runs out at code 31, so both cmrr_corners and
+  the 40-sample cmrr fail.
+
+### Overload, VREF and supply rejection
+
+From the same run, for the datasheet:
+
+| corner | VREF's largest move under overload (mV) | output under 20 times common-mode full scale (uA) | recovery after a 20 uA pulse (us) | supply rejection at 1 kHz, 1 MHz, 10 MHz (uA/V) |
+|---|---|---|---|---|
+| tt | 1.3 | 0.19 | 3.0 | 0.67, 8.6, 65 |
+| slow_hot | 2.9 | 0.38 | 1.5 | 0.16, 8.4, 58 |
+| fast_cold | 0.9 | 0.17 | 6.0 or more | 1.84, 8.9, 70 |
+| cross_cold | 0.9 | 0.17 | 4.9 | 1.78, 8.8, 68 |
+| cross_hot | 4.2 | 0.21 | 1.5 | 0.18, 8.6, 62 |
+| cold_low | 0.9 | 0.17 | 2.4 | 0.40, 8.7, 69 |
+| hot_low | 4.9 | 0.21 | 0.4 | 0.26, 8.7, 61 |
+
+- Before the class AB stage VREF fell from 1.20 to 0.79 V at 20 uA of differential input
+  at tt and the output read -1.5 uA (design review DR27). A DC sweep at tt (outside CI) of
+  the first class AB netlist, edited by hand before the tool drew it, kept VREF within 3 mV
+  with 133 uA into VBUF one way and 114 uA the other.
+- The recovery is the time from the end of a 2 us pulse of 20 uA differential input until
+  the output is back within 0.2 uA of its value before, in a window of 6 us. At fast_cold it
+  had not come back within the window. In a run at tt of an earlier form of the deck
+  (outside CI), the output came back within 0.1 us to within 1 uA of its rest value and then
+  crept back over microseconds. We take the tail for the HBTs cooling after the overload
+  (the kit's model carries self-heating); no run has separated it yet.
+- The common-mode ramps to 40 uA on each input drive Y1 and Y2 to 0.5 V, and conveyors 1
+  and 2 saturate, yet the output stays within 0.4 uA of its rest value.
+
+### Offset
+
+The output at zero input is -1.49 to +0.50 uA over the corners against the offset row's
+0.5 uA, and the row stays in signoff/pending (design review DR29). The tool predicts only
+Q4's base current at 2 IB, a tenth of it. An op run at tt (outside CI) gives conveyor 3's C4
+source less its Z cancellation source, both pmos from the PBC leg, 36.87 uA against its nmos
+X sink's 35.62 uA, and X3 carries about 1 uA into R6 at zero input. The output's -0.39 uA is
+what is left. Z cancellation sources that replicate the X bias belong in the conveyor cells.
+
+### TRIM inputs
+
+From `signoff sim signoff/cmia.toml trim_levels --schematic` on the tree of commit ef0f960
+(the trim_levels bench; no row uses it, so signoff run skips it). TRIM0 holds low and TRIM4
+holds high when open; their figures agree to the printed digits.
+
+| corner | threshold (V) | pin current at mid-supply (uA), TRIM0 / TRIM4 | supply current added at mid-supply (uA) | first inverter's output with 1.8 V on the pin (V) |
+|---|---|---|---|---|
+| tt | 1.49 | 7.5 / 2.3 | 84 | 0.17 |
+| slow_hot | 1.39 | 3.8 / 1.3 | 48 | 0.09 |
+| fast_cold | 1.61 | 13.7 / 3.6 | 145 | 0.33 |
+| cross_cold | 1.68 | 11.4 / 3.5 | 133 | 0.39 |
+| cross_hot | 1.33 | 4.4 / 1.3 | 52 | 0.09 |
+| cold_low | 1.32 | 7.0 / 2.0 | 51 | 0.04 |
+| hot_low | 1.37 | 4.7 / 1.5 | 69 | 0.12 |
+
+- The inputs are CMOS on the cell's supply with the switching threshold at 1.32 to 1.68 V.
+  1.2 V logic does not drive them: a high reads as low at every corner.
+- 1.8 V logic reads right at every corner only when its high level is above 1.68 V, the
+  threshold at cross_cold. A 1.8 V driver that guarantees only 0.65 of its supply (1.17 V)
+  does not read right at any corner. Drive the pins from the cell's own 3.3 V logic, or
+  leave them open for the reset code.
+- A pin held at mid-supply draws 48 to 145 uA of supply through its first inverter.
 
 ### Start-up and the folded cascode
 
@@ -207,8 +311,8 @@ included, which adds 90 um2 of gate to each X branch.
 Outside CI we ran the ac deck and the op deck (at the crossing's supply and at 3.3 V) at the
 128 crossings of the specification's ranges: ss, ff, sf and fs, with res, cap and hbt each at
 bcs and wcs, 2.97 and 3.63 V, and -40 and 125 C. We ran them first on the schematic of commit
-c840c36, before the trim, and again with the trim, on the cell of the Results table. Every
-run converged, the second time with rshunt as in signoff.
+c840c36, before the trim, and again with the trim, on the schematic of commit dae73f3, before
+the class AB buffer. Every run converged, the second time with rshunt as in signoff.
 
 | figure | least | largest | before the trim |
 |---|---|---|---|
@@ -243,17 +347,19 @@ table:
 
 | figure | value |
 |---|---|
-| trimmed CMRR, 40 samples at tt, mean less 3 sigma | 72.4 dB (mean 89.5, sd 5.7, least 81.3) |
-| untrimmed, the same samples with the reset code | 43.3 dB (mean 72.5, sd 9.7) |
-| trimmed ratio, largest of 40 | 8.5e-5 (half a step is 7.6e-5) |
-| codes chosen over the 40 samples | 4 to 21 |
-| sigma of the untrimmed ratio, measured | 4.90e-4 |
+| trimmed CMRR, 40 samples at tt, mean less 3 sigma | 76.1 dB (mean 89.8, sd 4.6, least 81.2) |
+| untrimmed, the same samples with the reset code | 49.5 dB (mean 70.3, sd 6.9) |
+| trimmed ratio, largest of 40 | 8.6e-5 (half a step is 7.6e-5) |
+| codes chosen over the 40 samples | 8 to 22 |
+| sigma of the untrimmed ratio, measured | 4.77e-4 |
 | sigma predicted by the tool | 4.71e-4 (rppd pair 4.40e-4, conveyor beta 1.69e-4) |
-| measured step over the tool's, seven corners | 0.985 to 1.018 |
-| trimmed CMRR without mismatch, seven corners | 82.8 to 98.7 dB (codes 15 and 16) |
+| measured step over the tool's, seven corners | 0.986 to 1.017 |
+| trimmed CMRR without mismatch, seven corners | 77.3 to 89.8 dB (code 15) |
 
-- The tool's sigma is 4 % under the measured one. Its pass prediction for the untrimmed
-  statistic was 0.04 %, and the run missed by 11.7 dB.
+- The tool's sigma is 1 % under the measured one. Its pass prediction for the untrimmed
+  statistic was 0.03 %, and the run missed by 5.5 dB. Before the class AB buffer (commit
+  dae73f3) the same seeds gave 72.4 dB trimmed, 43.3 dB untrimmed and a measured sigma of
+  4.90e-4. The same seeds draw other samples from the changed netlist.
 - Outside CI we ran the 40 samples with the code set at 27 C and CMRR measured at the corner
   (design review DR19, *trim samples*). The statistic is 59.7 dB at slow_hot and 66.9 dB at
   cold_low. At slow_hot the trimmed ratio moves by 1.1e-4 on average and spreads to
@@ -261,14 +367,16 @@ table:
   what is left of the margin there.
 - A sweep of all 32 codes at tt, 27 C and 3.3 V (*trim sweep*) falls monotonically in steps
   of 1.50e-4 to 1.54e-4, and lies at most 1.6e-5 off the line through the end codes.
-- Input-referred noise at 100 kHz is 2.72 to 3.56 pA/rtHz over the corners (stretch, at
-  most 3). R1's and R3's thermal noise alone is 1.28 to 1.49 pA/rtHz, and the switches in
+- Input-referred noise at 100 kHz is 2.72 to 3.54 pA/rtHz over the corners (stretch, at
+  most 3). R1's and R3's thermal noise alone is 1.26 to 1.46 pA/rtHz, and the switches in
   front of Y1 and Y2 add to the rest. Before the trim the worst was 3.31 pA/rtHz.
-- The output reaches 1 % THD at 100 kHz near 5 uA (4.4 to 6.0 uA over the corners), against
+- The output reaches 1 % THD at 100 kHz near 5 uA (3.9 to 5.3 uA over the corners), against
   the 40 uA stretch row. The distortion is second order and grows with the amplitude (0.4 %
-  at 2 uA, 2 % at 10 uA at tt). We expect it from the class A X stage of conveyor 3, whose
-  Rx moves with Ix while R6 is only 2.1 Rx, but no run has separated the stages yet. The hard
-  limit of that stage, 2 IB, is 33 to 46 uA.
+  at 2 uA, 2 % at 10 uA at tt). It comes from conveyor 3's X stage, whose Rx moves with Ix
+  while R6 is only 2.1 Rx. The swing deck at tt with fourier at each node (outside CI) gives,
+  at 5 uA out, 0.00003 % THD across Y1 and Y2, 0.0014 % across RC, 0.0023 % at Y3 and
+  1.13 % at X3, all against VBUF. The class AB buffer left the knee where it was, so VREF's
+  sink was not the cause. The hard limit of that stage, 2 IB, is 31 to 43 uA.
 - Every simulation of the cell runs with rshunt = 1e12 (signoff/cmia.toml). Without it the op
   deck found no operating point at fast_cold, and two of 40 samples at slow_hot none in the
   trim's production deck. A supply ramp of one of those samples, without rshunt, settles at
@@ -278,6 +386,9 @@ table:
 
 - The layout, and with it drc, lvs, pex, the area row and the post-layout figures. The
   rppd_leg_long fault patches the netlist writer until the layout generator exists.
+- The offset row (section "Offset"): the Z cancellation sources as replicas of the X bias.
 - The model holds VREF ideal and leaves out the trim's switches. It reads the bandwidth
-  31 to 34 % high.
-- E1's headroom at the worst crossing is 0.3008 V against the 0.3 V target.
+  28 to 41 % high.
+- E1's headroom at the worst crossing is 0.3007 V against the 0.3 V target (the tool's
+  figure at the 48 cold crossings).
+- The TRIM inputs switch at 1.32 to 1.68 V and are not made for 1.2 V or 1.8 V logic.
