@@ -11,9 +11,10 @@ XDUT IN1 IN2 OUT VREF VSS VSS VSS VSS VDD VDD VSS cmia
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 * A 2 us pulse of 20 uA each way, whose recovery is timed, then ramps from 0 to 20 uA and
-* to -20 uA in 10 us, and the common mode to 40 uA and to -40 uA. The ramps return in 1 us:
-* a 10 ns step back from -40 uA of common mode stopped the run at three corners.
-VD D 0 pwl(0 0 1u 0 1.01u 20 3u 20 3.01u 0 9u 0 9.01u -20 11u -20 11.01u 0 17u 0 27u 20 28u 20
+* to -20 uA in 10 us, and the common mode to 40 uA and to -40 uA. The pulses rise in 100 ns
+* and fall in 500 ns, and the ramps return in 1 us: a 10 ns step back from -40 uA of common
+* mode stopped the run at three corners.
+VD D 0 pwl(0 0 1u 0 1.1u 20 3u 20 3.5u 0 9u 0 9.1u -20 11u -20 11.5u 0 17u 0 27u 20 28u 20
 + 29u 0 30u 0 40u -20 41u -20 42u 0)
 VC C 0 pwl(0 0 43u 0 53u 40 54u 0 56u 0 66u -40)
 G1 IN1 0 D 0 0.5u
@@ -21,6 +22,10 @@ G2 0 IN2 D 0 0.5u
 G3 IN1 0 C 0 1u
 G4 IN2 0 C 0 1u
 VOUT OUT 0 1.2
+* Gear integration and a relative tolerance of 1e-4: with ngspice's defaults the time step
+* collapsed on an HBT at a pulse's edge at some corners and crossings, and the output crept
+* back after the pulses over microseconds, a tail that a tighter tolerance does not show.
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1
@@ -50,13 +55,13 @@ print vref_excursion_mv
 
 * RECOVERY
 * From the end of each pulse until the output is back within 1 % of full scale of its
-* value before; 6 us at most, as the window ends there.
+* value before; 5.5 us at most, as the window ends there.
 let miss = abs(i(vout) - iout_zero)
-let miss_plus = miss * (time gt 3u) * (time lt 9u)
-let miss_minus = miss * (time gt 11u) * (time lt 17u)
+let miss_plus = miss * (time gt 3.5u) * (time lt 9u)
+let miss_minus = miss * (time gt 11.5u) * (time lt 17u)
 meas tran back_plus when miss_plus=0.2u fall=LAST
 meas tran back_minus when miss_minus=0.2u fall=LAST
-let recovery_us = max(back_plus - 3.01u, back_minus - 11.01u) * 1e6
+let recovery_us = max(back_plus - 3.5u, back_minus - 11.5u) * 1e6
 print recovery_us
 .endc
 .end
