@@ -215,7 +215,8 @@ Runs named below:
      - a class AB output: the floating pair and its gate stacks, 2 IB at rest in each output
        device, the source sized by the tool for the resistors' current at 20 times full scale
        (356 uA, 5 units)
-     - the overload row in *cmia signoff*: least 1.20 full scale (cold_low), against 1; tests/test_vref_buffer.py
+     - the overload row in *cmia signoff*: least 1.20 full scale (cold_low), against 1;
+       1.10 at the 32 crossings (doc/cmia.md, "Crossings"); tests/test_vref_buffer.py
    * - DR28
      - VREF's loop loses its phase margin with capacitance on the pin: 62 degrees with none,
        8.6 with 1 nF
@@ -239,7 +240,9 @@ Runs named below:
        mid-supply draws up to 145 uA
      - low
      - doc/cmia.md states the TRIM input levels and currents; the inputs are unchanged
-     - the trim_levels bench (*trim levels*); the hot crossings' VCE is not run again yet
+     - the trim_levels bench (*trim levels*); the vce bench at the 32 crossings with the class
+       AB buffer, outside CI: at most 1.281 V at 125 C and 1.316 V at -40 C (doc/cmia.md,
+       "Crossings")
    * - issue 6, case 1
      - tha-boot's boost capacitor charged from VDD stresses a 1.2 V gate oxide
      - high

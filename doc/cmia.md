@@ -202,15 +202,15 @@ brackets.
 | cold_low | 26.04 (25.93) | 18.6 (25.0) | 0.765 (0.762) | 0.311 (0.311) | 1.22 | 89.0 |
 | hot_low | 26.16 (26.07) | 15.9 (22.0) | 1.059 (1.055) | 0.560 (0.562) | 0.93 | 79.3 |
 
-| corner | overload (full scale) | VREF loop's least phase margin (degrees) | bandwidth with 10 pF and 1 nF on VREF (MHz) | offset (uA) |
+| corner | overload (full scale), from the sim run below | VREF loop's least phase margin (degrees) | bandwidth with 10 pF and 1 nF on VREF (MHz) | offset (uA) |
 |---|---|---|---|---|
 | tt | 1.27 | 64.1 | 17.9 | -0.39 (-0.05) |
 | slow_hot | 1.34 | 64.3 | 15.6 | -1.49 (-0.16) |
 | fast_cold | 1.20 | 64.0 | 20.0 | +0.50 (-0.01) |
 | cross_cold | 1.20 | 64.8 | 19.0 | +0.27 (-0.04) |
-| cross_hot | 1.33 | 63.7 | 16.4 | -0.70 (-0.05) |
+| cross_hot | 1.34 | 63.7 | 16.4 | -0.70 (-0.05) |
 | cold_low | 1.20 | 62.2 | 18.8 | -0.36 (-0.04) |
-| hot_low | 1.33 | 64.9 | 16.1 | -0.72 (-0.05) |
+| hot_low | 1.34 | 64.9 | 16.1 | -0.72 (-0.05) |
 
 - The gain spans 25.92 to 26.27 dB over the seven corners. The model reads it 0.04 to
   0.21 dB low.
@@ -230,28 +230,30 @@ brackets.
 
 ### Overload, VREF and supply rejection
 
-From the same run, for the datasheet:
+From `signoff sim signoff/cmia.toml overload --schematic` with the overload deck of commit
+5fba541, and the ac bench of the Results run, for the datasheet:
 
 | corner | VREF's largest move under overload (mV) | output under 20 times common-mode full scale (uA) | recovery after a 20 uA pulse (us) | supply rejection at 1 kHz, 1 MHz, 10 MHz (uA/V) |
 |---|---|---|---|---|
-| tt | 1.3 | 0.19 | 3.0 | 0.67, 8.6, 65 |
-| slow_hot | 2.9 | 0.38 | 1.5 | 0.16, 8.4, 58 |
-| fast_cold | 0.9 | 0.17 | 6.0 or more | 1.84, 8.9, 70 |
-| cross_cold | 0.9 | 0.17 | 4.9 | 1.78, 8.8, 68 |
-| cross_hot | 4.2 | 0.21 | 1.5 | 0.18, 8.6, 62 |
-| cold_low | 0.9 | 0.17 | 2.4 | 0.40, 8.7, 69 |
-| hot_low | 4.9 | 0.21 | 0.4 | 0.26, 8.7, 61 |
+| tt | 1.3 | 0.20 | 0.06 | 0.67, 8.6, 65 |
+| slow_hot | 2.9 | 0.38 | 0.07 | 0.16, 8.4, 58 |
+| fast_cold | 0.9 | 0.18 | 0.06 | 1.84, 8.9, 70 |
+| cross_cold | 0.9 | 0.18 | 0.06 | 1.78, 8.8, 68 |
+| cross_hot | 4.2 | 0.22 | 0.07 | 0.18, 8.6, 62 |
+| cold_low | 0.9 | 0.18 | 0.09 | 0.40, 8.7, 69 |
+| hot_low | 4.9 | 0.22 | 0.07 | 0.26, 8.7, 61 |
 
 - Before the class AB stage VREF fell from 1.20 to 0.79 V at 20 uA of differential input
   at tt and the output read -1.5 uA (design review DR27). A DC sweep at tt (outside CI) of
   the first class AB netlist, edited by hand before the tool drew it, kept VREF within 3 mV
   with 133 uA into VBUF one way and 114 uA the other.
 - The recovery is the time from the end of a 2 us pulse of 20 uA differential input until
-  the output is back within 0.2 uA of its value before, in a window of 6 us. At fast_cold it
-  had not come back within the window. In a run at tt of an earlier form of the deck
-  (outside CI), the output came back within 0.1 us to within 1 uA of its rest value and then
-  crept back over microseconds. We take the tail for the HBTs cooling after the overload
-  (the kit's model carries self-heating); no run has separated it yet.
+  the output is back within 0.2 uA of its value before.
+- The deck runs with Gear integration and reltol = 1e-4. With ngspice's defaults the time
+  step collapsed on an HBT at a pulse's edge at one corner and at up to eight of the 32
+  crossings, depending on the edges' speed. Also, the output then crept back over
+  microseconds after the positive pulse (3.0 us of recovery at tt in the Results run), a tail
+  that the tighter tolerance does not show.
 - The common-mode ramps to 40 uA on each input drive Y1 and Y2 to 0.5 V, and conveyors 1
   and 2 saturate, yet the output stays within 0.4 uA of its rest value.
 
@@ -320,6 +322,21 @@ the class AB buffer. Every run converged, the second time with rshunt as in sign
 | bandwidth | 15.2 MHz (ss, all wcs, 2.97 V, 125 C) | 19.3 MHz (ff, res bcs, cap bcs, hbt wcs, 3.63 V, -40 C) | 24.7 to 30.0 MHz |
 | supply at 3.3 V | 0.628 mA | 1.288 mA (ff, res bcs, cap bcs, hbt bcs, 125 C) | 0.63 to 1.288 mA |
 | E1 headroom | 0.3007 V (fs, res wcs, cap bcs, hbt bcs, 2.97 V, -40 C) | | 0.3008 V least |
+
+With the class AB buffer we ran the op, overload and vce benches at the 32 crossings of
+process (ss, ff, sf, fs), the passives (res, cap and hbt together at bcs or at wcs), 2.97 and
+3.63 V, and -40 and 125 C, outside CI: `signoff sim` with a scratch copy of the limits file
+that lists them, on the tree of commit ef0f960 for op and vce and with the overload deck of
+commit 5fba541. Every run converged.
+
+| figure | at the 32 crossings | where |
+|---|---|---|
+| largest VCE | 1.316 V | ss, all wcs, 3.63 V, -40 C |
+| largest VCE at 125 C | 1.281 V | fs, all wcs, 3.63 V |
+| least E1 headroom | 0.3011 V | fs, all wcs, 2.97 V, -40 C |
+| least overload figure | 1.10 | ff, all wcs, 2.97 V, -40 C |
+| supply at 3.3 V | at most 1.289 mA | ff, all bcs, 125 C |
+| offset | -1.51 to +0.50 uA | sf, all wcs, 2.97 V, 125 C; ff, all bcs, 3.63 V, -40 C |
 
 The cmrr bench, without mismatch, also ran at the 128 crossings with the code set at 27 C
 and 3.3 V. It chose code 15 or 16 each time, and CMRR lies between 79.5 dB (ff, res bcs, cap
