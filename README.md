@@ -78,7 +78,7 @@ Other targets:
 - `make rules` runs the project's own layout rules (rules/) on every layout in build/gds.
   `make test` runs it before signoff. doc/rules.md describes them.
 
-`bash .ci/run` on a clean clone, held to 2 cores, took 31 min 52 s at commit 57cb215, of
+`bash .ci/run` on a clean clone, held to 2 cores, took 36 min 26 s at commit cd78a20, of
 which `make test` is all but the installs. The verdict of each block is the last line that its
 `signoff run signoff/<block>.toml` prints in the output of `make test`, and the verdict of
 build/signoff/<block>/report.json. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
