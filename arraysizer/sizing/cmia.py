@@ -249,8 +249,8 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
                       for sub, *_rest in CONVEYORS.values())
         ib_c = bias[c.name]["ib1_ua"]
         rx3_c = conv[c.name]["C3"]["rx_ohm"]
-        # Conveyor 3's Z+ sinks Q4's base current at 2 IB beyond its cancellation source;
-        # the residuals of conveyors 1 and 2 meet at Y3 with opposite signs.
+        # Only Q4's base current at 2 IB in conveyor 3's Z+: today's offset is about ten times
+        # that, from the Z cancellation source against the X sink (design review DR29).
         alpha4 = tables["exccii_zplus"][c.name][round(ib_c, 3)]["alpha4_dc"]
         e1 = {inst: b["vref_v"] - vbe1[c.name][inst] - (i_y * r["r1"] if inst != "C3" else
                                                           full_out * (r["r6"] + rx3_c))

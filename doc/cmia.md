@@ -78,8 +78,8 @@ The VREF pin sits behind RS, 10 kohm of rppd, outside the loop.
   full scale: R1 and R3 their input currents, 2 x 20 x (2 + 0.5) uA, and R5 and R6 three
   conveyor terminals, each at most its C4 source, 4 IB at the largest IB. That is 356 uA. It
   runs one 10/0.5 um pmos unit at each corner at Vsg 1.2 V and Vsd 0.6 V (76 uA at cold_low,
-  the least) and takes 5 units. The sink, 120/0.5 um, sinks that current with O1 well under
-  the supply.
+  the least) and takes 5 units. The tool does not size the sink (120/0.5 um); the overload
+  bench holds VREF within 5 mV at every corner.
 - With 1 IB at rest in the output devices, the buffer's output impedance took the
   bandwidth at slow_hot from 15.6 to 12.8 MHz (the ac deck on both netlists, outside CI).
   With 2 IB it is back. More decoupling lowers it, as in the first prototype, where the
