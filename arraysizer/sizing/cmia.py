@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ..kit.runner import run_many
 from ..kit.tables import TableError, operating_points
-from ..model import amplifier, conveyor, mismatch
+from ..model import amplifier, conveyor, mismatch, offset
 from ..model.ports import Conveyor
 from ..netlist import Cell, Instance
 from . import buffer, exccii, trim
@@ -154,7 +154,7 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
     cold = crossings(corners, cold_temp, sorted({c.vdd for c in corners}))
     rp_probe = {"RP": [d for d in cell.devices if d.name.split("_")[0] == "RP"]}
     cold_runs = run_many({x.name: bias_deck(cell, x, rp_probe) for x in cold}, work / "cold")
-    offset = max(max(vbe1[c.name]["C1"], vbe1[c.name]["C2"]) - bias[c.name]["vbe_a_v"]
+    vbe_spread = max(max(vbe1[c.name]["C1"], vbe1[c.name]["C2"]) - bias[c.name]["vbe_a_v"]
                  for c in corners if c.temp == cold_temp)
     room = {c.name: (bias[c.name]["vref_v"] - max(vbe1[c.name]["C1"], vbe1[c.name]["C2"])
                      - t["e1_headroom_v"], res_scale[c.name]) for c in corners}
@@ -162,7 +162,7 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
         b = cold_runs[x.name]
         if "r_rp_ohm" not in b or "vbe_a_v" not in b:
             raise TableError(f"bias replica at {x.name}: printed no r_rp_ohm or vbe_a_v")
-        room[x.name] = (b["vref_v"] - b["vbe_a_v"] - offset - t["e1_headroom_v"],
+        room[x.name] = (b["vref_v"] - b["vbe_a_v"] - vbe_spread - t["e1_headroom_v"],
                         b["r_rp_ohm"] / bias["tt"]["r_rp_ohm"])
     r1_bound = {name: v / (i_y * s) for name, (v, s) in room.items()}
     tightest = min(r1_bound, key=r1_bound.get)
@@ -249,9 +249,12 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
                       for sub, *_rest in CONVEYORS.values())
         ib_c = bias[c.name]["ib1_ua"]
         rx3_c = conv[c.name]["C3"]["rx_ohm"]
-        # Only Q4's base current at 2 IB in conveyor 3's Z+: today's offset is about ten times
-        # that, from the Z cancellation source against the X sink (design review DR29).
-        alpha4 = tables["exccii_zplus"][c.name][round(ib_c, 3)]["alpha4_dc"]
+        rest = {inst: offset.conveyor_rest(tables[sub][c.name][round(ib_c, 3)], ib_c * 1e-6, c.temp,
+                                           exccii.VARIANTS[sub]["1"])
+                for inst, (sub, *_rest) in CONVEYORS.items()}
+        tap = offset.tap_ohm(rd["r_ohm"] * res_scale[c.name], RESET_CODE, trim.TAPS)
+        rest_out = offset.amplifier_offset(rest, r, {k: v["rx_ohm"] for k, v in conv[c.name].items()},
+                                           tap)
         e1 = {inst: b["vref_v"] - vbe1[c.name][inst] - (i_y * r["r1"] if inst != "C3" else
                                                           full_out * (r["r6"] + rx3_c))
               for inst in CONVEYORS}
@@ -262,7 +265,9 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
             "ib_ua": round(b["ib1_ua"], 3), "vref_v": round(b["vref_v"], 4),
             "vce_b_v": round(b["vce_b_v"], 4),
             "e1_headroom_v": round(float(min(e1.values())), 4),
-            "offset_ua": round(-2 * ib_c * (1 - alpha4), 4),
+            "offset_ua": round(rest_out["offset_a"] * 1e6, 4),
+            "offset_parts_ua": {k[:-2]: round(v * 1e6, 4) for k, v in rest_out.items()
+                                if k != "offset_a"},
             "rx_ohm": {k: round(float(v["rx_ohm"]), 2) for k, v in conv[c.name].items()},
             "resistors_ohm": {k: round(v, 2) for k, v in r.items()},
         }
