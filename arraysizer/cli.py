@@ -163,7 +163,8 @@ def netlist(root: Path) -> Path:
             text = (root / SIZING.parent / f"{name}.spice").read_text()
             cells[name] = read_subckt(text, name)
         cell = amplifier(record["resistors"], record["ptat_ratio"], record["cell"],
-                         record["vref_buffer"]["source_units"])
+                         record["vref_buffer"]["source_units"],
+                         tuple(record["base_mirror"]["units"]))
     except FileNotFoundError as exc:
         raise BuildError(f"no {exc.filename}: run the build first") from exc
     except json.JSONDecodeError as exc:

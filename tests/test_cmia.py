@@ -185,7 +185,8 @@ def test_the_multiplexer_shares_only_its_ends_with_the_analog_part():
         nets = set(d.nets.values()) if hasattr(d.nets, "values") else set(d.nets)
         (trim if d.name.startswith(TRIM_DEVICES) else rest).update(nets)
     taps = {"TB", "IN2"} | {f"RD_{k}" for k in range(1, 31)}
-    assert trim & rest == {"VDD", "VSS", "IN1", "Y1", "Y2"} | taps
+    # Y1's switches end at Y1_2, where RY, the copy of the tap's resistance, takes over
+    assert trim & rest == {"VDD", "VSS", "IN1", "Y1_2", "Y2"} | taps
 
 
 def _levels(cell, code):

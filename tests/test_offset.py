@@ -15,7 +15,7 @@ def _table(**currents):
     base current; the Z devices as given."""
     base4 = 2 * IB * (1 - ALPHA4)
     i = dict(ME1=2 * IB, MX=2 * IB, MPS=IB + base4, MPF=4 * IB, MND=2 * IB,
-             MPK=2 * IB, MNO=2 * IB, MPO=2 * IB, MNK=2 * IB)
+             MPK=4 * IB, MNO=2 * IB, MXK=2 * IB, MPO=2 * IB, MNK=2 * IB)
     i.update(currents)
     return {"mos": {tag: {"id_a": value} for tag, value in i.items()},
             "alpha4_dc": ALPHA4, "beta1": 499.0}
@@ -45,9 +45,9 @@ def test_a_stronger_e1_sink_lowers_x():
     assert _rest(_table(ME1=2.02 * IB))["vxy_v"] < 0
 
 
-def test_the_zplus_residual_is_the_cancel_source_against_the_copy():
-    r = _rest(_table(MPK=2 * IB + 1e-6, MNO=2 * IB - 0.5e-6))
-    assert r["z_a"] == pytest.approx(1.5e-6)
+def test_the_zplus_residual_is_the_replica_source_against_the_copy_and_the_replica_sink():
+    r = _rest(_table(MPK=4 * IB + 1e-6, MNO=2 * IB - 0.5e-6, MXK=2 * IB + 0.2e-6))
+    assert r["z_a"] == pytest.approx(1.3e-6)
 
 
 def test_a_strong_x_sink_carries_through_the_fold_with_opposite_signs():
@@ -67,7 +67,7 @@ def test_a_hot_loop_scales_with_vt():
     assert ratio == pytest.approx(vt_v(125.0) / vt_v(27.0))
 
 
-@pytest.mark.parametrize("tag", ["ME1", "MPS", "MX", "MPK", "MNO"])
+@pytest.mark.parametrize("tag", ["ME1", "MPS", "MX", "MPK", "MNO", "MXK"])
 def test_a_missing_current_fails(tag):
     table = _table()
     del table["mos"][tag]
@@ -168,3 +168,45 @@ def test_the_tap_resistance_is_greatest_mid_divider_and_zero_at_the_ends():
     assert offset.tap_ohm(15500.0, 15, 32) == pytest.approx(offset.tap_ohm(15500.0, 16, 32))
     with pytest.raises(offset.OffsetError):
         offset.tap_ohm(15500.0, 32, 32)
+
+
+
+# THE BASE-CURRENT MIRROR
+
+def test_the_base_ratio_adds_the_z_and_loop_terms_to_q1s_own():
+    # 1 + (2 R6 + 14 Rx) / R5: 1 + (3000 + 9800) / 8000
+    assert offset.base_ratio(8000.0, 1500.0, 700.0) == pytest.approx(2.6)
+
+
+def test_the_base_ratio_cancels_the_base_currents_at_out():
+    ib = 0.1e-6
+    k = offset.base_ratio(R["r5"], R["r6"], RX["C3"])
+    # Q1's base current at Y3, Q4's in Z+ (2 Ib) and Q4's in the loop (X lower by 12 Rx Ib)
+    rest = _amp(C3_base1_a=ib, C3_z_a=-2 * ib, C3_vxy_v=-12 * RX["C3"] * ib)
+    out = offset.amplifier_offset(rest, R, RX, 0.0, compensation_a=k * ib)
+    assert out["offset_a"] == pytest.approx(0.0, abs=1e-15)
+    assert offset.amplifier_offset(rest, R, RX, 0.0)["offset_a"] < 0
+
+
+@pytest.mark.parametrize("ratio,units", [(2.72, (4, 11)), (2.67, (3, 8)), (3.0, (1, 3)),
+                                         (0.5, (2, 1)), (1.26, (4, 5))])
+def test_the_mirror_takes_the_nearest_ratio_with_the_fewest_units(ratio, units):
+    assert offset.mirror_units(ratio) == units
+
+
+@pytest.mark.parametrize("bad", [0.0, -1.0, math.nan, math.inf])
+def test_a_bad_mirror_ratio_fails(bad):
+    with pytest.raises(offset.OffsetError):
+        offset.mirror_units(bad)
+
+
+@pytest.mark.parametrize("r5,r6,rx", [(0.0, 1500.0, 700.0), (8000.0, -1.0, 700.0), (8000.0, 1500.0, 0.0)])
+def test_a_resistance_that_is_not_positive_fails(r5, r6, rx):
+    with pytest.raises(offset.OffsetError):
+        offset.base_ratio(r5, r6, rx)
+
+
+def test_y1s_copy_of_the_tap_resistance_cancels_it():
+    out = offset.amplifier_offset(_amp(C1_base1_a=0.1e-6, C2_base1_a=0.1e-6), R, RX, 3000.0,
+                                  dummy_ohm=3000.0)
+    assert out["rc_a"] == pytest.approx(0.0, abs=1e-18)

@@ -49,7 +49,8 @@ def test_translinear_loop_tops_out_one_vbe_above_y():
     assert d["Q41"].nets["b"] == d["Q3"].nets["c"] == d["Q3"].nets["b"] == "B4"
     # No diode above the loop top: B4 is no HBT's emitter.
     assert not [q for q in cell.devices if q.model == "npn13G2" and q.nets["e"] == "B4"]
-    assert d["MPS"].model == "sg13_hv_pmos" and d["MPS"].nets["d"] == "B4"
+    assert d["MPSC"].model == "sg13_hv_pmos" and d["MPSC"].nets["d"] == "B4"
+    assert d["MPS"].nets["d"] == d["MPSC"].nets["s"] and d["MPS"].nets["s"] == "VDD"
 
 
 def test_collector_chains_are_cascoded_from_the_emitter_side():
@@ -86,7 +87,7 @@ def test_every_z_output_is_cascoded_on_both_sides():
         cell = _cell(name)
         for z in (p for p in cell.ports if p.startswith("Z")):
             drains = [m for m in _on(cell, z) if m.nets.get("d") == z]
-            assert sorted(m.model for m in drains) == ["sg13_hv_nmos", "sg13_hv_pmos"], z
+            assert {m.model for m in drains} == {"sg13_hv_nmos", "sg13_hv_pmos"}, z
             for m in drains:
                 assert m.nets["s"] not in ("VDD", "VSS"), f"{z}: {m.name} is not a cascode"
 
@@ -138,3 +139,17 @@ def test_a_garbled_netlist_fails_to_read(text, says):
     from arraysizer.netlist import read_subckt
     with pytest.raises(ValueError, match=says):
         read_subckt(text, "c")
+
+
+
+def test_each_z_cancellation_is_built_of_replicas_of_the_fold_source_and_the_x_sink():
+    d = {x.name: x for x in _cell().devices}
+    size = lambda name: (d[name].model, d[name].w_um, d[name].l_um, d[name].ng, d[name].nets["g"])
+    # Z+: the fold source's replica sources into Z, the X sink's replica sinks from it
+    assert size("MPK1") == size("MPF1") and d["MPKC1"].nets["d"] == "Z1P"
+    assert size("MXK1") == size("MX1") and d["MXKC1"].nets["d"] == "Z1P"
+    assert d["MPKC1"].nets["g"] == d["MFC1"].nets["g"] == "X1"
+    # Z-: a replica fold at half scale into a diode, copied twice by the cancel sink
+    assert d["MPR1"].w_um * 2 == d["MPF1"].w_um and d["MXR1"].w_um * 2 == d["MX1"].w_um
+    assert d["MNR1"].nets["g"] == d["MNRC1"].nets["d"] == d["MNK1"].nets["g"] == "DR1"
+    assert d["MNK1"].w_um == 2 * d["MNR1"].w_um and d["MNKC1"].nets["d"] == "Z1N"

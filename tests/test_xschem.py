@@ -14,7 +14,7 @@ REFERENCE = Path("cells/exccii.spice")
 SUBCELLS = ("exccii_zminus", "exccii_zplus")
 AMPLIFIER_GENERATOR = "tests/test_xschem.py"
 RESISTORS = {r: {"legs": 31 if r == "RD" else 2, "w_um": 2.0, "l_um": 10.0}
-             for r in ("R1", "R3", "RT", "RD", "RC", "R5", "R6", "RP", "RR", "RS")}
+             for r in ("R1", "R3", "RT", "RD", "RC", "R5", "R6", "RP", "RR", "RS", "RY")}
 
 
 def _cell():

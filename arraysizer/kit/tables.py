@@ -233,7 +233,8 @@ def pass2_deck(cell: Cell, corner: Corner, ib_a: float, vy_v: float, vz_v: float
     d.put(dev("Q1"), "q1y", c="c1", b="q1yb", e="q1ye")
     d.add(f"Ve1 e1 0 dc {lv['E1']:.6f} ac 0", f"Vb4 b4 0 dc {lv['B4']:.6f} ac 0")
     d.put(dev("ME1"), "ME1", d="e1", g="ib", s="0")
-    d.put(dev("MPS"), "MPS", d="b4", g="pbc", s="vdd")
+    d.put(dev("MPS"), "MPS", d="pst", g="pbc", s="vdd")
+    d.put(dev("MPSC"), "MPSC", d="b4", g="vbp", s="pst")
 
     # X BRANCHES: Q4 is an ideal sink of its collector current
     xs = [x.name[2:] for x in cell.devices if x.name.startswith("Q4")]
@@ -253,8 +254,10 @@ def pass2_deck(cell: Cell, corner: Corner, ib_a: float, vy_v: float, vz_v: float
         if f"MNO{k}" in has:
             d.put(dev(f"MNOC{k}"), f"MNOC{t}", d=f"zp{t}", g="vbn", s=f"no{t}")
             d.put(dev(f"MNO{k}"), f"MNO{t}", d=f"no{t}", g=f"d4{t}", s="0")
-            d.put(dev(f"MPKC{k}"), f"MPKC{t}", d=f"zp{t}", g="vbp", s=f"pk{t}")
+            d.put(dev(f"MPKC{k}"), f"MPKC{t}", d=f"zp{t}", g=f"gx{t}", s=f"pk{t}")
             d.put(dev(f"MPK{k}"), f"MPK{t}", d=f"pk{t}", g="pbc", s="vdd")
+            d.put(dev(f"MXKC{k}"), f"MXKC{t}", d=f"zp{t}", g="vbn", s=f"xk{t}")
+            d.put(dev(f"MXK{k}"), f"MXK{t}", d=f"xk{t}", g="ib", s="0")
         if f"MPO{k}" in has:
             d.put(dev(f"MNMC{k}"), f"MNMC{t}", d=f"pm{t}", g="vbn", s=f"nm{t}")
             d.put(dev(f"MNM{k}"), f"MNM{t}", d=f"nm{t}", g=f"d4{t}", s="0")
@@ -262,8 +265,14 @@ def pass2_deck(cell: Cell, corner: Corner, ib_a: float, vy_v: float, vz_v: float
             d.put(dev(f"MPM{k}"), f"MPM{t}", d=f"ps{t}", g=f"pm{t}", s="vdd")
             d.put(dev(f"MPOC{k}"), f"MPOC{t}", d=f"zn{t}", g="vbp", s=f"po{t}")
             d.put(dev(f"MPO{k}"), f"MPO{t}", d=f"po{t}", g=f"pm{t}", s="vdd")
+            d.put(dev(f"MPR{k}"), f"MPR{t}", d=f"pr{t}", g="pbc", s="vdd")
+            d.put(dev(f"MPRC{k}"), f"MPRC{t}", d=f"dr{t}", g=f"gx{t}", s=f"pr{t}")
+            d.put(dev(f"MXRC{k}"), f"MXRC{t}", d=f"dr{t}", g="vbn", s=f"nxr{t}")
+            d.put(dev(f"MXR{k}"), f"MXR{t}", d=f"nxr{t}", g="ib", s="0")
+            d.put(dev(f"MNRC{k}"), f"MNRC{t}", d=f"dr{t}", g="vbn", s=f"nr{t}")
+            d.put(dev(f"MNR{k}"), f"MNR{t}", d=f"nr{t}", g=f"dr{t}", s="0")
             d.put(dev(f"MNKC{k}"), f"MNKC{t}", d=f"zn{t}", g="vbn", s=f"nk{t}")
-            d.put(dev(f"MNK{k}"), f"MNK{t}", d=f"nk{t}", g="ib", s="0")
+            d.put(dev(f"MNK{k}"), f"MNK{t}", d=f"nk{t}", g=f"dr{t}", s="0")
     plus, minus = f"MNO{first}" in has, f"MPO{first}" in has
 
     # HBT small signal: Q1 and a stack diode at IB, Q4 at 2 IB; re and beta at 1 kHz, where

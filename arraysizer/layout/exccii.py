@@ -225,7 +225,9 @@ class Builder(Router):
         for row in rows:
             if previous is not None:
                 y += ROW_GAP_UM[previous.kind == row.kind and row.kind != "hbt"]
-            self.place_row(row, y + (0.0 if row.kind == "hbt" else RING_RISE_UM), width)
+            # An HBT row has no ring of its own, but a loose block's ring reaches below it.
+            ringed = row.kind != "hbt" or row.loose
+            self.place_row(row, y + (RING_RISE_UM if ringed else 0.0), width)
             extra = self.assign_tracks(row)
             columns = self.columns(row)
             placed.append((row, columns))

@@ -26,6 +26,7 @@ RESISTORS = {                     # name: (from, to)
     "RP": ("EB", "VSS"),          # PTAT: IB = VT ln N / RP
     "RR": ("VR0", "BA"),          # lifts VREF one IB x RR above Vbe
     "RS": ("VBUF", "VREF"),       # the VREF pin, outside the buffer's loop
+    "RY": ("Y1_2", "Y1"),         # Y1's copy of the reset tap's source resistance
 }
 
 # Bias and buffer devices: w, l in um and fingers. Every bias leg is one pmos unit at IB.
@@ -54,6 +55,7 @@ SOURCE_UNITS = 5
 # IB the buffer's output impedance took the bandwidth at slow_hot from 15.6 to 12.8 MHz.
 SINK_REPLICA = {"w_um": 60.0, "l_um": 0.5, "ng": 6}         # half the sink
 SOURCE_REPLICA = {"w_um": 5.0, "l_um": 0.5, "ng": 1}        # half a source unit
+BASE_UNIT = {"w_um": 4.0, "l_um": 2.0, "ng": 1}             # the base-current mirror, weak inversion
 COMPENSATION_UM = 26.0            # cap_cmim side, about 1 pF
 DECOUPLING_UM = 36.0              # cap_cmim side, about 2 pF
 
@@ -124,10 +126,12 @@ def multiplexer() -> list:
     return out
 
 
-def build(resistors: dict, n_ratio: int, name: str = "cmia", source_units: int = SOURCE_UNITS) -> Cell:
+def build(resistors: dict, n_ratio: int, name: str = "cmia", source_units: int = SOURCE_UNITS,
+          base_mirror: tuple = (3, 8)) -> Cell:
     """The amplifier: PTAT bias with start-up, the VREF buffer, three conveyors and the
     rppd resistors. resistors: {name: {"legs", "w_um", "l_um"}} for every RESISTORS entry;
-    source_units: the buffer's output source in SOURCE_UNIT devices."""
+    source_units: the buffer's output source in SOURCE_UNIT devices; base_mirror: the
+    base-current mirror's input and output in BASE_UNIT devices."""
     missing = sorted(set(RESISTORS) - set(resistors))
     if missing:
         raise ValueError(f"{name}: no size for resistor(s) {missing}")
@@ -135,6 +139,9 @@ def build(resistors: dict, n_ratio: int, name: str = "cmia", source_units: int =
         raise ValueError(f"{name}: the PTAT area ratio must be 2 or more, got {n_ratio}")
     if source_units < 1:
         raise ValueError(f"{name}: the buffer's output source needs a unit, got {source_units}")
+    if len(base_mirror) != 2 or min(base_mirror) < 1:
+        raise ValueError(f"{name}: the base-current mirror needs its input and output units, "
+                         f"got {base_mirror}")
     cell = Cell(name, list(PORTS))
     add = cell.add
     u = PMOS_UNIT
@@ -196,11 +203,25 @@ def build(resistors: dict, n_ratio: int, name: str = "cmia", source_units: int =
         _cmim("CC", "VBUF", "O1", COMPENSATION_UM, "buffer compensation"),
         _cmim("CD", "VBUF", "VSS", DECOUPLING_UM, "VREF decoupling"))
 
+    # BASE-CURRENT COMPENSATION
+    # A replica of Q1 at IB draws its base current from a pmos diode, and the mirror puts
+    # base_mirror[1] / base_mirror[0] times that current into Y3. It cancels Q1's base current
+    # at Y3, Q4's in conveyor 3's Z+ and Q4's in conveyor 3's loop, which all reach OUT with
+    # one sign (design review DR31).
+    inputs, outputs = base_mirror
+    add(pmos("MPI4", "NQ", "VBP", "VDD", u, 1, "IB of the base-current replica"),
+        nmos("MNQD", "NQ", "NQ", "VSS", FIXED["load"], 1, "base-current replica, sink diode"),
+        nmos("MNQ", "EQ", "NQ", "VSS", FIXED["load"], 1, "base-current replica, emitter sink"),
+        npn("QR", "VDD", "BQ", "EQ", 1, "base-current replica of Q1"),
+        pmos("MPQD", "BQ", "BQ", "VDD", BASE_UNIT, inputs, "base-current mirror, diode"),
+        pmos("MPQ", "Y3", "BQ", "VDD", BASE_UNIT, outputs, "base-current mirror, into Y3"))
+
     # INPUT SWITCHES AND TRIM MULTIPLEXER
     # Y2 meets two switches in series for every code, so Y1 reads IN1 through two always-on
     # switches of the same size: Q1's base current meets the same on-resistance on both
-    # sides (design review DR19).
-    chain = ["IN1", "Y1_1", "Y1"]
+    # sides (design review DR19). RY copies the reset tap's source resistance, half of the
+    # divider's middle.
+    chain = ["IN1", "Y1_1", "Y1_2"]
     for k in range(len(chain) - 1):
         add(nmos(f"MSY{k + 1}", chain[k + 1], "VDD", chain[k], SWITCH, 1,
                  f"Y1 switch {k + 1}, always on"))

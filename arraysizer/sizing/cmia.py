@@ -231,8 +231,14 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
     vref_buffer = {"terminal_ratio": ratio, "current_max_ua": round(current, 2),
                    "unit_ua": {k: round(v, 2) for k, v in unit.items()}, "source_units": units}
 
+    # OFFSET: Y1'S TAP COPY AND THE BASE-CURRENT MIRROR
+    sized["RY"] = resistor(offset.tap_ohm(rd["r_ohm"], RESET_CODE, trim.TAPS), 1, DIVIDER_W_UM)
+    compensation = offset.base_ratio(r5["r_ohm"], r6["r_ohm"], rx3)
+    mirror = offset.mirror_units(compensation)
+    base_mirror = {"ratio": round(compensation, 4), "units": list(mirror)}
+
     # FINAL CELL AT EVERY CORNER
-    cell = build(sized, n_ratio, source_units=units)
+    cell = build(sized, n_ratio, source_units=units, base_mirror=mirror)
     probes = {name: [d for d in cell.devices if d.name.split("_")[0] == name]
               for name in SIGNAL_RESISTORS + ("RP",)}
     final = bias_runs(cell, corners, probes, row_vdd, work / "final")
@@ -253,8 +259,10 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
                                            exccii.VARIANTS[sub]["1"])
                 for inst, (sub, *_rest) in CONVEYORS.items()}
         tap = offset.tap_ohm(rd["r_ohm"] * res_scale[c.name], RESET_CODE, trim.TAPS)
-        rest_out = offset.amplifier_offset(rest, r, {k: v["rx_ohm"] for k, v in conv[c.name].items()},
-                                           tap)
+        rest_out = offset.amplifier_offset(
+            rest, r, {k: v["rx_ohm"] for k, v in conv[c.name].items()}, tap,
+            dummy_ohm=sized["RY"]["r_ohm"] * res_scale[c.name],
+            compensation_a=mirror[1] / mirror[0] * rest["C3"]["base1_a"])
         e1 = {inst: b["vref_v"] - vbe1[c.name][inst] - (i_y * r["r1"] if inst != "C3" else
                                                           full_out * (r["r6"] + rx3_c))
               for inst in CONVEYORS}
@@ -304,6 +312,7 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
         "crossings": {"supply_ma": budget, "e1_headroom_v": e1_cross},
         "mismatch": spread,
         "vref_buffer": vref_buffer,
+        "base_mirror": base_mirror,
         "trim": {k: (round(v, 8) if isinstance(v, float) else v) for k, v in trimmed.items()},
         "devices": [d.as_dict() for d in cell.devices],
         "conveyors": {c: {k: {n: (round(v, 6) if isinstance(v, float) else v)

@@ -13,6 +13,7 @@ from .rppd import body_fraction, resistor, width_um
 
 F_GAIN_HZ = 10e3              # the ac row's gain frequency
 IB_PIN_V = 0.8                # a conveyor's IB port, about one Vgs: the bias replica's load
+Y3_HOLD_V = 1.2               # Y3, where the base-current mirror ends, sits at VREF
 SIGNAL_RESISTORS = ("R1", "R3", "RT", "RC", "R5", "R6")
 
 
@@ -25,12 +26,13 @@ def bias_deck(cell: Cell, corner, probes: dict) -> str:
     node = lambda n: {"VSS": "0", "VDD": "vdd"}.get(n, n.lower())
     d = Deck("* arraysizer cmia bias replica", corner)
     for x in cell.devices:
-        if isinstance(x, Instance) or x.name.split("_")[0] in SIGNAL_RESISTORS + ("RD",) \
+        if isinstance(x, Instance) or x.name.split("_")[0] in SIGNAL_RESISTORS + ("RD", "RY") \
                 or x.name.startswith(TRIM_DEVICES):
             continue
         d.add(x.instance(f"X{x.name}", {t: node(n) for t, n in x.nets.items()}))
     for k in range(1, len(CONVEYORS) + 1):
         d.add(f"Vib{k} ib{k} 0 {IB_PIN_V}")
+    d.add(f"Vy3 y3 0 {Y3_HOLD_V}")
     for name, devices in probes.items():
         a, b = RESISTORS[name]
         for x in devices:

@@ -19,8 +19,10 @@ VARIANTS = {
 FOLD_CASCODE_UNITS = 8
 
 # Devices of each X branch: the name is the base and the X's index.
-X_DEVICES = ("Q4", "MXC", "MX", "MPF", "MFC", "MNDC", "MND", "MNOC", "MNO", "MPKC", "MPK",
-             "MNMC", "MNM", "MPMC", "MPM", "MPOC", "MPO", "MNKC", "MNK")
+X_DEVICES = ("Q4", "MXC", "MX", "MPF", "MFC", "MNDC", "MND",
+             "MNOC", "MNO", "MPKC", "MPK", "MXKC", "MXK",
+             "MNMC", "MNM", "MPMC", "MPM", "MPOC", "MPO", "MNKC", "MNK",
+             "MPR", "MPRC", "MXR", "MXRC", "MNR", "MNRC")
 
 
 def replica_tag(name: str, outputs: dict) -> str:
@@ -77,12 +79,16 @@ def build(sizes: dict, outputs: dict | None = None, name: str = "exccii") -> Cel
         pmos("MP0", "PB0", "PBC", "VDD", p, 1, "pmos reference, main (wide-swing)"))
 
     # INPUT LOOP
+    # The stack source has a cascode, so that it sits at the pmos reference's Vsd and its
+    # current does not move with VDD (design review DR31). The E1 sink has none: E1 is only
+    # 0.3 V at the top of the IB range.
     add(npn("Q1", "C1", "Y", "E1", 1, "emitter follower from Y"),
         npn("Q2", "N2", "N2", "E1", 1, "stack diode"),
         npn("Q3", "B4", "B4", "N2", 1, "stack diode, the loop top B4 = Y + Vbe"),
         nmos("MC1", "VDD", "B4", "C1", sizes["q1_cascode"], 1, "Q1 collector cascode, gate at B4"),
         nmos("ME1", "E1", "IB", "VSS", n, 2, "E1 sink: Q1 and the stack, 2 IB"),
-        pmos("MPS", "B4", "PBC", "VDD", sizes["pmos_stack"], 1, "stack source, IB"))
+        pmos("MPS", "PST", "PBC", "VDD", sizes["pmos_stack"], 1, "stack source, IB"),
+        pmos("MPSC", "B4", "VBP", "PST", pc, 1, "stack source, cascode"))
 
     for k, polarities in outputs.items():
         x, c4, d4 = f"X{k}", f"C4{k}", f"D4{k}"
@@ -96,23 +102,39 @@ def build(sizes: dict, outputs: dict | None = None, name: str = "exccii") -> Cel
             nmos(f"MNDC{k}", d4, "VBN", f"ND{k}", nc, 2, "fold mirror input, cascode"),
             nmos(f"MND{k}", f"ND{k}", d4, "VSS", n, 2, "fold mirror input, main (wide-swing)"))
 
-        # Z+: THE NMOS MIRROR SINKS, A PMOS SOURCE CANCELS 2 IB
+        # Z+: THE NMOS MIRROR SINKS, REPLICAS OF THE FOLD SOURCE AND THE X SINK CANCEL
+        # The fold carries 4 IB of pmos less 2 IB of nmos at rest; the cancellation is built
+        # of the same two, so that the pmos and nmos units' ratio drops out (DR29, DR31). The
+        # fold source's replica has its cascode's gate on X, so that its drain sits near C4 as
+        # the fold source's does. At twice the folded cascode's density it sits 30 to 50 mV
+        # lower and loads X half as much as at equal density; the offset moved 0.05 uA.
         if "P" in polarities:
             z = f"Z{k}P"
             add(nmos(f"MNOC{k}", z, "VBN", f"NO{k}", nc, 2, f"Z{k}+ output, cascode"),
                 nmos(f"MNO{k}", f"NO{k}", d4, "VSS", n, 2, f"Z{k}+ output, main"),
-                pmos(f"MPKC{k}", z, "VBP", f"PK{k}", pc, 2, f"Z{k}+ 2 IB cancel source, cascode"),
-                pmos(f"MPK{k}", f"PK{k}", "PBC", "VDD", p, 2, f"Z{k}+ 2 IB cancel source, main"))
+                pmos(f"MPKC{k}", z, x, f"PK{k}", pc, FOLD_CASCODE_UNITS,
+                     f"Z{k}+ fold source replica, cascode"),
+                pmos(f"MPK{k}", f"PK{k}", "PBC", "VDD", p, 4, f"Z{k}+ fold source replica, 4 IB"),
+                nmos(f"MXKC{k}", z, "VBN", f"XK{k}", nc, 2, f"Z{k}+ X sink replica, cascode"),
+                nmos(f"MXK{k}", f"XK{k}", "IB", "VSS", n, 2, f"Z{k}+ X sink replica, 2 IB"))
 
-        # Z-: AN NMOS COPY INTO A PMOS MIRROR, AN NMOS SINK CANCELS 2 IB
+        # Z-: AN NMOS COPY INTO A PMOS MIRROR, A COPY OF A REPLICA FOLD CANCELS
+        # The replica fold runs at half scale, one IB, and the cancel sink doubles it.
         if "N" in polarities:
-            z, pm = f"Z{k}N", f"PM{k}"
+            z, pm, dr = f"Z{k}N", f"PM{k}", f"DR{k}"
             add(nmos(f"MNMC{k}", pm, "VBN", f"NM{k}", nc, 2, f"Z{k}- nmos copy, cascode"),
                 nmos(f"MNM{k}", f"NM{k}", d4, "VSS", n, 2, f"Z{k}- nmos copy, main"),
                 pmos(f"MPMC{k}", pm, "VBP", f"PS{k}", pc, 2, f"Z{k}- pmos mirror input, cascode"),
                 pmos(f"MPM{k}", f"PS{k}", pm, "VDD", p, 2, f"Z{k}- pmos mirror input, main (wide-swing)"),
                 pmos(f"MPOC{k}", z, "VBP", f"PO{k}", pc, 2, f"Z{k}- output, cascode"),
                 pmos(f"MPO{k}", f"PO{k}", pm, "VDD", p, 2, f"Z{k}- output, main"),
-                nmos(f"MNKC{k}", z, "VBN", f"NK{k}", nc, 2, f"Z{k}- 2 IB cancel sink, cascode"),
-                nmos(f"MNK{k}", f"NK{k}", "IB", "VSS", n, 2, f"Z{k}- 2 IB cancel sink, main"))
+                pmos(f"MPR{k}", f"PR{k}", "PBC", "VDD", p, 2, f"Z{k}- fold source replica, 2 IB"),
+                pmos(f"MPRC{k}", dr, x, f"PR{k}", pc, FOLD_CASCODE_UNITS // 2,
+                     f"Z{k}- fold source replica, cascode"),
+                nmos(f"MXRC{k}", dr, "VBN", f"NXR{k}", nc, 1, f"Z{k}- X sink replica, cascode"),
+                nmos(f"MXR{k}", f"NXR{k}", "IB", "VSS", n, 1, f"Z{k}- X sink replica, IB"),
+                nmos(f"MNRC{k}", dr, "VBN", f"NR{k}", nc, 1, f"Z{k}- replica fold mirror input, cascode"),
+                nmos(f"MNR{k}", f"NR{k}", dr, "VSS", n, 1, f"Z{k}- replica fold mirror input (wide-swing)"),
+                nmos(f"MNKC{k}", z, "VBN", f"NK{k}", nc, 2, f"Z{k}- cancel sink, cascode"),
+                nmos(f"MNK{k}", f"NK{k}", dr, "VSS", n, 2, f"Z{k}- cancel sink, copy of the replica fold"))
     return cell

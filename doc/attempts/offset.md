@@ -1,0 +1,42 @@
+# Offset row: attempts
+
+The offset row holds the amplifier's output at zero input within 0.5 uA at every corner
+(design review DR29). It was -1.49 to +0.50 uA before this work. It is -0.84 to -0.16 uA on
+the committed netlist and still misses at four corners, so it stays in signoff/pending. The
+tool predicts it within 0.05 uA at every corner (doc/cmia.md, section "Offset").
+
+## Where the offset comes from
+
+The tool's model (arraysizer/model/offset.py) splits the output at rest into:
+
+- each Z output's residual with X unloaded, read from the conveyor's replica tables;
+- RC's current, from Y2's base current across the trim tap's resistance and the two loops'
+  X-Y voltages;
+- Y3's current, the Z residuals of conveyors 1 and 2 less Q1's base current in conveyor 3,
+  gained by R5 / (R6 + Rx) into X3;
+- conveyor 3's loop, X3 - Y3 = VT ln(I2 I3 / (I1 I4 / 2)), which drives R6.
+
+What is left on the committed netlist is the last term. The E1 sink ME1 sits at Vds = E1,
+0.35 V cold and 0.61 V hot, and the X sink and the pmos reference's sink, which set Q4's and
+the stack's currents, sit near 0.29 V behind their cascodes. ME1 then carries about 2 % too
+much at 125 C, Q1 takes all of it, and X falls by about 1 mV. Into R6 that is -0.4 to
+-0.5 uA at the hot corners.
+
+## Attempts
+
+Each row is one change tried, with the run that measured it. The study runs are
+`signoff sim signoff/cmia.toml op --schematic --out build/offset_study/op`, then
+`python3 doc/attempts/offset_study.py build/offset_study/op`, which edits copies of
+cells/cmia.spice and runs the op bench's own decks.
+
+| attempt | offset over the corners (uA) | why it was not kept |
+|---|---|---|
+| 1. A cascode on the fold source MPF, so that it and the Z cancellation source sit at one Vsd | not built | the tool's margin check stopped the build: at IB = 80 uA, 2.97 V and 125 C the cascode was 242 mV into triode, since C4 sits one Vsg above X |
+| 2. A cascode on ME1, two nmos cascode units on VBN | -0.28 to +0.24 (study) | ME1's cascode leaves saturation from IB = 40 uA up (its margin in the tool's tables is -0.05 to -0.08 V at 40 uA and about -0.19 V at 80 uA), and the conveyor's own vds_margin row holds every MOS 50 mV out of triode at 10, 40 and 80 uA |
+| 3. Every IB-gated nmos and the VBN diode at 4 um instead of 2 um, W doubled | -0.57 to +0.02 (study) | misses at hot_low, and quadruples the area of those devices |
+
+Attempt 2 is the change that the offset needs, but its cascode does not fit the conveyor as
+it is sized. Even at 20 uA, near the amplifier's own IB of 13 to 18 uA, its margin in the
+tool's tables is only 0.01 to 0.09 V. It needs conveyors sized for the amplifier's IB range
+(the IB range as an input of the targets file, architecture section 1) or its own cascode
+bias, lower than VBN.
