@@ -2,7 +2,8 @@ Design review table
 ===================
 
 Every finding of the reviews of the architecture (DR1 to DR21), the third review and the
-designer's probe of the amplifier (DR22 to DR30), the three cases of the second review of the
+designer's probe of the amplifier (DR22 to DR30), the review of the offset's replicas (DR31),
+the three cases of the second review of the
 plan (issue 6), the probe cases of the release 1 cell (issue 8), the cases that the
 amplifier's crossings found (issue 10) and the two reviews of the trim's switches (issue 11),
 each with its failing case, its severity, the fix or the reason for none, and the test or run
@@ -20,9 +21,14 @@ Runs named below:
 - *crossings*: the margins bench and the vyvx deck on the extracted cell at the 128
   crossings of the specification's ranges (doc/exccii_notes.md, "Crossings").
 - *cmia signoff*: ``signoff run signoff/cmia.toml`` on the amplifier's schematic at seven
-  corners, with the layout rows pending. Rows DR27 to DR29 quote the run on the tree of
-  commit ef0f960 (doc/cmia.md, "Results"); the older rows quote the run on commit dae73f3,
-  before the class AB buffer.
+  corners, with the layout rows pending. Rows DR29 and DR31 quote the run on commit
+  c2cd304, DR27 and DR28 the run on the tree of commit ef0f960 (doc/cmia.md, "Results");
+  the older rows quote the run on commit dae73f3, before the class AB buffer.
+- *offset study*: ``doc/attempts/offset_study.py`` on edited copies of the netlist of commit
+  c2cd304, the op bench's decks at seven corners, outside CI (doc/attempts/offset.md).
+- *cmia crossings 33*: ``signoff sim`` with a scratch copy of the limits file that lists the
+  32 crossings and tt, the op, overload and vce benches on commit c2cd304, outside CI
+  (doc/cmia.md, "Crossings").
 - *cmia crossings*: the amplifier's ac and op decks at the 128 crossings (doc/cmia.md,
   "Crossings").
 - *trim samples*: ``signoff sim signoff/cmia.toml cmrr --schematic --samples 40`` at
@@ -229,12 +235,12 @@ Runs named below:
    * - DR29
      - the output at zero input is -0.45 uA at tt and -1.58 uA at slow_hot
      - medium
-     - none yet. The tool's term for Q4's base current at 2 IB is a tenth of it. An op run
-       at tt (outside CI) gives conveyor 3's C4 source less its Z cancellation source, both
-       pmos from the PBC leg, 36.87 uA against its nmos X sink's 35.62 uA, and X3 carries
-       about 1 uA into R6 at zero input. The replicas of the X bias belong in the conveyor
-       cells, which the layout issues redraw
-     - the offset row in *cmia signoff*: -1.49 uA at slow_hot; pending cmia:spec:offset
+     - the Z cancellation built of replicas of the C4 source and the X sink, Y1's copy of the
+       tap's resistance and the base-current mirror into Y3 (DR31). What is left is the E1
+       sink's Vds against the X sink's (hot) and Z-'s nmos copy (cold); the tool predicts the
+       offset within 0.05 uA
+     - the offset row in *cmia signoff*: -0.58 to +0.31 uA (-1.49 to +0.50 before); pending
+       cmia:spec:offset; *offset study*; tests/test_offset.py
    * - DR30
      - the 125 C crossings reach 1.290 V of VCE; 1.2 V logic reads code 31 as 0 and a pin at
        mid-supply draws up to 145 uA
@@ -243,6 +249,67 @@ Runs named below:
      - the trim_levels bench (*trim levels*); the vce bench at the 32 crossings with the class
        AB buffer, outside CI: at most 1.281 V at 125 C and 1.316 V at -40 C (doc/cmia.md,
        "Crossings")
+   * - DR31, R1
+     - the offset row still fails at three corners, and only the seven corners were run
+     - high
+     - none that fits the cell yet: a cascode on ME1 with the copy cascodes at twice the
+       length meets the row (-0.28 to +0.23 uA) but leaves ME1's cascode in triode from
+       IB = 40 uA; conveyors sized for the amplifier's IB range are the way
+       (doc/attempts/offset.md)
+     - *offset study*; the op bench at the 32 crossings (*cmia crossings 33*); pending
+       cmia:spec:offset
+   * - DR31, R2
+     - the stack source's cascode may leave too little headroom at IB = 80 uA, 2.97 V, cold
+     - high
+     - none needed: the tool's margin check holds every MOS 50 mV out of triode at seven
+       corners from 10 to 80 uA, and the stack's cascode is no exception
+     - the vds_margin row in *signoff* (least 59 mV, slow_hot); the tool's margin check
+   * - DR31, R3
+     - Z-'s cancel sink without a cascode would repeat the length-modulation error
+     - high
+     - none needed: it has the nmos cascode on VBN that its replica diode has
+     - tests/test_topology.py (test_each_z_cancellation_is_built_of_replicas_of_the_fold_source_and_the_x_sink)
+   * - DR31, R4
+     - Z-'s pmos mirror is not in the replica's path, and its error is gained into OUT
+     - medium
+     - none; it is the cold term of the offset, about +0.3 uA; longer copy cascodes remove
+       it (attempt 4) and wait for the hot term's fix
+     - *offset study*; the tool's prediction carries it (tests/test_offset.py)
+   * - DR31, R5
+     - the base-current mirror's ratio is fixed while Rx moves with temperature and corner
+     - medium
+     - none; the tool derives the ratio at tt from its own R5, R6 and Rx at each build
+       (11/4 for 2.71), and its prediction, which carries each corner's Rx and base current,
+       agrees with the op bench within 0.05 uA at seven corners
+     - tests/test_offset.py; the offset row in *cmia signoff*
+   * - DR31, R6
+     - the Z+ replica and the X-gated cascode move Rz and Cz, and X feeds Z+ through its Cgd
+     - medium
+     - none needed: the tool's replica tables carry the new devices
+     - the rz_err and cz_err rows in *signoff* (0.05 % and 4.0 %); the ac rows in
+       *cmia signoff*
+   * - DR31, R7
+     - the bandwidth margin shrinks: the tool's target is now 15 MHz of prediction
+     - medium
+     - the ac bench is the gate, and its least is quoted; the model's gap (about 20 %) is
+       issue 19's item
+     - the bandwidth row in *cmia signoff*
+   * - DR31, R8
+     - Z+ leaves compliance above about X + Vt, where the X-gated cascode enters triode
+     - low
+     - none; OUT is held at 1.2 V, and the swing row (stretch) already misses at 5 uA
+     - the swing row in *cmia signoff*
+   * - DR31, R9
+     - the tap copy matches only the reset code; it adds noise and a pole at Y1
+     - low
+     - none; codes 8 to 22, which the 40 samples chose, keep 0.77 to 1 of the middle's
+       resistance; RY is rppd as RD is; the noise row is a stretch row
+     - the noise row in *cmia signoff*
+   * - DR31, R10
+     - the base-current mirror runs at tens of nA, in weak inversion
+     - low
+     - none at the corners; 4/2 um units, four to eleven
+     - the cmrr row's 40 samples in *cmia signoff* carry its mismatch
    * - issue 6, case 1
      - tha-boot's boost capacitor charged from VDD stresses a 1.2 V gate oxide
      - high

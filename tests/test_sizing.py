@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from arraysizer.kit import tables
+from arraysizer.kit import density, tables
 from arraysizer.kit.tables import TableError
 from arraysizer.model import conveyor
 from arraysizer.sizing import exccii, solve, topology
@@ -175,6 +175,6 @@ def test_density_for_a_vdsat_just_past_a_row():
 
 def test_lookup_interpolates_in_log_density_and_fails_outside():
     # Half-way in log between 1 and 4 uA/um is 2: the middle row.
-    assert tables.lookup([ROWS[0], ROWS[2]], 2.0, 2) == pytest.approx(0.25)
+    assert density.lookup([ROWS[0], ROWS[2]], 2.0, 2) == pytest.approx(0.25)
     with pytest.raises(tables.TableError, match="outside the table"):
-        tables.lookup(ROWS, 4.01, 2)
+        density.lookup(ROWS, 4.01, 2)

@@ -11,7 +11,7 @@ from ..model.ports import Conveyor
 from ..netlist import Cell, Instance
 from . import buffer, exccii, trim
 from .amplifier import CONVEYORS, RESET_CODE, RESISTORS, build
-from .amplifier_targets import TEMP_NOMINAL_C, check_targets, load, ptat_ratio, row_min, supply_row  # noqa: F401
+from .amplifier_targets import TEMP_NOMINAL_C, check, check_crossings, check_targets, load, ptat_ratio, row_min, supply_row  # noqa: F401
 from .exccii import TargetError, check_corners, corners_of, supply_ua
 from .replicas import (F_GAIN_HZ, SIGNAL_RESISTORS, alpha_poles, bias_deck, bias_runs, crossings, mismatch_record,
                        row_runs)
@@ -327,40 +327,6 @@ def size(targets_path: Path, root: Path, work: Path, conveyor_cells: dict,
 
 def body_of(r1: dict, r3: dict, r5: dict) -> dict:
     return {"R1": r1["body_ff"], "R3": r3["body_ff"], "R5": r5["body_ff"]}
-
-
-def check(predictions: dict, t: dict, corners: list, full_out: float) -> None:
-    """Each corner's gain within the band, the worst bandwidth, the supply, E1's headroom and
-    the class A limit |Ix| < 2 IB at full scale."""
-    for c in corners:
-        p = predictions[c.name]
-        if abs(p["gain_db"] - t["gain_db"]) > t["gain_band_db"]:
-            raise TargetError(f"gain {p['gain_db']:.2f} dB at {c.name} is outside "
-                              f"{t['gain_db']:g} +- {t['gain_band_db']:g} dB")
-        if p["f3db_mhz"] < t["bandwidth_mhz"]:
-            raise TargetError(f"bandwidth {p['f3db_mhz']:.1f} MHz at {c.name} is under "
-                              f"{t['bandwidth_mhz']:g} MHz")
-        if p["idd_ma"] > t["supply_ma"] * 1.001:
-            raise TargetError(f"supply {p['idd_ma']:.3f} mA at {c.name} is above "
-                              f"{t['supply_ma']:g} mA")
-        if p["e1_headroom_v"] < t["e1_headroom_v"]:
-            raise TargetError(f"E1 headroom {p['e1_headroom_v']:.3f} V at {c.name} is under "
-                              f"{t['e1_headroom_v']:g} V at full scale")
-        if full_out > 2 * p["ib_ua"] * 1e-6:
-            raise TargetError(f"full-scale output {full_out * 1e6:g} uA at {c.name} passes "
-                              f"the class A limit 2 IB = {2 * p['ib_ua']:.1f} uA")
-
-
-def check_crossings(supply_ma: dict, e1_headroom_v: dict, t: dict) -> None:
-    """The supply at the hot crossings and E1's headroom at the cold ones."""
-    for x, v in supply_ma.items():
-        if v > t["supply_ma"] * 1.001:
-            raise TargetError(f"supply {v:.3f} mA at the crossing {x} is above "
-                              f"{t['supply_ma']:g} mA")
-    for x, v in e1_headroom_v.items():
-        if v < t["e1_headroom_v"]:
-            raise TargetError(f"E1 headroom {v:.3f} V at the crossing {x} is under "
-                              f"{t['e1_headroom_v']:g} V at full scale")
 
 
 def count_hbts(cell: Cell, conveyor_cells: dict) -> int:

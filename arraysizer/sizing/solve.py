@@ -4,6 +4,7 @@ import math
 from pathlib import Path
 
 from ..kit import tables
+from ..kit.density import DENSITY_LENGTHS_UM, DENSITY_UA_PER_UM, density_tables, lookup
 from ..kit.runner import Corner, run_many
 from ..model.conveyor import vt_v
 from ..netlist import Device
@@ -71,7 +72,7 @@ def main_nmos(dens: dict, corners: list[Corner], ib_max_ua: float, vy_v: float) 
     """Length from E1's sink conductance (beta), width from E1's headroom at IB max: E1 =
     Y - Vbe1 leaves Vdsat of the 2-unit sink at most E1 - 50 mV - the guard (gm/ID lookup)."""
     notes = []
-    for l_um in tables.DENSITY_LENGTHS_UM:
+    for l_um in DENSITY_LENGTHS_UM:
         density = math.inf
         for c in corners:
             e1 = vy_v - dens[c.name]["vbe"][ib_max_ua]
@@ -79,7 +80,7 @@ def main_nmos(dens: dict, corners: list[Corner], ib_max_ua: float, vy_v: float) 
                                                      e1 - VDS_MARGIN_MIN_V - GUARD_V))
         fingers = math.ceil(ib_max_ua / density / FINGER_W_UM - 1e-9)
         density = ib_max_ua / (fingers * FINGER_W_UM)
-        va = min(tables.lookup(dens[c.name]["n"][l_um], density, 3) for c in corners)
+        va = min(lookup(dens[c.name]["n"][l_um], density, 3) for c in corners)
         loss = max(2 * vt_v(c.temp) / va for c in corners)
         notes.append(f"L = {l_um:g} um: {fingers} fingers, beta loss {loss * 100:.2f} %")
         if loss <= BETA_LOSS_E1:
@@ -92,10 +93,10 @@ def pmos_length(dens: dict, corners: list[Corner], ib_max_ua: float, budget: flo
     """The shortest pmos length whose Early voltage keeps vt_multiple VT / VA within budget.
     Each length is read at one W/L, that of fingers_guess fingers of the shortest length a
     unit of IB max, so that every length runs at the same overdrive."""
-    for l_um in tables.DENSITY_LENGTHS_UM:
-        density = ib_max_ua / (fingers_guess * FINGER_W_UM * l_um / tables.DENSITY_LENGTHS_UM[0])
-        density = min(max(density, tables.DENSITY_UA_PER_UM[0]), tables.DENSITY_UA_PER_UM[-1])
-        va = min(tables.lookup(dens[c.name]["p"][l_um], density, 3) for c in corners)
+    for l_um in DENSITY_LENGTHS_UM:
+        density = ib_max_ua / (fingers_guess * FINGER_W_UM * l_um / DENSITY_LENGTHS_UM[0])
+        density = min(max(density, DENSITY_UA_PER_UM[0]), DENSITY_UA_PER_UM[-1])
+        va = min(lookup(dens[c.name]["p"][l_um], density, 3) for c in corners)
         if max(vt_multiple * vt_v(c.temp) for c in corners) / va <= budget:
             return l_um
     raise SizingError(f"no pmos length reaches the output resistance that a {budget * 100:g} % "
@@ -247,7 +248,7 @@ def solve(corners: list[Corner], ib_min_ua: float, ib_max_ua: float, vy_v: float
     """Every size of the conveyor (topology.build's table) and the figures behind each."""
     root = Path(root)
     ib_points = [ib_min_ua, ib_max_ua]
-    dens = tables.density_tables(corners, ib_points, vy_v, root / "density")
+    dens = density_tables(corners, ib_points, vy_v, root / "density")
     n = main_nmos(dens, corners, ib_max_ua, vy_v)
     nmos = n["size"]
     nwin = window("n", corners, ib_points, nmos, BIAS_L_UM, root)

@@ -106,8 +106,8 @@ def build(sizes: dict, outputs: dict | None = None, name: str = "exccii") -> Cel
         # The fold carries 4 IB of pmos less 2 IB of nmos at rest; the cancellation is built
         # of the same two, so that the pmos and nmos units' ratio drops out (DR29, DR31). The
         # fold source's replica has its cascode's gate on X, so that its drain sits near C4 as
-        # the fold source's does. At twice the folded cascode's density it sits 30 to 50 mV
-        # lower and loads X half as much as at equal density; the offset moved 0.05 uA.
+        # the fold source's does. At twice the folded cascode's density it sits a little lower
+        # and loads X half as much as at equal density.
         if "P" in polarities:
             z = f"Z{k}P"
             add(nmos(f"MNOC{k}", z, "VBN", f"NO{k}", nc, 2, f"Z{k}+ output, cascode"),

@@ -28,8 +28,21 @@ def long_ib_copies(text: str) -> str:
     return edited
 
 
+def long_copy_cascodes(text: str) -> str:
+    """Z-'s nmos copy cascode (drain at PM) and the pmos reference's sink cascode (drain at
+    PBC) at twice the length, W doubled."""
+    edits = ((r"^(XMNMC1 PM1 VBN NM1 VSS sg13_hv_nmos) w=([0-9.]+)u l=0.5u ", 1),
+             (r"^(XMRPC PBC VBN NRP VSS sg13_hv_nmos) w=([0-9.]+)u l=0.5u ", 2))
+    for pattern, expected in edits:
+        text, count = re.subn(pattern, lambda m: f"{m.group(1)} w={2 * float(m.group(2)):g}u l=1u ",
+                              text, flags=re.M)
+        assert count == expected, (pattern, count)
+    return text
+
+
 VARIANTS = {"as committed": lambda text: text, "E1 cascode": e1_cascode,
-            "IB copies at 4 um": long_ib_copies}
+            "IB copies at 4 um": long_ib_copies, "long copy cascodes": long_copy_cascodes,
+            "E1 cascode and long copy cascodes": lambda text: long_copy_cascodes(e1_cascode(text))}
 
 
 def run(deck: Path) -> float:

@@ -11,7 +11,9 @@ HBTs beside their sinks.
 
 - The input is an npn-only translinear loop. Y drives the follower Q1 onto E1, the diodes Q2
   and Q3 lift it back to B4 = Y + Vbe, and each X is a follower Q4 of twice the emitter area
-  at 2 IB. A pmos source of IB feeds B4, so the loop tops out one Vbe above Y.
+  at 2 IB. A cascoded pmos source of IB feeds B4, so the loop tops out one Vbe above Y. The
+  cascode holds the source at the pmos reference's Vsd, so the stack's current does not move
+  with VDD.
 - Q1's collector goes to VDD through an hv nmos cascode MC1 whose gate sits at B4. MC1 is
   wide (eight fingers of 20/0.5 um) so that its Vgs, less Q1's Vbe, keeps Q1's VBC under
   +0.2 V at 125 C.
@@ -19,7 +21,14 @@ HBTs beside their sinks.
   carries the rest, 2 IB plus the signal, down to a wide-swing cascoded nmos mirror. C4 sits
   one Vsg above X, so Q4's VCE is one Vsg and its VBC is Vbe - Vsg, -0.46 to -0.27 V.
 - Z+ is a cascoded copy of the nmos mirror, and Z- a copy through a cascoded pmos mirror.
-  Each Z has a cascoded source of 2 IB of the other polarity that cancels the DC current.
+  At rest the fold carries the C4 source's 4 IB of pmos less the X sink's 2 IB of nmos, and
+  each Z cancels that with replicas of the same two devices (design review DR29, DR31). Z+
+  has a copy of the C4 source and a copy of the X sink on it. Z- has a replica fold at half
+  scale (a 2 IB pmos copy and an IB nmos copy) into an nmos diode, which its cancel sink
+  copies twice. The pmos copies have their cascode's gate on X, as the folded cascode has,
+  so their drains sit near C4 and their Vsd is the C4 source's. The pmos and nmos units'
+  ratio then drops out of the residual, which was 3.5 % of 2 IB (about -1.3 uA in the
+  amplifier) with plain 2 IB sources.
 - Every IB-gated nmos is a main device of one size (30/2 um a unit of IB) behind a cascode
   gated by VBN. Every pmos main (20/1 um a unit) is gated by PBC, behind a cascode gated by
   VBP where headroom allows. The reference inputs are wide-swing, with the main's gate on
@@ -32,12 +41,13 @@ predicted supply current.
 
 | cell | outputs | devices | gate area (um2) | supply at tt, 40 uA, predicted / simulated (uA) |
 |---|---|---|---|---|
-| exccii | X1, X2, each with Z+ and Z- | 54 | 4,085 | 1,020.4 / 1,020.0 (25.5 IB) |
-| exccii_zplus | X1 with Z1+ (amplifier conveyors 2 and 3) | 27 | 1,665 | 448.4 / 448.0 (11.2 IB) |
-| exccii_zminus | X1 with Z1- (amplifier conveyor 1) | 31 | 2,015 | 533.0 / 532.6 (13.3 IB) |
+| exccii | X1, X2, each with Z+ and Z- | 71 | 5,860 | 1,347.2 / 1,347.3 (33.7 IB) |
+| exccii_zplus | X1 with Z1+ (amplifier conveyors 2 and 3) | 30 | 2,180 | 530.0 / 530.2 (13.3 IB) |
+| exccii_zminus | X1 with Z1- (amplifier conveyor 1) | 38 | 2,500 | 614.1 / 614.2 (15.4 IB) |
 
-The simulated supply is an operating point of each committed netlist at tt
-(tests/test_predictions.py). The predictions agree within 1.1 uA at all seven corners.
+The simulated supply is an operating point of each committed netlist at tt (commit
+c2cd304; tests/test_predictions.py holds the two within 2 %). The replicas cost 2 IB a Z+
+and 2 IB a Z- of supply, and take the full cell's gate area from 4,085 to 5,860 um2.
 
 ## Ports
 
@@ -164,14 +174,14 @@ the same netlists, in four rows from the bottom (architecture section 4.1).
   mirror joins a row of its kind or stands in a ring of its own beside any row.
 
 `signoff run signoff/exccii.toml` checks all three cells in DRC, LVS and extraction, and the
-own rules (doc/rules.md) run on each. The areas are those of its run on commit 0d28ed2. The
+own rules (doc/rules.md) run on each. The areas are those of its run on commit c2cd304. The
 gate area counts MOS only.
 
 | cell | size (um) | area (um2) | MOS gate area (um2) | gate density |
 |---|---|---|---|---|
-| exccii | 101.3 x 118.3 | 11,984 | 4,265 | 35.6 % |
-| exccii_zplus | 93.5 x 83.3 | 7,793 | 1,755 | 22.5 % |
-| exccii_zminus | 72.8 x 118.1 | 8,596 | 2,105 | 24.5 % |
+| exccii | 145.6 x 121.6 | 17,705 | 5,860 | 33.1 % |
+| exccii_zplus | 72.8 x 118.1 | 8,596 | 2,180 | 25.4 % |
+| exccii_zminus | 67.1 x 118.1 | 7,932 | 2,500 | 31.5 % |
 
 The release 1 style layout of the same netlist was 48,996 um2 (8.7 %).
 
@@ -232,13 +242,12 @@ signoff/exccii.toml set to "rc", 4 runs at a time, against the sign-off run of 0
 
 - vrange (stretch) misses, 0.33 V against 1.5 V. The class-A X stage's Rx moves with Ix under
   the vyvx bench's 10 kohm load, as in release 1.
-- The one-X variants miss the plan's 4,500 um2: 7,793 um2 (exccii_zplus) and 8,596 um2
-  (exccii_zminus). The kit's device cells alone, with no ring, gap or wire, take 3,378 and
-  4,015 um2, and the full cell packs its devices at 67 %. At that packing the variants would
-  take about 5,050 and 6,000 um2. Their devices are sized for IB up to 80 uA (wide cascodes of
-  320/0.5 um), while the amplifier's conveyors run near 30 uA, where the same solve gives
-  narrower ones. The IB range as an input of the targets file (architecture section 1) is the
-  lever.
+- The full cell misses the plan's 12,000 um2 with the Z cancellation's replicas: 17,705 um2
+  (11,984 um2 before them, commit 0d28ed2). The one-X variants miss the plan's 4,500 um2:
+  8,596 um2 (exccii_zplus) and 7,932 um2 (exccii_zminus). Their devices are sized for IB up
+  to 80 uA (wide cascodes of 320/0.5 um), while the amplifier's conveyors run at 13 to 18 uA,
+  where the same solve gives narrower ones. The IB range as an input of the targets file
+  (architecture section 1) is the lever.
 - The variants' rows are as tall as the full cell's (the 20 um cascode fingers), so they pack
   worse than it does (43 % and 47 % of their area is device cells).
 - Wire resistance is not in the sign-off (see "Extraction"). The source rails of the mirror
