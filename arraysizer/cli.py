@@ -26,6 +26,7 @@ from .kit.runner import KitError, SimError
 from .kit.tables import TableError
 from .layout.pdk import KitMissing
 from .layout.primitives import LayoutError
+from .model.offset import OffsetError
 from .model.postlayout import ExtractError
 from .sizing import cmia, exccii
 from .stamps import STAMP, StampError, build_stamp, check_stamps, write_stamp
@@ -34,7 +35,7 @@ from .views.xschem import XschemError
 # The tool's own errors: each is a message for the user. Anything else is a bug and keeps its
 # traceback.
 TOOL_ERRORS = (exccii.TargetError, KitError, SimError, TableError, KitMissing, LayoutError,
-               ExtractError, XschemError, StampError)
+               ExtractError, XschemError, StampError, OffsetError)
 SIZING = Path("build") / "exccii" / "sizing.json"
 CMIA_SIZING = Path("build") / "cmia" / "sizing.json"
 FAILED = "failed"  # under build/: the last failed build's tree

@@ -263,7 +263,8 @@ Runs named below:
      - high
      - none needed: the tool's margin check holds every MOS 50 mV out of triode at seven
        corners from 10 to 80 uA, and the stack's cascode is no exception
-     - the vds_margin row in *signoff* (least 59 mV, slow_hot); the tool's margin check
+     - the vds_margin row in *signoff*: least 59.4 mV, on the stack's cascode itself at
+       80 uA and slow_hot; the tool's margin check
    * - DR31, R3
      - Z-'s cancel sink without a cascode would repeat the length-modulation error
      - high
@@ -310,6 +311,14 @@ Runs named below:
      - low
      - none at the corners; 4/2 um units, four to eleven
      - the cmrr row's 40 samples in *cmia signoff* carry its mismatch
+   * - DR31, crossings
+     - with IB at 15.3 uA at tt the overload figure falls to 0.969 at the eight crossings at
+       -40 C with wcs passives (1.10 before the replicas); the offset passes 0.5 uA at the
+       eight crossings at 125 C and 2.97 V
+     - medium
+     - none yet: more IB needs supply that the hot crossings already use; both stand in
+       signoff/pending (cmia:spec:overload, cmia:spec:offset)
+     - *cmia crossings 33*
    * - issue 6, case 1
      - tha-boot's boost capacitor charged from VDD stresses a 1.2 V gate oxide
      - high

@@ -200,7 +200,8 @@ def test_a_bad_mirror_ratio_fails(bad):
         offset.mirror_units(bad)
 
 
-@pytest.mark.parametrize("r5,r6,rx", [(0.0, 1500.0, 700.0), (8000.0, -1.0, 700.0), (8000.0, 1500.0, 0.0)])
+@pytest.mark.parametrize("r5,r6,rx", [(0.0, 1500.0, 700.0), (8000.0, -1.0, 700.0), (8000.0, 1500.0, 0.0),
+                                      (math.nan, 1500.0, 700.0)])
 def test_a_resistance_that_is_not_positive_fails(r5, r6, rx):
     with pytest.raises(offset.OffsetError):
         offset.base_ratio(r5, r6, rx)

@@ -102,7 +102,7 @@ def base_ratio(r5_ohm: float, r6_ohm: float, rx3_ohm: float) -> float:
     Q1's own at Y3, gained by R5 / (R6 + Rx); Q4's in Z+, 2 Ib; Q4's in the loop, which
     lowers X by 6 VT Ib / IB = 12 Rx Ib and drives R6. Into Y3 the mirror's k Ib is gained
     by R5 / (R6 + Rx) as well, so k = 1 + (2 R6 + 14 Rx) / R5."""
-    if min(r5_ohm, r6_ohm, rx3_ohm) <= 0:
+    if not all(math.isfinite(v) and v > 0 for v in (r5_ohm, r6_ohm, rx3_ohm)):
         raise OffsetError(f"R5 {r5_ohm}, R6 {r6_ohm} and Rx {rx3_ohm} must be positive")
     return 1 + (2 * r6_ohm + 14 * rx3_ohm) / r5_ohm
 

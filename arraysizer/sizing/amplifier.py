@@ -219,8 +219,8 @@ def build(resistors: dict, n_ratio: int, name: str = "cmia", source_units: int =
     # INPUT SWITCHES AND TRIM MULTIPLEXER
     # Y2 meets two switches in series for every code, so Y1 reads IN1 through two always-on
     # switches of the same size: Q1's base current meets the same on-resistance on both
-    # sides (design review DR19). RY copies the reset tap's source resistance, half of the
-    # divider's middle.
+    # sides (design review DR19). RY copies the reset tap's source resistance, about a
+    # quarter of the divider.
     chain = ["IN1", "Y1_1", "Y1_2"]
     for k in range(len(chain) - 1):
         add(nmos(f"MSY{k + 1}", chain[k + 1], "VDD", chain[k], SWITCH, 1,

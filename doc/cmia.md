@@ -369,20 +369,30 @@ the class AB buffer. Every run converged, the second time with rshunt as in sign
 | supply at 3.3 V | 0.628 mA | 1.288 mA (ff, res bcs, cap bcs, hbt bcs, 125 C) | 0.63 to 1.288 mA |
 | E1 headroom | 0.3007 V (fs, res wcs, cap bcs, hbt bcs, 2.97 V, -40 C) | | 0.3008 V least |
 
-With the class AB buffer we ran the op, overload and vce benches at the 32 crossings of
+With the offset's replicas we ran the op, overload and vce benches at the 32 crossings of
 process (ss, ff, sf, fs), the passives (res, cap and hbt together at bcs or at wcs), 2.97 and
-3.63 V, and -40 and 125 C, outside CI: `signoff sim` with a scratch copy of the limits file
-that lists them, on the tree of commit ef0f960 for op and vce and with the overload deck of
-commit 5fba541. Every run converged.
+3.63 V, and -40 and 125 C, outside CI: `signoff sim` on commit c2cd304 with a scratch copy
+of the limits file that lists them and tt. Every run converged. The posts, which look for the
+tool's prediction at each corner, fail at the crossings, so the figures are read from the
+runs' logs.
 
-| figure | at the 32 crossings | where |
-|---|---|---|
-| largest VCE | 1.316 V | ss, all wcs, 3.63 V, -40 C |
-| largest VCE at 125 C | 1.281 V | fs, all wcs, 3.63 V |
-| least E1 headroom | 0.3011 V | fs, all wcs, 2.97 V, -40 C |
-| least overload figure | 1.10 | ff, all wcs, 2.97 V, -40 C |
-| supply at 3.3 V | at most 1.289 mA | ff, all bcs, 125 C |
-| offset | -1.51 to +0.50 uA | sf, all wcs, 2.97 V, 125 C; ff, all bcs, 3.63 V, -40 C |
+| figure | at the 32 crossings | where | commit ef0f960, before the replicas |
+|---|---|---|---|
+| largest VCE | 1.320 V | ss, all wcs, 3.63 V, -40 C | 1.316 V |
+| largest VCE at 125 C | 1.188 V | ss, all bcs, 3.63 V | 1.281 V |
+| least E1 headroom | 0.3005 V | fs, all wcs, 2.97 V, -40 C | 0.3011 V |
+| least overload figure | 0.969 | sf, all wcs, 3.63 V, -40 C | 1.10 |
+| supply at 3.3 V | at most 1.293 mA | ff, all bcs, 125 C | 1.289 mA |
+| offset | -0.61 to +0.31 uA | ss, all bcs, 2.97 V, 125 C; ff, all bcs, 3.63 V, -40 C | -1.51 to +0.50 uA |
+
+- The overload figure falls under 1 at the eight crossings at -40 C with the passives at
+  wcs, 0.969 to 0.97: near 1.5 times full scale in, the output reaches 19.4 uA one way
+  where it must pass 20 uA. IB there is the least of all (wcs rppd under RP, cold), 2 IB is
+  about 25 uA, and the X stage compresses before it. At the seven corners the least is
+  1.08. We have not mended it: more IB needs more of the 1.3 mA that the hot crossings
+  already use. It stands under cmia:spec:overload in signoff/pending.
+- The offset passes 0.5 uA at the eight crossings at 125 C and 2.97 V (-0.53 to -0.61 uA),
+  as at the corners there.
 
 The cmrr bench, without mismatch, also ran at the 128 crossings with the code set at 27 C
 and 3.3 V. It chose code 15 or 16 each time, and CMRR lies between 79.5 dB (ff, res bcs, cap
@@ -427,7 +437,10 @@ table:
   measured at the corner (design review DR19, *trim samples*). The statistic was 59.7 dB at
   slow_hot and 66.9 dB at cold_low. At slow_hot the trimmed ratio moved by 1.1e-4 on average
   and spread to 1.0e-4 sigma. These corners are not the row's, which holds the samples at
-  tt, but they show what is left of the margin there.
+  tt, but they show what is left of the margin there. On commit c2cd304 the same run at
+  slow_hot (`signoff sim signoff/cmia.toml cmrr --schematic --samples 40 --corner slow_hot`)
+  gives 64.4 dB (mean 85.0, sd 6.9); the trimmed ratio moves by 4.4e-5 on average and
+  spreads to 7.6e-5 sigma.
 - A sweep of all 32 codes at tt, 27 C and 3.3 V (*trim sweep*) falls monotonically in steps
   of 1.50e-4 to 1.54e-4, and lies at most 1.6e-5 off the line through the end codes.
 - Input-referred noise at 100 kHz is 3.02 to 3.91 pA/rtHz over the corners (stretch, at

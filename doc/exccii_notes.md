@@ -92,23 +92,26 @@ when any MOS is under 50 mV or any npn13G2 over +0.2 V. The sizes are in build/e
 ## Results
 
 `signoff run signoff/exccii.toml` on the extracted cell, seven corners: SIGNOFF PASS, run on
-the tree of commit 0d28ed2 (the compact layout). The datasheet, doc/exccii.md, comes from the
-same run.
+commit c2cd304 (the Z cancellation's replicas). The datasheet, doc/exccii.md, comes from the
+same run. The run on commit 0d28ed2, before the replicas, is in brackets where it differs.
 
 | row | limit | worst | corner |
 |---|---|---|---|
-| beta_err | at most 0.5 % | 0.021 % | slow_hot |
+| beta_err | at most 0.5 % | 0.025 % (0.021 %) | slow_hot |
 | alpha_err | at most 1 % | 0.0021 % | cold_low |
 | rx_err | at most 10 % | 0.62 % | cold_low |
-| ry_err | at most 20 % | 1.47 % | slow_hot |
-| cy_err | at most 20 % | 7.51 % | slow_hot |
-| rz_err | at most 20 % | 0.077 % | hot_low |
-| cz_err | at most 20 % | 2.93 % | hot_low |
-| vrange (stretch) | at least 1.5 V | 0.33 V, missed | slow_hot |
-| irange (stretch) | at least 80 uA | 146 uA | slow_hot |
-| vds_margin (project) | at least 50 mV | 61.2 mV, MB0C at 80 uA | hot_low |
-| vbc (project) | at most +0.2 V | +0.172 V, Q1 at 80 uA | slow_hot |
+| ry_err | at most 20 % | 1.72 % (1.47 %) | slow_hot |
+| cy_err | at most 20 % | 13.99 % (7.51 %) | slow_hot |
+| rz_err | at most 20 % | 0.053 % (0.077 %, hot_low) | slow_hot |
+| cz_err | at most 20 % | 3.97 % (2.93 %) | hot_low |
+| vrange (stretch) | at least 1.5 V | 0.32 V, missed (0.33 V) | slow_hot |
+| irange (stretch) | at least 80 uA | 152 uA (146 uA) | slow_hot |
+| vds_margin (project) | at least 50 mV | 59.4 mV, MPSC at 80 uA (61.2 mV, MB0C, hot_low) | slow_hot |
+| vbc (project) | at most +0.2 V | +0.173 V, Q1 at 80 uA | slow_hot |
 | zspan (project) | at least 1.5 V | 2.3 V | slow_hot |
+
+cy_err doubled with the replicas and the stack's cascode; we have not traced which part of
+Y's capacitance the model now misses.
 
 Both faults are caught in the same run: alpha_sign by the tool's cross-check, and
 guard_ring_deleted by the guard-ring rule ("no ring" on Q1, Q2 and Q3).
