@@ -280,14 +280,16 @@ What the cell does against it (design review DR31):
   -1.3 uA, the pmos and nmos units' 3.5 % mismatch on 2 IB, and is now its Q4 base current,
   -0.06 to -0.22 uA.
 - Y2 reads the reset tap, in the middle of RD, through 3.9 kohm of divider, and Y1 now
-  reads IN1 through RY, a copy of it. Q1's base current no longer sets X1 against X2.
+  reads IN1 through RY, a copy of it. In the tool's model RC then carries no current at
+  rest.
 - A replica of Q1 at IB (QR) draws its base current from a pmos diode, and 11 units against
   4 put 2.71 times that into Y3. Conveyor 3 has three base currents that reach OUT with one
   sign: Q1's at Y3, gained by R5 / (R6 + Rx), Q4's in Z+, and Q4's in its loop, which lowers
   X3 by 6 VT Ib / IB. The mirror's ratio, 1 + (2 R6 + 14 Rx) / R5, cancels the three.
 
 The tool predicts the offset from its replica tables (arraysizer/model/offset.py), and the
-op bench prints the prediction beside the measured figure:
+op bench prints the prediction beside the measured figure. The last three columns are the
+prediction's parts:
 
 | corner | measured (uA) | predicted (uA) | conveyor 3's Z+ (uA) | through X3 (uA) | Y3's current (uA) |
 |---|---|---|---|---|---|
