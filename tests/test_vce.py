@@ -1,5 +1,3 @@
-"""The vce command bench (arraysizer.bench.vce): the hierarchy it reads, the HBT count it
-holds to sizing.json, its worst pick, and one short run; a missing or garbled input fails."""
 import json
 import math
 import os
@@ -170,6 +168,15 @@ def test_the_worst_is_picked_over_hbts_and_runs_in_both_orders():
     assert vce.judge(runs, LEAVES) == (1.3, "xdut.xq1", "ramp1u")
 
 
+def test_the_settled_worst_is_picked_from_the_outage_run_in_both_orders():
+    assert vce.operating_point({"vce_op_0": 1.48, "vce_op_1": 1.10}, LEAVES) == (1.48, "xdut.xq1")
+    assert vce.operating_point({"vce_op_0": 1.10, "vce_op_1": 1.48}, LEAVES) == (1.48, "xdut.xc1.xq2")
+    with pytest.raises(PostError, match="printed no vce_op_1"):
+        vce.operating_point({"vce_op_0": 1.0}, LEAVES)
+    with pytest.raises(PostError, match="nan"):
+        vce.operating_point({"vce_op_0": 1.0, "vce_op_1": math.nan}, LEAVES)
+
+
 def test_a_vce_not_printed_or_not_finite_fails():
     with pytest.raises(PostError, match="printed no vce_1"):
         vce.judge({"ramp10n": {"vce_0": 1.0}}, LEAVES)
@@ -179,6 +186,18 @@ def test_a_vce_not_printed_or_not_finite_fails():
 
 def _settling(end, idd, iout=(1e-7, 1e-7)):
     return {"t_end": end, "idd_0": idd[0], "idd_1": idd[1], "iout_0": iout[0], "iout_1": iout[1]}
+
+
+def test_the_outage_run_is_judged_on_its_last_windows():
+    stop = vce.stop_s("outage")
+    assert vce.settle_end_s("outage") == stop
+    assert vce.settled(_settling(stop, (-8.0e-4, -8.0e-4)), "outage") == 8.0e-4
+    edge = 8.0e-4 * (1 + vce.SETTLE_REL) + vce.SETTLE_ABS_A
+    assert vce.settled(_settling(stop, (-(edge - 1e-9), -8.0e-4)), "outage") == 8.0e-4
+    with pytest.raises(PostError, match="supply outage has not settled"):
+        vce.settled(_settling(stop, (-(edge + 1e-9), -8.0e-4)), "outage")
+    with pytest.raises(PostError, match="stopped at"):
+        vce.settled(_settling(vce.return_end_s(), (-8e-4, -8e-4)), "outage")
 
 
 def test_a_run_that_stopped_early_or_had_not_settled_fails():
@@ -257,3 +276,20 @@ def test_only_the_fast_ramp_carries_the_input_steps():
     assert f"tran 1e-10 {vce.stop_s('ramp10n'):g} 0 2e-10" in fast
     assert vce.stop_s("ramp10n") == pytest.approx(10e-9 + vce.SETTLE_S + 4 * vce.HOLD_S)
     assert vce.stop_s("ramp1u") == pytest.approx(1e-6 + vce.SETTLE_S)
+
+
+def test_the_outage_starts_at_the_operating_point_and_holds_out():
+    sizing = {"iin_diff_a": 1e-6, "iin_cm_a": 2e-6, "vout_bias_v": 1.2, "reset_code": 16,
+              "hbt_count": 0}
+    leaves = [vce.Leaf("xdut.xq1", "xdut.c1", "xdut.e1")]
+    deck = vce.deck(Path("h.spice"), Path("n.spice"), "cmia", ["IN1", "VDD", "VSS"], leaves, 3.3,
+                    sizing, "outage")
+    start, fall = vce.OUTAGE_START_S, vce.OUTAGE_START_S + vce.FALL_S
+    supply = deck.split("VDD vdd 0 ", 1)[1].split("\n", 1)[0]
+    assert supply == (f"PWL(0 3.3 {start:g} 3.3 {fall:g} 0 {fall + vce.OFF_S:g} 0 "
+                      f"{vce.return_end_s():g} 3.3)")
+    assert "VOUT out 0 1.2\n" in deck
+    assert f"tran 5e-10 {vce.stop_s('outage'):g} 0 1e-09" in deck
+    assert "uic" not in deck
+    assert "let vce_op_0 = vce_wave_0[0]" in deck
+    assert vce.return_end_s() == pytest.approx(0.5e-6 + 2e-6 + 10e-6 + 200e-9)

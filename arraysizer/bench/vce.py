@@ -14,9 +14,12 @@ from .post import PostError, command_environment, load_sizing
 SIZING = Path("build/cmia/sizing.json")
 SIZING_VARIABLE = "ARRAYSIZER_SIZING"
 HBT = "npn13G2"
-RAMPS_S = {"ramp10n": 10e-9, "ramp1u": 1e-6}  # supply ramp of each run
+RAMPS_S = {"ramp10n": 10e-9, "ramp1u": 1e-6}  # supply ramp of each run from a dead supply
+OUTAGE = "outage"
+RUNS = (*RAMPS_S, OUTAGE)
 TRIM_PORT = re.compile(r"TRIM(\d+)", re.I)
-RUN_WORDS = {"ramp10n": "supply ramp of 10 ns", "ramp1u": "supply ramp of 1 us"}
+RUN_WORDS = {"ramp10n": "supply ramp of 10 ns", "ramp1u": "supply ramp of 1 us",
+             OUTAGE: "supply outage"}
 # The input steps run after the fast ramp only, and the slow ramp's run stops once it has
 # settled: each time point costs about twice what it did before the trim's switches.
 STEPPED = ("ramp10n",)
@@ -31,6 +34,15 @@ SETTLE_WINDOW_S = 0.5e-6
 # windows before the steps: the steps would start from the start-up, not the operating point.
 SETTLE_REL = 0.01
 SETTLE_ABS_A = 1e-6
+# The outage run starts at the operating point, so its first point holds every HBT's settled
+# VCE. The supply falls in FALL_S, stays at 0 V for OFF_S and returns in RETURN_S: the bias
+# lines are left under ground and the pmos sources conduct hard until the bias loop recovers.
+OUTAGE_START_S = 0.5e-6
+FALL_S = 2e-6
+OFF_S = 10e-6
+RETURN_S = 200e-9
+AFTER_S = 2e-6
+OUTAGE_MAX_STEP_S = 1e-9
 PASSIVE_LINES = "RCLK"          # parasitics of an extracted netlist; no terminal of interest
 TOP_PORTS = ("IN1", "IN2", "OUT", "VDD", "VSS")
 
@@ -237,12 +249,41 @@ def steps_start_s(ramp_s: float) -> float:
     return ramp_s + SETTLE_S
 
 
+def return_end_s() -> float:
+    return OUTAGE_START_S + FALL_S + OFF_S + RETURN_S
+
+
 def stop_s(run: str) -> float:
+    if run == OUTAGE:
+        return return_end_s() + AFTER_S
     return steps_start_s(RAMPS_S[run]) + (4 * HOLD_S if run in STEPPED else 0.0)
+
+
+def settle_end_s(run: str) -> float:
+    """The end of the two windows in which the supply and output currents must be steady."""
+    return stop_s(run) if run == OUTAGE else steps_start_s(RAMPS_S[run])
+
+
+def supply_points(run: str, vdd_v: float) -> list[tuple[float, float]]:
+    if run == OUTAGE:
+        fall = OUTAGE_START_S + FALL_S
+        return [(0.0, vdd_v), (OUTAGE_START_S, vdd_v), (fall, 0.0), (fall + OFF_S, 0.0),
+                (return_end_s(), vdd_v)]
+    return [(0.0, 0.0), (RAMPS_S[run], vdd_v)]
 
 
 def _pwl(points: list[tuple[float, float]]) -> str:
     return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def out_source(run: str, supply: list, vdd_v: float, vout_v: float) -> list[str]:
+    if run == OUTAGE:
+        return ["* OUT stays at its bias through the outage, as a following stage holds it. With",
+                "* OUT following the supply, conveyor 3's Q41 did not pass 1.1 V at fast_cold.",
+                f"VOUT out 0 {vout_v:g}"]
+    return ["* OUT ramps with the supply: a fixed bias on OUT at VDD = 0 would feed VDD",
+            "* through the drain junctions of the output pmos.",
+            f"VOUT out 0 {_pwl([(t, v * vout_v / vdd_v) for t, v in supply])}"]
 
 
 def input_waves(start_s: float, diff_a: float, cm_a: float) -> tuple[list, list]:
@@ -263,40 +304,44 @@ def _voltage(node: str) -> str:
 
 def deck(header: Path, netlist: Path, cell: str, ports: list[str], leaves: list[Leaf],
          vdd_v: float, sizing: dict, run: str) -> str:
-    ramp_s = RAMPS_S[run]
-    start, stop = steps_start_s(ramp_s), stop_s(run)
+    stop, settle = stop_s(run), settle_end_s(run)
+    supply = supply_points(run, vdd_v)
     if run in STEPPED:
-        one, two = input_waves(start, sizing["iin_diff_a"], sizing["iin_cm_a"])
+        one, two = input_waves(settle, sizing["iin_diff_a"], sizing["iin_cm_a"])
     else:
         one = two = [(0.0, 0.0), (stop, 0.0)]
-    lines = [f"* vce: VCE of every {HBT}, supply ramp of {ramp_s:g} s" +
+    step = OUTAGE_MAX_STEP_S if run == OUTAGE else MAX_STEP_S
+    title = (f"supply outage of {OFF_S:g} s, falling in {FALL_S:g} s, returning in "
+             f"{RETURN_S:g} s" if run == OUTAGE else f"supply ramp of {RAMPS_S[run]:g} s")
+    lines = [f"* vce: VCE of every {HBT}, {title}" +
              (", then full-scale steps" if run in STEPPED else ""),
              f".include {Path(header).resolve()}",
              f".include {Path(netlist).resolve()}",
              f"xdut {' '.join(port_nets(ports, sizing['reset_code']))} {cell}",
              "VSS vss 0 0",
-             f"VDD vdd 0 {_pwl([(0, 0), (ramp_s, vdd_v)])}",
-             "* OUT ramps with the supply: a fixed bias on OUT at VDD = 0 would feed VDD",
-             "* through the drain junctions of the output pmos.",
-             f"VOUT out 0 {_pwl([(0, 0), (ramp_s, sizing['vout_bias_v'])])}",
+             f"VDD vdd 0 {_pwl(supply)}",
+             *out_source(run, supply, vdd_v, sizing["vout_bias_v"]),
              f"IIN1 vss in1 {_pwl(one)}",
              f"IIN2 vss in2 {_pwl(two)}",
              ".control",
-             f"tran {MAX_STEP_S / 2:g} {stop:g} 0 {MAX_STEP_S:g}",
+             f"tran {step / 2:g} {stop:g} 0 {step:g}",
              "let t_end = time[length(time) - 1]",
              "print t_end"]
 
-    # settling before the steps
+    # settling
     for name, vector in (("idd", "i(vdd)"), ("iout", "i(vout)")):
-        for k, (a, b) in enumerate(((start - 2 * SETTLE_WINDOW_S, start - SETTLE_WINDOW_S),
-                                    (start - SETTLE_WINDOW_S, start))):
+        for k, (a, b) in enumerate(((settle - 2 * SETTLE_WINDOW_S, settle - SETTLE_WINDOW_S),
+                                    (settle - SETTLE_WINDOW_S, settle))):
             lines += [f"meas tran {name}_{k} avg {vector} from={a:g} to={b:g}",
                       f"print {name}_{k}"]
 
     # largest VCE of each HBT
     for i, leaf in enumerate(leaves):
-        lines += [f"let vce_{i} = vecmax({_voltage(leaf.collector)} - {_voltage(leaf.emitter)})",
+        lines += [f"let vce_wave_{i} = {_voltage(leaf.collector)} - {_voltage(leaf.emitter)}",
+                  f"let vce_{i} = vecmax(vce_wave_{i})",
                   f"print vce_{i}"]
+        if run == OUTAGE:
+            lines += [f"let vce_op_{i} = vce_wave_{i}[0]", f"print vce_op_{i}"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -312,8 +357,8 @@ def _value(printed: dict, key: str, run: str) -> float:
 
 
 def settled(printed: dict, run: str) -> float:
-    """The run's supply current before the steps, once the run has reached its end and
-    the supply and output currents have stopped moving."""
+    """The run's settled supply current (before the steps, or at the end of the outage run),
+    once the run has reached its end and the supply and output currents have stopped moving."""
     stop = stop_s(run)
     end = _value(printed, "t_end", run)
     if end < stop * (1 - 1e-6):
@@ -321,8 +366,8 @@ def settled(printed: dict, run: str) -> float:
     for name in ("idd", "iout"):
         a, b = _value(printed, f"{name}_0", run), _value(printed, f"{name}_1", run)
         if abs(a - b) > SETTLE_REL * abs(b) + SETTLE_ABS_A:
-            raise PostError(f"the {RUN_WORDS.get(run, run)} has not settled before the "
-                            f"steps: {name} {a:.4g} A, then {b:.4g} A")
+            raise PostError(f"the {RUN_WORDS.get(run, run)} has not settled: "
+                            f"{name} {a:.4g} A, then {b:.4g} A")
     return -_value(printed, "idd_1", run)
 
 
@@ -336,6 +381,18 @@ def judge(runs: dict[str, dict], leaves: list[Leaf]) -> tuple[float, str, str]:
                 worst = (value, leaf.path, run)
     if worst is None:
         raise PostError(f"no {HBT} and no run to judge")
+    return worst
+
+
+def operating_point(printed: dict, leaves: list[Leaf]) -> tuple[float, str]:
+    """The largest settled VCE, from the first point of the outage run, with its HBT."""
+    worst = None
+    for i, leaf in enumerate(leaves):
+        value = _value(printed, f"vce_op_{i}", OUTAGE)
+        if worst is None or value > worst[0]:
+            worst = (value, leaf.path)
+    if worst is None:
+        raise PostError(f"no {HBT} to judge")
     return worst
 
 
@@ -357,19 +414,22 @@ def main() -> int:
         if not header.is_file():
             raise PostError(f"no header {header}")
         jobs = {run: deck(header, netlist, cell, ports, leaves, vdd_v, sizing, run)
-                for run in RAMPS_S}
+                for run in RUNS}
         try:
             runs = runner.run_many(jobs, Path(env["SIGNOFF_DIR"]) / "vce")
         except (runner.SimError, runner.KitError) as exc:
             raise PostError(str(exc)) from exc
-        idd = {run: settled(runs[run], run) for run in RAMPS_S}
+        idd = {run: settled(runs[run], run) for run in RUNS}
         value, path, run = judge(runs, leaves)
+        settled_vce, settled_path = operating_point(runs[OUTAGE], leaves)
     except PostError as exc:
         print(f"vce: {exc}", file=sys.stderr)
         return 1
     print(f"largest VCE: {value:.4f} V, {path} in the {RUN_WORDS[run]}")
+    print(f"largest VCE at the operating point: {settled_vce:.4f} V, {settled_path}")
     print("settled supply current: " + ", ".join(
         f"{i * 1e3:.4f} mA after the {RUN_WORDS[r]}" for r, i in idd.items()))
     print(f"vce_max_v = {value:.6g}")
+    print(f"vce_settled_v = {settled_vce:.6g}")
     print(f"hbt_count = {len(leaves)}")
     return 0
