@@ -55,18 +55,21 @@ def test_a_garbled_netlist_fails(tmp_path, text, says):
         margins.read_netlist(_write(tmp_path, "x.spice", text), "cc")
 
 
-def test_shorted_dummies_are_left_out(tmp_path):
+def test_dummies_and_mos_capacitors_are_left_out(tmp_path):
     text = EXTRACTED.replace("XQ1 c1", "X3 VSS__l3 VSS VSS__l1 VSS sg13_hv_nmos ad=1p w=10u l=2u\n"
-                             "X4 nb VSS nb VSS sg13_hv_nmos ad=1p w=10u l=2u\nXQ1 c1")
+                             "X4 nb VSS nb VSS sg13_hv_nmos ad=1p w=10u l=2u\n"
+                             "X5 nb nb VSS VSS sg13_hv_nmos ad=1p w=10u l=2u\nXQ1 c1")
     _, devices = margins.read_netlist(_write(tmp_path, "x.spice", text), "cc")
-    kept, dummies = margins.conducting(devices)
-    assert dummies == 1
-    assert [d[0] for d in kept] == ["X0", "X1", "X2", "X4", "XQ1"]  # X4's gate is on another net: judged
+    kept, left_out = margins.conducting(devices)
+    assert left_out == 2
+    assert [d[0] for d in kept] == ["X0", "X1", "X2", "X5", "XQ1"]  # X5 is a diode: judged
 
 
 def test_a_netlist_of_dummies_only_fails(tmp_path):
-    devices = [("X0", "sg13_hv_nmos", ("VSS", "VSS", "VSS__l1", "VSS")), ("XQ1", "npn13G2", ("c", "b", "e", "VSS"))]
-    with pytest.raises(PostError, match="shorted dummy"):
+    devices = [("X0", "sg13_hv_nmos", ("VSS", "VSS", "VSS__l1", "VSS")),
+               ("X1", "sg13_hv_pmos", ("VDD", "pbc", "VDD__2", "VDD")),
+               ("XQ1", "npn13G2", ("c", "b", "e", "VSS"))]
+    with pytest.raises(PostError, match="drain and source on one net"):
         margins.conducting(devices)
 
 

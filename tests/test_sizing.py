@@ -120,6 +120,13 @@ def test_a_margin_just_past_each_limit_fails():
         _check(_table(c4=1.79))
 
 
+def test_the_mos_capacitor_is_not_judged():
+    summary = _check(_table({"MCP": -0.4}))
+    assert summary["slow_hot"]["40"]["least_margin"] == ["MB0C", 0.2]
+    with pytest.raises(exccii.MarginError, match="MX1 Vds - Vdsat = 49 mV"):
+        _check(_table({"MCP": -0.4, "MX": 0.049}))
+
+
 def test_the_worst_device_is_named_in_both_orders():
     with pytest.raises(exccii.MarginError, match="MNK1 Vds - Vdsat = 30 mV"):
         _check(_table({"MX": 0.045, "MNK": 0.030}))

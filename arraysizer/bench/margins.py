@@ -32,11 +32,12 @@ def read_netlist(path: Path, cell: str) -> tuple[list[str], list[tuple[str, str,
 
 
 def conducting(devices: list) -> tuple[list, int]:
-    """The devices less the shorted MOS dummies (drain, gate and source on one net), which carry no
-    current and have no margin to keep; and how many were left out."""
-    kept = [d for d in devices if d[1] == "npn13G2" or len({net_of(n) for n in d[2][:3]}) > 1]
+    """The devices less every MOS with its drain and source on one net (shorted dummies and MOS
+    capacitors), which carries no drain current and has no margin to keep; and how many were
+    left out."""
+    kept = [d for d in devices if d[1] == "npn13G2" or net_of(d[2][0]) != net_of(d[2][2])]
     if not any(m != "npn13G2" for _, m, _ in kept):
-        raise PostError("every MOS of the netlist is a shorted dummy")
+        raise PostError("every MOS of the netlist has its drain and source on one net")
     return kept, len(devices) - len(kept)
 
 
@@ -149,7 +150,7 @@ def main() -> int:
     (m, m_name, m_ib), (b, b_name, b_ib) = result["least"], result["largest"]
     print(f"least Vds - Vdsat: {m * 1e3:.1f} mV, {m_name} at IB {m_ib} uA")
     print(f"largest VBC: {b:+.4f} V, {b_name} at IB {b_ib} uA")
-    print(f"shorted dummies left out: {dummies}")
+    print(f"MOS left out, drain and source on one net: {dummies}")
     print(f"vds_margin_min_v = {m:.6g}")
     print(f"vbc_max_v = {b:.6g}")
     return 0

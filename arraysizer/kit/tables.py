@@ -91,6 +91,7 @@ def bias_block(d: Deck, cell: Cell, ib_a: float) -> None:
     d.put(dev("MRP"), "MRP", d="nrp", g="ib", s="0")
     d.put(dev("MP0C"), "MP0C", d="pbc", g="vbp", s="pb0")
     d.put(dev("MP0"), "MP0", d="pb0", g="pbc", s="vdd")
+    d.put(dev("MCP"), "MCP", d="vdd", g="pbc", s="vdd")
 
 
 LEVEL_NAMES = ("vbe1", "vbe4", "alpha4_dc", "v_ib", "v_nb0", "v_vbn", "v_vbp", "v_pbc", "v_pb0")

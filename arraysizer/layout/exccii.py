@@ -47,6 +47,8 @@ def _area(rows: list) -> float:
 
 def cascode_of(devices: dict, main: dict):
     """The MOS whose source is main's drain, of main's model: its cascode, or None."""
+    if main["nets"]["d"] in POWER:  # a MOS capacitor
+        return None
     for d in devices.values():
         if d is not main and d["model"] == main["model"] and d["nets"]["s"] == main["nets"]["d"]:
             return d

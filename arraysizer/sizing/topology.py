@@ -18,6 +18,12 @@ VARIANTS = {
 # 1.30 V where 2 gave 1.50 V.
 FOLD_CASCODE_UNITS = 8
 
+# After a supply outage PBC is left under ground. On the supply's return it lagged VDD by
+# 0.8 V while IB was still absent, so the fold source lifted C4 with VDD and Q4's VCE reached
+# 1.7 V in the amplifier at sf, 3.63 V, -40 C. A MOS capacitor to VDD of 10 pmos units
+# makes PBC follow VDD.
+DECOUPLING_UNITS = 10
+
 # Devices of each X branch: the name is the base and the X's index.
 X_DEVICES = ("Q4", "MXC", "MX", "MPF", "MFC", "MNDC", "MND",
              "MNOC", "MNO", "MPKC", "MPK", "MXKC", "MXK",
@@ -76,7 +82,8 @@ def build(sizes: dict, outputs: dict | None = None, name: str = "exccii") -> Cel
         nmos("MRPC", "PBC", "VBN", "NRP", nc, 1, "sinks IB from the pmos reference, cascode"),
         nmos("MRP", "NRP", "IB", "VSS", n, 1, "sinks IB from the pmos reference, main"),
         pmos("MP0C", "PBC", "VBP", "PB0", pc, 1, "pmos reference, cascode"),
-        pmos("MP0", "PB0", "PBC", "VDD", p, 1, "pmos reference, main (wide-swing)"))
+        pmos("MP0", "PB0", "PBC", "VDD", p, 1, "pmos reference, main (wide-swing)"),
+        pmos("MCP", "VDD", "PBC", "VDD", p, DECOUPLING_UNITS, "pmos reference, decoupling to VDD"))
 
     # INPUT LOOP
     # The stack source has a cascode, so that it sits at the pmos reference's Vsd and its
