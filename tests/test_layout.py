@@ -107,3 +107,20 @@ def test_two_drawings_of_one_netlist_give_one_file(tmp_path):
         assert run.returncode == 0, run.stderr
         digests.append({p.name: hashlib.sha256(p.read_bytes()).hexdigest() for p in sorted(out.glob("*.gds"))})
     assert len(digests[0]) == 3 and digests[0] == digests[1]
+
+
+def test_rows_that_both_hold_an_nwell_keep_nw_b():
+    from arraysizer.layout.router import Row
+
+    class Loose:
+        kind = "p"
+
+    pmos, nmos, hbt = Row("p", []), Row("n", []), Row("hbt", [])
+    nmos_with_pmos = Row("n", [], loose=[Loose()])
+    gap = layout.row_gap(pmos, pmos)
+    assert gap - 2 * 0.24 >= 0.62 and gap - 2 * 0.24 < 0.63
+    assert layout.row_gap(nmos_with_pmos, pmos) == gap
+    assert layout.row_gap(pmos, nmos_with_pmos) == gap
+    assert layout.row_gap(nmos, nmos) == 0.6
+    assert layout.row_gap(nmos, pmos) == 1.0
+    assert layout.row_gap(hbt, hbt) == 1.0

@@ -14,6 +14,8 @@ BLOCK_GAP_UM = 0.9       # between blocks in a row (TGO.e 0.86 um), and between 
 ROW_FILLS = (1.1, 1.3, 1.6, 2.0, 2.5)  # row widths tried, as shares of the widest block
 LOOSE_GAP_UM = 1.0       # ring to ring beside a row (NW.d, NW.e)
 ROW_GAP_UM = {True: 0.6, False: 1.0}  # ring to ring: rings of one kind, of two kinds (NW.d, NW.e)
+# ring to ring where both rows hold an NWell ring, so that the two NWells keep NW.b
+NWELL_ROW_GAP_UM = round(2 * pdk.NWELL_TIE_ENC_UM + pdk.NWELL_SPACE_UM, 3)
 RING_RISE_UM = RING_GAP_UM + RING_W_UM + pdk.GRID_UM  # a MOS row's ring outer edge to its blocks
 HBT_PAD_PITCH_UM = 0.65  # b, e and c pads of an npn13G2 side by side, clear of its emitter Metal2
 RING_KIND = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
@@ -32,6 +34,16 @@ def _span(blocks: list, loose: list, ringed: bool) -> float:
     return width
 
 
+def _has_nwell(row) -> bool:
+    return row.kind == "p" or any(b.kind == "p" for b in row.loose)
+
+
+def row_gap(lower, upper) -> float:
+    if _has_nwell(lower) and _has_nwell(upper):
+        return NWELL_ROW_GAP_UM
+    return ROW_GAP_UM[lower.kind == upper.kind and upper.kind != "hbt"]
+
+
 def _area(rows: list) -> float:
     """A plan's area before routing: its widest row times the rows' heights and gaps."""
     width = max(_span(r.blocks, r.loose, r.kind != "hbt") for r in rows)
@@ -41,7 +53,7 @@ def _area(rows: list) -> float:
         ring = 2 * RING_RISE_UM if row.kind != "hbt" or row.loose else 0.0
         height += max(b.box.height() for b in parts) + ring
         if at:
-            height += ROW_GAP_UM[rows[at - 1].kind == row.kind and row.kind != "hbt"]
+            height += row_gap(rows[at - 1], row)
     return width * height
 
 
@@ -226,7 +238,7 @@ class Builder(Router):
         placed = []
         for row in rows:
             if previous is not None:
-                y += ROW_GAP_UM[previous.kind == row.kind and row.kind != "hbt"]
+                y += row_gap(previous, row)
             # An HBT row has no ring of its own, but a loose block's ring reaches below it.
             ringed = row.kind != "hbt" or row.loose
             self.place_row(row, y + (RING_RISE_UM if ringed else 0.0), width)

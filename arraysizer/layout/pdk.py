@@ -69,6 +69,7 @@ VIA_ARRAY_SPACE_UM = 0.29  # V1.b1 and Vn.b1: min. space in one direction in an 
 VIA_ARRAY_MIN_N = 3  # V1.b1_nr and Vn.b1_nr: the array size above which V1.b1 applies
 VIA_METAL_ENDCAP_UM = 0.05  # V1.c1 and Vn.c1: min. metal endcap enclosure of a via (V1.c 0.01, Vn.c 0.005 elsewhere)
 NWELL_W_UM = 0.62  # NW.a: min. NWell width
+NWELL_SPACE_UM = 0.62  # NW.b: min. NWell space (same net)
 NWELL_TIE_ENC_UM = 0.24  # NW.e: min. NWell enclosure of an NWell tie in N+Activ not inside ThickGateOx
 NWELL_PACTIV_TGO_ENC_UM = 0.62  # NW.c1: min. NWell enclosure of P+Activ inside ThickGateOx
 PSD_W_UM = 0.31  # pSD.a: min. pSD width
