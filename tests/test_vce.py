@@ -293,3 +293,47 @@ def test_the_outage_starts_at_the_operating_point_and_holds_out():
     assert "uic" not in deck
     assert "let vce_op_0 = vce_wave_0[0]" in deck
     assert vce.return_end_s() == pytest.approx(0.5e-6 + 2e-6 + 10e-6 + 200e-9)
+
+
+# RUNNING
+
+def _collapsing_runner(monkeypatch, says):
+    calls = []
+
+    def run(deck, folder, seed=runner.SEED):
+        calls.append(deck)
+        folder.mkdir(parents=True, exist_ok=True)
+        if says[len(calls) - 1]:
+            (folder / "run.log").write_text(f"doAnalyses: TRAN:  {says[len(calls) - 1]}; time = 1e-05\n")
+            raise runner.SimError(f"{folder}: ngspice failed")
+        (folder / "run.log").write_text("vce_0 = 1.0\n")
+        return {"vce_0": 1.0}
+
+    monkeypatch.setattr(runner, "run", run)
+    return calls
+
+
+def test_a_run_whose_step_collapsed_runs_once_more_at_half_the_step(tmp_path, monkeypatch):
+    calls = _collapsing_runner(monkeypatch, ["Timestep too small", None])
+    runs = vce.simulate({"outage": "coarse"}, tmp_path, lambda run: "fine")
+    assert runs == {"outage": {"vce_0": 1.0}} and calls == ["coarse", "fine"]
+    assert "Timestep too small" in (tmp_path / "outage" / "run_first.log").read_text()
+    assert vce.RETRY_STEP_SCALE == 0.5
+
+
+def test_a_second_collapse_or_another_failure_fails(tmp_path, monkeypatch):
+    _collapsing_runner(monkeypatch, ["Timestep too small", "Timestep too small"])
+    with pytest.raises(runner.SimError):
+        vce.simulate({"outage": "coarse"}, tmp_path / "a", lambda run: "fine")
+    calls = _collapsing_runner(monkeypatch, ["singular matrix", None])
+    with pytest.raises(runner.SimError):
+        vce.simulate({"outage": "coarse"}, tmp_path / "b", lambda run: "fine")
+    assert calls == ["coarse"]
+
+
+def test_the_finer_deck_halves_the_step():
+    sizing = {"iin_diff_a": 1e-6, "iin_cm_a": 2e-6, "vout_bias_v": 1.2, "reset_code": 16,
+              "hbt_count": 0}
+    deck = vce.deck(Path("h.spice"), Path("n.spice"), "cmia", ["IN1", "VDD", "VSS"], [], 3.3,
+                    sizing, "outage", vce.RETRY_STEP_SCALE)
+    assert f"tran 2.5e-10 {vce.stop_s('outage'):g} 0 5e-10" in deck

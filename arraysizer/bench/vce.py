@@ -4,6 +4,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -43,6 +44,10 @@ OFF_S = 10e-6
 RETURN_S = 200e-9
 AFTER_S = 2e-6
 OUTAGE_MAX_STEP_S = 1e-9
+# At hot_low the outage run's time step collapsed on an HBT of the bias 14 ns after the return
+# at 1 ns steps and not at 0.5 ns. A run whose step collapses runs once more at half the step.
+TIMESTEP_TOO_SMALL = "Timestep too small"
+RETRY_STEP_SCALE = 0.5
 PASSIVE_LINES = "RCLK"          # parasitics of an extracted netlist; no terminal of interest
 TOP_PORTS = ("IN1", "IN2", "OUT", "VDD", "VSS")
 
@@ -303,14 +308,14 @@ def _voltage(node: str) -> str:
 
 
 def deck(header: Path, netlist: Path, cell: str, ports: list[str], leaves: list[Leaf],
-         vdd_v: float, sizing: dict, run: str) -> str:
+         vdd_v: float, sizing: dict, run: str, step_scale: float = 1.0) -> str:
     stop, settle = stop_s(run), settle_end_s(run)
     supply = supply_points(run, vdd_v)
     if run in STEPPED:
         one, two = input_waves(settle, sizing["iin_diff_a"], sizing["iin_cm_a"])
     else:
         one = two = [(0.0, 0.0), (stop, 0.0)]
-    step = OUTAGE_MAX_STEP_S if run == OUTAGE else MAX_STEP_S
+    step = (OUTAGE_MAX_STEP_S if run == OUTAGE else MAX_STEP_S) * step_scale
     title = (f"supply outage of {OFF_S:g} s, falling in {FALL_S:g} s, returning in "
              f"{RETURN_S:g} s" if run == OUTAGE else f"supply ramp of {RAMPS_S[run]:g} s")
     lines = [f"* vce: VCE of every {HBT}, {title}" +
@@ -343,6 +348,28 @@ def deck(header: Path, netlist: Path, cell: str, ports: list[str], leaves: list[
         if run == OUTAGE:
             lines += [f"let vce_op_{i} = vce_wave_{i}[0]", f"print vce_op_{i}"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+# RUNNING
+
+def simulate(decks: dict, folder: Path, finer) -> dict[str, dict]:
+    """Every run's figures. A run whose time step collapsed runs once more with finer(run),
+    its deck at RETRY_STEP_SCALE of the step, and its first log stays as run_first.log."""
+    from ..kit import runner
+
+    def one(run: str) -> dict:
+        try:
+            return runner.run(decks[run], folder / run)
+        except runner.SimError:
+            log = folder / run / "run.log"
+            if not log.is_file() or TIMESTEP_TOO_SMALL not in log.read_text():
+                raise
+            (folder / run / "run_first.log").write_text(log.read_text())
+            return runner.run(finer(run), folder / run)
+
+    with ThreadPoolExecutor(max_workers=max(1, min(len(decks), runner.default_workers()))) as pool:
+        futures = {run: pool.submit(one, run) for run in decks}
+        return {run: f.result() for run, f in futures.items()}
 
 
 # JUDGING
@@ -416,7 +443,9 @@ def main() -> int:
         jobs = {run: deck(header, netlist, cell, ports, leaves, vdd_v, sizing, run)
                 for run in RUNS}
         try:
-            runs = runner.run_many(jobs, Path(env["SIGNOFF_DIR"]) / "vce")
+            runs = simulate(jobs, Path(env["SIGNOFF_DIR"]) / "vce",
+                            lambda run: deck(header, netlist, cell, ports, leaves, vdd_v, sizing,
+                                             run, RETRY_STEP_SCALE))
         except (runner.SimError, runner.KitError) as exc:
             raise PostError(str(exc)) from exc
         idd = {run: settled(runs[run], run) for run in RUNS}
