@@ -86,6 +86,7 @@ def test_margins_against_the_margins_bench_on_the_schematic(tt, tmp_path):
     cell = _cell()
     corner = _corner("tt")
     ports, devices = margins.read_netlist(Path("cells/exccii.spice"), FULL)
+    devices, _ = margins.conducting(devices)
     deck = margins.deck("\n".join(runner.corner_lines(corner)), Path("cells/exccii.spice"),
                         FULL, ports, devices, corner.vdd)
     printed = runner.run(deck, tmp_path)

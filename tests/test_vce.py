@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from arraysizer.bench import vce
+from arraysizer.bench import hierarchy, vce
 from arraysizer.bench.post import PostError
 from arraysizer.kit import runner
 
@@ -55,7 +55,7 @@ def _sizing(tmp_path, data):
 # HIERARCHY
 
 def test_the_hierarchy_is_expanded_with_ports_mapped_to_the_parents_nets(tmp_path):
-    ports, leaves = vce.read_netlist(_write(tmp_path, "n.spice", HIERARCHY), "cmia", 5)
+    ports, leaves = hierarchy.read_netlist(_write(tmp_path, "n.spice", HIERARCHY), "cmia", 5)
     assert ports == ["IN1", "IN2", "OUT", "VREF", "VDD", "VSS"]
     assert [(x.path, x.collector, x.emitter) for x in leaves] == [
         ("xdut.xp1.xl1.xq", "vdd", "xdut.xp1.mid"),
@@ -66,7 +66,7 @@ def test_the_hierarchy_is_expanded_with_ports_mapped_to_the_parents_nets(tmp_pat
 
 
 def test_the_prototype_has_22_hbts_in_the_bias_and_three_conveyors():
-    _, leaves = vce.read_netlist(CASES / "cmia_proto.spice", "cmia", 22)
+    _, leaves = hierarchy.read_netlist(CASES / "cmia_proto.spice", "cmia", 22)
     owners = [x.path.rsplit(".", 1)[0] for x in leaves]
     assert [owners.count(o) for o in ("xdut", "xdut.xc1", "xdut.xc2", "xdut.xc3")] == [10, 4, 4, 4]
     q1 = next(x for x in leaves if x.path == "xdut.xc1.xq1")
@@ -88,30 +88,30 @@ def test_the_prototype_has_22_hbts_in_the_bias_and_three_conveyors():
     (HIERARCHY.replace("C1 OUT VSS 1f", "C1 OUT"), "cmia", "can't read")])
 def test_a_garbled_netlist_fails(tmp_path, text, cell, says):
     with pytest.raises(PostError, match=says):
-        vce.read_netlist(_write(tmp_path, "n.spice", text), cell, 5)
+        hierarchy.read_netlist(_write(tmp_path, "n.spice", text), cell, 5)
 
 
 def test_a_missing_instance_fails_on_the_count(tmp_path):
     text = HIERARCHY.replace("XQT OUT VREF\n+ VSS VSS npn13G2 Nx=1\n", "")
     with pytest.raises(PostError, match="4 npn13G2 in cmia, sizing.json has hbt_count 5"):
-        vce.read_netlist(_write(tmp_path, "n.spice", text), "cmia", 5)
+        hierarchy.read_netlist(_write(tmp_path, "n.spice", text), "cmia", 5)
 
 
 def test_a_count_other_than_sizing_json_fails(tmp_path):
     with pytest.raises(PostError, match="5 npn13G2 in cmia, sizing.json has hbt_count 6"):
-        vce.read_netlist(_write(tmp_path, "n.spice", HIERARCHY), "cmia", 6)
+        hierarchy.read_netlist(_write(tmp_path, "n.spice", HIERARCHY), "cmia", 6)
 
 
 def test_a_cell_without_hbts_fails(tmp_path):
     text = HIERARCHY.replace("XP1 IN1 IN2 VDD VSS pair\nXP2 IN2 IN1 VDD VSS pair\n", "")
     text = text.replace("XQT OUT VREF\n+ VSS VSS npn13G2 Nx=1\n", "")
     with pytest.raises(PostError, match="no npn13G2 in cmia"):
-        vce.read_netlist(_write(tmp_path, "n.spice", text), "cmia", 5)
+        hierarchy.read_netlist(_write(tmp_path, "n.spice", text), "cmia", 5)
 
 
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(PostError, match="no netlist"):
-        vce.read_netlist(tmp_path / "none.spice", "cmia", 5)
+        hierarchy.read_netlist(tmp_path / "none.spice", "cmia", 5)
 
 
 # SIZING
@@ -154,7 +154,7 @@ def test_a_missing_or_unreadable_sizing_json_fails(tmp_path):
 
 # JUDGING
 
-LEAVES = [vce.Leaf("xdut.xq1", "c1", "e1"), vce.Leaf("xdut.xc1.xq2", "c2", "e2")]
+LEAVES = [hierarchy.Leaf("xdut.xq1", "c1", "e1"), hierarchy.Leaf("xdut.xc1.xq2", "c2", "e2")]
 
 
 def _run(q1, q2):
@@ -281,7 +281,7 @@ def test_only_the_fast_ramp_carries_the_input_steps():
 def test_the_outage_starts_at_the_operating_point_and_holds_out():
     sizing = {"iin_diff_a": 1e-6, "iin_cm_a": 2e-6, "vout_bias_v": 1.2, "reset_code": 16,
               "hbt_count": 0}
-    leaves = [vce.Leaf("xdut.xq1", "xdut.c1", "xdut.e1")]
+    leaves = [hierarchy.Leaf("xdut.xq1", "xdut.c1", "xdut.e1")]
     deck = vce.deck(Path("h.spice"), Path("n.spice"), "cmia", ["IN1", "VDD", "VSS"], leaves, 3.3,
                     sizing, "outage")
     start, fall = vce.OUTAGE_START_S, vce.OUTAGE_START_S + vce.FALL_S
