@@ -41,6 +41,11 @@ class Device:
     def is_mos(self) -> bool:
         return self.model in MOS
 
+    @property
+    def is_mos_capacitor(self) -> bool:
+        """A MOS with drain and source on one net: it carries no drain current."""
+        return self.is_mos and self.nets["d"] == self.nets["s"]
+
     def spice(self) -> str:
         return self.instance(f"X{self.name}", self.nets)
 

@@ -34,8 +34,8 @@ SETTLE_WINDOW_S = 0.5e-6
 SETTLE_REL = 0.01
 SETTLE_ABS_A = 1e-6
 # The outage run starts at the operating point, so its first point holds every HBT's settled
-# VCE. The supply falls in FALL_S, stays at 0 V for OFF_S and returns in RETURN_S: the bias
-# lines are left under ground and the pmos sources conduct hard until the bias loop recovers.
+# VCE. The supply falls in FALL_S, stays at 0 V for OFF_S and returns in RETURN_S, and the
+# bias lines are still under ground when it returns.
 OUTAGE_START_S = 0.5e-6
 FALL_S = 2e-6
 OFF_S = 10e-6
@@ -133,8 +133,8 @@ def _pwl(points: list[tuple[float, float]]) -> str:
 
 def out_source(run: str, supply: list, vdd_v: float, vout_v: float) -> list[str]:
     if run == OUTAGE:
-        return ["* OUT stays at its bias through the outage, as a following stage holds it. With",
-                "* OUT following the supply, conveyor 3's Q41 did not pass 1.1 V at fast_cold.",
+        return ["* OUT stays at its bias through the outage, as a following stage on its own",
+                "* supply holds it: for conveyor 3's Q41 a harder case than OUT following VDD.",
                 f"VOUT out 0 {vout_v:g}"]
     return ["* OUT ramps with the supply: a fixed bias on OUT at VDD = 0 would feed VDD",
             "* through the drain junctions of the output pmos.",

@@ -161,14 +161,14 @@ def choose_ib_ua(t: dict) -> float:
 def margins(t: dict, cell, outputs: dict) -> tuple[dict, dict]:
     """Vds - Vdsat of every MOS of the cell and VBC of every npn13G2, from one table.
 
-    Q2 and Q3 are diodes, VBC = 0; Q1's VBC is Y - C1, Q4's B4 - C4. A MOS capacitor
-    (drain and source on one net) carries no drain current and is not judged.
+    Q2 and Q3 are diodes, VBC = 0; Q1's VBC is Y - C1, Q4's B4 - C4. A MOS capacitor is
+    not judged.
     """
     mos, vbc = {}, {}
     try:
         lv = t["levels"]
         for d in cell.devices:
-            if d.is_mos and d.nets["d"] == d.nets["s"]:
+            if d.is_mos_capacitor:
                 continue
             if d.is_mos:
                 value = t["mos"][replica_tag(d.name, outputs)]["margin_v"]
@@ -214,7 +214,7 @@ def supply_ua(t: dict, cell, outputs: dict) -> float:
     """The cell's current from VDD at zero signal, the sum of its devices' replica currents."""
     total = 0.0
     for d in cell.devices:
-        if d.is_mos and d.nets["d"] != d.nets["s"] and d.nets[SUPPLY_TERMINALS[d.model]] == "VDD":
+        if d.is_mos and not d.is_mos_capacitor and d.nets[SUPPLY_TERMINALS[d.model]] == "VDD":
             total += t["mos"][replica_tag(d.name, outputs)]["id_a"]
     return total * 1e6
 
