@@ -272,6 +272,7 @@ def test_only_the_fast_ramp_carries_the_input_steps():
     slow = vce.deck(Path("h.spice"), Path("n.spice"), "cmia", ["IN1", "VDD", "VSS"], [], 3.3,
                     sizing, "ramp1u")
     assert "5e-07" in fast.split("IIN1", 1)[1].split("\n", 1)[0]
+    assert ".options" not in fast and ".options" not in slow
     assert slow.split("IIN1", 1)[1].split("\n", 1)[0] == f" vss in1 PWL(0 0 {vce.stop_s('ramp1u'):g} 0)"
     assert f"tran 1e-10 {vce.stop_s('ramp10n'):g} 0 2e-10" in fast
     assert vce.stop_s("ramp10n") == pytest.approx(10e-9 + vce.SETTLE_S + 4 * vce.HOLD_S)
@@ -289,6 +290,7 @@ def test_the_outage_starts_at_the_operating_point_and_holds_out():
     assert supply == (f"PWL(0 3.3 {start:g} 3.3 {fall:g} 0 {fall + vce.OFF_S:g} 0 "
                       f"{vce.return_end_s():g} 3.3)")
     assert "VOUT out 0 1.2\n" in deck
+    assert deck.splitlines()[1] == ".options method=gear reltol=1e-4"
     assert f"tran 5e-10 {vce.stop_s('outage'):g} 0 1e-09" in deck
     assert "uic" not in deck
     assert "let vce_op_0 = vce_wave_0[0]" in deck

@@ -42,8 +42,10 @@ OFF_S = 10e-6
 RETURN_S = 200e-9
 AFTER_S = 2e-6
 OUTAGE_MAX_STEP_S = 1e-9
-# At hot_low the outage run's time step collapsed on an HBT of the bias 14 ns after the return
-# at 1 ns steps and not at 0.5 ns. A run whose step collapses runs once more at half the step.
+# Run the outage with Gear integration and reltol = 1e-4, as the overload deck runs. With
+# ngspice's defaults the time step collapsed on an HBT some 20 ns after the return at hot_low
+# and at most 125 C crossings. A run whose step still collapses runs once more at half the step.
+OUTAGE_OPTIONS = ".options method=gear reltol=1e-4"
 TIMESTEP_TOO_SMALL = "Timestep too small"
 RETRY_STEP_SCALE = 0.5
 
@@ -170,6 +172,7 @@ def deck(header: Path, netlist: Path, cell: str, ports: list[str], leaves: list[
              f"{RETURN_S:g} s" if run == OUTAGE else f"supply ramp of {RAMPS_S[run]:g} s")
     lines = [f"* vce: VCE of every {HBT}, {title}" +
              (", then full-scale steps" if run in STEPPED else ""),
+             *([OUTAGE_OPTIONS] if run == OUTAGE else []),
              f".include {Path(header).resolve()}",
              f".include {Path(netlist).resolve()}",
              f"xdut {' '.join(port_nets(ports, sizing['reset_code']))} {cell}",
