@@ -5,8 +5,8 @@ Every finding of the reviews of the architecture (DR1 to DR21), the third review
 designer's probe of the amplifier (DR22 to DR30), the review of the offset's replicas (DR31),
 the three cases of the second review of the
 plan (issue 6), the probe cases of the release 1 cell (issue 8), the cases that the
-amplifier's crossings found (issue 10) and the two reviews of the trim's switches (issue 11),
-each with its failing case, its severity, the fix or the reason for none, and the test or run
+amplifier's crossings found (issue 10), the two reviews of the trim's switches (issue 11)
+and the supply outage case (issue 29), each with its failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. A finding whose part is not built yet stands in signoff/pending under that part's
 rows.
 
@@ -37,6 +37,8 @@ Runs named below:
   (doc/cmia.md, "CMRR").
 - *trim levels*: ``signoff sim signoff/cmia.toml trim_levels --schematic`` at seven corners,
   outside CI (doc/cmia.md, "TRIM inputs").
+- *vce on 548aec2*: ``signoff sim signoff/cmia.toml vce --schematic`` at seven corners on
+  commit 548aec2, with the supply outage run (doc/cmia.md, "Results").
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +62,7 @@ Runs named below:
      - every cascode of an HBT's collector chain is gated from the emitter side: MC1 at B4,
        the folded cascode MFCk at Xk
      - tests/test_topology.py (test_collector_chains_are_cascoded_from_the_emitter_side);
-       the vce bench in *cmia signoff*, 10 ns and 1 us ramps: at most 1.24 V (cross_cold)
+       the vce bench in *vce on 548aec2*: Q41 at most 1.28 V (cold_low, 10 ns ramp)
    * - DR3
      - the vce bench breaks under a layout fault; a VBIC npn has no vce probe
      - medium
@@ -112,7 +114,7 @@ Runs named below:
      - high
      - hv nmos cascode MC1 on Q1; Q4's collector folded; no HBT stacked on another
      - tests/test_topology.py (test_no_hbt_is_stacked_on_another); the vce bench in
-       *cmia signoff*: at most 1.19 V at fast_cold and 1.24 V at cross_cold
+       *vce on 548aec2*: at most 1.48 V (QR settled, cold_low), Q41 at most 1.28 V
    * - DR11
      - the area budget counts bodies, not footprints
      - medium
@@ -183,8 +185,8 @@ Runs named below:
      - Q1's cascode gate at the loop top B4; MC1 sized wide (8 fingers of 20/0.5 um) to keep
        Q1's VBC under +0.2 V
      - tests/test_topology.py; *signoff*: vbc at most +0.172 V (slow_hot); *crossings*:
-       at most +0.185 V; the vce bench in *cmia signoff*: at most 1.24 V, on Q41 after the
-       10 ns ramp
+       at most +0.185 V; the vce bench in *vce on 548aec2*: at most 1.28 V, on Q41 after
+       the 10 ns ramp
    * - DR22
      - the amplifier's sign-off after R and C extraction would take about 94 minutes on 2
        cores against its 35
@@ -383,7 +385,7 @@ Runs named below:
      - high
      - the folded cascode is 8 units (240/0.5 um) in every conveyor, the exccii cell
        included; doc/cmia.md lists the other changes tried
-     - the vce row in *cmia signoff*: at most 1.24 V; exccii signed off again with it
+     - the vce row in *vce on 548aec2*: Q41 at most 1.28 V; exccii signed off again with it
    * - issue 11, net clash
      - the first trim netlist named the decoder's outputs D0 to D31, and D1 was already the
        buffer's mirror node: the op deck found no operating point, and without the divider
@@ -446,4 +448,9 @@ Runs named below:
        inner nodes of R3 and R5, and the cause is not found
      - *trim samples*: 40 of 40 at slow_hot and cold_low with it; *cmia signoff* and the
        *cmia crossings* with the trim, every run
-
+   * - issue 29, outage
+     - after a supply outage PBC sits under ground; on a 200 ns return conveyor 3's Q41
+       reached 1.68 V
+     - high
+     - MCP, 10 pmos units from PBC to VDD, in every conveyor
+     - *vce on 548aec2*: after the outage Q41 at most 1.184 V (cold_low)

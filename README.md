@@ -78,10 +78,12 @@ Other targets:
 - `make rules` runs the project's own layout rules (rules/) on every layout in build/gds.
   `make test` runs it before signoff. doc/rules.md describes them.
 
-`bash .ci/run` on a clean clone, held to 2 cores, took 55 min 22 s at commit 8adfb9b, of
-which `make test` is all but the installs. It was 36 min 26 s at commit cd78a20: with the
-offset's replicas each amplifier bench runs about 45 % longer (the op bench at tt 7.3 s
-against 10.8 s, one core each), and CI's hour has less than 5 minutes to spare. The verdict of each block is the last line that its
+`bash .ci/run` on a clean clone, held to 2 cores while other runs used the other six, took
+52 min 35 s at commit 564ecc3, of which `make test` is all but the installs. It was
+36 min 26 s at commit cd78a20: with the offset's replicas each amplifier bench runs about
+45 % longer (the op bench at tt 7.3 s against 10.8 s, one core each). The vce bench's
+supply outage run, added since, took 77 to 94 s a corner on one core (cross_cold and
+fast_cold, outside CI). The verdict of each block is the last line that its
 `signoff run signoff/<block>.toml` prints in the output of `make test`, and the verdict of
 build/signoff/<block>/report.json. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 every failing item is a row of signoff/pending.

@@ -10,10 +10,10 @@ The layout comes later (signoff/pending).
 
 | port | direction | function |
 |---|---|---|
-| IN1, IN2 | in | input currents into Y of conveyors 1 and 2 |
+| IN1, IN2 | in | input currents into Y of conveyors 1 and 2, on R1 and R3 (19.4 kohm); the bandwidth in "Results" is for ideal current sources, and 1 pF on each pin brings it under 10 MHz at every corner |
 | OUT | out | output current, Z+ of conveyor 3, into a load held near 1.2 V |
 | VREF | inout | the buffered reference behind 10 kohm, for a monitor or more decoupling; 0 to 1 nF |
-| TRIM4 .. TRIM0 | in | trim code, 0 to 31; an open pin reads the reset code 16, and a driver against its holder sources or sinks about 7 uA |
+| TRIM4 .. TRIM0 | in | trim code, 0 to 31; an open pin reads the reset code 16, and a driver against its holder sources or sinks 1.3 to 13.7 uA at mid-supply (section "TRIM inputs") |
 | VDD, VSS | inout | 3.3 V supply (2.97 to 3.63 V) and ground |
 
 ## Design
@@ -32,8 +32,8 @@ in series legs, with its body on VSS.
 | resistor | legs | leg w x l (um) | R at tt (ohm) | body (um2) |
 |---|---|---|---|---|
 | R1 | 8 | 5.78 x 53.89 | 19,450 | 2,492 |
-| R3 | 8 | 5.78 x 53.76 | 19,403 | 2,486 |
-| RT, trim element | 1 | 5.00 x 1.49 | 91 | 8 |
+| R3 | 8 | 5.78 x 53.77 | 19,407 | 2,486 |
+| RT, trim element | 1 | 5.00 x 1.44 | 89 | 7 |
 | RD, trim divider | 31 | 2.00 x 3.60 | 15,506 | 223 |
 | RY, Y1's copy of the tap | 1 | 2.00 x 29.70 | 3,873 | 59 |
 | RC | 2 | 2.00 x 20.66 | 5,410 | 83 |
@@ -194,47 +194,60 @@ in the model.
 
 ## Results
 
-From `signoff run signoff/cmia.toml` on the schematic on commit c2cd304, with the trim, the
-class AB buffer and the offset's replicas. Its spec check ended open only for rows that
-signoff/pending lists. The tool's prediction is in brackets.
+From `signoff run signoff/cmia.toml` on the schematic on commit 8377220, with the trim, the
+class AB buffer, the offset's replicas and the conveyors' PBC decoupling. The VCE column is
+from `signoff sim signoff/cmia.toml vce --schematic` on commit 548aec2, whose vce bench runs
+the outage with Gear integration (in the signoff run the outage run at hot_low stopped on a
+collapsed time step). The other rows ended open only for rows that signoff/pending lists.
+The tool's prediction is in brackets.
 
 | corner | gain (dB) | bandwidth (MHz) | supply at 3.3 V (mA) | E1 headroom (V) | VCE (V) | trimmed CMRR (dB) |
 |---|---|---|---|---|---|---|
-| tt | 26.02 (26.02) | 14.8 (18.7) | 0.887 (0.885) | 0.412 (0.413) | 1.18 | 98.1 |
-| slow_hot | 25.86 (25.89) | 12.8 (16.8) | 1.055 (1.049) | 0.559 (0.564) | 1.09 | 81.5 |
-| fast_cold | 26.11 (26.05) | 16.7 (20.2) | 0.770 (0.773) | 0.311 (0.312) | 1.18 | 83.8 |
-| cross_cold | 26.02 (25.97) | 15.7 (20.1) | 0.770 (0.772) | 0.312 (0.313) | 1.23 | 83.9 |
-| cross_hot | 26.05 (26.07) | 13.6 (16.9) | 1.059 (1.053) | 0.562 (0.565) | 1.01 | 81.4 |
-| cold_low | 25.92 (25.93) | 15.7 (19.7) | 0.767 (0.763) | 0.311 (0.311) | 1.20 | 83.6 |
-| hot_low | 26.06 (26.08) | 13.2 (17.0) | 1.062 (1.056) | 0.562 (0.565) | 0.93 | 81.5 |
+| tt | 26.02 (26.02) | 14.8 (18.7) | 0.887 (0.885) | 0.412 (0.413) | 1.25 | 88.6 |
+| slow_hot | 25.86 (25.89) | 12.8 (16.8) | 1.055 (1.045) | 0.559 (0.564) | 1.13 | 79.2 |
+| fast_cold | 26.11 (26.05) | 16.6 (20.2) | 0.770 (0.776) | 0.311 (0.312) | 1.34 | 90.1 |
+| cross_cold | 26.03 (25.97) | 15.6 (20.1) | 0.770 (0.776) | 0.312 (0.313) | 1.41 | 90.4 |
+| cross_hot | 26.05 (26.07) | 13.6 (17.0) | 1.059 (1.050) | 0.562 (0.565) | 1.08 | 79.1 |
+| cold_low | 25.92 (25.93) | 15.7 (19.7) | 0.767 (0.759) | 0.311 (0.311) | 1.48 | 89.6 |
+| hot_low | 26.06 (26.08) | 13.2 (17.1) | 1.062 (1.053) | 0.562 (0.565) | 0.98 | 79.2 |
 
-| corner | overload (full scale) | VREF loop's least phase margin (degrees) | bandwidth with 10 pF and 1 nF on VREF (MHz) | offset (uA) |
+| corner | overload (full scale) | VREF loop's least phase margin (degrees) | bandwidth with 10 pF and 1 nF on VREF (MHz) | offset without mismatch (uA) |
 |---|---|---|---|---|
-| tt | 1.16 | 63.6 | 14.9 | -0.22 (-0.23) |
-| slow_hot | 1.22 | 63.7 | 12.9 | -0.58 (-0.55) |
-| fast_cold | 1.08 | 63.4 | 16.7 | +0.31 (+0.28) |
-| cross_cold | 1.08 | 64.2 | 15.8 | +0.28 (+0.27) |
-| cross_hot | 1.24 | 63.1 | 13.7 | -0.56 (-0.58) |
-| cold_low | 1.08 | 61.6 | 15.8 | -0.30 (-0.26) |
+| tt | 1.16 | 63.6 | 14.8 | -0.22 (-0.23) |
+| slow_hot | 1.22 | 63.8 | 12.9 | -0.58 (-0.55) |
+| fast_cold | 1.08 | 63.5 | 16.6 | +0.31 (+0.28) |
+| cross_cold | 1.08 | 64.2 | 15.7 | +0.28 (+0.27) |
+| cross_hot | 1.24 | 63.2 | 13.6 | -0.56 (-0.58) |
+| cold_low | 1.08 | 61.6 | 15.7 | -0.30 (-0.26) |
 | hot_low | 1.24 | 64.3 | 13.3 | -0.53 (-0.55) |
 
-- The gain spans 25.86 to 26.11 dB over the seven corners. The model reads it within
-  0.06 dB.
-- The bandwidth is 12.8 to 16.7 MHz against the 10 MHz row. The model, which leaves out the
-  trim's switches, the peak at IN2 and VREF's impedance, reads it 21 to 31 % high (section
-  "Input trim"). Before the offset's replicas it was 15.4 to 19.9 MHz (commit ef0f960): the
-  replicas' cascode gates load X, their drains load Y3, and IB fell from 17.8 to 15.3 uA at
-  tt to keep the supply.
-- The largest VCE is 1.23 V, at cross_cold.
-- The trimmed CMRR without mismatch is 81.4 to 98.1 dB over the corners, and over the 40
-  samples at tt the statistic is 72.5 dB (untrimmed 47.4 dB).
+- The gain without mismatch spans 25.86 to 26.11 dB over the seven corners. The model reads
+  it within 0.06 dB. Under mismatch it moves more (section "Offset").
+- The bandwidth is 12.8 to 16.6 MHz against the 10 MHz row, for ideal current sources at IN1
+  and IN2. Each input sits on 19.4 kohm, so any capacitance there counts. Driven through
+  3.7 Mohm in parallel with 1 pF (a pad with ESD protection), the bandwidth was 6.2 to
+  7.9 MHz, under 10 MHz at every corner, in the runs reported with issue 30 (10.4 MHz at
+  slow_hot with 0.35 pF, about 0.8 MHz for each 0.1 pF). The model, which leaves out the
+  trim's switches, the peak at IN2 and VREF's impedance, reads the ideal-source figure 21 to
+  31 % high (section "Input trim"). Before the offset's replicas it was 15.4 to 19.9 MHz
+  (commit ef0f960): the replicas' cascode gates load X, their drains load Y3, and IB fell
+  from 17.8 to 15.3 uA at tt to keep the supply.
+- The largest VCE is 1.48 V, QR's at its operating point at cold_low. QR's VCE is the Vsg of
+  its base diode MPQD plus its Vbe, largest cold (1.479 V at the 32 crossings at -40 C, in
+  an op run of each outside CI). Over the supply ramps and the outage no other npn13G2 passes
+  1.28 V, Q41 of conveyor 1 after the 10 ns ramp at cold_low. After the outage no Q41 passes
+  1.184 V (cold_low).
+- The trimmed CMRR without mismatch is 79.1 to 90.4 dB over the corners, and over the 40
+  samples at tt the statistic is 74.0 dB (untrimmed 46.0 dB).
 - The overload figure is the least output beyond full scale, over the differential input
   from 1.5 to 20 uA each way, in units of the 20 uA full scale. Its least is 1.08 at the
   three cold corners, where the output compresses near 1.5 uA in.
 - The offset row misses at three corners (section "Offset").
-- The three faults are caught. With MC1 gone from conveyor 1, spec:vce fails at every
-  corner (2.67 to 3.46 V). With one R1 leg 5 % long the trim runs out at code 31, so both
-  cmrr_corners (47.8 dB at worst) and the 40-sample cmrr (45.5 dB) fail.
+- With MC1 gone from conveyor 1, the cascode_removed fault, spec:vce fails at every corner
+  (2.67 to 3.46 V in the run on commit c2cd304). In the run on commit 8377220 signoff could
+  not judge the fault, since spec:vce also failed without it (the outage run at hot_low).
+  With one R1 leg 5 % long the trim runs out at code 31, so both cmrr_corners (47.9 dB at
+  worst) and the 40-sample cmrr (45.4 dB) fail.
 
 ### Overload, VREF and supply rejection
 
@@ -243,12 +256,12 @@ From the overload and ac benches of the Results run, for the datasheet:
 | corner | VREF's largest move under overload (mV) | output under 20 times common-mode full scale (uA) | recovery after a 20 uA pulse (us) | supply rejection at 1 kHz, 1 MHz, 10 MHz (uA/V) |
 |---|---|---|---|---|
 | tt | 1.2 | 0.16 | 0.11 | 0.64, 5.6, 32 |
-| slow_hot | 2.4 | 0.22 | 0.13 | 0.48, 5.6, 28 |
-| fast_cold | 0.9 | 0.15 | 0.07 | 1.35, 5.8, 37 |
-| cross_cold | 1.0 | 0.15 | 0.10 | 1.33, 5.8, 36 |
-| cross_hot | 3.3 | 0.60 | 0.12 | 0.44, 5.5, 29 |
-| cold_low | 1.0 | 0.15 | 0.11 | 0.48, 5.6, 36 |
-| hot_low | 3.9 | 0.32 | 0.12 | 0.44, 5.5, 29 |
+| slow_hot | 2.4 | 0.17 | 0.13 | 0.48, 5.6, 27 |
+| fast_cold | 0.9 | 0.15 | 0.09 | 1.35, 5.8, 37 |
+| cross_cold | 1.0 | 0.15 | 0.11 | 1.33, 5.9, 35 |
+| cross_hot | 3.3 | 0.53 | 0.12 | 0.44, 5.5, 28 |
+| cold_low | 1.0 | 0.15 | 0.11 | 0.48, 5.6, 35 |
+| hot_low | 3.9 | 0.24 | 0.12 | 0.44, 5.5, 28 |
 
 - Before the class AB stage VREF fell from 1.20 to 0.79 V at 20 uA of differential input
   at tt and the output read -1.5 uA (design review DR27). A DC sweep at tt (outside CI) of
@@ -269,8 +282,8 @@ From the overload and ac benches of the Results run, for the datasheet:
 
 ### Offset
 
-The output at zero input is -0.58 to +0.31 uA over the corners (Results run) against the
-offset row's 0.5 uA. It misses at slow_hot, cross_hot and hot_low, and the row stays in
+Without mismatch, the output at zero input is -0.58 to +0.31 uA over the corners (Results
+run) against the offset row's 0.5 uA. It misses at slow_hot, cross_hot and hot_low, and the row stays in
 signoff/pending. Before this work it was -1.49 to +0.50 uA (design review DR29).
 
 What the cell does against it (design review DR31):
@@ -314,6 +327,13 @@ doc/attempts/offset.md records the attempts. A cascode on the E1 sink with longe
 cascodes meets the row (-0.28 to +0.23 uA), but the conveyor, sized for IB up to 80 uA,
 leaves that cascode no headroom.
 
+Every figure above is without mismatch. Under the kit's mismatch the conveyors' loop offsets
+dominate. The four Vbe of conveyors 1 and 2 differ by a few mV, RC carries the difference,
+and that current reaches conveyor 3's class A X stage, whose Rx moves with it. The output
+offset then reaches the order of the full scale and the gain moves with it, some samples
+falling outside 24 to 28 dB. The trim nulls the common-mode ratio, not this. We have not
+characterised it with a run of our own.
+
 ### TRIM inputs
 
 From `signoff sim signoff/cmia.toml trim_levels --schematic` on the tree of commit ef0f960
@@ -356,6 +376,22 @@ crossing, is the base of the peak. We tried these on the schematic at that cross
 The folded cascode is now 8 units of 30/0.5 um (240 um) in every conveyor, the exccii cell
 included, which adds 90 um2 of gate to each X branch.
 
+### Return after a supply outage
+
+The vce bench also starts a run at the operating point, lets the supply fall to 0 V in
+2 us, holds it there 10 us and brings it back in 200 ns, with OUT held at 1.2 V. The
+conveyors' bias PBC is then left under ground. Each conveyor decouples PBC to VDD with MCP
+(doc/exccii_notes.md), so that PBC follows VDD when the supply returns, before IB is back.
+Outside CI we swept the return time on this deck (doc/attempts/vce_outage.md):
+
+| netlist | corner | returns | largest VCE of conveyor 3's Q41 (V) |
+|---|---|---|---|
+| schematic | cross_cold | 10 ns to 2 us, 9 returns | 1.131 (10 ns) |
+| schematic | fast_cold, tt, cold_low | 50 ns to 500 ns, 4 returns | 1.101 (fast_cold, 50 ns) |
+| conveyors extracted | cross_cold, fast_cold, tt, cold_low | 100, 150 and 200 ns | 1.154 (cross_cold, 200 ns) |
+
+The largest VCE of each of these runs is QR's (section "Results").
+
 ## Crossings
 
 Outside CI we ran the ac deck and the op deck (at the crossing's supply and at 3.3 V) at the
@@ -395,6 +431,15 @@ runs' logs.
   already use. It stands under cmia:spec:overload in signoff/pending.
 - The offset passes 0.5 uA at the eight crossings at 125 C and 2.97 V (-0.53 to -0.61 uA),
   as at the corners there.
+- The VCE figures are of the two supply ramps only. That bench ended before QR had settled.
+  An op run of the schematic of commit 8377220 at the 32 crossings at -40 C (the four
+  processes, res and hbt at bcs or wcs, 2.97 and 3.63 V) gives QR 1.479 V at most (ss, res
+  bcs, hbt wcs, 3.63 V), 21 mV under the row.
+- The vce bench's outage run on that schematic at the same 32 crossings: at -40 C the
+  largest VCE is QR's, 1.474 V (ss, all wcs, 3.63 V), and no Q41 passes 1.23 V (the same
+  crossing). At 125 C the largest is 1.159 V, conveyor 3's Q41 (ss, all bcs, 3.63 V). Every
+  run converged at 1 ns steps, the 125 C ones with Gear integration and reltol = 1e-4 as
+  the bench now runs it, the -40 C ones with ngspice's defaults.
 
 The cmrr bench, without mismatch, also ran at the 128 crossings with the code set at 27 C
 and 3.3 V. It chose code 15 or 16 each time, and CMRR lies between 79.5 dB (ff, res bcs, cap
@@ -422,19 +467,19 @@ table:
 
 | figure | value |
 |---|---|
-| trimmed CMRR, 40 samples at tt, mean less 3 sigma | 72.5 dB (mean 88.2, sd 5.2, least 80.9) |
-| untrimmed, the same samples with the reset code | 47.4 dB (mean 72.8, sd 8.5) |
-| trimmed ratio, largest of 40 | 9.0e-5 (half a step is 7.6e-5) |
-| codes chosen over the 40 samples | 12 to 22 |
-| sigma of the untrimmed ratio, measured | 4.06e-4 |
-| sigma predicted by the tool | 4.66e-4 (rppd pair 4.40e-4, conveyor beta 1.53e-4) |
-| measured step over the tool's, seven corners | 0.987 to 1.016 |
-| trimmed CMRR without mismatch, seven corners | 81.4 to 98.1 dB (code 16) |
+| trimmed CMRR, 40 samples at tt, mean less 3 sigma | 74.0 dB (mean 89.4, sd 5.1, least 80.9) |
+| untrimmed, the same samples with the reset code | 46.0 dB (mean 73.3, sd 9.1) |
+| trimmed ratio, largest of 40 | 8.9e-5 (half a step is 7.3e-5) |
+| codes chosen over the 40 samples | 11 to 24 |
+| sigma of the untrimmed ratio, measured | 4.19e-4 |
+| sigma predicted by the tool | 4.53e-4 (rppd pair 4.40e-4, conveyor beta 1.08e-4) |
+| measured step over the tool's, seven corners | 0.986 to 1.017 |
+| trimmed CMRR without mismatch, seven corners | 79.1 to 90.4 dB (code 15) |
 
-- The tool's sigma is 15 % over the measured one (cm_spread 0.87, inside the row's 0.5 to 2).
+- The tool's sigma is 8 % over the measured one (cm_spread 0.93, inside the row's 0.5 to 2).
   On commit ef0f960, before the offset's replicas, the same seeds gave 76.1 dB trimmed,
-  49.5 dB untrimmed and a measured sigma of 4.77e-4. The same seeds draw other samples from
-  the changed netlist.
+  49.5 dB untrimmed and a measured sigma of 4.77e-4, and on commit c2cd304, before MCP,
+  72.5 dB and 47.4 dB. The same seeds draw other samples from a changed netlist.
 - Outside CI, on commit dae73f3, we ran the 40 samples with the code set at 27 C and CMRR
   measured at the corner (design review DR19, *trim samples*). The statistic was 59.7 dB at
   slow_hot and 66.9 dB at cold_low. At slow_hot the trimmed ratio moved by 1.1e-4 on average
@@ -473,3 +518,5 @@ table:
 - E1's headroom at the worst crossing is 0.3007 V against the 0.3 V target (the tool's
   figure at the 48 cold crossings).
 - The TRIM inputs switch at 1.32 to 1.68 V and are not made for 1.2 V or 1.8 V logic.
+- QR's VCE at its operating point is 1.48 V at cold_low and 1.479 V at the worst crossing,
+  21 mV under the vce row. It is MPQD's Vsg plus QR's Vbe and has no design margin.

@@ -35,19 +35,24 @@ HBTs beside their sinks.
   the cascode's drain.
 - VBP comes from a pmos diode fed by an uncascoded IB sink, and VBN from an nmos diode fed
   from VBP. No loop of cascodes can therefore rest at zero current.
+- MCP, 10 pmos units (200/1 um) with drain and source on VDD, decouples PBC to VDD. After a
+  supply outage PBC is left under ground. Without MCP it lagged VDD by about 0.8 V when the
+  supply returned, while IB was still absent, and the fold source lifted C4 with VDD
+  (doc/attempts/vce_outage.md).
 
 The generator takes the list of outputs. It writes three cells, each as a netlist with its
 predicted supply current.
 
 | cell | outputs | devices | gate area (um2) | supply at tt, 40 uA, predicted / simulated (uA) |
 |---|---|---|---|---|
-| exccii | X1, X2, each with Z+ and Z- | 71 | 5,860 | 1,347.2 / 1,347.3 (33.7 IB) |
-| exccii_zplus | X1 with Z1+ (amplifier conveyors 2 and 3) | 30 | 2,180 | 530.0 / 530.2 (13.3 IB) |
-| exccii_zminus | X1 with Z1- (amplifier conveyor 1) | 38 | 2,500 | 614.1 / 614.2 (15.4 IB) |
+| exccii | X1, X2, each with Z+ and Z- | 72 | 6,060 | 1,347.2 / 1,347.3 (33.7 IB) |
+| exccii_zplus | X1 with Z1+ (amplifier conveyors 2 and 3) | 31 | 2,380 | 530.0 / 530.2 (13.3 IB) |
+| exccii_zminus | X1 with Z1- (amplifier conveyor 1) | 39 | 2,700 | 614.1 / 614.2 (15.4 IB) |
 
-The simulated supply is an operating point of each committed netlist at tt (commit
-c2cd304; tests/test_predictions.py holds the two within 2 %). The replicas cost 2 IB a Z+
-and 2 IB a Z- of supply, and take the full cell's gate area from 4,085 to 5,860 um2.
+The simulated supply is an operating point of each netlist at tt on commit c2cd304, before
+MCP, which carries no current (tests/test_predictions.py holds the two within 2 %). The
+replicas cost 2 IB a Z+ and 2 IB a Z- of supply, and take the full cell's gate area from
+4,085 to 5,860 um2. MCP adds 200 um2 to each cell.
 
 ## Ports
 
@@ -92,32 +97,32 @@ when any MOS is under 50 mV or any npn13G2 over +0.2 V. The sizes are in build/e
 ## Results
 
 `signoff run signoff/exccii.toml` on the extracted cell, seven corners: SIGNOFF PASS, run on
-commit c2cd304 (the Z cancellation's replicas). The datasheet, doc/exccii.md, comes from the
-same run. The run on commit 0d28ed2, before the replicas, is in brackets where it differs.
+commit 8377220 (with MCP). The datasheet, doc/exccii.md, comes from the same run. The run on
+commit c2cd304, before MCP, is in brackets where it differs.
 
 | row | limit | worst | corner |
 |---|---|---|---|
-| beta_err | at most 0.5 % | 0.025 % (0.021 %) | slow_hot |
+| beta_err | at most 0.5 % | 0.025 % | slow_hot |
 | alpha_err | at most 1 % | 0.0021 % | cold_low |
 | rx_err | at most 10 % | 0.62 % | cold_low |
-| ry_err | at most 20 % | 1.72 % (1.47 %) | slow_hot |
-| cy_err | at most 20 % | 13.99 % (7.51 %) | slow_hot |
-| rz_err | at most 20 % | 0.053 % (0.077 %, hot_low) | slow_hot |
-| cz_err | at most 20 % | 3.97 % (2.93 %) | hot_low |
-| vrange (stretch) | at least 1.5 V | 0.32 V, missed (0.33 V) | slow_hot |
-| irange (stretch) | at least 80 uA | 152 uA (146 uA) | slow_hot |
-| vds_margin (project) | at least 50 mV | 59.4 mV, MPSC at 80 uA (61.2 mV, MB0C, hot_low) | slow_hot |
+| ry_err | at most 20 % | 1.72 % | slow_hot |
+| cy_err | at most 20 % | 13.10 % (13.99 %) | slow_hot |
+| rz_err | at most 20 % | 0.053 % | slow_hot |
+| cz_err | at most 20 % | 5.06 % (5.05 %) | hot_low |
+| vrange (stretch) | at least 1.5 V | 0.32 V, missed | slow_hot |
+| irange (stretch) | at least 80 uA | 152 uA | cross_hot |
+| vds_margin (project) | at least 50 mV | 59.4 mV, MPSC at 80 uA | slow_hot |
 | vbc (project) | at most +0.2 V | +0.173 V, Q1 at 80 uA | slow_hot |
 | zspan (project) | at least 1.5 V | 2.3 V | slow_hot |
 
-cy_err doubled with the replicas and the stack's cascode; we have not traced which part of
-Y's capacitance the model now misses.
+cy_err was 7.51 % before the replicas and the stack's cascode (commit 0d28ed2). We have not
+traced which part of Y's capacitance the model now misses.
 
 Both faults are caught in the same run: alpha_sign by the tool's cross-check, and
 guard_ring_deleted by the guard-ring rule ("no ring" on Q1, Q2 and Q3).
 
-The margins bench leaves out the 14 shorted dummy fingers, whose Vds is zero by
-construction.
+The margins bench leaves out every MOS finger whose drain and source share a net, 38 in the
+extracted cell: MCP's 20 and the shorted dummies. Their Vds is zero by construction.
 
 At the two crossings that joined the lock, the extracted cell with 2 units of folded cascode
 (the run of commit 8137622) gave these figures.
@@ -175,16 +180,19 @@ the same netlists, in four rows from the bottom (architecture section 4.1).
   10 um.
 - The rows are packed to the least area among a few row widths. A device that belongs to no
   mirror joins a row of its kind or stands in a ring of its own beside any row.
+- Two rows that both hold an NWell ring lie 1.10 um apart ring to ring, so that their NWells
+  keep NW.b. Other rows lie 0.6 um apart (two nmos rows) or 1.0 um (rows of two kinds).
+- MCP joins the PBC mirror's row as more fingers with the drain on VDD.
 
 `signoff run signoff/exccii.toml` checks all three cells in DRC, LVS and extraction, and the
-own rules (doc/rules.md) run on each. The areas are those of its run on commit c2cd304. The
+own rules (doc/rules.md) run on each. The areas are those of its run on commit 8377220. The
 gate area counts MOS only.
 
 | cell | size (um) | area (um2) | MOS gate area (um2) | gate density |
 |---|---|---|---|---|
-| exccii | 145.6 x 121.6 | 17,705 | 5,860 | 33.1 % |
-| exccii_zplus | 72.8 x 118.1 | 8,596 | 2,180 | 25.4 % |
-| exccii_zminus | 67.1 x 118.1 | 7,932 | 2,500 | 31.5 % |
+| exccii | 145.6 x 121.6 | 17,705 | 6,060 | 34.2 % |
+| exccii_zplus | 74.0 x 118.1 | 8,747 | 2,380 | 27.2 % |
+| exccii_zminus | 72.1 x 132.2 | 9,529 | 2,700 | 28.3 % |
 
 The release 1 style layout of the same netlist was 48,996 um2 (8.7 %).
 
@@ -247,7 +255,7 @@ signoff/exccii.toml set to "rc", 4 runs at a time, against the sign-off run of 0
   the vyvx bench's 10 kohm load, as in release 1.
 - The full cell misses the plan's 12,000 um2 with the Z cancellation's replicas: 17,705 um2
   (11,984 um2 before them, commit 0d28ed2). The one-X variants miss the plan's 4,500 um2:
-  8,596 um2 (exccii_zplus) and 7,932 um2 (exccii_zminus). Their devices are sized for IB up
+  8,747 um2 (exccii_zplus) and 9,529 um2 (exccii_zminus). Their devices are sized for IB up
   to 80 uA (wide cascodes of 320/0.5 um), while the amplifier's conveyors run at 13 to 18 uA,
   where the same solve gives narrower ones. The IB range as an input of the targets file
   (architecture section 1) is the lever.
